@@ -1,0 +1,60 @@
+# ======================================================================
+# Makefile  Build, test and sign-off of russet-lna
+# ======================================================================
+
+PYTHON   ?= python3
+XSCHEM   ?= xschem
+XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS    := cascode_pair guard_ring
+GDS      := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SOURCES  := $(wildcard russet/*.py russet/*/*.py) designs/primitives.toml
+
+.PHONY: all gds netlists test pytest signoff clean
+
+all: gds netlists
+
+# ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
+
+gds: $(GDS)
+
+build/gds/%.gds: $(SOURCES)
+	$(PYTHON) -m russet.layout.build $* $@ --design designs/primitives.toml
+
+# ----------------------------------------------------------------------
+# Schematic netlists
+# ----------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem wants a ~/.xschem folder, so it gets a home of its own in build/
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem/home/.xschem
+	cd build/xschem && HOME=$(CURDIR)/build/xschem/home $(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1' --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $(CURDIR)/$< > $*.xschem.txt 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/xschem/$*.xschem.txt; exit 1; }
+
+# ----------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------
+
+# both halves run, and either failing fails the target
+test: all
+	@status=0; \
+	start=$$(date +%s); $(MAKE) --no-print-directory pytest || status=1; \
+	echo "pytest took $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); $(MAKE) --no-print-directory signoff || status=1; \
+	echo "signoff took $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/lna.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,291 @@
+..  ======================================================================
+..  design_review.rst  Design review findings and their cover
+..  ======================================================================
+
+=============
+Design review
+=============
+
+1  Design under review
+----------------------
+
+The design is the concurrent 2.4 GHz and 5.2 GHz low-noise amplifier of
+russet-lna on IHP SG13G2, as planned in *Dual-band LNA on SG13G2:
+architecture*. The plan contains a transformer-coupled input match with the
+shunt capacitors C1 and C2, a fourth-order concurrent load, a resistor-fed
+1:N bias mirror, and a stacked transformer that the PDK's LVS deck extracts
+as a three-terminal inductor (inductor3). Spiral models and R and C
+extraction are the project's own.
+
+The design review was made on the plan before any design work, by reviewers
+who had only the requirements and the plan. Failing cases were estimated with
+short scripts, and no simulator was run. Every figure in the findings below is
+a hand estimate from that review and not a simulation result of this project.
+The findings are those of *Design review of the dual-band LNA plan*, section 2,
+and the plan has since taken in every fix listed.
+
+2  Findings
+-----------
+
+Table 1 gives one row per finding. Severity S blocks the specification, C
+blocks sign-off or CI, and M degrades margin. Step is the build step of
+*Dual-band LNA on SG13G2: architecture*, section 9, that adds the cover.
+
+.. list-table:: Table 1. Findings and their cover
+   :header-rows: 1
+   :widths: 6 5 30 27 22 6 9
+
+   * - ID
+     - Sev.
+     - Failing case
+     - Fix
+     - Covered by
+     - Step
+     - Status
+   * - DR1
+     - S
+     - Without C1 and C2 (LS 0.3 to 1 nH, k up to 0.85) the best worst-band
+       S11 is -7.6 dB lossless and -8.9 dB with winding loss. The element
+       values of the dissertation's chapter 5 give -8.4 dB.
+     - Shunt capacitors C1 at RFIN and C2 at NS, after *Analysis of Impact
+       of Transformer Coupled Input Matching on Concurrent Dual-Band Low
+       Noise Amplifier*, chapter 4, equations 18 to 21. LS up to 2.5 nH and
+       k up to 0.9. Better than -30 dB is then within reach.
+     - Hand-analysis scan that fails when no point meets S11 at both bands
+       at every corner, then the sp testbench at five corners.
+     - 2, 5, 6
+     - open
+   * - DR2
+     - C
+     - With 40 fingers each and uncontacted middle diffusions, the deck sees
+       40 separate X islands and extracts 80 transistors on 40 nets against
+       two devices on one net.
+     - Every X island is contacted and strapped on Metal1, adding a few tens
+       of fF at X.
+     - signoff LVS of cascode_pair, and cascode_gate_open still failing LVS.
+     - 1, 7
+     - in work (LVS of cascode_pair)
+   * - DR3
+     - S
+     - The deck counts nr_r as the number of separate TopMetal2 pieces, and a
+       continuous winding reads nr_r = 1. A drawn 2.5 nH, 3-turn LA then
+       models as 0.48 nH, which moves both tank resonances up about 2.3
+       times. LS models at 0.39 of its drawn value.
+     - Every turn is a separate TopMetal2 piece joined by TopMetal1
+       crossings. The schematic carries the measured w, s, d and nr_r, and
+       the model rebuilds the drawn geometry with the generator's rule.
+     - Test of inductance from the netlisted parameters against the drawn
+       geometry for one to five turns, and signoff LVS of spiral.
+     - 4
+     - open
+   * - DR4
+     - C
+     - inductor3 accepts LA and LB only on TopMetal1 and LC only on
+       TopMetal2, and sorts the terminals by x. Pins placed otherwise do not
+       match the schematic.
+     - The primary's hot end (RFIN) is the LC pin on TopMetal2, placed
+       between the secondary's hot end and the joined cold end.
+     - signoff LVS of transformer.
+     - 4
+     - open
+   * - DR5
+     - S
+     - A 6 mA core through a resistor-fed mirror rises 25 to 35 % at
+       ff_bcs_125. With a 1:10 reference branch the supply current is 8.25
+       to 8.9 mA against the 8 mA limit.
+     - Core and reference together at most 5.4 mA at tt, or a bias with less
+       spread. The lower current is carried into the gain and noise budgets.
+     - Hand analysis prints the current at ff_bcs_125 before sizing. op
+       testbench at both fast corners.
+     - 2, 3, 6
+     - open
+   * - DR6
+     - S
+     - With 8 um turns (1.78 ohm/nH on TopMetal2 and 2.43 ohm/nH on
+       TopMetal1 at 5.2 GHz) and W = 100 um, NF at 5.2 GHz is 3.7 dB at tt
+       and 5.0 to 5.4 dB at ss_wcs_125. The estimate is optimistic, because
+       gamma was 1 and induced gate noise and substrate loss were left out.
+     - Input winding loss at most 1.2 ohm/nH at 5.2 GHz, and M1 about
+       200 um wide at the same current. Estimated NF is 3.4 dB at the worst
+       corner.
+     - Hand noise breakdown at ss_wcs_125 against the noise testbench on the
+       schematic with the spiral models.
+     - 2, 5, 6
+     - open
+   * - DR7
+     - S
+     - With CN = 0.5 pF the tap and device capacitance use up CA. S21 at
+       5.2 GHz at ss_wcs_125 is 6.3 dB, or 5.5 dB with spiral Q 20 % lower.
+     - Tap and device capacitance included in the synthesis, with CN of 0.35
+       to 0.4 pF. This gives 7.4 to 7.8 dB with 0.1 pF of CA left drawn.
+     - Hand S21 at 5.2 GHz at ss_wcs_125 with the spiral models, against the
+       sp testbench at that corner.
+     - 2, 5, 6
+     - open
+   * - DR8
+     - S
+     - Supply rejection was taken from the source behind the 1 nH and
+       0.5 ohm harness, which filters the ripple against CDEC. With
+       CDEC = 20 pF the figure is flattered by 8.8 dB at 2.4 GHz and 19.4 dB
+       at 5.2 GHz.
+     - The gain is read from the voltage at the block's VDD pin.
+     - psr testbench printing both ratios, with one case at CDEC = 10 pF
+       that shows the gap.
+     - 5
+     - open
+   * - DR9
+     - S
+     - CDEC = 10 pF resonates with the 1 nH near 1.6 GHz. With slow devices
+       and bcs passives psr_2g4 is about 17 to 18 dB, and the crossings were
+       planned on the schematic only.
+     - CDEC of at least 20 pF. Crossings are run again on the extracted
+       netlist and after every change to the tank, tap, bias or CDEC.
+     - Recorded crossing runs, and a test of the supply divider at 2.4 GHz
+       with CDEC scaled by 0.9 against the hand value.
+     - 5, 6, 8
+     - open
+   * - DR10
+     - C
+     - signoff simulates the extracted netlist only when it matches the
+       schematic. A short LS or a missing CDEC in the layout alone makes pex
+       refuse the netlist, which catches nothing.
+     - Spec faults are planted in the design parameters that feed schematic,
+       layout and models. decap_removed_lvs keeps the layout-only removal.
+       LS keeps two turns or more.
+     - signoff on each spec-fault copy, with lvs and pex passing and the
+       named row failing with a figure.
+     - 8
+     - open
+   * - DR11
+     - C
+     - Halving M1 moves S21 at 5.2 GHz by only 1.9 to 2.9 dB because Cgs
+       halves too. A later gain improvement could stop the fault biting
+       while the pending rule keeps its row from returning, and CI
+       deadlocks.
+     - A fault that does not bite is a listed miss with its figures. The hand
+       analysis predicts each fault's change and aims it at the row where it
+       bites hardest (S21 at 2.4 GHz falls 3.4 to 4.6 dB).
+     - Predicted change printed beside the fault run's figure.
+     - 8
+     - open
+   * - DR12
+     - M
+     - Metal resistance had no temperature coefficient. Top-metal aluminium
+       is about 1.39 times its 27 C resistance at 125 C and 0.73 times at
+       -40 C, which moves S21 by about 2 dB and hides the NF loss at the hot
+       corner.
+     - Every series resistance in the models and the extractor carries its
+       layer's temperature coefficient from the PDK. The coefficients of
+       every metal are read into the technology module in step 1.
+     - Model test that R(125 C)/R(27 C) equals 1 + 98 tc1 within 1 %, and
+       spiral Q at three temperatures against the hand value.
+     - 4
+     - open
+   * - DR13
+     - C
+     - spec/values.csv exists only after signoff runs, and a fault whose
+       build calls make repeats a full simulation pass of 3 to 4 minutes.
+     - The datasheet is written after ``signoff run`` from that run, outside
+       ``[[rebuilt]]``. Each fault's build remakes only what its patch
+       touches.
+     - ``.ci/run`` in a fresh clone with an empty build folder on 2 cores,
+       with the time of each stage recorded.
+     - 1 and every landing
+     - in work (``.ci/run`` timing)
+   * - DR14
+     - M
+     - Two-tone settling of 2 ns leaks into the IM3 bins at about -51 dBc.
+     - At least 5 ns of settling before a coherent record.
+     - IM3 slope check over two input levels.
+     - 5
+     - open
+   * - DR15
+     - M
+     - The ranges of RM, CB and RB allowed a bias filter corner of 8 MHz.
+     - Corner below 5 MHz at every corner.
+     - Hand calculation of the filter corner.
+     - 3
+     - open
+   * - DR16
+     - M
+     - The noise deck counted the load termination's noise and read NF about
+       0.5 dB high at 125 C with 6 dB of gain.
+     - Noiseless source and load resistors, with the source noise added as
+       4kT0R at 290 K.
+     - Hand NF against .noise on a static case.
+     - 5
+     - open
+
+3  Second review cases
+----------------------
+
+Three further cases were found by reading the plan and the specification.
+Nothing has been simulated for them yet, and their figures are estimates of
+the same kind as in section 2. Each fix has been taken into the plan, and
+Table 2 lists them with their cover.
+
+.. list-table:: Table 2. Second review cases and their cover
+   :header-rows: 1
+   :widths: 6 31 29 19 6 9
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+     - Step
+     - Status
+   * - R2-1
+     - An open or shorted winding passes DRC, LVS, extraction and every row.
+       With the TopVia2 left out at one crossing of LA the TopMetal2 pieces,
+       and with them w, s, d and nr_r, are unchanged. Metal inside the IND
+       shape is out of the deck's connectivity and the lumped model is a
+       continuous winding, so all rows pass while M2 has no DC supply on
+       silicon. An open secondary of T1, a missing cold-end joint or a
+       primary crossing that touches the secondary pass in the same way.
+     - The project's own layout check traces metal and vias inside each IND
+       shape. It requires one continuous path per winding, no shorted turn,
+       the cold-end joint of the transformer present, and secondary
+       dimensions equal to the model's.
+     - Tests of the layout check on a spiral and a transformer with an open
+       turn, a shorted turn and no cold-end joint, then the check on the LNA
+       layout.
+     - 4, 7
+     - not built yet; listed in signoff/pending
+   * - R2-2
+     - The extractor writes no wire inductance. CDEC of 20 pF is -j1.5 ohm at
+       5.2 GHz, but about 200 um of connection past the tank spirals adds
+       about 0.2 nH (+j6.5 ohm), and the branch is near +j5 ohm. With
+       RSUP = 12 ohm the gain from VDD to VDDI rises from 0.13 to 0.38, nearly
+       10 dB. A layout that signs off at 25 dB of supply rejection gives about
+       15 dB on silicon against the 20 dB limit. LS, which may be as small as
+       0.5 nH, is detuned in the same way.
+     - The extractor writes series inductance from a partial-inductance
+       formula, and resistance, for the RF, VDDI and VSS wires, both CDEC
+       connections included.
+     - One wire's inductance and resistance against a hand calculation, then
+       the psr and sp testbenches on the extracted netlist.
+     - 8
+     - not built yet; listed in signoff/pending
+   * - R2-3
+     - Magnetic coupling between separate spirals is modelled nowhere. T1,
+       LS, LA and LN sit side by side in about 0.6 mm2, and no clearance is
+       set between spirals. LA = 2 nH beside the 5 nH secondary with k = 0.02
+       gives M = 63 pH. With S21 = 6 dB and a tap step-up of 2.5 the tank
+       swings about 5 times the input, and LA induces about 0.16 of the input
+       voltage in T1. The reflection can move by about 0.08, which turns an
+       S11 of -11 dB (0.28) into 0.36 (-8.8 dB) while the signed-off netlist
+       still shows -11 dB.
+     - Mutual inductance of each spiral pair is computed from the drawn
+       positions and winding senses and included in the extracted netlist of
+       every bench.
+     - Mutual inductance of one pair against a hand value, then every
+       testbench on the extracted netlist with the coupling in place.
+     - 8
+     - not built yet; listed in signoff/pending
+
+4  Upkeep
+---------
+
+This table is updated when a covering test or run lands, and the row's status
+changes with it. Every open item has a row in ``signoff/pending``, the
+project's list of what is unmet.

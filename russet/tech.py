@@ -1,0 +1,278 @@
+# ======================================================================
+# tech.py  Layers, rules and metal stack of the kit
+# ======================================================================
+
+import functools
+import os
+import re
+import shutil
+import subprocess
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass, field
+from pathlib import Path
+
+KITS = ("ihp-sg13g2",)
+
+LAYER_FILE    = "libs.tech/klayout/tech/sg13g2.lyp"
+RULE_FILES    = ("libs.tech/klayout/tech/drc/docs/main_rules.md",
+                 "libs.tech/klayout/tech/drc/docs/extra_rules.md")
+STACK_FILE    = "libs.tech/parasitics/itf/sg13g2_typ.itf"
+PROCESS_FILE  = "libs.doc/doc/SG13G2_os_process_spec.pdf"
+
+# temperature coefficient names of the process specification, section 2.13
+TC_NAMES = {
+    "Metal1":    "TC1RSMET1",
+    "Metal2":    "TC1RSMET2",
+    "Metal3":    "TC1RSMET3",
+    "Metal4":    "TC1RSMET4",
+    "Metal5":    "TC1RSMET5",
+    "TopMetal1": "TC1RSTM1",
+    "TopMetal2": "TC1RSTM2",
+}
+TC_REFERENCE_C = 27.0
+
+
+class KitError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Stack records
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Dielectric:
+    name:         str
+    thickness_um: float
+    permittivity: float
+
+
+@dataclass(frozen=True)
+class Conductor:
+    name:          str
+    thickness_um:  float
+    width_min_um:  float
+    space_min_um:  float
+    sheet_ohm:     float
+    tc1_per_k:     float = 0.0
+
+    def sheet_at(self, temp_c):
+        return self.sheet_ohm * (1.0 + self.tc1_per_k * (temp_c - TC_REFERENCE_C))
+
+
+@dataclass(frozen=True)
+class Via:
+    name:       str
+    lower:      str
+    upper:      str
+    area_um2:   float
+    ohm_each:   float
+
+
+@dataclass
+class Stack:
+    dielectrics: list = field(default_factory=list)
+    conductors:  dict = field(default_factory=dict)
+    vias:        dict = field(default_factory=dict)
+
+
+# ----------------------------------------------------------------------
+# Parsers
+# ----------------------------------------------------------------------
+
+def parse_layers(text, source="layer table"):
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise KitError(f"{source}: not readable as XML ({error})") from None
+
+    layers = {}
+    for entry in root.iter("properties"):
+        name = entry.findtext("name")
+        where = entry.findtext("source")
+        if name is None or where is None:
+            continue
+        match = re.fullmatch(r"\s*(\d+)/(\d+)(@\d+)?\s*", where)
+        if not match:
+            raise KitError(f"{source}: layer {name!r} has source {where!r}, not LAYER/DATATYPE")
+        layers[name.strip()] = (int(match.group(1)), int(match.group(2)))
+    if not layers:
+        raise KitError(f"{source}: no layer found")
+    return layers
+
+
+def parse_rules(text, source="rule table"):
+    rules = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        if not line.startswith("|"):
+            raise KitError(f"{source}:{number}: not a table row: {line.strip()[:60]!r}")
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 3:
+            raise KitError(f"{source}:{number}: {len(cells)} cells where 3 are expected")
+        name, _, value = cells
+        if name == "Rule" or set(name) <= set("-"):
+            continue
+        try:
+            rules[name] = float(value)
+        except ValueError:
+            rules[name] = value
+    if not rules:
+        raise KitError(f"{source}: no rule found")
+    return rules
+
+
+def _fields(body, source, number):
+    values = {}
+    for item in body.split():
+        key, sign, value = item.partition("=")
+        if not sign or not value:
+            raise KitError(f"{source}:{number}: field {item!r} is not KEY=VALUE")
+        values[key] = value
+    return values
+
+
+def _number(values, key, source, number):
+    if key not in values:
+        raise KitError(f"{source}:{number}: {key} missing")
+    try:
+        return float(values[key])
+    except ValueError:
+        raise KitError(f"{source}:{number}: {key}={values[key]!r} is no number") from None
+
+
+def parse_stack(text, source="stack file"):
+    stack = Stack()
+    pattern = re.compile(r"(DIELECTRIC|CONDUCTOR|VIA)\s+(\w+)\s*\{([^}]*)\}\s*$")
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("$"):
+            continue
+        if re.fullmatch(r"TECHNOLOGY\s*=\s*\w+", line):
+            continue
+        match = pattern.fullmatch(line)
+        if not match:
+            raise KitError(f"{source}:{number}: unreadable line {line[:60]!r}")
+        kind, name, body = match.groups()
+        values = _fields(body, source, number)
+        if kind == "DIELECTRIC":
+            stack.dielectrics.append(Dielectric(name,
+                                                _number(values, "THICKNESS", source, number),
+                                                _number(values, "ER", source, number)))
+        elif kind == "CONDUCTOR":
+            stack.conductors[name] = Conductor(name,
+                                               _number(values, "THICKNESS", source, number),
+                                               _number(values, "WMIN", source, number),
+                                               _number(values, "SMIN", source, number),
+                                               _number(values, "RPSQ", source, number))
+        else:
+            for key in ("FROM", "TO"):
+                if key not in values:
+                    raise KitError(f"{source}:{number}: {key} missing")
+            stack.vias[name] = Via(name, values["FROM"], values["TO"],
+                                   _number(values, "AREA", source, number),
+                                   _number(values, "RPV", source, number))
+    if not stack.conductors:
+        raise KitError(f"{source}: no conductor found")
+    return stack
+
+
+def parse_temperature_coefficients(text, source="process specification"):
+    coefficients = {}
+    for layer, name in TC_NAMES.items():
+        match = re.search(rf"\b{name}\s+ppm/K\s+(-?\d+(?:\.\d+)?)\b", text)
+        if not match:
+            raise KitError(f"{source}: {name} (temperature coefficient of {layer}) not found")
+        coefficients[layer] = float(match.group(1)) * 1e-6
+    return coefficients
+
+
+# ----------------------------------------------------------------------
+# Kit files
+# ----------------------------------------------------------------------
+
+def kit_root(kit="ihp-sg13g2", pdk_root=None):
+    if kit not in KITS:
+        raise KitError(f"unknown kit {kit!r}; known: {', '.join(KITS)}")
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set")
+    root = Path(pdk_root) / kit
+    if not root.is_dir():
+        raise KitError(f"kit folder {root} not found")
+    return root
+
+
+def _read(root, relative):
+    path = root / relative
+    if not path.is_file():
+        raise KitError(f"kit file {path} not found")
+    return path.read_text(errors="replace")
+
+
+def pdf_text(path):
+    tool = shutil.which("pdftotext")
+    if tool is None:
+        raise KitError("pdftotext not found (Debian package poppler-utils)")
+    if not Path(path).is_file():
+        raise KitError(f"kit file {path} not found")
+    result = subprocess.run([tool, "-layout", str(path), "-"], capture_output=True, text=True, timeout=120)
+    if result.returncode != 0:
+        raise KitError(f"pdftotext failed on {path}: {result.stderr.strip()[:200]}")
+    return result.stdout
+
+
+# ----------------------------------------------------------------------
+# Technology
+# ----------------------------------------------------------------------
+
+class Technology:
+
+    def __init__(self, kit="ihp-sg13g2", pdk_root=None):
+        self.kit = kit
+        self.root = kit_root(kit, pdk_root)
+        self.layers = parse_layers(_read(self.root, LAYER_FILE), LAYER_FILE)
+        self.rules = {}
+        for name in RULE_FILES:
+            self.rules.update(parse_rules(_read(self.root, name), name))
+        self._stack = None
+
+    def layer(self, name):
+        if "." not in name:
+            name += ".drawing"
+        if name not in self.layers:
+            raise KitError(f"layer {name!r} is not in the kit's layer table")
+        return self.layers[name]
+
+    def rule(self, name):
+        if name not in self.rules:
+            raise KitError(f"rule {name!r} is not in the kit's rule documentation")
+        value = self.rules[name]
+        if not isinstance(value, float):
+            raise KitError(f"rule {name!r} has no numeric value ({value!r})")
+        return value
+
+    @property
+    def stack(self):
+        if self._stack is None:
+            stack = parse_stack(_read(self.root, STACK_FILE), STACK_FILE)
+            coefficients = parse_temperature_coefficients(pdf_text(self.root / PROCESS_FILE), PROCESS_FILE)
+            for layer, tc1 in coefficients.items():
+                if layer not in stack.conductors:
+                    raise KitError(f"{STACK_FILE}: conductor {layer} missing")
+                old = stack.conductors[layer]
+                stack.conductors[layer] = Conductor(old.name, old.thickness_um, old.width_min_um,
+                                                    old.space_min_um, old.sheet_ohm, tc1)
+            self._stack = stack
+        return self._stack
+
+    def conductor(self, name):
+        if name not in self.stack.conductors:
+            raise KitError(f"conductor {name!r} is not in the kit's stack")
+        return self.stack.conductors[name]
+
+
+@functools.lru_cache(maxsize=None)
+def load(kit="ihp-sg13g2", pdk_root=None):
+    return Technology(kit, pdk_root)

@@ -1,0 +1,62 @@
+<!-- ====================================================================
+     README.md  russet-lna: SG13G2 layout primitives and dual-band LNA
+     ==================================================================== -->
+
+# russet-lna
+
+russet-lna is a concurrent 2.4 GHz and 5.2 GHz low-noise amplifier for the IHP SG13G2 process, supplied from a shared 1.2 V rail, together with `russet`, a Python library of klayout.db layout primitives from which the LNA and later blocks (a band-select switch, then a mixer) are drawn. Every device is an SG13G2 kit device drawn by the project's own generators, and each primitive is signed off as a cell of its own with the kit's DRC and LVS.
+
+## 1 Status
+
+The cells below are drawn and signed off in DRC, LVS and extraction. Everything else of the specification, the LNA itself included, is listed in `signoff/pending` with its reason.
+
+| Cell | Contents | Schematic |
+|---|---|---|
+| cascode_pair | M1 and M2 (sg13_lv_nmos, 0.13 um), M1 below M2, every diffusion contacted, node X strapped on Metal2, gate straps on both ends, inside a ptap ring | xschem/cascode_pair.sch |
+| guard_ring | closed ptap ring with one tie strip around a small sg13_lv_nmos | xschem/guard_ring.sch |
+
+The ports of the cells are listed in the table below.
+
+| Cell | Ports |
+|---|---|
+| cascode_pair | D, VC (M2 gate), G1 (M1 gate), S1 (M1 source), VSS (ring and body) |
+| guard_ring | D, G, S, VSS |
+
+The sizes of the test cells are set in `designs/primitives.toml`. The cascode test cell carries M1 at 50 fingers of 4 um and M2 at 40 fingers of 4 um, close to what the LNA will use.
+
+## 2 Set-up and commands
+
+The project needs the tools of this machine kind on PATH: KLayout with its Python module, xschem, Magic, Netgen, ngspice and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the rest: poppler-utils from Debian (the technology module reads the kit's process specification with `pdftotext`) and the package itself with pytest from PyPI.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the GDS of every cell into `build/gds/` and the schematic netlists into `build/xschem/` |
+| `make test` | runs the tests (pytest) and then `signoff run signoff/lna.toml` whole |
+| `bash .ci/run` | installs, builds, runs `make test`, prints `signoff/pending` and the time of each stage |
+
+## 3 Sign-off
+
+`signoff` is the project's sign-off tool and is needed to run `make test`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of the project until the LNA is built and meets its specification. The specification is `signoff/lna.limits.toml`, an unchanged copy of the locked specification, included by `signoff/lna.toml`.
+
+`signoff/pending` is the one list of what is unmet or not built. Rows keyed `lna:...` are items that signoff judges. Rows keyed `unbuilt:...` are parts that signoff cannot see yet, such as a fault not yet planted, a cell not yet drawn or a hand-over view not yet written.
+
+## 4 Faults
+
+Two faults of the specification are planted now, each as a patch in `tests/faults/` that signoff applies to a copy of the project before `make gds`.
+
+| Fault | Planted in | Must fail |
+|---|---|---|
+| cascode_gate_open | cascode_pair generator: the gate contacts of M2 are erased | lvs |
+| metal_spacing_cut | row generator: the Metal1 gate strap is drawn 0.1 um from a diffusion strip | drc (M1.b) |
+
+## 5 Layout
+
+| Folder | Contents |
+|---|---|
+| russet/tech.py | layer numbers, rule values and metal stack of the kit, read from the kit's files |
+| russet/layout/ | klayout.db generators of the primitives |
+| designs/ | sizes of the cells |
+| xschem/ | schematics of the cells |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, fault patches in tests/faults/ |
+| doc/ | design review table and studies |

@@ -11,9 +11,20 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SOURCES  := $(wildcard russet/*.py russet/*/*.py) designs/primitives.toml
 
-.PHONY: all gds netlists test pytest signoff clean
+.PHONY: all setup gds netlists test pytest signoff clean
 
-all: gds netlists
+all: setup gds netlists
+
+# ----------------------------------------------------------------------
+# Set-up on a fresh machine: installs only what is missing
+# ----------------------------------------------------------------------
+
+setup: build/setup.done
+
+build/setup.done: pyproject.toml
+	@command -v pdftotext > /dev/null || { apt-get update -qq && apt-get install -y -qq poppler-utils; }
+	@$(PYTHON) -c "import klayout.db, pytest" 2> /dev/null || $(PYTHON) -m pip install -q -e '.[test]'
+	@mkdir -p build && touch $@
 
 # ----------------------------------------------------------------------
 # Layout

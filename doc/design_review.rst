@@ -61,10 +61,12 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
        40 separate X islands and extracts 80 transistors on 40 nets against
        two devices on one net.
      - Every X island is contacted and strapped on Metal1, adding a few tens
-       of fF at X.
+       of fF at X. In cascode_pair each X diffusion carries a Metal1 strip,
+       and the strips of both rows are joined on one Metal2 piece.
      - signoff LVS of cascode_pair, and cascode_gate_open still failing LVS.
      - 1, 7
-     - in work (LVS of cascode_pair)
+     - met for cascode_pair at 50 and 40 fingers (signoff run of ``.ci/run``,
+       step 1); the LNA layout follows in step 7
    * - DR3
      - S
      - The deck counts nr_r as the number of separate TopMetal2 pieces, and a
@@ -191,7 +193,9 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - ``.ci/run`` in a fresh clone with an empty build folder on 2 cores,
        with the time of each stage recorded.
      - 1 and every landing
-     - in work (``.ci/run`` timing)
+     - recorded for step 1 (install 13 s, build 1 s, tests and signoff 44 s
+       on 2 cores, ``.ci/run`` in a fresh clone with an empty HOME); no
+       simulation runs yet
    * - DR14
      - M
      - Two-tone settling of 2 ns leaks into the IM3 bins at about -51 dBc.
@@ -220,9 +224,14 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
 ----------------------
 
 Three further cases were found by reading the plan and the specification.
-Nothing has been simulated for them yet, and their figures are estimates of
-the same kind as in section 2. Each fix has been taken into the plan, and
-Table 2 lists them with their cover.
+Each fix has been taken into the plan, and Table 2 lists them with their
+cover. The supply divider of R2-2 was simulated alone in ngspice (test
+``test_wire_inductance_to_cdec_triples_the_supply_gain``, deck
+``tests/cases/supply_divider.cir``): the gain from VDD to VDDI at 5.2 GHz is
+0.127 without the wire and 0.385 with 0.2 nH in series with CDEC, equal to
+the hand values within 1 %, so the case holds. The mutual inductance of R2-3
+follows from M = k (L1 L2)^0.5 = 0.02 (2 nH x 5 nH)^0.5 = 63 pH. R2-1 needs
+the spiral and its layout check, and nothing was simulated for it.
 
 .. list-table:: Table 2. Second review cases and their cover
    :header-rows: 1

@@ -26,11 +26,11 @@ The sizes of the test cells are set in `designs/primitives.toml`. The cascode te
 
 ## 2 Set-up and commands
 
-The project needs the tools of this machine kind on PATH: KLayout with its Python module, xschem, Magic, Netgen, ngspice and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the rest: poppler-utils from Debian (the technology module reads the kit's process specification with `pdftotext`) and the package itself with pytest from PyPI.
+The project needs the tools of this machine kind on PATH: KLayout with its Python module, xschem, Magic, Netgen, ngspice and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The rest is installed by `make` where it is missing: poppler-utils from Debian (the technology module reads the kit's process specification with `pdftotext`) and the package itself with pytest from PyPI. On a fresh machine the two commands below do all the set-up.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the GDS of every cell into `build/gds/` and the schematic netlists into `build/xschem/` |
+| `make` | installs what is missing, then builds the GDS of every cell into `build/gds/` and the schematic netlists into `build/xschem/` |
 | `make test` | runs the tests (pytest) and then `signoff run signoff/lna.toml` whole |
 | `bash .ci/run` | installs, builds, runs `make test`, prints `signoff/pending` and the time of each stage |
 

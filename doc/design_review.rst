@@ -123,7 +123,9 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Hand S21 at 5.2 GHz at ss_wcs_125 with the spiral models, against the
        sp testbench at that corner.
      - 2, 5, 6
-     - open
+     - in work: the swarm refinement of the load takes the tap and the
+       device capacitance at D (hand analysis, section 4.3); the design
+       point at ss_wcs_125 is open
    * - DR8
      - S
      - Supply rejection was taken from the source behind the 1 nH and
@@ -217,8 +219,10 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Noiseless source and load resistors, with the source noise added as
        4kT0R at 290 K.
      - Hand NF against .noise on a static case.
-     - 5
-     - open
+     - 2, 5
+     - hand NF against .noise met on the hand-model test deck within 0.1 dB
+       (``test_hand_noise_figure_follows_ngspice``); the noise testbench is
+       open
 
 3  Second review cases
 ----------------------

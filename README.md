@@ -24,6 +24,8 @@ The ports of the cells are listed in the table below.
 
 The sizes of the test cells are set in `designs/primitives.toml`. The cascode test cell carries M1 at 50 fingers of 4 um and M2 at 40 fingers of 4 um, close to what the LNA will use.
 
+The hand analysis (`russet.analysis`) computes the transformer-coupled input, the whole amplifier's S11, S21 and noise figure with a breakdown by source, the fourth-order load, its ideal and finite-Q synthesis and a particle-swarm refinement of the load with the tap. It is described, with its comparison against the source papers and ngspice, in `doc/hand_analysis.md`.
+
 ## 2 Set-up and commands
 
 The project needs the tools of this machine kind on PATH: KLayout with its Python module, xschem, Magic, Netgen, ngspice and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The rest is installed by `make` where it is missing: poppler-utils from Debian (the technology module reads the kit's process specification with `pdftotext`) and the package itself with pytest from PyPI. On a fresh machine the two commands below do all the set-up.
@@ -55,6 +57,7 @@ Two faults of the specification are planted now, each as a patch in `tests/fault
 |---|---|
 | russet/tech.py | layer numbers, rule values and metal stack of the kit, read from the kit's files |
 | russet/layout/ | klayout.db generators of the primitives |
+| russet/analysis/ | hand analysis, load synthesis and swarm refinement |
 | designs/ | sizes of the cells |
 | xschem/ | schematics of the cells |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

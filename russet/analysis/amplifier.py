@@ -16,6 +16,15 @@ T0        = 290.0
 GAMMA     = 1.0
 Z0        = 50.0
 
+# stability sweep and supply rejection points
+SWEEP_START       = 0.1e9
+SWEEP_STOP        = 10e9
+POINTS_PER_DECADE = 40
+REJECTION_POINTS  = {"2g4": 2.4e9, "5g2": 5.2e9, "100m": 0.1e9}
+
+# marks a key that may be left out and then has no element
+ABSENT = object()
+
 # lower limit, whether the limit is excluded, and default (None where required)
 ELEMENTS = {
     "lp":    (0.0, True,  None),
@@ -34,8 +43,20 @@ ELEMENTS = {
     "rls":   (0.0, False, 0.0),
     "rla":   (0.0, False, 0.0),
     "rln":   (0.0, False, 0.0),
+
+    # supply path and harness; zero is a short, so the defaults put VDDI on AC ground
+    "rsup":     (0.0, False, 0.0),
+    "cdec":     (0.0, False, 0.0),
+    "lharness": (0.0, False, 0.0),
+    "rharness": (0.0, False, 0.0),
+
+    # bias branch, given together with devices m3 or not at all
+    "rref": (0.0, True, ABSENT),
+    "rm":   (0.0, True, ABSENT),
+    "cb":   (0.0, True, ABSENT),
 }
 TANK = ("la", "ca", "ln", "cn")
+BIAS = ("rref", "rm", "cb")
 
 DEVICES = {
     "gm":  (0.0, True,  None),
@@ -47,6 +68,9 @@ DEVICES = {
     "csb": (0.0, False, 0.0),
     "cdb": (0.0, False, 0.0),
 }
+
+# M3 is diode-connected, so its Cgd is shorted and may be left out, as may gds
+DIODE = {**DEVICES, "cgd": (0.0, False, 0.0), "gds": (0.0, False, 0.0)}
 
 
 @dataclass
@@ -84,6 +108,8 @@ def _values(mapping, table, what):
         raise AnalysisError(f"{what}: unknown key {sorted(unknown)[0]!r}")
     values = {}
     for key, (limit, open_limit, default) in table.items():
+        if key not in mapping and default is ABSENT:
+            continue
         if key not in mapping and default is not None:
             values[key] = default
             continue
@@ -120,26 +146,61 @@ def _elements(elements):
 
 
 def _devices(devices):
-    if not isinstance(devices, dict) or set(devices) != {"m1", "m2"}:
-        raise AnalysisError("devices must map exactly m1 and m2 to their small-signal values")
-    return {name: _values(devices[name], DEVICES, f"devices {name}") for name in ("m1", "m2")}
+    if not isinstance(devices, dict) or not {"m1", "m2"} <= set(devices) <= {"m1", "m2", "m3"}:
+        raise AnalysisError("devices must map m1 and m2, and m3 with the bias branch, to their small-signal values")
+    return {name: _values(devices[name], DIODE if name == "m3" else DEVICES, f"devices {name}")
+            for name in devices}
 
 
 # ----------------------------------------------------------------------
 # Network of the amplifier
 # ----------------------------------------------------------------------
 
-def build(elements, devices):
+def build(elements, devices, driven_pin=False):
     """Small-signal network of the LNA with its noise sources.
 
-    Every AC ground (VB, VDD, the M2 gate and the bulk) is node 0. A noise source is
+    Node 0 is VSS, the bulk and the ideal supply behind the harness. The VDD pin is a
+    node of its own when the harness is given, and VDDI when RSUP is; otherwise each is
+    merged into the node outside it, so that with the defaults VDDI is AC ground. With
+    driven_pin the pin is always a node and the harness is left out, because the caller
+    feeds the pin. VB is node 0 unless the bias branch is given. A noise source is
     (name, kind, where, power factor): kind "current" between two nodes, or "emf" in an
     inductor branch; the power spectral density is 4 k T times the factor.
     """
     values = _elements(elements)
     device = _devices(devices)
+    given = [key for key in BIAS if key in values] + (["m3"] if "m3" in device else [])
+    if given and len(given) < len(BIAS) + 1:
+        missing = [key for key in BIAS if key not in values] + ([] if "m3" in device else ["devices m3"])
+        raise AnalysisError(f"bias branch: rref, rm, cb and devices m3 go together, {missing[0]} is missing")
     network = Network()
     noise = []
+
+    # supply path
+    harness = values["lharness"] > 0 or values["rharness"] > 0
+    pin = "vdd" if harness or driven_pin else "0"
+    vddi = "vddi" if values["rsup"] > 0 else pin
+    if harness and not driven_pin:
+        if values["lharness"] > 0:
+            network.inductor("lharness", pin, "0", values["lharness"], values["rharness"])
+            if values["rharness"] > 0:
+                noise.append(("rharness", "emf", "lharness", lambda frequency: values["rharness"]))
+        else:
+            network.resistor("rharness", pin, "0", values["rharness"])
+            noise.append(("rharness", "current", (pin, "0"), lambda frequency: 1.0 / values["rharness"]))
+    if values["rsup"] > 0:
+        network.resistor("rsup", pin, vddi, values["rsup"])
+        noise.append(("rsup", "current", (pin, vddi), lambda frequency: 1.0 / values["rsup"]))
+    network.capacitor("cdec", vddi, "0", values["cdec"])
+
+    # bias branch
+    vb = "vb" if given else "0"
+    if given:
+        network.resistor("rref", vddi, "ref", values["rref"])
+        network.resistor("rm", "ref", vb, values["rm"])
+        network.capacitor("cb", vb, "0", values["cb"])
+        noise.append(("rref", "current", (vddi, "ref"), lambda frequency: 1.0 / values["rref"]))
+        noise.append(("rm", "current", ("ref", vb), lambda frequency: 1.0 / values["rm"]))
 
     # input transformer and gate network
     network.capacitor("c1", "rfin", "0", values["c1"])
@@ -148,17 +209,18 @@ def build(elements, devices):
     network.coupling("k1", "lp", "lsec", values["k"])
     network.capacitor("c2", "ns", "0", values["c2"])
     network.capacitor("cg", "ns", "g1", values["cg"])
-    network.resistor("rb", "g1", "0", values["rb"])
+    network.resistor("rb", "g1", vb, values["rb"])
     network.capacitor("cd", "g1", "s1", values["cd"])
     network.inductor("ls", "s1", "0", values["ls"], values["rls"])
-    noise.append(("rb", "current", ("g1", "0"), lambda frequency: 1.0 / values["rb"]))
+    noise.append(("rb", "current", ("g1", vb), lambda frequency: 1.0 / values["rb"]))
     for name in ("lp", "lsec", "ls"):
         if values["r" + name] > 0:
             noise.append((name, "emf", name, lambda frequency, r=values["r" + name]: r))
 
-    # cascode
-    for name, (gate, drain, source) in (("m1", ("g1", "x", "s1")), ("m2", ("0", "d", "x"))):
-        small = device[name]
+    # cascode, and the diode of the mirror
+    terminals = {"m1": ("g1", "x", "s1"), "m2": (vddi, "d", "x"), "m3": ("ref", "ref", "0")}
+    for name, small in device.items():
+        gate, drain, source = terminals[name]
         network.capacitor(f"cgs_{name}", gate, source, small["cgs"])
         network.capacitor(f"cgd_{name}", gate, drain, small["cgd"])
         network.capacitor(f"cgb_{name}", gate, "0", small["cgb"])
@@ -173,14 +235,14 @@ def build(elements, devices):
     # load and tap
     if "zload" in values:
         load = values["zload"]
-        network.impedance("zload", "d", "0", load)
+        network.impedance("zload", "d", vddi, load)
         impedance = load if callable(load) else (lambda frequency: load)
-        noise.append(("load", "current", ("d", "0"), lambda frequency: (1.0 / complex(impedance(frequency))).real))
+        noise.append(("load", "current", ("d", vddi), lambda frequency: (1.0 / complex(impedance(frequency))).real))
     else:
-        network.inductor("la", "d", "0", values["la"], values["rla"])
-        network.capacitor("ca", "d", "0", values["ca"])
+        network.inductor("la", "d", vddi, values["la"], values["rla"])
+        network.capacitor("ca", "d", vddi, values["ca"])
         network.inductor("ln", "d", "tank", values["ln"], values["rln"])
-        network.capacitor("cn", "tank", "0", values["cn"])
+        network.capacitor("cn", "tank", vddi, values["cn"])
         for name in ("la", "ln"):
             if values["r" + name] > 0:
                 noise.append((name, "emf", name, lambda frequency, r=values["r" + name]: r))
@@ -198,18 +260,19 @@ def analyse(frequency, elements, devices, temperature=27.0, gamma=GAMMA, z0=Z0):
 
     Device and resistor noise is taken at the simulation temperature (C); the source
     noise at T0 = 290 K. The source and load terminations are noiseless. The channel
-    noise is 4 k T gamma gm, with gamma one number or one for each of m1 and m2. noise
-    holds the noise factor that each source adds, so that 1 plus their sum is the noise
-    factor.
+    noise is 4 k T gamma gm, with gamma one number or one for each of m1 and m2 (m3, the
+    replica, takes that of m1 unless it is given). noise holds the noise factor that each
+    source adds, so that 1 plus their sum is the noise factor.
     """
     frequency = frequencies(frequency)
     temperature = real("temperature", temperature, above=-273.15)
     if isinstance(gamma, dict):
-        if set(gamma) != {"m1", "m2"}:
-            raise AnalysisError("gamma must be one number, or map exactly m1 and m2 to one each")
+        if not {"m1", "m2"} <= set(gamma) <= {"m1", "m2", "m3"}:
+            raise AnalysisError("gamma must be one number, or map m1, m2 and optionally m3 to one each")
         gamma = {name: real(f"gamma {name}", value, above=0.0) for name, value in gamma.items()}
+        gamma.setdefault("m3", gamma["m1"])
     else:
-        gamma = dict.fromkeys(("m1", "m2"), real("gamma", gamma, above=0.0))
+        gamma = dict.fromkeys(("m1", "m2", "m3"), real("gamma", gamma, above=0.0))
     z0 = real("z0", z0, above=0.0)
     network, sources = build(elements, devices)
     network.resistor("port1", "rfin", "0", z0)
@@ -277,3 +340,223 @@ def worse_band(first, second, names=("first", "second")):
             candidates.append((float(pick(array)), name))
         worst[key] = pick(candidates, key=lambda candidate: candidate[0])
     return worst
+
+
+# ----------------------------------------------------------------------
+# Two-port and stability
+# ----------------------------------------------------------------------
+
+@dataclass
+class TwoPort:
+    frequency: numpy.ndarray
+    s11:       numpy.ndarray
+    s21:       numpy.ndarray
+    s12:       numpy.ndarray
+    s22:       numpy.ndarray
+
+    @property
+    def s11_db(self):
+        return 20 * numpy.log10(numpy.abs(self.s11))
+
+    @property
+    def s21_db(self):
+        return 20 * numpy.log10(numpy.abs(self.s21))
+
+    @property
+    def s12_db(self):
+        return 20 * numpy.log10(numpy.abs(self.s12))
+
+    @property
+    def s22_db(self):
+        return 20 * numpy.log10(numpy.abs(self.s22))
+
+    @property
+    def delta(self):
+        return self.s11 * self.s22 - self.s12 * self.s21
+
+    @property
+    def k(self):
+        """Rollett K; a unilateral point (S12 S21 = 0) gives an infinite K of the numerator's sign."""
+        numerator = 1 - numpy.abs(self.s11) ** 2 - numpy.abs(self.s22) ** 2 + numpy.abs(self.delta) ** 2
+        loop = 2 * numpy.abs(self.s12 * self.s21)
+        with numpy.errstate(divide="ignore", invalid="ignore"):
+            return numpy.where(loop > 0, numerator / loop, numpy.copysign(numpy.inf, numerator))
+
+    @property
+    def mu(self):
+        """Edwards-Sinsky mu, the distance from the centre of the Smith chart to the nearest unstable load."""
+        numerator = 1 - numpy.abs(self.s11) ** 2
+        denominator = numpy.abs(self.s22 - numpy.conj(self.s11) * self.delta) + numpy.abs(self.s12 * self.s21)
+        with numpy.errstate(divide="ignore", invalid="ignore"):
+            return numpy.where(denominator > 0, numerator / denominator, numpy.copysign(numpy.inf, numerator))
+
+
+@dataclass
+class Stability:
+    k_min:            float
+    k_min_frequency:  float
+    mu_min:           float
+    mu_min_frequency: float
+    sweep:            TwoPort
+
+
+def two_port(frequency, elements, devices, z0=Z0):
+    """S-parameters between z0 ports at RFIN and RFOUT, with the harness where it is given."""
+    frequency = frequencies(frequency)
+    z0 = real("z0", z0, above=0.0)
+    network, _ = build(elements, devices)
+    network.resistor("port1", "rfin", "0", z0)
+    network.resistor("port2", "rfout", "0", z0)
+
+    points = numpy.atleast_1d(frequency)
+    result = {key: numpy.zeros(points.size, dtype=complex) for key in ("s11", "s21", "s12", "s22")}
+    for index, point in enumerate(points):
+        columns = numpy.column_stack([network.excitation(currents={"rfin": 1.0 / z0}),
+                                      network.excitation(currents={"rfout": 1.0 / z0})])
+        solution = network.solve(point, columns)
+        result["s11"][index] = 2 * network.voltage(solution[:, 0], "rfin") - 1
+        result["s21"][index] = 2 * network.voltage(solution[:, 0], "rfout")
+        result["s12"][index] = 2 * network.voltage(solution[:, 1], "rfin")
+        result["s22"][index] = 2 * network.voltage(solution[:, 1], "rfout") - 1
+
+    if frequency.ndim == 0:
+        return TwoPort(frequency, *(result[key][0] for key in ("s11", "s21", "s12", "s22")))
+    return TwoPort(frequency, result["s11"], result["s21"], result["s12"], result["s22"])
+
+
+def sweep_points(start=SWEEP_START, stop=SWEEP_STOP, points_per_decade=POINTS_PER_DECADE):
+    """Logarithmic sweep from start to stop, both included, at points_per_decade or a little more."""
+    start = real("sweep start", start, above=0.0)
+    stop = real("sweep stop", stop, above=start)
+    density = real("points per decade", points_per_decade, at_least=POINTS_PER_DECADE)
+    if not density.is_integer():
+        raise AnalysisError(f"points per decade {density:g} is not a whole number")
+    count = math.ceil(round(math.log10(stop / start) * density, 9)) + 1
+    return numpy.logspace(math.log10(start), math.log10(stop), count)
+
+
+def lowest(frequency, values, name="value"):
+    """Least value and the frequency where it falls; a tie goes to the lower frequency."""
+    frequency = numpy.atleast_1d(frequencies(frequency))
+    if values is None or isinstance(values, (str, bytes)):
+        raise AnalysisError(f"{name} {values!r} is not a number or an array of numbers")
+    try:
+        array = numpy.atleast_1d(numpy.asarray(values, dtype=float))
+    except (TypeError, ValueError):
+        raise AnalysisError(f"{name} {values!r} is not a number or an array of numbers") from None
+    if array.shape != frequency.shape:
+        raise AnalysisError(f"{name}: {array.size} values against {frequency.size} frequencies")
+    if numpy.any(numpy.isnan(array)):
+        raise AnalysisError(f"{name} holds a value that is not a number")
+    index = numpy.lexsort((frequency, array))[0]
+    return float(array[index]), float(frequency[index])
+
+
+def stability(elements, devices, start=SWEEP_START, stop=SWEEP_STOP, points_per_decade=POINTS_PER_DECADE, z0=Z0):
+    """Least Rollett K and mu over a logarithmic sweep, as the sp bench reads them."""
+    response = two_port(sweep_points(start, stop, points_per_decade), elements, devices, z0)
+    k_min, k_frequency = lowest(response.frequency, response.k, "K")
+    mu_min, mu_frequency = lowest(response.frequency, response.mu, "mu")
+    return Stability(k_min, k_frequency, mu_min, mu_frequency, response)
+
+
+# ----------------------------------------------------------------------
+# Supply rejection
+# ----------------------------------------------------------------------
+
+@dataclass
+class Supply:
+    frequency: numpy.ndarray
+    gain:      numpy.ndarray
+    divider:   numpy.ndarray
+    pin:       numpy.ndarray
+
+    @property
+    def gain_db(self):
+        return 20 * numpy.log10(numpy.abs(self.gain))
+
+
+def supply(frequency, elements, devices, cdec_scale=1.0, z0=Z0):
+    """Transfer from the VDD pin with the RF source off and both ports terminated in z0.
+
+    gain is v(RFOUT) / v(VDD pin) and divider v(VDDI) / v(VDD pin), neither of which the
+    harness changes. pin is v(VDD pin) over the ideal source behind the harness. CDEC is
+    multiplied by cdec_scale.
+    """
+    frequency = frequencies(frequency)
+    scale = real("cdec scale", cdec_scale, above=0.0)
+    z0 = real("z0", z0, above=0.0)
+    values = _elements(elements)
+    values["cdec"] *= scale
+    network, _ = build(values, devices, driven_pin=True)
+    network.resistor("port1", "rfin", "0", z0)
+    network.resistor("port2", "rfout", "0", z0)
+    vddi = "vddi" if values["rsup"] > 0 else "vdd"
+
+    points = numpy.atleast_1d(frequency)
+    result = {key: numpy.zeros(points.size, dtype=complex) for key in ("gain", "divider", "pin")}
+    for index, point in enumerate(points):
+        solution = network.solve(point, network.excitation(currents={"vdd": 1.0}))
+
+        # with 1 A into the pin, v(pin) is the impedance of the block seen from the pin
+        block = network.voltage(solution, "vdd")
+        harness = values["rharness"] + 2j * math.pi * point * values["lharness"]
+        result["gain"][index] = network.voltage(solution, "rfout") / block
+        result["divider"][index] = network.voltage(solution, vddi) / block
+        result["pin"][index] = block / (block + harness)
+
+    if frequency.ndim == 0:
+        return Supply(frequency, *(result[key][0] for key in ("gain", "divider", "pin")))
+    return Supply(frequency, result["gain"], result["divider"], result["pin"])
+
+
+def supply_divider(frequency, elements, devices, cdec_scale=1.0, z0=Z0):
+    """v(VDDI) / v(VDD pin), with CDEC multiplied by cdec_scale (0.9 for a MIM spread of 10 %)."""
+    return supply(frequency, elements, devices, cdec_scale, z0).divider
+
+
+def harness_resonance(elements, cdec_scale=1.0):
+    """Series resonance of the harness inductance with CDEC, in Hz."""
+    values = _elements(elements)
+    scale = real("cdec scale", cdec_scale, above=0.0)
+    for key in ("lharness", "cdec"):
+        if not values[key] > 0:
+            raise AnalysisError(f"harness resonance needs {key} above 0")
+    return 1 / (2 * math.pi * math.sqrt(values["lharness"] * values["cdec"] * scale))
+
+
+def rejection(s21_db, gain_db):
+    """Supply rejection in dB from S21 and the supply gain, each a mapping of 2g4, 5g2 and 100m to dB.
+
+    At 100 MHz the ripple is held against the lower of the two in-band S21 values; a tie
+    goes to 2g4. psr_100m_band names the band that set it.
+    """
+    figures = {}
+    for what, mapping in (("s21_db", s21_db), ("gain_db", gain_db)):
+        if not isinstance(mapping, dict):
+            raise AnalysisError(f"{what} must map {', '.join(REJECTION_POINTS)} to dB")
+        unknown = set(mapping) - set(REJECTION_POINTS)
+        if unknown:
+            raise AnalysisError(f"{what}: unknown key {sorted(unknown)[0]!r}")
+        figures[what] = {key: real(f"{what} {key}", mapping.get(key)) for key in REJECTION_POINTS}
+
+    s21, gain = figures["s21_db"], figures["gain_db"]
+    band = min(("2g4", "5g2"), key=lambda name: s21[name])
+    return {"psr_2g4_db":           s21["2g4"] - gain["2g4"],
+            "psr_5g2_db":           s21["5g2"] - gain["5g2"],
+            "psr_100m_db":          s21[band] - gain["100m"],
+            "psr_100m_samefreq_db": s21["100m"] - gain["100m"],
+            "psr_100m_band":        band}
+
+
+def supply_rejection(elements, devices, cdec_scale=1.0, z0=Z0):
+    """Supply rejection figures of the LNA, with S21 and the supply gain they came from."""
+    names = list(REJECTION_POINTS)
+    points = numpy.array([REJECTION_POINTS[name] for name in names])
+    values = _elements(elements)
+    values["cdec"] *= real("cdec scale", cdec_scale, above=0.0)
+    response = two_port(points, values, devices, z0)
+    ripple = supply(points, values, devices, 1.0, z0)
+    s21_db = {name: float(value) for name, value in zip(names, response.s21_db)}
+    gain_db = {name: float(value) for name, value in zip(names, ripple.gain_db)}
+    return {**rejection(s21_db, gain_db), "s21_db": s21_db, "gain_db": gain_db}

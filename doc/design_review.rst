@@ -54,7 +54,10 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Hand-analysis scan that fails when no point meets S11 at both bands
        at every corner, then the sp testbench at five corners.
      - 2, 5, 6
-     - open
+     - met in the hand model at the design point, worst S11 -11.12 dB at
+       2.4 GHz (ff_bcs_125) and -11.18 dB at 5.2 GHz (ff_bcs_m40), held by
+       ``test_committed_point_meets_every_binding_row_at_every_corner``;
+       the sp testbench is open
    * - DR2
      - C
      - With 40 fingers each and uncontacted middle diffusions, the deck sees
@@ -100,7 +103,10 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Hand analysis prints the current at ff_bcs_125 before sizing. op
        testbench at both fast corners.
      - 2, 3, 6
-     - open
+     - met in the hand model: 5.26 mA at tt and 7.21 mA at ff_bcs_125 with
+       6 % mismatch, against 6.81 mA nominal in ngspice there
+       (``test_hand_current_follows_ngspice_at_ff_bcs_125``); the op
+       testbench is open
    * - DR6
      - S
      - With 8 um turns (1.78 ohm/nH on TopMetal2 and 2.43 ohm/nH on
@@ -113,7 +119,10 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Hand noise breakdown at ss_wcs_125 against the noise testbench on the
        schematic with the spiral models.
      - 2, 5, 6
-     - open
+     - NF at 5.2 GHz at ss_wcs_125 is 3.89 dB in the hand model, with gamma
+       from the PDK model and winding loss at 125 C. The winding guideline
+       of 1.2 ohm/nH is not reached (LP 1.58, LSEC 2.14 at 125 C). The
+       noise testbench is open
    * - DR7
      - S
      - With CN = 0.5 pF the tap and device capacitance use up CA. S21 at
@@ -123,9 +132,9 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Hand S21 at 5.2 GHz at ss_wcs_125 with the spiral models, against the
        sp testbench at that corner.
      - 2, 5, 6
-     - in work: the swarm refinement of the load takes the tap and the
-       device capacitance at D (hand analysis, section 4.3); the design
-       point at ss_wcs_125 is open
+     - S21 at 5.2 GHz at ss_wcs_125 is 8.95 dB in the hand model with the
+       tap, the device capacitance and the spiral shunts at D, CN 0.385 pF
+       and CA 0.123 pF drawn; the sp testbench is open
    * - DR8
      - S
      - Supply rejection was taken from the source behind the 1 nH and
@@ -147,7 +156,9 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Recorded crossing runs, and a test of the supply divider at 2.4 GHz
        with CDEC scaled by 0.9 against the hand value.
      - 5, 6, 8
-     - open
+     - CDEC 20 pF. Divider at 2.4 GHz with 0.9 CDEC is 0.31 to 0.39 and the
+       harness resonance 1.07 to 1.25 GHz at the locked corners in the hand
+       model; the crossing runs are open
    * - DR10
      - C
      - signoff simulates the extracted netlist only when it matches the
@@ -171,7 +182,9 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
        bites hardest (S21 at 2.4 GHz falls 3.4 to 4.6 dB).
      - Predicted change printed beside the fault run's figure.
      - 8
-     - open
+     - predicted in the hand model: half width of M1 takes S21 at 2.4 GHz
+       from 7.19 to 5.61 dB at ss_wcs_125 (weak) and S11 at 2.4 GHz from
+       -12.70 to -3.74 dB at ss_wcs_m40; the fault runs are open
    * - DR12
      - M
      - Metal resistance had no temperature coefficient. Top-metal aluminium
@@ -211,7 +224,8 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Corner below 5 MHz at every corner.
      - Hand calculation of the filter corner.
      - 3
-     - open
+     - met in the hand model: highest corner 1.94 MHz at ff_bcs_m40, RB
+       10 kOhm (``test_bias_filter_corner_below_limit_at_every_corner``)
    * - DR16
      - M
      - The noise deck counted the load termination's noise and read NF about

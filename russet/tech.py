@@ -74,6 +74,18 @@ class Stack:
     dielectrics: list = field(default_factory=list)
     conductors:  dict = field(default_factory=dict)
     vias:        dict = field(default_factory=dict)
+    sequence:    list = field(default_factory=list)
+
+    def below(self, name):
+        """Height (um) of a conductor's bottom face over the substrate and the series permittivity below it."""
+        if name not in self.conductors:
+            raise KitError(f"conductor {name!r} is not in the kit's stack")
+        index = self.sequence.index(("conductor", name))
+        layers = [item for kind, item in self.sequence[index + 1:] if kind == "dielectric"]
+        if not layers:
+            raise KitError(f"no dielectric below conductor {name}")
+        height = sum(layer.thickness_um for layer in layers)
+        return height, height / sum(layer.thickness_um / layer.permittivity for layer in layers)
 
 
 # ----------------------------------------------------------------------
@@ -160,12 +172,14 @@ def parse_stack(text, source="stack file"):
             stack.dielectrics.append(Dielectric(name,
                                                 _number(values, "THICKNESS", source, number),
                                                 _number(values, "ER", source, number)))
+            stack.sequence.append(("dielectric", stack.dielectrics[-1]))
         elif kind == "CONDUCTOR":
             stack.conductors[name] = Conductor(name,
                                                _number(values, "THICKNESS", source, number),
                                                _number(values, "WMIN", source, number),
                                                _number(values, "SMIN", source, number),
                                                _number(values, "RPSQ", source, number))
+            stack.sequence.append(("conductor", name))
         else:
             for key in ("FROM", "TO"):
                 if key not in values:

@@ -124,3 +124,20 @@ def test_resistance_at_125_c_is_one_plus_98_tc1(technology):
         ratio = conductor.sheet_at(125) / conductor.sheet_at(27)
         assert ratio == pytest.approx(1 + 98 * conductor.tc1_per_k, rel=0.01)
         assert conductor.sheet_at(-40) < conductor.sheet_ohm < conductor.sheet_at(125)
+
+
+def test_oxide_below_the_top_metals():
+    stack = tech.load().stack
+    height, permittivity = stack.below("TopMetal2")
+    assert height == pytest.approx(11.63)
+    assert permittivity == pytest.approx(11.63 / (10.79 / 4.1 + 0.04 / 6.5 + 0.4 / 3.95 + 0.4 / 8.85))
+    assert stack.below("TopMetal1")[0] == pytest.approx(6.83)
+
+
+def test_oxide_below_refuses_an_unknown_layer_and_a_bottom_conductor():
+    stack = tech.parse_stack("DIELECTRIC ox {THICKNESS=1.0 ER=4.0 }\n"
+                             "CONDUCTOR Metal1 {THICKNESS=0.42 WMIN=0.16 SMIN=0.18 RPSQ=0.11 }\n", "stack")
+    with pytest.raises(tech.KitError):
+        stack.below("Metal1")
+    with pytest.raises(tech.KitError):
+        stack.below("Metal9")

@@ -430,9 +430,15 @@ def header(design, table):
 
 
 def generate(design_path=DESIGN_FILE, limits=LIMITS_FILE):
-    design = read_design(design_path)
+    return generate_values(read_design(design_path), limits)
+
+
+def generate_values(design, limits=LIMITS_FILE, generator=GENERATOR):
+    """Fixture of device values at every locked corner for the bias-path values in design."""
+    design = check_design(design)
     table = corners(limits)
     fixture = header(design, table)
+    fixture["generator"] = generator
     values = {}
     with tempfile.TemporaryDirectory(prefix="russet_devices_") as scratch:
         for name, entry in table.items():

@@ -1,0 +1,735 @@
+# ======================================================================
+# design_point.py  LNA design point at every locked corner
+# ======================================================================
+
+import argparse
+import json
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+from russet import tech
+from russet.analysis import AnalysisError, amplifier, devices, winding
+from russet.analysis.network import real
+
+DESIGN_FILE = devices.DESIGN_FILE
+LIMITS_FILE = devices.LIMITS_FILE
+FIXTURE     = devices.FIXTURE
+COMMAND     = "python3 -m russet.analysis.design_point"
+
+BANDS = {"2g4": 2.4e9, "5g2": 5.2e9}
+
+# bond wire and shared rail of every bench
+HARNESS = {"lharness": 1e-9, "rharness": 0.5}
+
+# DR9 asks for the supply divider with a MIM spread of 10 %
+CDEC_SPREAD = 0.9
+
+ELEMENT_KEYS = {
+    "input":  ("lp", "lsec", "k", "c1", "c2", "cg", "cd", "ls"),
+    "load":   ("la", "ca", "ln", "cn", "ct1", "ct2"),
+    "bias":   ("rref", "rm", "cb", "rb"),
+    "supply": ("rsup", "cdec"),
+}
+MIM      = ("c1", "c2", "cg", "cd", "ca", "cn", "ct1", "ct2", "cdec", "cb")
+WINDINGS = ("lp", "lsec", "ls", "la", "ln")
+GEOMETRY = {"layer", "width_um", "spacing_um", "turns", "under", "inner_um"}
+
+# binding rows of every corner; the mismatch twins are judged at tt with the same figures
+ROWS = ("s11_2g4", "s11_5g2", "s21_2g4", "s21_5g2", "nf_2g4", "nf_5g2", "idd",
+        "psr_2g4", "psr_5g2", "psr_100m", "k_min")
+UNITS = {"s11": "dB", "s21": "dB", "nf": "dB", "idd": "mA", "psr": "dB", "k_min": ""}
+
+
+# ----------------------------------------------------------------------
+# Design file and limits
+# ----------------------------------------------------------------------
+
+def _toml(path, what):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise AnalysisError(f"{what} {path} not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise AnalysisError(f"{what} {path}: {error}") from None
+
+
+def check_windings(table):
+    """Winding geometry: layer, width, spacing and turns of each spiral, or the winding it lies under."""
+    if not isinstance(table, dict):
+        raise AnalysisError("[windings] must be a table")
+    unknown = set(table) - set(WINDINGS)
+    if unknown:
+        raise AnalysisError(f"[windings]: unknown winding {sorted(unknown)[0]!r}")
+    checked = {}
+    for name in WINDINGS:
+        if name not in table:
+            raise AnalysisError(f"[windings] {name} is missing")
+        entry = table[name]
+        if not isinstance(entry, dict):
+            raise AnalysisError(f"[windings] {name} must be a table")
+        extra = set(entry) - GEOMETRY
+        if extra:
+            raise AnalysisError(f"[windings] {name}: unknown key {sorted(extra)[0]!r}")
+        needed = ("layer", "spacing_um", "turns") + (() if "under" in entry else ("width_um",))
+        for key in needed:
+            if key not in entry:
+                raise AnalysisError(f"[windings] {name}: {key} is missing")
+        if "under" in entry and "width_um" in entry:
+            raise AnalysisError(f"[windings] {name}: a stacked winding takes its width from its footprint, "
+                                "so width_um must be left out")
+        if "under" in entry and "inner_um" in entry:
+            raise AnalysisError(f"[windings] {name}: a stacked winding takes its inner diameter from its width")
+        if "under" in entry and entry["under"] not in WINDINGS:
+            raise AnalysisError(f"[windings] {name}: under={entry['under']!r} is not a winding")
+        if entry.get("under") == name:
+            raise AnalysisError(f"[windings] {name} can't lie under itself")
+        turns = entry["turns"]
+        if isinstance(turns, bool) or not isinstance(turns, int) or turns < 1:
+            raise AnalysisError(f"[windings] {name}: turns={turns!r} must be a whole number of at least 1")
+        checked[name] = dict(entry)
+        checked[name]["spacing_um"] = real(f"[windings] {name} spacing_um", entry["spacing_um"], above=0.0)
+        for key in ("width_um", "inner_um"):
+            if key in entry:
+                checked[name][key] = real(f"[windings] {name} {key}", entry[key], above=0.0)
+    for name, entry in checked.items():
+        if "under" in entry and "under" in checked[entry["under"]]:
+            raise AnalysisError(f"[windings] {name} lies under {entry['under']}, which is stacked itself")
+    return checked
+
+
+def read_design(path=DESIGN_FILE):
+    """Every design value of the LNA: element values in SI units, device sizes and winding geometry."""
+    design = _toml(path, "design file")
+    values = dict(devices.read_design(path))
+    for table, keys in ELEMENT_KEYS.items():
+        if table not in design:
+            raise AnalysisError(f"design file {path} has no [{table}] table")
+        for key in keys:
+            if key not in design[table]:
+                raise AnalysisError(f"design file {path}: [{table}] {key} is missing")
+            if key in ("cd", "c2", "rsup"):
+                values[key] = real(f"design {key}", design[table][key], at_least=0.0)
+            else:
+                values[key] = real(f"design {key}", design[table][key], above=0.0)
+    if not values["k"] < 1:
+        raise AnalysisError(f"design k={values['k']:g} must be below 1")
+    if "windings" not in design:
+        raise AnalysisError(f"design file {path} has no [windings] table")
+    values["windings"] = check_windings(design["windings"])
+    return values
+
+
+@dataclass(frozen=True)
+class Limit:
+    name:  str
+    bound: float
+    upper: bool
+    unit:  str
+
+    def margin(self, value):
+        """Distance inside the limit, negative outside it."""
+        return self.bound - value if self.upper else value - self.bound
+
+    def met(self, value):
+        return self.margin(value) >= 0
+
+
+def limits(path=LIMITS_FILE):
+    """Binding rows judged at every corner, by name."""
+    table = _toml(path, "limits file")
+    found = {}
+    for spec in table.get("spec", []):
+        if spec.get("stretch") or "samples" in spec or spec.get("name") not in ROWS:
+            continue
+        if ("max" in spec) == ("min" in spec):
+            raise AnalysisError(f"limits: row {spec['name']} must hold exactly one of min and max")
+        bound = real(f"limit {spec['name']}", spec.get("max", spec.get("min")))
+        found[spec["name"]] = Limit(spec["name"], bound, "max" in spec, spec.get("unit", ""))
+    missing = [name for name in ROWS if name not in found]
+    if missing:
+        raise AnalysisError(f"limits file {path} lacks the row {missing[0]}")
+    return found
+
+
+# ----------------------------------------------------------------------
+# Windings
+# ----------------------------------------------------------------------
+
+def stacked(target_h, layer, spacing_um, turns, outer_um, technology=None):
+    """Winding of the given turns on layer with the outer diameter of the winding above, width solved for target_h.
+
+    At a fixed outer diameter a wider turn pulls the mean diameter in, so the
+    inductance falls as the width grows.
+    """
+    technology = technology or tech.load()
+    target = real("target_h", target_h, above=0.0)
+    limits_um = winding._rule_limits(layer, technology)
+    least, most = limits_um["width"][0], limits_um["slit"][0]
+
+    def build(width):
+        inner = outer_um - 2 * turns * width - 2 * (turns - 1) * spacing_um
+        return winding.spiral(layer, width, spacing_um, round(inner, 6), turns, technology=technology)
+
+    def fits(width):
+        inner = outer_um - 2 * turns * width - 2 * (turns - 1) * spacing_um
+        return inner >= winding.minimum_inner_diameter(width, spacing_um, turns) - 1e-9
+
+    if not fits(least):
+        raise winding.UnreachableError(f"{turns} turns at s={spacing_um:g} um don't fit inside {outer_um:g} um "
+                                       f"on {layer}")
+    widest = most
+    while not fits(widest):
+        widest -= winding.DRAWN_STEP_UM
+    if target > winding.inductance(build(least)):
+        raise winding.UnreachableError(f"{target * 1e9:g} nH is above the {winding.inductance(build(least)) * 1e9:.3g}"
+                                       f" nH of {turns} turns of {least:g} um inside {outer_um:g} um on {layer}")
+    if target < winding.inductance(build(widest)):
+        raise winding.UnreachableError(f"{target * 1e9:g} nH is below the {winding.inductance(build(widest)) * 1e9:.3g}"
+                                       f" nH of {turns} turns of {widest:g} um inside {outer_um:g} um on {layer}")
+    low, high = least, widest
+    while high - low > 1e-6:
+        middle = (low + high) / 2
+        if winding.inductance(build(middle)) > target:
+            low = middle
+        else:
+            high = middle
+    width = round(round(low / winding.DRAWN_STEP_UM) * winding.DRAWN_STEP_UM, 6)
+    return build(min(max(width, least), widest))
+
+
+def spirals(design, technology=None):
+    """Spiral of every winding, its inner diameter (or, stacked, its width) solved for the design's inductance.
+
+    A winding whose inner diameter is given is drawn as given, and its inductance
+    follows from the geometry instead of the design value.
+    """
+    technology = technology or tech.load()
+    geometry = design["windings"]
+    found = {}
+    order = sorted(WINDINGS, key=lambda name: "under" in geometry[name])
+    for name in order:
+        entry = geometry[name]
+        if "inner_um" in entry:
+            found[name] = winding.spiral(entry["layer"], entry["width_um"], entry["spacing_um"], entry["inner_um"],
+                                         entry["turns"], technology=technology)
+        elif "under" in entry:
+            found[name] = stacked(design[name], entry["layer"], entry["spacing_um"], entry["turns"],
+                                  found[entry["under"]].outer_um, technology)
+        else:
+            found[name] = winding.solve(design[name], entry["layer"], entry["width_um"], entry["spacing_um"],
+                                        entry["turns"], technology=technology).spiral
+    return found
+
+
+def shunt_capacitance(item, technology=None):
+    """Capacitance (F) of a winding to the substrate, its drawn area over the oxide below (Yue and Wong)."""
+    technology = technology or tech.load()
+    height_um, permittivity = technology.stack.below(item.layer)
+    area = item.length_um * item.width_um * 1e-12
+    return 8.8541878128e-12 * permittivity * area / (height_um * 1e-6)
+
+
+# ----------------------------------------------------------------------
+# One corner
+# ----------------------------------------------------------------------
+
+@dataclass
+class Corner:
+    name:        str
+    figures:     dict
+    breakdown:   dict = field(default_factory=dict)
+    extras:      dict = field(default_factory=dict)
+
+
+def _device_values(entry):
+    table = {}
+    for name in ("m1", "m2", "m3"):
+        keys = amplifier.DIODE if name == "m3" else amplifier.DEVICES
+        table[name] = {key: entry[name][key] for key in keys}
+    return table
+
+
+class Model:
+    """The LNA's hand model at one locked corner, with frequency-dependent winding loss."""
+
+    def __init__(self, design, fixture, corner_name, limits_path=LIMITS_FILE, technology=None):
+        self.technology = technology or tech.load()
+        self.design = design
+        self.corner = devices.locked_corner(corner_name, limits_path)
+        if corner_name not in fixture["values"]:
+            raise AnalysisError(f"fixture has no corner {corner_name!r}")
+        self.entry = fixture["values"][corner_name]
+        self.hand = devices.hand_corner(fixture, corner_name, limits_path)
+        self.factor = devices.cap_factor(self.corner.cap)
+        self.spirals = spirals(design, self.technology)
+        self.shunt = {name: shunt_capacitance(item, self.technology) for name, item in self.spirals.items()}
+        self.gamma = {name: self.entry[name]["gamma"] for name in ("m1", "m2", "m3")}
+
+        # each winding's shunt is split half to each end; ends at VSS or VDDI fall away
+        self.devices = _device_values(self.entry)
+        self.devices["m1"]["csb"] += self.shunt["ls"] / 2
+        self.devices["m2"]["cdb"] += (self.shunt["la"] + self.shunt["ln"]) / 2
+
+    def elements(self, frequency, cdec_scale=1.0):
+        design, factor = self.design, self.factor
+        values = {key: design[key] * factor for key in MIM if key != "cb"}
+        values["cdec"] *= cdec_scale
+        values.update({name: winding.inductance(item) for name, item in self.spirals.items()})
+        values.update({f"r{name}": winding.resistance(item, frequency, self.corner.temperature)
+                       for name, item in self.spirals.items()})
+        values["k"] = design["k"]
+        values["c1"] += self.shunt["lp"] / 2
+        values["c2"] += self.shunt["lsec"] / 2
+        values["cn"] += self.shunt["ln"] / 2
+        values.update(rb=self.entry["rb"], rref=self.entry["rref"], rm=self.entry["rm"], cb=self.hand["cb"],
+                      rsup=design["rsup"], **HARNESS)
+        return values
+
+    def band(self, frequency):
+        return amplifier.analyse(frequency, self.elements(frequency), self.devices,
+                                 self.corner.temperature, self.gamma)
+
+    def two_port(self, points):
+        rows = [amplifier.two_port(point, self.elements(point), self.devices) for point in points]
+        return amplifier.TwoPort(numpy.asarray(points),
+                                 *(numpy.array([getattr(row, key) for row in rows])
+                                   for key in ("s11", "s21", "s12", "s22")))
+
+    def stability(self):
+        sweep = amplifier.sweep_points()
+        response = self.two_port(sweep)
+        k_min, k_frequency = amplifier.lowest(sweep, response.k, "K")
+        mu_min, mu_frequency = amplifier.lowest(sweep, response.mu, "mu")
+        return amplifier.Stability(k_min, k_frequency, mu_min, mu_frequency, response)
+
+    def rejection(self):
+        s21, gain = {}, {}
+        for name, point in amplifier.REJECTION_POINTS.items():
+            elements = self.elements(point)
+            s21[name] = float(amplifier.two_port(point, elements, self.devices).s21_db)
+            gain[name] = float(amplifier.supply(point, elements, self.devices).gain_db)
+        return amplifier.rejection(s21, gain)
+
+    def evaluate(self, full=True):
+        """Figures of every binding row, and with full the breakdown and the supply and bias notes."""
+        figures = {}
+        breakdown = {}
+        for name, point in BANDS.items():
+            result = self.band(point)
+            figures[f"s11_{name}"] = float(result.s11_db)
+            figures[f"s21_{name}"] = float(result.s21_db)
+            figures[f"nf_{name}"] = float(result.nf_db)
+            breakdown[name] = {source: float(value) for source, value in result.noise.items()}
+        figures["idd"] = self.hand["worst_current"] * 1e3
+        if not full:
+            return Corner(self.corner.name, figures, breakdown)
+
+        psr = self.rejection()
+        for name in ("2g4", "5g2", "100m"):
+            figures[f"psr_{name}"] = psr[f"psr_{name}_db"]
+        stable = self.stability()
+        figures["k_min"] = stable.k_min
+
+        elements = self.elements(BANDS["2g4"])
+        divider = amplifier.supply_divider(BANDS["2g4"], elements, self.devices, CDEC_SPREAD)
+        decoupled = elements["cdec"] > 0
+        extras = {
+            "k_min_frequency":   stable.k_min_frequency,
+            "mu_min":            stable.mu_min,
+            "idd_nominal":       self.hand["supply_current"] * 1e3,
+            "idd_spice":         self.entry["supply_current"] * 1e3,
+            "resonance":         amplifier.harness_resonance(elements) if decoupled else None,
+            "resonance_spread":  amplifier.harness_resonance(elements, CDEC_SPREAD) if decoupled else None,
+            "divider_spread":    float(abs(divider)),
+            "filter_corner":     self.hand["filter_corner"],
+            "psr_100m_band":     psr["psr_100m_band"],
+            "psr_100m_samefreq": psr["psr_100m_samefreq_db"],
+        }
+        return Corner(self.corner.name, figures, breakdown, extras)
+
+
+# ----------------------------------------------------------------------
+# Every corner
+# ----------------------------------------------------------------------
+
+def evaluate(design, fixture, limits_path=LIMITS_FILE, full=True, technology=None):
+    table = devices.corners(limits_path)
+    return {name: Model(design, fixture, name, limits_path, technology).evaluate(full) for name in table}
+
+
+def margins(results, rows):
+    """Worst margin of each row over the corners as (margin, corner); a tie keeps the first corner."""
+    if not results:
+        raise AnalysisError("no corner results")
+    worst = {}
+    for name, limit in rows.items():
+        candidates = []
+        for corner, result in results.items():
+            if name not in result.figures:
+                continue
+            value = real(f"{name} at {corner}", result.figures[name])
+            candidates.append((limit.margin(value), corner))
+        if not candidates:
+            continue
+        worst[name] = min(candidates, key=lambda candidate: candidate[0])
+    return worst
+
+
+def misses(results, rows):
+    """(row, corner, figure) of every row that a corner misses."""
+    found = []
+    for corner, result in results.items():
+        for name, limit in rows.items():
+            if name in result.figures and not limit.met(result.figures[name]):
+                found.append((name, corner, result.figures[name]))
+    return found
+
+
+# ----------------------------------------------------------------------
+# Joint search
+# ----------------------------------------------------------------------
+
+# searched values and their ranges (architecture section 1.1 where it gives one)
+SEARCH = {
+    "lp":   (1.5e-9, 5e-9),
+    "lsec": (2e-9, 10e-9),
+    "k":    (0.70, 0.85),
+    "c1":   (0.2e-12, 1.2e-12),
+    "c2":   (0.01e-12, 0.4e-12),
+    "cd":   (0.01e-12, 0.4e-12),
+    "ls":   (0.5e-9, 2.5e-9),
+    "la":   (1e-9, 6e-9),
+    "ca":   (0.1e-12, 1.0e-12),
+    "ln":   (1e-9, 8e-9),
+    "cn":   (0.35e-12, 0.4e-12),
+    "ct1":  (0.1e-12, 1.5e-12),
+    "ct2":  (0.01e-12, 1.5e-12),
+    "lp_width_um": (6.0, 29.5),
+    "ls_width_um": (6.0, 29.5),
+    "la_width_um": (6.0, 29.5),
+    "ln_width_um": (6.0, 29.5),
+}
+SEARCH_ROWS = ("s11_2g4", "s11_5g2", "s21_2g4", "s21_5g2", "nf_2g4", "nf_5g2", "psr_2g4", "psr_5g2")
+UNREACHABLE_COST = 100.0
+
+INERTIA = 0.72
+PULL    = 1.49
+STEP    = 0.2
+
+
+def apply(design, point):
+    """Copy of the design with searched values set; widths go into the winding table."""
+    changed = dict(design)
+    changed["windings"] = {name: dict(entry) for name, entry in design["windings"].items()}
+    for key, value in point.items():
+        if key not in SEARCH:
+            raise AnalysisError(f"unknown search value {key!r}")
+        if key.endswith("_width_um"):
+            name = key.removesuffix("_width_um")
+            if "under" in changed["windings"][name]:
+                raise AnalysisError(f"{name} is stacked, so its width is not searched")
+            changed["windings"][name]["width_um"] = round(float(value), 2)
+        else:
+            changed[key] = float(value)
+    return changed
+
+
+def quick(design, fixture, limits_path=LIMITS_FILE, technology=None):
+    """Band and supply-rejection figures at every corner, without the stability sweep."""
+    results = {}
+    for name in devices.corners(limits_path):
+        model = Model(design, fixture, name, limits_path, technology)
+        result = model.evaluate(full=False)
+        psr = model.rejection()
+        for band in ("2g4", "5g2", "100m"):
+            result.figures[f"psr_{band}"] = psr[f"psr_{band}_db"]
+        results[name] = result
+    return results
+
+
+def search_cost(design, fixture, rows, limits_path=LIMITS_FILE):
+    """Least margin over the searched rows and corners, negated so that lower is better."""
+    try:
+        results = quick(design, fixture, limits_path)
+    except winding.UnreachableError:
+        return UNREACHABLE_COST
+    worst = margins(results, {name: rows[name] for name in SEARCH_ROWS})
+    return -min(margin for margin, _ in worst.values())
+
+
+_WORKER = {}
+
+
+def _worker_start(design, fixture, rows, limits_path):
+    _WORKER.update(design=design, fixture=fixture, rows=rows, limits_path=limits_path)
+
+
+def _worker_cost(point):
+    return search_cost(apply(_WORKER["design"], point), _WORKER["fixture"], _WORKER["rows"],
+                       _WORKER["limits_path"])
+
+
+def search(design, fixture, swarm_size, iterations, seed, jobs=1, limits_path=LIMITS_FILE):
+    """Particle swarm over SEARCH in log space from the design, for exactly swarm_size * iterations evaluations.
+
+    Returns (best point, its cost, the start's cost). Particle 0 starts at the design.
+    """
+    from concurrent.futures import ProcessPoolExecutor
+
+    rows = limits(limits_path)
+    names = list(SEARCH)
+    lows = numpy.log([SEARCH[name][0] for name in names])
+    spans = numpy.log([SEARCH[name][1] for name in names]) - lows
+
+    def start_value(name):
+        if name.endswith("_width_um"):
+            return design["windings"][name.removesuffix("_width_um")]["width_um"]
+        return design[name]
+
+    start = (numpy.log([start_value(name) for name in names]) - lows) / spans
+    if numpy.any(start < 0) or numpy.any(start > 1):
+        outside = [name for name, value in zip(names, start) if not 0 <= value <= 1]
+        raise AnalysisError(f"the design lies outside the search ranges in {', '.join(outside)}")
+
+    def points(positions):
+        return [dict(zip(names, (float(value) for value in numpy.exp(lows + row * spans)))) for row in positions]
+
+    generator = numpy.random.default_rng(seed)
+    position = generator.random((swarm_size, len(names)))
+    position[0] = start
+    velocity = generator.uniform(-0.1, 0.1, position.shape)
+    with ProcessPoolExecutor(jobs, initializer=_worker_start,
+                             initargs=(design, fixture, rows, str(limits_path))) as pool:
+        def costs(positions):
+            return numpy.array(list(pool.map(_worker_cost, points(positions))))
+
+        cost = costs(position)
+        start_cost = float(cost[0])
+        best_position, best_cost = position.copy(), cost.copy()
+        leader = int(numpy.argmin(best_cost))
+        for _ in range(iterations - 1):
+            pull_own, pull_leader = generator.random((2, *position.shape))
+            velocity = (INERTIA * velocity + PULL * pull_own * (best_position - position)
+                        + PULL * pull_leader * (best_position[leader] - position))
+            velocity = numpy.clip(velocity, -STEP, STEP)
+            position = numpy.clip(position + velocity, 0, 1)
+            cost = costs(position)
+            better = cost < best_cost
+            best_position[better] = position[better]
+            best_cost[better] = cost[better]
+            leader = int(numpy.argmin(best_cost))
+            print(f"search: best least margin {-best_cost[leader]:.3f} dB", file=sys.stderr, flush=True)
+    return points(best_position[leader:leader + 1])[0], float(best_cost[leader]), start_cost
+
+
+# ----------------------------------------------------------------------
+# Specification faults
+# ----------------------------------------------------------------------
+
+FAULT_FIXTURE   = devices.ROOT / "tests/fixtures/device_values_half_input_width.json"
+FAULT_GENERATOR = ("python3 -m russet.analysis.design_point --write-fault-devices "
+                   "tests/fixtures/device_values_half_input_width.json")
+
+
+def half_input_width(design):
+    """M1 finger width halved; M3 shares the finger width, so the mirror ratio and current hold."""
+    changed = dict(design, windings=design["windings"])
+    changed["m1_finger_width_um"] = design["m1_finger_width_um"] / 2
+    return changed
+
+
+def short_degeneration_turn(design, technology=None):
+    """LS drawn with one turn fewer at the same width, spacing and inner diameter."""
+    item = spirals(design, technology)["ls"]
+    if item.turns < 2:
+        raise AnalysisError("LS has one turn, so it can't lose one")
+    changed = dict(design)
+    changed["windings"] = dict(design["windings"])
+    changed["windings"]["ls"] = dict(design["windings"]["ls"], width_um=item.width_um,
+                                     inner_um=item.inner_um, turns=item.turns - 1)
+    return changed
+
+
+def decap_removed(design):
+    return dict(design, cdec=0.0)
+
+
+# fault name, design change, and whether it needs the device values of its own fixture
+FAULTS = {
+    "half_input_width":        (half_input_width, True),
+    "short_degeneration_turn": (short_degeneration_turn, False),
+    "decap_removed_psr":       (decap_removed, False),
+}
+
+
+def fault_devices(design, limits_path=LIMITS_FILE):
+    return devices.generate_values(half_input_width(design), limits_path, FAULT_GENERATOR)
+
+
+def fault_stale(fixture, design, limits_path=LIMITS_FILE):
+    """Differences between a fault fixture's header and the fault's bias-path values now."""
+    fresh = devices.header(devices.check_design(half_input_width(design)), devices.corners(limits_path))
+    return [f"{section}: fixture {fixture.get(section)!r}, now {fresh[section]!r}"
+            for section in ("design", "resistors", "corners") if fixture.get(section) != fresh[section]]
+
+
+def predict_faults(design, fixture, fault_fixture, nominal=None, limits_path=LIMITS_FILE, technology=None):
+    """Figures of every fault at every corner, with the nominal ones, as {fault: {corner: Corner}}."""
+    nominal = nominal or evaluate(design, fixture, limits_path, technology=technology)
+    predicted = {}
+    for name, (change, own_devices) in FAULTS.items():
+        if name == "short_degeneration_turn":
+            changed = change(design, technology)
+        else:
+            changed = change(design)
+        predicted[name] = evaluate(changed, fault_fixture if own_devices else fixture, limits_path,
+                                   technology=technology)
+    return nominal, predicted
+
+
+def fault_table(nominal, faulty, rows):
+    """Per row, the corner of the faulty run's least margin: (corner, faulty figure, nominal figure, met)."""
+    table = {}
+    worst = margins(faulty, rows)
+    for name, (margin, corner) in worst.items():
+        table[name] = (corner, faulty[corner].figures[name], nominal[corner].figures[name], margin >= 0)
+    return table
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def _format(value, digits=2):
+    return "-" if value is None else f"{value:.{digits}f}"
+
+
+def report(design, fixture, fault_fixture=None, limits_path=LIMITS_FILE, technology=None):
+    technology = technology or tech.load()
+    rows = limits(limits_path)
+    results = evaluate(design, fixture, limits_path, technology=technology)
+    names = list(results)
+    lines = [f"# {COMMAND}", f"# device values from {fixture['generator']}", ""]
+
+    # windings
+    lines.append("windings at 5.2 GHz (R at 27 C / 125 C, shunt to substrate)")
+    lines.append(f"{'name':<5} {'layer':<10} {'turns':>5} {'w um':>6} {'s um':>5} {'d um':>7} {'outer':>6} "
+                 f"{'L nH':>6} {'R 27':>6} {'R 125':>6} {'ohm/nH':>6} {'C fF':>6}")
+    for name, item in spirals(design, technology).items():
+        inductance = winding.inductance(item)
+        cold = winding.resistance(item, BANDS["5g2"], 27.0)
+        hot = winding.resistance(item, BANDS["5g2"], 125.0)
+        lines.append(f"{name:<5} {item.layer:<10} {item.turns:>5} {item.width_um:>6.2f} {item.spacing_um:>5.2f} "
+                     f"{item.inner_um:>7.2f} {item.outer_um:>6.1f} {inductance * 1e9:>6.3f} {cold:>6.2f} "
+                     f"{hot:>6.2f} {hot / (inductance * 1e9):>6.2f} "
+                     f"{shunt_capacitance(item, technology) * 1e15:>6.1f}")
+
+    # figures per corner
+    lines.append("")
+    lines.append("binding rows per corner, and the margin at the worst corner")
+    lines.append(f"{'row':<10} {'limit':>7} " + " ".join(f"{name:>11}" for name in names) + f" {'margin':>7} worst")
+    worst = margins(results, rows)
+    for name, limit in rows.items():
+        bound = ("<= " if limit.upper else ">= ") + f"{limit.bound:g}"
+        margin, corner = worst[name]
+        lines.append(f"{name:<10} {bound:>7} " + " ".join(f"{results[c].figures[name]:>11.2f}" for c in names)
+                     + f" {margin:>7.2f} {corner}")
+
+    # noise breakdown
+    lines.append("")
+    lines.append("noise factor added by each source at ss_wcs_125 (F - 1 = sum)")
+    breakdown = results["ss_wcs_125"].breakdown
+    sources = [source for source in breakdown["2g4"] if max(breakdown[band][source] for band in BANDS) >= 1e-4]
+    lines.append(f"{'band':<5} " + " ".join(f"{source:>8}" for source in sources) + f" {'NF dB':>6}")
+    for band in BANDS:
+        lines.append(f"{band:<5} " + " ".join(f"{breakdown[band][source]:>8.3f}" for source in sources)
+                     + f" {results['ss_wcs_125'].figures['nf_' + band]:>6.2f}")
+
+    # supply, bias and stability
+    lines.append("")
+    lines.append("supply, bias filter and stability per corner")
+    lines.append(f"{'corner':<11} {'Idd':>6} {'Idd+mm':>6} {'spice':>6} {'fres':>6} {'fres.9':>6} "
+                 f"{'|div|.9':>7} {'filter':>6} {'K at':>6} {'mu_min':>6}")
+    lines.append(f"{'':<11} {'mA':>6} {'mA':>6} {'mA':>6} {'GHz':>6} {'GHz':>6} {'':>7} {'MHz':>6} "
+                 f"{'GHz':>6} {'':>6}")
+    for name in names:
+        extra = results[name].extras
+        resonance = None if extra["resonance"] is None else extra["resonance"] / 1e9
+        spread = None if extra["resonance_spread"] is None else extra["resonance_spread"] / 1e9
+        lines.append(f"{name:<11} {extra['idd_nominal']:>6.2f} {results[name].figures['idd']:>6.2f} "
+                     f"{extra['idd_spice']:>6.2f} {_format(resonance):>6} {_format(spread):>6} "
+                     f"{extra['divider_spread']:>7.3f} {extra['filter_corner'] / 1e6:>6.2f} "
+                     f"{extra['k_min_frequency'] / 1e9:>6.2f} {extra['mu_min']:>6.3f}")
+
+    # faults
+    if fault_fixture is not None:
+        nominal, predicted = predict_faults(design, fixture, fault_fixture, results, limits_path, technology)
+        for fault, faulty in predicted.items():
+            lines.append("")
+            lines.append(f"fault {fault}: figure at the corner of least margin, against the design point there")
+            lines.append(f"{'row':<10} {'corner':<11} {'fault':>8} {'design':>8} {'change':>8}  verdict")
+            for name, (corner, value, base, met) in fault_table(nominal, faulty, rows).items():
+                lines.append(f"{name:<10} {corner:<11} {value:>8.2f} {base:>8.2f} {value - base:>+8.2f}  "
+                             f"{'met' if met else 'MISSED'}")
+
+    left = misses(results, rows)
+    lines.append("")
+    lines.append("every binding row met at every corner" if not left else
+                 "missed: " + ", ".join(f"{name} at {corner} ({value:.2f})" for name, corner, value in left))
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Design point of the LNA at every locked corner.")
+    parser.add_argument("--design", default=str(DESIGN_FILE))
+    parser.add_argument("--limits", default=str(LIMITS_FILE))
+    parser.add_argument("--fixture", default=str(FIXTURE))
+    parser.add_argument("--fault-fixture", default=str(FAULT_FIXTURE))
+    action = parser.add_mutually_exclusive_group()
+    action.add_argument("--write-fault-devices", metavar="FIXTURE",
+                        help="run the bias path of the half-width fault at every corner and write its fixture")
+    action.add_argument("--search", nargs=3, type=int, metavar=("SWARM", "ITERATIONS", "SEED"),
+                        help="particle swarm from the design, printing the best values found")
+    parser.add_argument("--jobs", type=int, default=1, help="worker processes of the search")
+    arguments = parser.parse_args(argv)
+    try:
+        design = read_design(arguments.design)
+        if arguments.write_fault_devices:
+            fixture = fault_devices(design, arguments.limits)
+            Path(arguments.write_fault_devices).write_text(json.dumps(fixture, indent=1) + "\n")
+            return 0
+        fixture = devices.load_fixture(arguments.fixture)
+        stale = devices.stale(fixture, arguments.design, arguments.limits)
+        if stale:
+            raise AnalysisError(f"device fixture is stale ({stale[0]}); regenerate with {devices.GENERATOR}")
+        if arguments.search:
+            swarm, iterations, seed = arguments.search
+            best, cost, start = search(design, fixture, swarm, iterations, seed, arguments.jobs, arguments.limits)
+            print(f"# least margin {-start:.3f} dB at the start, {-cost:.3f} dB after {swarm * iterations} "
+                  f"evaluations (seed {seed})")
+            for key, value in best.items():
+                print(f"{key:<12} = {value:.4g}")
+            return 0
+        fault_fixture = devices.load_fixture(arguments.fault_fixture)
+        stale = fault_stale(fault_fixture, design, arguments.limits)
+        if stale:
+            raise AnalysisError(f"fault fixture is stale ({stale[0]}); regenerate with {FAULT_GENERATOR}")
+        text = report(design, fixture, fault_fixture, arguments.limits)
+        print(text)
+        return 1 if "missed:" in text.splitlines()[-1] else 0
+    except AnalysisError as error:
+        print(f"design_point: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

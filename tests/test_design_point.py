@@ -1,0 +1,269 @@
+# ======================================================================
+# test_design_point.py  Design point of the LNA at every corner
+# ======================================================================
+
+import math
+
+import pytest
+
+from russet import tech
+from russet.analysis import AnalysisError, devices, winding
+from russet.analysis import design_point as point
+
+
+@pytest.fixture(scope="module")
+def design():
+    return point.read_design()
+
+
+@pytest.fixture(scope="module")
+def fixture():
+    return devices.load_fixture()
+
+
+@pytest.fixture(scope="module")
+def rows():
+    return point.limits()
+
+
+@pytest.fixture(scope="module")
+def results(design, fixture):
+    return point.evaluate(design, fixture)
+
+
+def _corner(name, **figures):
+    return point.Corner(name, figures)
+
+
+# ----------------------------------------------------------------------
+# Committed design point
+# ----------------------------------------------------------------------
+
+def test_fixtures_match_the_design(design, fixture):
+    assert devices.stale(fixture) == []
+    assert point.fault_stale(devices.load_fixture(point.FAULT_FIXTURE), design) == []
+
+
+def test_committed_point_meets_every_binding_row_at_every_corner(results, rows):
+    assert set(results) == set(devices.corners())
+    assert point.misses(results, rows) == []
+
+
+@pytest.mark.parametrize("name", point.ROWS)
+def test_a_limit_just_past_the_worst_figure_is_missed(results, rows, name):
+    limit = rows[name]
+    margin, corner = point.margins(results, rows)[name]
+    figure = results[corner].figures[name]
+    step = 0.01 if limit.upper else -0.01
+    inside = {name: point.Limit(name, figure + step, limit.upper, limit.unit)}
+    outside = {name: point.Limit(name, figure - step, limit.upper, limit.unit)}
+    assert point.misses(results, inside) == []
+    missed = [(row, where) for row, where, _ in point.misses(results, outside)]
+    assert (name, corner) in missed and {row for row, _ in missed} == {name}
+
+
+def test_every_row_has_a_figure_at_every_corner(results):
+    for result in results.values():
+        assert set(point.ROWS) <= set(result.figures)
+        assert all(math.isfinite(value) for value in result.figures.values())
+
+
+def test_mim_values_follow_the_cap_corner(design, fixture):
+    model = point.Model(design, fixture, "ss_wcs_125")
+    elements = model.elements(5.2e9)
+    factor = devices.cap_factor("cap_wcs")
+    assert factor > 1
+    assert elements["ct1"] == pytest.approx(design["ct1"] * factor)
+    assert elements["c1"] == pytest.approx(design["c1"] * factor + model.shunt["lp"] / 2)
+    assert elements["rb"] == pytest.approx(fixture["values"]["ss_wcs_125"]["rb"])
+
+
+def test_winding_loss_follows_the_corner_temperature(design, fixture):
+    cold = point.Model(design, fixture, "ss_wcs_m40").elements(5.2e9)
+    hot = point.Model(design, fixture, "ss_wcs_125").elements(5.2e9)
+    tc1 = tech.load().conductor("TopMetal2").tc1_per_k
+    assert hot["rls"] / cold["rls"] == pytest.approx((1 + tc1 * 98) / (1 + tc1 * -67), rel=1e-9)
+
+
+# ----------------------------------------------------------------------
+# Worst corner
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_margins_pick_the_worst_corner_in_both_orders(order):
+    rows = {"s11_2g4": point.Limit("s11_2g4", -10, True, "dB"),
+            "s21_2g4": point.Limit("s21_2g4", 6, False, "dB")}
+    figures = {"a": {"s11_2g4": -12.0, "s21_2g4": 9.0}, "b": {"s11_2g4": -15.0, "s21_2g4": 7.0}}
+    results = {name: _corner(name, **figures[name]) for name in order}
+    worst = point.margins(results, rows)
+    assert worst["s11_2g4"] == (pytest.approx(2.0), "a")
+    assert worst["s21_2g4"] == (pytest.approx(1.0), "b")
+
+
+def test_margins_refuse_an_empty_result_and_a_garbled_figure():
+    rows = {"idd": point.Limit("idd", 8, True, "mA")}
+    with pytest.raises(AnalysisError):
+        point.margins({}, rows)
+    with pytest.raises(AnalysisError):
+        point.margins({"tt": _corner("tt", idd="eight")}, rows)
+
+
+def test_a_limit_is_met_on_it_and_missed_just_past_it():
+    upper = point.Limit("nf_2g4", 5, True, "dB")
+    lower = point.Limit("k_min", 1.001, False, "")
+    assert upper.met(5.0) and not upper.met(5.001)
+    assert lower.met(1.001) and not lower.met(1.0009)
+
+
+# ----------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------
+
+def test_limits_refuse_a_missing_row_and_a_garbled_file(tmp_path):
+    text = devices.LIMITS_FILE.read_text()
+    missing = tmp_path / "missing.toml"
+    missing.write_text(text.replace('name    = "k_min"\n', 'name    = "k_least"\n', 1))
+    with pytest.raises(AnalysisError, match="k_min"):
+        point.limits(missing)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(text + "\n[[spec\n")
+    with pytest.raises(AnalysisError):
+        point.limits(garbled)
+    with pytest.raises(AnalysisError):
+        point.limits(tmp_path / "absent.toml")
+
+
+def _design_text():
+    return point.DESIGN_FILE.read_text()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[windings]", "[coils]", "windings"),
+    ("ls   = { layer", "lq   = { layer", "lq"),
+    ("turns = 2 }", "turns = 0 }", "turns"),
+    ("turns = 2 }", "turns = 2.5 }", "turns"),
+    ('spacing_um = 2.1, turns = 4, under = "lp"', 'width_um = 9.0, spacing_um = 2.1, turns = 4, under = "lp"',
+     "stacked"),
+    ('under = "lp"', 'under = "lsec"', "itself"),
+    ('under = "lp"', 'under = "lx"', "not a winding"),
+    ("ct1  =", "ct3  =", "ct1"),
+    ("k    = ", "k    = 1.0 #", "below 1"),
+])
+def test_design_refuses_missing_and_garbled_values(tmp_path, old, new, message):
+    text = _design_text()
+    assert old in text
+    path = tmp_path / "lna.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(AnalysisError, match=message):
+        point.read_design(path)
+
+
+def test_design_refuses_a_file_that_is_not_toml(tmp_path):
+    path = tmp_path / "lna.toml"
+    path.write_text(_design_text() + "\nla = = 3\n")
+    with pytest.raises(AnalysisError):
+        point.read_design(path)
+
+
+# ----------------------------------------------------------------------
+# Windings
+# ----------------------------------------------------------------------
+
+def test_stacked_winding_takes_the_outer_diameter_and_the_inductance():
+    top = winding.solve(2e-9, "TopMetal2", 20.0, 2.1, 2).spiral
+    below = point.stacked(8e-9, "TopMetal1", 2.1, 4, top.outer_um)
+    assert below.outer_um == pytest.approx(top.outer_um, abs=0.1)
+    assert winding.inductance(below) == pytest.approx(8e-9, rel=0.01)
+
+
+def test_stacked_winding_just_past_its_reach_is_refused():
+    top = winding.solve(2e-9, "TopMetal2", 20.0, 2.1, 2).spiral
+    least = winding._rule_limits("TopMetal1", tech.load())["width"][0]
+    inner = top.outer_um - 8 * least - 6 * 2.1
+    most = winding.inductance(winding.spiral("TopMetal1", least, 2.1, inner, 4))
+    point.stacked(most * 0.999, "TopMetal1", 2.1, 4, top.outer_um)
+    with pytest.raises(winding.UnreachableError):
+        point.stacked(most * 1.001, "TopMetal1", 2.1, 4, top.outer_um)
+    with pytest.raises(winding.UnreachableError):
+        point.stacked(8e-9, "TopMetal1", 2.1, 12, top.outer_um)
+
+
+def test_shunt_capacitance_against_a_hand_calculation():
+    # oxide below TopMetal2 from the stack file, in series: 11.63 um at a permittivity of 4.177
+    item = winding.spiral("TopMetal2", 10.0, 2.1, 150.0, 2)
+    hand = 8.854e-12 * 4.177 * (item.length_um * 10.0 * 1e-12) / 11.63e-6
+    assert point.shunt_capacitance(item) == pytest.approx(hand, rel=0.002)
+    assert point.shunt_capacitance(item) == pytest.approx(1.45e-13, rel=0.05)
+
+
+# ----------------------------------------------------------------------
+# Faults
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def predicted(design, fixture, results):
+    return point.predict_faults(design, fixture, devices.load_fixture(point.FAULT_FIXTURE), results)[1]
+
+
+def test_half_input_width_lowers_s21_at_2g4_and_breaks_the_match(results, predicted):
+    faulty = predicted["half_input_width"]
+    assert faulty["ss_wcs_125"].figures["s21_2g4"] < results["ss_wcs_125"].figures["s21_2g4"] - 1
+    assert faulty["ff_bcs_m40"].figures["s11_2g4"] > results["ff_bcs_m40"].figures["s11_2g4"] + 5
+
+
+def test_short_degeneration_turn_shortens_ls(design):
+    whole = point.spirals(design)["ls"]
+    short = point.spirals(point.short_degeneration_turn(design))["ls"]
+    assert short.turns == whole.turns - 1
+    assert short.inner_um == whole.inner_um
+    assert winding.inductance(short) < 0.6 * winding.inductance(whole)
+
+
+def test_short_degeneration_turn_moves_s11(results, predicted):
+    faulty = predicted["short_degeneration_turn"]
+    change = max(abs(faulty[name].figures[key] - results[name].figures[key])
+                 for name in results for key in ("s11_2g4", "s11_5g2"))
+    assert change > 3
+
+
+def test_decap_removed_lowers_supply_rejection(results, predicted):
+    faulty = predicted["decap_removed_psr"]
+    assert faulty["tt"].figures["psr_2g4"] < results["tt"].figures["psr_2g4"] - 3
+    assert faulty["tt"].extras["resonance"] is None
+
+
+def test_fault_table_names_the_corner_of_least_margin():
+    rows = {"s21_2g4": point.Limit("s21_2g4", 6, False, "dB")}
+    nominal = {"tt": _corner("tt", s21_2g4=9.0), "ss": _corner("ss", s21_2g4=7.0)}
+    faulty = {"tt": _corner("tt", s21_2g4=5.0), "ss": _corner("ss", s21_2g4=5.5)}
+    assert point.fault_table(nominal, faulty, rows) == {"s21_2g4": ("tt", 5.0, 9.0, False)}
+
+
+# ----------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------
+
+def test_command_prints_the_report_and_passes(capsys):
+    assert point.main([]) == 0
+    text = capsys.readouterr().out
+    assert text.splitlines()[-1] == "every binding row met at every corner"
+    assert "fault half_input_width" in text and "noise factor added" in text
+
+
+def test_command_refuses_a_stale_fixture(tmp_path, capsys):
+    path = tmp_path / "lna.toml"
+    path.write_text(_design_text().replace("rb   = ", "rb   = 1.1e4 #", 1))
+    assert point.main(["--design", str(path)]) == 1
+    assert "stale" in capsys.readouterr().err
+
+
+def test_search_cost_of_an_unreachable_design(design, fixture, rows):
+    changed = point.apply(design, {"ls": 2.5e-9, "ls_width_um": 29.0})
+    changed["windings"]["ls"] = dict(changed["windings"]["ls"], turns=1)
+    assert point.search_cost(changed, fixture, rows) == point.UNREACHABLE_COST
+
+
+def test_search_keeps_the_start_when_nothing_beats_it(design, fixture):
+    best, cost, start = point.search(design, fixture, swarm_size=2, iterations=2, seed=1, jobs=1)
+    assert cost <= start
+    assert set(best) == set(point.SEARCH)

@@ -1,0 +1,428 @@
+<!-- ======================================================================
+     design_point.md  Design point of the dual-band LNA at every corner
+     ====================================================================== -->
+
+# Design point of the dual-band LNA
+
+The element values of the LNA are held in designs/lna.toml, which the later generators, schematics and models read. They were chosen in the hand model before any layout of the LNA is drawn, and in the hand model they meet every binding row of the specification at every locked corner, with at least 1.11 dB of margin on the RF rows and 0.79 mA on the supply current. Every figure of sections 1 to 3, 5.1 and 7 is printed by `python3 -m russet.analysis.design_point`, which evaluates the hand model with the device values of tests/fixtures/device_values.json (written by `python3 -m russet.analysis.devices --write tests/fixtures/device_values.json`) and exits non-zero when a row is missed. The figures are hand-model predictions, and no bench of the specification has run on them yet.
+
+## 1 Element values
+
+The devices and the bias path are listed below. M1 and M2 are sg13_lv_nmos, and M3 is a replica of M1 with the same finger width, so the mirror ratio N is m1_fingers / m3_fingers = 30.
+
+| Element | Value | Notes |
+|---|---|---|
+| M1 | 60 fingers of 4 um, L = 0.13 um (240 um) | input device |
+| M2 | 30 fingers of 4 um, L = 0.13 um (120 um) | cascode, gate at VDDI |
+| M3 | 2 fingers of 4 um, L = 0.13 um, 2 dummies | diode of the 1:30 mirror |
+| RREF | 3.0 kOhm, rppd 2 x 22.945 um | sets the reference current |
+| RM, CB | 20 kOhm (rppd 1 x 77.575 um), 5 pF | bias filter |
+| RB | 10 kOhm, rppd 1 x 38.65 um | VB to the gate of M1 |
+| RSUP, CDEC | 10 ohm, 20 pF | VDD pin to VDDI, VDDI to VSS |
+
+The RF elements are listed below. The capacitors are cap_cmim values at cap_typ, and the inductances are those of the windings in the next table.
+
+| Element | Value | Element | Value |
+|---|---|---|---|
+| LP (primary) | 1.86 nH | LA | 3.38 nH |
+| LSEC (secondary) | 7.63 nH | CA | 0.123 pF |
+| k | 0.729 | LN | 5.24 nH |
+| C1 | 0.786 pF | CN | 0.385 pF |
+| C2 | 0.010 pF | CT1 | 0.417 pF |
+| CG | 10 pF | CT2 | 0.215 pF |
+| CD | 0.0225 pF | LS | 0.793 nH |
+
+C2 and CD ended at or near the lower end of their search ranges. The shunt capacitance of the secondary (107 fF at NS) takes the place of C2, and Cgs of the wider M1 takes the place of most of CD, as the architecture (section 1.1) expects.
+
+Every winding is an octagonal spiral with a spacing of 2.1 um. The inner diameter is solved for the inductance by the estimate of section 6, and the secondary lies under the primary with the same outer diameter, so its width is solved instead. The shunt capacitance is the drawn area of the winding over the oxide below it (section 6.4), and the resistance is the series resistance at 5.2 GHz.
+
+| Winding | Layer | Turns | w (um) | d (um) | Outer (um) | L (nH) | R at 27 / 125 C (ohm) | Ohm per nH at 125 C | Shunt (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| LP   | TopMetal2 | 2 | 24.40 | 223.56 | 325.4 | 1.860 | 2.14 / 2.94  | 1.58 | 141.1 |
+| LSEC | TopMetal1 | 4 | 10.66 | 227.48 | 325.4 | 7.629 | 11.99 / 16.34 | 2.14 | 214.3 |
+| LS   | TopMetal2 | 2 | 10.40 | 95.91  | 141.7 | 0.793 | 2.17 / 2.98  | 3.76 | 26.0 |
+| LA   | TopMetal2 | 3 | 9.50  | 175.43 | 240.8 | 3.380 | 6.26 / 8.59  | 2.54 | 62.5 |
+| LN   | TopMetal2 | 3 | 13.40 | 267.06 | 355.9 | 5.240 | 6.64 / 9.11  | 1.74 | 131.9 |
+
+### 1.1 How the point was found
+
+The bias was set first. The starting values from the hand analysis ran M1 at 3.0 mA, which left S21 at 5.2 GHz near 0 dB at ss_wcs_125 once the winding loss of section 6 was included. The mirror ratio was raised from 10 to 25 and RREF lowered to 2.5 kOhm, so that the supply current came to about 5.2 mA at tt with the reference branch taking 4 % of it, and M2 was narrowed to 120 um to take capacitance off node X.
+
+The RF elements and the widths of LP, LS, LA and LN were then searched together by the particle swarm of `russet.analysis.design_point.search` (the `--search` option of the command), with the device values, the bias, CG, the turn counts and the spacing held fixed in each run. The cost is the least margin over S11, S21, NF and supply rejection at both bands and all five corners, and the search ranges are those of the architecture (section 1.1) where it gives one. Runs 7 to 10 changed the width of M1 at about the same current, with device values from the same bias deck for each width. The runs are listed below, each starting from the best point of the run named.
+
+| Run | M1, RREF | Turns LP / LSEC | Particles x iterations | Seed | Start | Least margin at the start | Least margin found |
+|---|---|---|---|---|---|---|---|
+| 1  | 200 um, 2.5 kOhm | 2 / 4 | 24 x 40 | 1  | hand-analysis values | -5.01 dB | 0.37 dB |
+| 2  | 200 um, 2.5 kOhm | 2 / 4 | 32 x 60 | 2  | run 1 | 0.37 dB | 0.76 dB |
+| 3  | 200 um, 2.5 kOhm | 2 / 3 | 32 x 60 | 3  | hand-analysis values | out of reach | -0.51 dB |
+| 4  | 200 um, 2.5 kOhm | 2 / 4 | 32 x 60 | 4  | run 2 | 0.76 dB | 0.83 dB |
+| 5  | 200 um, 2.5 kOhm | 3 / 5 | 32 x 60 | 5  | run 2 | out of reach | -0.96 dB |
+| 6  | 200 um, 2.5 kOhm | 2 / 4 | 48 x 80 | 6  | run 4 | 0.83 dB | 0.91 dB |
+| 7  | 240 um, 3.0 kOhm | 2 / 4 | 32 x 60 | 7  | run 4 | 0.76 dB | 1.08 dB |
+| 8  | 160 um, 2.0 kOhm | 2 / 4 | 32 x 60 | 8  | run 4 | -2.03 dB | 0.66 dB |
+| 9  | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 9  | run 7 | 1.08 dB | 1.11 dB |
+| 10 | 280 um, 3.5 kOhm | 2 / 4 | 48 x 80 | 10 | run 7 | 0.92 dB | 1.14 dB |
+
+Out of reach means that the starting values gave a winding the geometry can't draw. Run 9 was taken. Run 10 gains 0.03 dB for 0.15 mA more current at ff_bcs_125, where the current has the least margin. The values of run 9 were rounded to three figures (widths to 0.1 um) and written to designs/lna.toml, which left the least margin of the RF rows at 1.11 dB. The turn counts of LS, LA and LN were not searched.
+
+## 2 Predicted performance
+
+The table gives every binding row at every corner, and the margin at the worst corner. The current is the worst case with the 6 % mismatch allowance of section 4.
+
+| Row | Limit | tt | ss_wcs_m40 | ss_wcs_125 | ff_bcs_m40 | ff_bcs_125 | Margin | Worst corner |
+|---|---|---|---|---|---|---|---|---|
+| S11 at 2.4 GHz (dB) | <= -10 | -11.65 | -12.70 | -11.34 | -11.91 | -11.12 | 1.12 | ff_bcs_125 |
+| S11 at 5.2 GHz (dB) | <= -10 | -13.97 | -14.75 | -16.91 | -11.18 | -13.88 | 1.18 | ff_bcs_m40 |
+| S21 at 2.4 GHz (dB) | >= 6 | 11.74 | 9.61 | 7.19 | 16.62 | 12.36 | 1.19 | ss_wcs_125 |
+| S21 at 5.2 GHz (dB) | >= 6 | 11.23 | 11.57 | 8.95 | 12.29 | 9.73 | 2.95 | ss_wcs_125 |
+| NF at 2.4 GHz (dB) | <= 5 | 1.65 | 1.08 | 2.66 | 1.07 | 2.63 | 2.34 | ss_wcs_125 |
+| NF at 5.2 GHz (dB) | <= 5 | 2.44 | 1.77 | 3.89 | 1.61 | 3.52 | 1.11 | ss_wcs_125 |
+| Supply current (mA) | <= 8 | 5.57 | 4.41 | 5.02 | 6.35 | 7.21 | 0.79 | ff_bcs_125 |
+| psr at 2.4 GHz (dB) | >= 20 | 29.58 | 33.11 | 34.23 | 26.89 | 26.84 | 6.84 | ff_bcs_125 |
+| psr at 5.2 GHz (dB) | >= 20 | 25.40 | 26.28 | 25.30 | 24.95 | 24.10 | 4.10 | ff_bcs_125 |
+| psr at 100 MHz (dB) | >= 20 | 49.31 | 46.80 | 44.45 | 51.28 | 48.80 | 24.45 | ss_wcs_125 |
+| k_min | >= 1.001 | 3.21 | 2.98 | 4.69 | 2.45 | 3.77 | 1.45 | ff_bcs_m40 |
+
+S21 is taken between 50 ohm ports, so it includes the capacitive tap CT1 and CT2 and the harness of 1 nH and 0.5 ohm at the VDD pin. S21 at 5.2 GHz at ss_wcs_125 is 8.95 dB. The rows that bind are S11 at both bands at the fast corners against NF at 5.2 GHz and S21 at 2.4 GHz at ss_wcs_125, because gm rises by 42 % from ss_wcs_125 to ff_bcs_m40 and the real part of the input impedance follows it. The stretch noise figure of 3 dB is met at every corner at 2.4 GHz and missed at 5.2 GHz at both hot corners (3.89 and 3.52 dB).
+
+The hand model has no mismatch, so the Monte Carlo twins of the binding rows are judged here only by the margin at tt, which is at least 1.65 dB on S11, 5.2 dB on S21, 2.56 dB on NF and 2.43 mA on the current. They stay open until the Monte Carlo bench runs.
+
+### 2.1 Hand model against ngspice at the design point
+
+The design point was also simulated in ngspice at tt and ss_wcs_125, with the kit's sg13_lv_nmos for M1, M2 and M3, the kit's rppd for RREF, RM and RB, the harness, and each winding as an ideal inductor in series with the model's resistance at that band and temperature (ideal elements are allowed in this test deck only). A 1 H inductor across each winding resistor keeps the windings DC shorts, as in the bias deck, without changing the resistance in band. The figures below come from `tests/test_design_point_spice.py`, which holds S11 and S21 within 1.5 dB and NF within 0.5 dB of the hand model.
+
+| Corner | Band | S11 hand (dB) | S11 ngspice (dB) | S21 hand (dB) | S21 ngspice (dB) | NF hand (dB) | NF ngspice (dB) |
+|---|---|---|---|---|---|---|---|
+| tt         | 2.4 GHz | -11.65 | -11.76 | 11.74 | 11.73 | 1.65 | 1.68 |
+| tt         | 5.2 GHz | -13.97 | -13.64 | 11.23 | 11.16 | 2.44 | 2.41 |
+| ss_wcs_125 | 2.4 GHz | -11.34 | -11.41 | 7.19  | 7.18  | 2.66 | 2.69 |
+| ss_wcs_125 | 5.2 GHz | -16.91 | -16.71 | 8.95  | 8.90  | 3.89 | 3.86 |
+
+The supply current of the deck is 5.22 mA at tt and 4.71 mA at ss_wcs_125, within 0.5 % of the fixture. The agreement shows that the hand model solves the same network as ngspice with the same devices. It says nothing about what both leave out (section 8).
+
+## 3 Noise at ss_wcs_125
+
+The table gives the noise factor that each source adds at ss_wcs_125, so that the noise factor is one plus the sum of a row. The channel noise of each transistor is sid from the kit model's operating point, which gives gamma = 0.83 for M1 and 0.87 for M2 at this corner. Induced gate noise and the substrate loss of the windings are not in the hand model.
+
+| Band | RB | LP | LSEC | LS | M1 | M2 | LA | LN | NF (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| 2.4 GHz | 0.040 | 0.093 | 0.418 | 0.040 | 0.143 | 0.038 | 0.039 | 0.033 | 2.66 |
+| 5.2 GHz | 0.027 | 0.269 | 0.326 | 0.058 | 0.509 | 0.147 | 0.053 | 0.058 | 3.89 |
+
+At 5.2 GHz the channel noise of M1 adds the most, and the two input windings together add slightly more than it. At 2.4 GHz the secondary dominates, because its 16 ohm at 125 C sits in series with the gate circuit where the input network has its voltage gain. RSUP, RREF and RM add less than 0.001 each.
+
+## 4 Supply current and bias
+
+The cascode is biased by a resistor-fed mirror. RREF feeds the diode M3 from VDDI, the gate voltage of M3 reaches VB through RM, CB filters it to VSS, and RB carries it to the gate of M1. The gate of M2 is tied to VDDI, and RSUP drops the whole supply current between VDD and VDDI. LS and LA are DC shorts, so the source of M1 is at VSS and the drain of M2 at VDDI.
+
+### 4.1 Bias testbench
+
+Each corner is simulated with one ngspice deck of the DC bias path (kit sg13_lv_nmos for M1, M2 and M3, kit rppd for RREF, RM and RB, one thread). RSUP is an ideal resistor, and the dummy fingers of M3 are left out because they carry no current. RM and RB carry no DC current, so their corner values are read from copies of each resistor biased at 0.1 V in the same deck. The rppd lengths give the design value at res_typ and 27 C with both end contacts included, and the fixture header records them, so they must be taken from there whenever designs/lna.toml changes.
+
+### 4.2 Supply current
+
+The hand model solves the mirror with the sag of VDDI across RSUP included:
+
+    I_ref = (VDD - VGS3) / (RREF + RSUP (1 + N c))
+    I_M1  = N c I_ref
+    c     = 1 + (gds3 / I_D3) (V_X - VGS3)
+
+VGS3, gds3 and I_D3 come from the M3 operating point in the fixture, and c corrects the mirror ratio for the drain voltage of M1 (node X) against that of the diode. RREF is taken at its corner from the kit's rppd sheet resistance and temperature coefficients. The worst-case current adds a mismatch allowance of 6 % to the mirrored branch only, because the reference branch is set by RREF alone.
+
+The currents below are printed by `python3 -m russet.analysis.devices --report`, and the ngspice columns are the fixture values.
+
+| Corner | I_ref hand (mA) | I_ref ngspice (mA) | I_M1 hand (mA) | I_M1 ngspice (mA) | I_DD hand (mA) | I_DD worst case (mA) | I_DD ngspice (mA) |
+|---|---|---|---|---|---|---|---|
+| tt         | 0.184 | 0.184 | 5.077 | 5.056 | 5.261 | 5.566 | 5.240 |
+| ss_wcs_m40 | 0.153 | 0.153 | 4.021 | 3.980 | 4.174 | 4.415 | 4.132 |
+| ss_wcs_125 | 0.167 | 0.167 | 4.579 | 4.560 | 4.746 | 5.021 | 4.727 |
+| ff_bcs_m40 | 0.207 | 0.207 | 5.796 | 5.777 | 6.004 | 6.352 | 5.984 |
+| ff_bcs_125 | 0.224 | 0.224 | 6.591 | 6.589 | 6.815 | 7.211 | 6.813 |
+
+The greatest current is at ff_bcs_125, where the worst case is 7.21 mA against the limit of 8 mA, and the spread from tt to ff_bcs_125 is 30 %. The test `tests/test_devices.py::test_hand_current_follows_ngspice_at_ff_bcs_125` runs a fresh bias deck at ff_bcs_125 and requires the nominal hand current within 25 % of ngspice, with the worst-case figure above it. The hand current reads 0.03 % above ngspice there.
+
+### 4.3 Bias nodes and filter
+
+The node voltages and corner resistances below are ngspice values from the fixture, and CB is the design value scaled by the kit's cap_carea of the corner (0.9 at bcs, 1.1 at wcs). The bias filter corner is
+
+    f_c = 1 / (2 pi (RM + 1/gm3 || 1/gds3 || RREF) CB)
+
+because the filter is driven from the diode node of M3. `tests/test_devices.py::test_bias_filter_corner_below_limit_at_every_corner` holds it below 5 MHz with RB between 5 and 20 kOhm.
+
+| Corner | VDDI (V) | VB (V) | X (V) | RREF (kOhm) | RM (kOhm) | CB (pF) | gm3 (mS) | Filter corner (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt         | 1.148 | 0.594 | 0.444 | 3.000 | 20.00 | 5.00 | 1.84 | 1.56 |
+| ss_wcs_m40 | 1.159 | 0.660 | 0.408 | 3.268 | 21.79 | 5.50 | 1.75 | 1.30 |
+| ss_wcs_125 | 1.153 | 0.592 | 0.446 | 3.360 | 22.44 | 5.50 | 1.52 | 1.26 |
+| ff_bcs_m40 | 1.140 | 0.584 | 0.445 | 2.680 | 17.84 | 4.50 | 2.13 | 1.94 |
+| ff_bcs_125 | 1.132 | 0.514 | 0.480 | 2.755 | 18.37 | 4.50 | 1.85 | 1.88 |
+
+The highest filter corner is 1.94 MHz at ff_bcs_m40.
+
+### 4.4 Device values
+
+The small-signal values below are ngspice operating-point values from the fixture. Cgs and Cgd include the overlap capacitance (cgs + cgsol, cgd + cgdol), and gamma is sid / (4 k T gm) at the corner temperature.
+
+The values of M1 are listed below.
+
+| Corner | gm (mS) | Cgs (fF) | Cgd (fF) | gds (mS) | gamma | VGS (V) | VDS (V) | VDSAT (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt         | 52.2 | 186.2 | 101.2 | 3.35 | 0.793 | 0.594 | 0.444 | 0.189 |
+| ss_wcs_m40 | 48.2 | 189.4 | 100.1 | 2.60 | 0.762 | 0.660 | 0.408 | 0.159 |
+| ss_wcs_125 | 43.0 | 172.1 | 95.9  | 3.19 | 0.827 | 0.592 | 0.446 | 0.204 |
+| ff_bcs_m40 | 60.9 | 202.6 | 106.6 | 3.39 | 0.766 | 0.584 | 0.445 | 0.184 |
+| ff_bcs_125 | 54.8 | 185.6 | 101.7 | 4.07 | 0.835 | 0.514 | 0.480 | 0.230 |
+
+The values of M2 are listed below.
+
+| Corner | gm (mS) | Cgs (fF) | Cgd (fF) | gds (mS) | gamma | VGS (V) | VDS (V) | VDSAT (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt         | 39.7 | 98.6  | 49.9 | 2.13 | 0.819 | 0.704 | 0.704 | 0.224 |
+| ss_wcs_m40 | 36.5 | 98.5  | 48.8 | 1.53 | 0.787 | 0.750 | 0.750 | 0.191 |
+| ss_wcs_125 | 32.3 | 92.4  | 47.4 | 2.03 | 0.873 | 0.707 | 0.707 | 0.237 |
+| ff_bcs_m40 | 46.4 | 105.9 | 52.6 | 2.20 | 0.776 | 0.695 | 0.695 | 0.225 |
+| ff_bcs_125 | 41.6 | 100.1 | 51.1 | 2.90 | 0.859 | 0.652 | 0.652 | 0.275 |
+
+Note that Cgd is more than half of Cgs at every corner, because it is almost all overlap capacitance. M1 stays at least 0.24 V above VDSAT and M2 at least 0.37 V, at every corner.
+
+## 5 Supply network and stability
+
+### 5.1 Figures of the design point
+
+The block draws its supply from the VDD pin through RSUP into the internal rail VDDI, which CDEC decouples to VSS. The tank, the gate of M2 and the reference branch all hang from VDDI, and every bench feeds the pin from an ideal source through the harness of 1 nH in series with 0.5 ohm. The table gives, per corner, the series resonance of the harness with CDEC (at the corner's cap value and at 0.9 of it), the supply divider v(VDDI) / v(VDD pin) at 2.4 GHz with 0.9 CDEC, and the frequency of the least Rollett K.
+
+| Corner | Harness resonance (GHz) | With 0.9 CDEC (GHz) | Divider at 2.4 GHz, 0.9 CDEC | k_min at (GHz) | mu_min |
+|---|---|---|---|---|---|
+| tt         | 1.13 | 1.19 | 0.345 | 10.0 | 1.000 |
+| ss_wcs_m40 | 1.07 | 1.13 | 0.314 | 10.0 | 1.000 |
+| ss_wcs_125 | 1.07 | 1.13 | 0.313 | 10.0 | 1.000 |
+| ff_bcs_m40 | 1.19 | 1.25 | 0.387 | 10.0 | 1.000 |
+| ff_bcs_125 | 1.19 | 1.25 | 0.376 | 10.0 | 1.000 |
+
+The resonance lies well below 2.4 GHz at every corner, and CDEC sets the divider at 2.4 GHz, about 0.31 to 0.39 with a MIM spread of 10 %. The least K falls at the top of the sweep. mu_min lies just above 1 at 100 MHz, because S12 S21 is negligible there and mu tends to 1 / |S22| with S22 close to 0 dB.
+
+### 5.2 Definitions
+
+The figures of this section are defined as in the table below. S-parameters are taken between 50 ohm ports at RFIN and RFOUT with the harness in place, and the supply gain is read with the RF source off and RFIN terminated in 50 ohm.
+
+| Figure | Definition |
+|---|---|
+| k_min | least Rollett K, (1 - \|S11\|^2 - \|S22\|^2 + \|Delta\|^2) / (2 \|S12 S21\|), over 0.1 to 10 GHz at 40 points a decade |
+| mu_min | least mu, (1 - \|S11\|^2) / (\|S22 - conj(S11) Delta\| + \|S12 S21\|), over the same sweep |
+| Supply gain | v(RFOUT) / v(VDD pin), in dB |
+| psr_2g4_db, psr_5g2_db | S21 minus the supply gain at 2.4 and 5.2 GHz |
+| psr_100m_db | the lower of S21 at 2.4 and 5.2 GHz minus the supply gain at 100 MHz |
+| psr_100m_samefreq_db | S21 minus the supply gain, both at 100 MHz (for information) |
+| Supply divider | v(VDDI) / v(VDD pin) at 2.4 GHz, with CDEC and with 0.9 CDEC |
+| Harness resonance | 1 / (2 pi sqrt(1 nH x CDEC)) |
+
+Because the gain is read at the pin, the harness does not change it, and a test holds this (`test_supply_gain_from_the_pin_does_not_see_the_harness`). The harness does change S21 and K, because the pin is not AC ground in the sp bench.
+
+Note that K is finite only because the model carries reverse transmission. With neither Cgd nor gds the cascode is unilateral, S12 is zero and K is infinite (`test_unilateral_model_has_no_reverse_gain`). The model therefore includes Cgd and gds of M1 and M2, and the shared VDDI adds paths through the tank, the M2 gate and the mirror. Cgd of M1 sets most of S12. Without it k_min of the test deck rises from 3.73 to 14.6.
+
+### 5.3 Model inputs
+
+The elements below were added to the element mapping of the hand analysis, in SI units. The bias branch is all or nothing, so RREF, RM, CB and the device values of M3 must be given together.
+
+| Key | Element | Limit |
+|---|---|---|
+| rsup | VDD pin to VDDI | at least 0, default 0 (short) |
+| cdec | VDDI to VSS | at least 0, default 0 |
+| lharness, rharness | harness from the ideal source to the pin | at least 0, default 0 (short) |
+| rref | VDDI to the drain and gate of M3 | above 0 |
+| rm | gate of M3 to VB | above 0 |
+| cb | VB to VSS | above 0 |
+
+M3 is given as `devices["m3"]` with the same keys as M1. It is stamped as a diode from its gate to VSS, so gm, gds and its capacitances to VSS count and its Cgd is shorted. The functions are listed below.
+
+| Function | Returns |
+|---|---|
+| `two_port(frequency, elements, devices, z0=50)` | S11, S21, S12, S22, with K, mu and Delta as properties |
+| `stability(elements, devices, start=0.1e9, stop=10e9, points_per_decade=40)` | k_min and mu_min with their frequencies, and the sweep |
+| `lowest(frequency, values)` | least value and its frequency, a tie going to the lower frequency |
+| `supply(frequency, elements, devices, cdec_scale=1)` | supply gain, supply divider, and v(VDD pin) over the source behind the harness |
+| `supply_divider(frequency, elements, devices, cdec_scale=1)` | v(VDDI) / v(VDD pin) |
+| `harness_resonance(elements, cdec_scale=1)` | resonance of the harness inductance with CDEC in Hz |
+| `rejection(s21_db, gain_db)` | the four psr figures from S21 and the supply gain at 2g4, 5g2 and 100m |
+| `supply_rejection(elements, devices, cdec_scale=1)` | the psr figures of the model, with the S21 and gain they came from |
+
+A sweep of fewer than 40 points a decade, a missing key, a partial bias branch and a value that is no finite number or lies past its limit raise `AnalysisError`.
+
+### 5.4 Comparison with ngspice
+
+The hand model was compared with ngspice on `tests/cases/lna_supply_model.cir`, whose values are also held in `tests/cases/lna_supply_model.toml`. It is the hand-model deck of the hand analysis with the supply path, the harness and the bias branch added, and with the M2 gate and the tank tied to VDDI. M3 is an sg13_lv_nmos of 20 um and 5 fingers (1:10 to M1). RREF (3 kohm) and RM (20 kohm) are ideal resistors in this deck only. The other values are RSUP 10 ohm, CDEC 20 pF, CB 5 pF and RB 10 kohm. The mirror sets VB to 0.530 V, the supply current is 2.33 mA at mos_tt and 27 C, and M3 runs at gm = 2.72 mS. The hand model takes its device values, M3 included, from the operating point of the same deck, read as in the hand analysis.
+
+The S-parameters, K and mu were swept from 0.1 to 10 GHz at 40 points a decade. The table below gives them at a few of the sweep's points, ngspice first.
+
+| Frequency | S22 (dB) | S12 (dB) | K | mu |
+|---|---|---|---|---|
+| 0.100 GHz | -0.00 / -0.00 | -128.75 / -128.75 | 85623 / 85620 | 1.00005 / 1.00005 |
+| 1.000 GHz | -0.03 / -0.03 | -68.59 / -68.58 | 49.30 / 49.17 | 1.0035 / 1.0035 |
+| 2.371 GHz | -6.28 / -6.28 | -41.12 / -41.11 | 14.08 / 14.07 | 1.956 / 1.958 |
+| 3.758 GHz | -0.15 / -0.15 | -57.27 / -57.17 | 101.8 / 101.0 | 1.0176 / 1.0176 |
+| 5.309 GHz | -8.75 / -8.78 | -33.43 / -33.45 | 9.10 / 9.18 | 2.428 / 2.438 |
+| 7.079 GHz | -0.24 / -0.24 | -40.27 / -40.33 | 4.46 / 4.54 | 1.0208 / 1.0209 |
+| 9.441 GHz | -0.06 / -0.06 | -46.07 / -46.06 | 3.63 / 3.73 | 1.0062 / 1.0063 |
+
+The worst difference over the sweep and the limit of each test are given below. The tests are in `tests/test_analysis_supply.py`.
+
+| Figure | Worst difference | At | Limit | Test |
+|---|---|---|---|---|
+| S11 | 1.03 dB | 5.31 GHz | 1.5 dB | `test_scattering_follows_ngspice` |
+| S21 | 0.09 dB | 5.62 GHz | 1.5 dB | `test_scattering_follows_ngspice` |
+| S12 | 0.66 dB | 4.22 GHz | 1.5 dB | `test_scattering_follows_ngspice` |
+| S22 | 0.07 dB | 5.01 GHz | 1.5 dB | `test_scattering_follows_ngspice` |
+| K where K is below 10 (12 points, 5.3 to 10 GHz) | 2.6 % | 10 GHz | 10 % | `test_rollett_k_follows_ngspice` |
+| k_min (3.63 in ngspice, 3.73 in the hand model) | 2.5 % | 9.44 GHz | 10 % | `test_rollett_k_follows_ngspice` |
+| mu | 0.7 % | 5.01 GHz | 10 % | `test_rollett_k_follows_ngspice` |
+
+The limits have the reasons below. The S-parameter limit of 1.5 dB is the one of the hand analysis, because the model leaves out the kit model's transcapacitances and gate resistance, which show most near a deep null such as S11 at 5.3 GHz. K divides a small difference of near-unity terms by \|S12 S21\|, so 0.5 dB of error in S12 alone moves it by 6 %, and above 10 the verdict does not depend on its value. The supply gain is held to 2 dB because the ripple reaches RFOUT along several paths (the tank, the M2 gate and the mirror into G1) that partly cancel, which makes the sum more sensitive than S21.
+
+The supply gain and divider were taken from the VDD pin with an AC source behind the harness. They are compared below, ngspice first, in `test_supply_gain_follows_ngspice` and `test_supply_divider_follows_ngspice`.
+
+| Figure | ngspice | Hand model | Limit |
+|---|---|---|---|
+| Supply gain at 100 MHz | -40.77 dB | -40.77 dB | 2 dB |
+| Supply gain at 2.4 GHz | -16.53 dB | -16.53 dB | 2 dB |
+| Supply gain at 5.2 GHz | -15.82 dB | -15.78 dB | 2 dB |
+| Supply divider at 2.4 GHz | 0.3137 | 0.3137 | 1 % |
+
+The divider also follows the closed form of RSUP into CDEC, 0.3147 with CDEC and 0.3441 with 0.9 CDEC, within 1 % (`test_divider_at_2g4_follows_rsup_into_cdec`). The block's own load on VDDI, a few hundred ohm against 3.3 ohm of CDEC at 2.4 GHz, is the difference.
+
+### 5.5 Figures of the test deck
+
+The hand model gives the figures below for the values and operating point of the test deck, pinned in `test_figures_of_the_deck_values`. They are not the design point. At 100 MHz the lower in-band S21 is the one at 5.2 GHz (6.61 dB against 9.64 dB at 2.4 GHz).
+
+| Figure | CDEC = 20 pF | 0.9 CDEC |
+|---|---|---|
+| k_min | 3.73 at 9.44 GHz | |
+| mu_min | 1.00005 at 0.1 GHz | |
+| psr_2g4_db | 26.17 dB | 25.35 dB |
+| psr_5g2_db | 22.39 dB | 21.49 dB |
+| psr_100m_db | 47.38 dB | 47.36 dB |
+| psr_100m_samefreq_db | -31.37 dB | -31.36 dB |
+| Supply divider at 2.4 GHz | 0.314 | 0.344 |
+| Harness resonance | 1.125 GHz | 1.186 GHz |
+
+mu_min lies just above 1 at 100 MHz because S12 S21 is negligible there, so mu tends to 1 / \|S22\| with S22 close to 0 dB. The harness resonance moves to 1.59 GHz for a CDEC of 10 pF, and it does not enter the supply rejection as defined here, because the gain is read at the pin.
+
+
+## 6 Winding loss
+
+The series loss of every spiral in the design point is estimated from the kit's metal stack, and the spiral model of architecture section 4.1 will take its place once it exists. The figures are an estimate, because no field solver is installed. They come from `python3 -m russet.analysis.winding`, which prints the comparison and the tables of this section.
+
+### 6.1 Method
+
+Each winding is an octagonal planar spiral, because the kit's inductor2 and inductor3 cells are octagonal and the kit's LVS deck measures w, s, d and nr_r on such a winding (architecture section 4.3). The inner diameter d is taken across the flats of the innermost turn, as the kit's generator draws it. A square spiral is also computed, only so that the inductance can be checked against the other expressions of the same paper.
+
+The outer diameter is d + 2nw + 2(n - 1)s for n turns, and the mean diameter and fill ratio follow from the inner and outer diameters. The length of the winding is the sum of the centre-line perimeters of its turns, which comes to n times the perimeter at the mean diameter. Leads, crossings and vias are not counted.
+
+The inductance is the current-sheet expression of Mohan, Hershenson, Boyd and Lee ("Simple accurate expressions for planar spiral inductances", IEEE JSSC 1999) with the octagonal coefficients c1 = 1.07, c2 = 2.29, c3 = 0 and c4 = 0.19. For fill ratios of 0.15 and more the tests hold it within 5 % of the paper's modified Wheeler and monomial expressions for square and octagonal spirals.
+
+The resistance at DC is the sheet resistance times the length over the width. The sheet resistances are the typical values of the kit's stack file, the only one it ships, so no metal corner spread is included. The skin effect uses the form of Yue and Wong (1998), R_ac = R_dc (t / delta) / (1 - exp(-t / delta)), where t is the metal thickness and the skin depth delta follows from the resistivity (sheet resistance times thickness) with the permeability of free space. The whole resistance is scaled by R(T) = R(27 C) (1 + tc1 (T - 27)) with the layer's tc1 from the kit, and the skin depth is held at its 27 C value. A SPICE resistor with tc1 behaves the same way. This overstates the rise at 5.2 GHz a little, which is the safe side at 125 C.
+
+The stack values and the skin effect of the two top metals are listed below.
+
+| Layer | Thickness (um) | Sheet resistance (mohm) | tc1 (1/K) | Skin depth at 2.4 / 5.2 GHz (um) | R_ac / R_dc at 2.4 / 5.2 GHz |
+|---|---|---|---|---|---|
+| TopMetal2 | 3.0 | 11 | 3.8e-3 | 1.87 / 1.27 | 2.01 / 2.61 |
+| TopMetal1 | 2.0 | 18 | 3.7e-3 | 1.95 / 1.32 | 1.60 / 1.94 |
+
+The form puts all of the current within one skin depth of one face of the turn, which makes it the more pessimistic of the usual choices. With the current shared by both faces the resistance at 5.2 GHz would be 0.65 times as large on TopMetal2 and 0.74 times as large on TopMetal1. This spread is the main uncertainty of the estimate.
+
+A geometry is refused when w is below TM2.a (2 um) or TM1.a (1.64 um) or above Slt.c (30 um), when s is below TM2.b (2 um) or TM1.b (1.64 um), or when d is below the smallest inner diameter that the kit's generator draws for that w, s and n. The largest inner diameter accepted is 300 um, because a larger winding takes a fifth or more of the 0.6 mm2 area target. For a target inductance at a given w, s and n, the inner diameter is found by bisection and rounded to the generator's 0.01 um step.
+
+### 6.2 Comparison with the kit's estimate
+
+The kit's inductor cells (SG13_dev library, inductor2 and inductor3) carry the parameters lEstim and rEstim as fixed defaults. The source sets them once and never recomputes them, and KLayout instances of both cells at other w, d and nr_r kept the default values. The kit therefore gives a figure only at each cell's default geometry, and the comparison is made at those two geometries. The source names no frequency, temperature or terminal reference for the figures, so they are compared with the resistance at DC at 27 C.
+
+The table lists the kit's figures against this estimate on TopMetal2 at 27 C.
+
+| Cell | w / s / d (um) | Turns | L kit (pH) | L (pH) | L ratio | R kit (ohm) | R at DC (ohm) | R ratio | R at 2.4 / 5.2 GHz (ohm) |
+|---|---|---|---|---|---|---|---|---|---|
+| inductor2 | 2 / 2.1 / 15.48 | 1 | 33.3 | 35.2 | 1.058 | 0.578 | 0.319 | 0.551 | 0.640 / 0.832 |
+| inductor3 | 2 / 2.1 / 25.84 | 2 | 221.5 | 214.0 | 0.966 | 1.386 | 1.164 | 0.840 | 2.341 / 3.040 |
+
+The inductance lies within 15 % of the kit's figure at both geometries (5.8 % and 3.4 %). The resistance of inductor3 lies within a factor of 1.5 of the kit's figure, which is the agreement the estimate must reach at one geometry. The resistance of inductor2 misses it, and its test is marked as an expected failure with these figures.
+
+The drawn cells show why no single reading fits both figures. The inductor2 figure is close to the DC resistance of the winding together with the cell's two 31 um TopMetal2 leads (0.66 ohm, ratio 1.14). The inductor3 figure is a little above its winding alone and far below the DC resistance of its drawn path from LA to LB, which adds two 37 um TopMetal1 leads, a TopMetal1 crossing and four single TopVia2 cuts of 1.1 ohm each (about 6.3 ohm in all). Taken at 2.4 GHz or 5.2 GHz, the estimate falls within the factor of 1.5 for inductor2 (1.11 and 1.44) and outside it for inductor3 (1.69 and 2.19).
+
+### 6.3 Loss at 5.2 GHz
+
+The tables give the series loss in ohm per nH at 5.2 GHz, at 27 C and at 125 C, for the inner diameter that gives each inductance at s = 2.1 um (the default spacing of the kit's cells). A dash marks a combination whose inner diameter would fall below the kit's minimum or above 300 um.
+
+The loss on TopMetal2 is listed below.
+
+| L (nH) | Turns | w = 6 um | w = 8 um | w = 10 um | w = 12 um | w = 15 um |
+|---|---|---|---|---|---|---|
+| 2 | 2 | 3.34 / 4.58 | 2.65 / 3.64 | 2.22 / 3.05 | 1.93 / 2.64 | 1.62 / 2.23 |
+| 2 | 3 | 3.04 / 4.18 | - | - | - | - |
+| 5 | 3 | 2.41 / 3.31 | 1.91 / 2.63 | 1.61 / 2.20 | 1.40 / 1.91 | 1.18 / 1.62 |
+| 5 | 4 | 2.26 / 3.11 | 1.81 / 2.49 | 1.53 / 2.10 | - | - |
+| 10 | 4 | 1.89 / 2.60 | 1.50 / 2.06 | 1.26 / 1.73 | 1.10 / 1.51 | 0.93 / 1.27 |
+| 10 | 5 | 1.81 / 2.48 | 1.45 / 1.98 | 1.22 / 1.68 | 1.07 / 1.46 | - |
+
+The loss on TopMetal1 is listed below.
+
+| L (nH) | Turns | w = 6 um | w = 8 um | w = 10 um | w = 12 um | w = 15 um |
+|---|---|---|---|---|---|---|
+| 2 | 2 | 4.06 / 5.53 | 3.22 / 4.39 | 2.70 / 3.68 | 2.34 / 3.19 | 1.97 / 2.69 |
+| 2 | 3 | 3.70 / 5.04 | - | - | - | - |
+| 5 | 3 | 2.93 / 3.99 | 2.32 / 3.17 | 1.95 / 2.66 | 1.69 / 2.31 | 1.43 / 1.95 |
+| 5 | 4 | 2.75 / 3.75 | 2.20 / 3.00 | 1.86 / 2.54 | - | - |
+| 10 | 4 | 2.30 / 3.13 | 1.83 / 2.49 | 1.53 / 2.09 | 1.33 / 1.82 | 1.13 / 1.54 |
+| 10 | 5 | 2.19 / 2.99 | 1.76 / 2.39 | 1.48 / 2.02 | 1.30 / 1.77 | - |
+
+The command also searches widths from 6 to 30 um in 1 um steps for the narrowest winding within the 1.2 ohm per nH of the architecture (section 1.1). No width on either metal meets it at 125 C. The table gives the narrowest width that meets it at 27 C and the lowest loss that any width reaches at 125 C.
+
+| Layer | L (nH) | Turns | Narrowest within 1.2 at 27 C | Lowest at 125 C |
+|---|---|---|---|---|
+| TopMetal2 | 2 | 2 | w 23 um, d 236.6 um, 1.18 | 1.40 at w 28 um |
+| TopMetal2 | 5 | 3 | w 15 um, d 260.1 um, 1.18 | 1.41 at w 18 um |
+| TopMetal2 | 10 | 4 | w 11 um, d 288.8 um, 1.17 | 1.27 at w 15 um |
+| TopMetal2 | 10 | 5 | w 11 um, d 199.6 um, 1.14 | 1.38 at w 13 um |
+| TopMetal1 | 5 | 3 | none | 1.70 at w 18 um |
+| TopMetal1 | 10 | 4 | w 14 um, d 297.1 um, 1.19 | 1.54 at w 15 um |
+
+The limit of 1.2 ohm per nH at 5.2 GHz is therefore not met at 125 C by any primary of 2 to 5 nH on TopMetal2 in this estimate, and the best reachable figures lie about 17 % above it. The spread between the two skin-effect forms in section 6.1 is larger than this gap, so the estimate alone cannot settle whether the limit is within reach.
+
+### 6.4 Shunt capacitance
+
+Each winding's capacitance to the substrate is its drawn area (length times width) over the oxide below its layer, with the series permittivity of the dielectric layers of the stack file: 11.63 um at 4.18 under TopMetal2 and 6.83 um at 4.23 under TopMetal1. Half of it is placed at each end, and the half at an end on VSS or VDDI falls away. The form is the oxide branch of Yue and Wong and counts no fringe, so it reads low for narrow turns. `tests/test_design_point.py::test_shunt_capacitance_against_a_hand_calculation` compares it with a hand calculation.
+
+## 7 Specification faults
+
+The three faults of the specification that are planted in the design values were run through the hand model at every corner. Half the width of M1 halves the finger width, and M3 follows because it shares it, so the mirror ratio and the current nearly hold. Its device values come from tests/fixtures/device_values_half_input_width.json, written by `python3 -m russet.analysis.design_point --write-fault-devices tests/fixtures/device_values_half_input_width.json`. LS one turn short keeps the width, spacing and inner diameter, which takes LS from 0.79 to 0.23 nH. CDEC removed sets it to zero. The table gives, for each fault, the rows it misses at the corner of least margin, against the design point at the same corner.
+
+| Fault | Row | Corner | Design point | With the fault | Change |
+|---|---|---|---|---|---|
+| half_input_width | S11 at 2.4 GHz | ss_wcs_m40 | -12.70 dB | -3.74 dB | +8.95 dB |
+| half_input_width | S11 at 5.2 GHz | ss_wcs_m40 | -14.75 dB | -8.50 dB | +6.25 dB |
+| half_input_width | S21 at 2.4 GHz | ss_wcs_125 | 7.19 dB | 5.61 dB | -1.59 dB |
+| short_degeneration_turn | S11 at 2.4 GHz | ss_wcs_m40 | -12.70 dB | -8.68 dB | +4.02 dB |
+| short_degeneration_turn | S11 at 5.2 GHz | ff_bcs_m40 | -11.18 dB | -6.29 dB | +4.89 dB |
+| decap_removed_psr | psr at 2.4 GHz | ff_bcs_m40 | 26.89 dB | 16.96 dB | -9.92 dB |
+| decap_removed_psr | psr at 5.2 GHz | ss_wcs_125 | 25.30 dB | 6.79 dB | -18.50 dB |
+| decap_removed_psr | S21 at 5.2 GHz | ss_wcs_125 | 8.95 dB | 5.35 dB | -3.60 dB |
+| decap_removed_psr | k_min | ss_wcs_m40 | 2.98 | -1.03 | -4.01 |
+
+Each fault should therefore be aimed as follows. half_input_width_s11 at S11 at 2.4 GHz, which it misses by 6.3 dB at ss_wcs_m40. half_input_width_s21 at S21 at 2.4 GHz, where the prediction misses the limit by only 0.39 dB at ss_wcs_125, so this fault bites weakly and may become a listed miss on the benches. It raises S21 at 5.2 GHz by 0.8 dB, because the smaller Cgs moves the input resonance up. short_degeneration_turn at S11 at 5.2 GHz (3.7 dB past the limit at ff_bcs_m40). decap_removed_psr at psr at 5.2 GHz (13.2 dB past the limit at ss_wcs_125). Without CDEC the amplifier is also predicted to be unstable (K below zero), so the bench of that fault may not settle to a clean figure. The full tables are printed by the command.
+
+## 8 Open items and limits
+
+The items below are not met or not modelled, and each stays open until the part that settles it is built.
+
+- The loss of the input windings exceeds the 1.2 ohm per nH at 5.2 GHz that the architecture (section 1.1) sets as a guideline for NF at ss_wcs_125. LP reaches 1.58 and LSEC 2.14 at 125 C under the single-face skin estimate of section 6, and no width within the slit limit reaches 1.2 at 125 C on either layer. The NF row that the guideline serves is met with 1.11 dB of margin at that corner in the hand model.
+- k = 0.729 between the stacked windings is an input of the hand model. The transformer cell and its model must reach it, and LSEC at 10.66 um under a 24.4 um primary is the geometry that the model assumes.
+- The turn counts of LS, LA and LN were not searched.
+- The Monte Carlo twins are judged only by the margin at tt (section 2).
+- The bias deck holds LS and LA as DC shorts, so the DC resistance of LS (0.83 ohm at 27 C, in the source of M1) and of LA (2.4 ohm) is left out of the operating point. It lowers the current by a few percent, which is the safe side for the current row and the other side for gain and noise.
+- The winding estimate counts no leads, crossings or vias, and the shunt capacitance of each winding is the area over the oxide with no fringe and no substrate resistance.
+
+The hand model also leaves out the items below, each of which can move the figures on the schematic and the extracted netlist.
+
+- The transcapacitances, gate resistance and non-quasi-static behaviour of the kit's transistor model.
+- The substrate branches of the spiral models and the capacitance of the rppd resistors to the substrate, which add paths from VDDI and VB.
+- The series resistance and inductance of CDEC and of its wiring. The review case in `tests/test_review_cases.py` shows that 0.2 nH in series with 20 pF triples the gain from VDD to VDDI at 5.2 GHz.
+- Coupling through the substrate and between the bond wire of VDD and the RF pins.
+- Any change of the operating point with the supply ripple. The model is linear about one operating point at one corner.

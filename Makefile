@@ -6,7 +6,7 @@ PYTHON   ?= python3
 XSCHEM   ?= xschem
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-CELLS    := cascode_pair guard_ring
+CELLS    := cascode_pair guard_ring bias_mirror mim_array rppd_resistor
 GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SOURCES  := $(wildcard russet/*.py russet/*/*.py) designs/primitives.toml

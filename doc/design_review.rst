@@ -68,8 +68,9 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
        and the strips of both rows are joined on one Metal2 piece.
      - signoff LVS of cascode_pair, and cascode_gate_open still failing LVS.
      - 1, 7
-     - met for cascode_pair at 50 and 40 fingers (signoff run of ``.ci/run``,
-       step 1); the LNA layout follows in step 7
+     - met for cascode_pair at 50 and 40 fingers (step 1) and at the
+       design point's 60 and 30 fingers (signoff run of ``.ci/run``); the
+       LNA layout follows in step 7
    * - DR3
      - S
      - The deck counts nr_r as the number of separate TopMetal2 pieces, and a
@@ -225,7 +226,9 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Hand calculation of the filter corner.
      - 3
      - met in the hand model: highest corner 1.94 MHz at ff_bcs_m40, RB
-       10 kOhm (``test_bias_filter_corner_below_limit_at_every_corner``)
+       10 kOhm (``test_bias_filter_corner_below_limit_at_every_corner``),
+       and with the mirror bench at every corner
+       (``test_mirror_output_follows_the_hand_model``)
    * - DR16
      - M
      - The noise deck counted the load termination's noise and read NF about

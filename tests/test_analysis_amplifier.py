@@ -4,14 +4,12 @@
 
 import math
 import os
-import re
-import shutil
-import subprocess
 import tomllib
 
 import numpy
 import pytest
 
+import decks
 from russet.analysis import AnalysisError, amplifier
 from russet.analysis import input as inputs
 from russet.analysis.network import Network
@@ -24,17 +22,12 @@ ELEMENTS = CASE["elements"]
 
 BANDS = {"2g4": (2.3e9, 2.5e9), "5g2": (5.1e9, 5.3e9)}
 BOLTZMANN = 1.380649e-23
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # round values of the same order as the kit transistors of the deck
 DEVICE = dict(gm=27e-3, gmb=3e-3, gds=1.6e-3, cgs=140e-15, cgd=81e-15, cgb=8.5e-15, csb=50e-15, cdb=39e-15)
 DEVICES = {"m1": dict(DEVICE), "m2": dict(DEVICE)}
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
-    assert match, f"{text!r} is not a SPICE number"
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def tank(frequency, values):
@@ -363,15 +356,7 @@ def test_settings_just_inside_their_limits_are_accepted():
 # ----------------------------------------------------------------------
 
 def deck_values():
-    values = {}
-    for line in open(DECK):
-        fields = line.split()
-        if len(fields) != 4:
-            continue
-        key = "k" if fields[0] == "k1" else fields[0]
-        if key in ELEMENTS:
-            values[key] = spice_number(fields[3])
-    return values
+    return decks.deck_values(DECK, ELEMENTS)
 
 
 def test_deck_holds_the_element_values_of_its_table():
@@ -383,16 +368,8 @@ def test_deck_holds_the_element_values_of_its_table():
 
 @pytest.fixture(scope="module")
 def simulation(kit_folder, tmp_path_factory):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice not found"
     folder = tmp_path_factory.mktemp("lna_hand_model")
-    shutil.copy(kit_folder / "libs.tech/ngspice/.spiceinit", folder)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run([ngspice, "-b", DECK], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stderr[-400:]
-    printed = {name: float(value) for name, value in
-               re.findall(r"^(\S+)\s*=\s*([-+\d.eE]+)\s*$", result.stdout, re.M)}
+    printed = decks.run_case(DECK, folder, kit_folder)
     bands = {band: numpy.genfromtxt(folder / f"band_{band}.txt", names=True) for band in BANDS}
     return printed, bands
 

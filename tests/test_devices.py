@@ -353,3 +353,33 @@ def test_rppd_below_its_contact_resistance_is_refused():
 def test_vds_correction_refuses_zero_current():
     with pytest.raises(AnalysisError, match="current"):
         devices.vds_correction(2e-4, 0.0, 0.6, 0.5)
+
+
+# ----------------------------------------------------------------------
+# Mirror bench at every corner
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def mirror_rows(design, fixture, tmp_path_factory):
+    runs = devices.mirror_bench(design, tmp_path_factory.mktemp("mirror"))
+    return devices.mirror_table(fixture, runs)
+
+
+def test_mirror_bench_runs_every_corner(mirror_rows):
+    assert list(mirror_rows) == list(devices.corners())
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_wcs_m40", "ss_wcs_125", "ff_bcs_m40", "ff_bcs_125"])
+def test_mirror_output_follows_the_hand_model(mirror_rows, name):
+    # 25 % either way catches a factor of 2 in the ratio or in the reference
+    row = mirror_rows[name]
+    assert abs(row["hand_output"] / row["output"] - 1) < CURRENT_TOLERANCE
+    assert abs(row["hand_ratio"] / row["ratio"] - 1) < CURRENT_TOLERANCE
+    assert row["filter_corner"] < devices.FILTER_LIMIT
+
+
+def test_mirror_report_lists_every_corner(mirror_rows):
+    text = devices.mirror_report(mirror_rows)
+    assert text.splitlines()[0] == f"# {devices.MIRROR_BENCH}"
+    for name in mirror_rows:
+        assert re.search(rf"^{name}\s+\d", text, re.M)

@@ -7,18 +7,12 @@ import re
 import klayout.db as db
 import pytest
 
+from geometry import region
 from russet.layout import build as buildmodule
 from russet.layout import cells, mos
 from russet.layout.canvas import Canvas, LayoutError, new_layout
 from russet.layout.guard_ring import draw_guard_ring, least_clearance, least_width
 
-
-def region(cell, technology, name):
-    layer, datatype = technology.layer(name)
-    index = cell.layout().find_layer(layer, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
 
 
 def gates(cell, technology):

@@ -7,16 +7,16 @@ E {}
 T {cascode_pair  M1 common source, M2 cascode, X strapped} 0 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1
 l=0.13u
-w=200u
-ng=50
+w=240u
+ng=60
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -120 0 0 {name=M2
 l=0.13u
-w=160u
-ng=40
+w=120u
+ng=30
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

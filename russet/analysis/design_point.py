@@ -5,7 +5,6 @@
 import argparse
 import json
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -47,16 +46,6 @@ UNITS = {"s11": "dB", "s21": "dB", "nf": "dB", "idd": "mA", "psr": "dB", "k_min"
 # ----------------------------------------------------------------------
 # Design file and limits
 # ----------------------------------------------------------------------
-
-def _toml(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise AnalysisError(f"{what} {path} not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise AnalysisError(f"{what} {path}: {error}") from None
-
 
 def check_windings(table):
     """Winding geometry: layer, width, spacing and turns of each spiral, or the winding it lies under."""
@@ -104,7 +93,7 @@ def check_windings(table):
 
 def read_design(path=DESIGN_FILE):
     """Every design value of the LNA: element values in SI units, device sizes and winding geometry."""
-    design = _toml(path, "design file")
+    design = devices.read_toml(path, "design file")
     values = dict(devices.read_design(path))
     for table, keys in ELEMENT_KEYS.items():
         if table not in design:
@@ -141,7 +130,7 @@ class Limit:
 
 def limits(path=LIMITS_FILE):
     """Binding rows judged at every corner, by name."""
-    table = _toml(path, "limits file")
+    table = devices.read_toml(path, "limits file")
     found = {}
     for spec in table.get("spec", []):
         if spec.get("stretch") or "samples" in spec or spec.get("name") not in ROWS:

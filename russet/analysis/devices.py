@@ -19,18 +19,19 @@ from russet.analysis import AnalysisError
 from russet.analysis.amplifier import BOLTZMANN, DEVICES
 from russet.analysis.network import real
 
-ROOT        = Path(__file__).resolve().parent.parent.parent
-DESIGN_FILE = ROOT / "designs/lna.toml"
-LIMITS_FILE = ROOT / "signoff/lna.limits.toml"
-FIXTURE     = ROOT / "tests/fixtures/device_values.json"
-GENERATOR   = "python3 -m russet.analysis.devices --write tests/fixtures/device_values.json"
-REPORTER    = "python3 -m russet.analysis.devices --report"
+ROOT         = Path(__file__).resolve().parent.parent.parent
+DESIGN_FILE  = ROOT / "designs/lna.toml"
+LIMITS_FILE  = ROOT / "signoff/lna.limits.toml"
+FIXTURE      = ROOT / "tests/fixtures/device_values.json"
+GENERATOR    = "python3 -m russet.analysis.devices --write tests/fixtures/device_values.json"
+REPORTER     = "python3 -m russet.analysis.devices --report"
+MIRROR_BENCH = "python3 -m russet.analysis.devices --mirror build/mirror"
 
-KIT         = "ihp-sg13g2"
-MODELS      = "libs.tech/ngspice/models"
-SPICEINIT   = "libs.tech/ngspice/.spiceinit"
-DEVICE      = "sg13_lv_nmos"
-TIMEOUT     = 120
+KIT          = "ihp-sg13g2"
+MODELS       = "libs.tech/ngspice/models"
+SPICEINIT    = "libs.tech/ngspice/.spiceinit"
+DEVICE       = "sg13_lv_nmos"
+TIMEOUT      = 120
 
 MISMATCH     = 0.06
 FILTER_LIMIT = 5e6
@@ -69,7 +70,7 @@ class Corner:
                 "temperature": self.temperature, "vdd": self.vdd}
 
 
-def _toml(path, what):
+def read_toml(path, what):
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
@@ -82,7 +83,7 @@ def _toml(path, what):
 def corners(limits=LIMITS_FILE):
     """Locked corners of the limits file, in their order, by name."""
     table = {}
-    for entry in _toml(limits, "limits file").get("corner", []):
+    for entry in read_toml(limits, "limits file").get("corner", []):
         try:
             name = entry["name"]
             table[name] = Corner(name, "mos_" + entry["process"], "res_" + entry.get("res", "typ"),
@@ -131,7 +132,7 @@ def check_design(values):
 
 
 def read_design(path=DESIGN_FILE):
-    design = _toml(path, "design file")
+    design = read_toml(path, "design file")
     values = {}
     for table, keys in DESIGN_KEYS.items():
         if table not in design:
@@ -582,6 +583,46 @@ def bias_notes(fixture, hand):
 
 
 # ----------------------------------------------------------------------
+# Mirror bench
+# ----------------------------------------------------------------------
+
+def mirror_bench(design, folder, limits=LIMITS_FILE):
+    """Run the bias deck at every locked corner, each in a folder of its own under folder."""
+    table = corners(limits)
+    sizes = resistor_sizes(check_design(design))
+    folder = Path(folder).resolve()
+    return {name: run_corner(design, entry, folder / name, sizes) for name, entry in table.items()}
+
+
+def mirror_table(fixture, runs, limits=LIMITS_FILE):
+    """Mirror output current and ratio per corner, ngspice against the hand model."""
+    rows = {}
+    for name, spice in runs.items():
+        hand = hand_corner(fixture, name, limits)
+        rows[name] = {
+            "reference":       spice["reference_current"],
+            "output":          spice["m1_current"],
+            "ratio":           spice["m1_current"] / spice["reference_current"],
+            "hand_output":     hand["m1_current"],
+            "hand_ratio":      hand["m1_current"] / hand["reference_current"],
+            "filter_corner":   hand["filter_corner"],
+        }
+    return rows
+
+
+def mirror_report(rows):
+    lines = [f"# {MIRROR_BENCH}", "",
+             f"{'corner':<12} {'Iref':>7} {'Iout':>7} {'ratio':>7} {'Iout hand':>9} {'ratio hand':>10} "
+             f"{'filter':>7}",
+             f"{'':<12} {'mA':>7} {'mA':>7} {'':>7} {'mA':>9} {'':>10} {'MHz':>7}"]
+    for name, row in rows.items():
+        lines.append(f"{name:<12} {row['reference'] * 1e3:>7.3f} {row['output'] * 1e3:>7.3f} {row['ratio']:>7.2f} "
+                     f"{row['hand_output'] * 1e3:>9.3f} {row['hand_ratio']:>10.2f} "
+                     f"{row['filter_corner'] / 1e6:>7.2f}")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------
 
@@ -636,6 +677,8 @@ def main(argv=None):
                         help="exit non-zero if the fixture is stale against the design file")
     action.add_argument("--report", metavar="FIXTURE", nargs="?", const=str(FIXTURE),
                         help="print hand and ngspice figures per corner")
+    action.add_argument("--mirror", metavar="FOLDER",
+                        help="run the bias deck at every corner in FOLDER and print the mirror ratio")
     parser.add_argument("--design", default=str(DESIGN_FILE))
     parser.add_argument("--limits", default=str(LIMITS_FILE))
     arguments = parser.parse_args(argv)
@@ -652,6 +695,10 @@ def main(argv=None):
             if differences:
                 print(f"devices: regenerate with {GENERATOR}", file=sys.stderr)
             return 1 if differences else 0
+        if arguments.mirror:
+            runs = mirror_bench(read_design(arguments.design), arguments.mirror, arguments.limits)
+            print(mirror_report(mirror_table(load_fixture(), runs, arguments.limits)))
+            return 0
         print(report(load_fixture(arguments.report), arguments.limits))
         return 0
     except AnalysisError as error:

@@ -5,6 +5,9 @@
 from russet.layout import mos
 from russet.layout.canvas import Canvas, LayoutError, new_layout, snap
 from russet.layout.guard_ring import draw_guard_ring
+from russet.layout.mim import mim_array
+from russet.layout.mirror import bias_mirror
+from russet.layout.rppd import rppd_resistor
 
 BAR_GAP = 0.4
 
@@ -90,8 +93,11 @@ def guard_ring(layout=None, name="guard_ring", fingers=1, finger_width=1.0, leng
 
 
 GENERATORS = {
-    "cascode_pair": cascode_pair,
-    "guard_ring":   guard_ring,
+    "cascode_pair":  cascode_pair,
+    "guard_ring":    guard_ring,
+    "bias_mirror":   bias_mirror,
+    "mim_array":     mim_array,
+    "rppd_resistor": rppd_resistor,
 }
 
 

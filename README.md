@@ -14,6 +14,9 @@ The cells below are drawn and signed off in DRC, LVS and extraction. Everything 
 |---|---|---|
 | cascode_pair | M1 and M2 (sg13_lv_nmos, 0.13 um), M1 below M2, every diffusion contacted, node X strapped on Metal2, gate straps on both ends, inside a ptap ring | xschem/cascode_pair.sch |
 | guard_ring | closed ptap ring with one tie strip around a small sg13_lv_nmos | xschem/guard_ring.sch |
+| bias_mirror | 1:N sg13_lv_nmos mirror on one row, reference at the centre, shorted dummies at each end, inside a ptap ring | xschem/bias_mirror.sch |
+| mim_array | cap_cmim units in rows and columns with shared plates | xschem/mim_array.sch |
+| rppd_resistor | rppd resistors, straight or folded on Metal1, inside a ptap ring | xschem/rppd_resistor.sch |
 
 The ports of the cells are listed in the table below.
 
@@ -21,8 +24,11 @@ The ports of the cells are listed in the table below.
 |---|---|
 | cascode_pair | D, VC (M2 gate), G1 (M1 gate), S1 (M1 source), VSS (ring and body) |
 | guard_ring | D, G, S, VSS |
+| bias_mirror | REF (reference drain and both gates), OUT, VSS |
+| mim_array | PLUS (top plate), MINUS (bottom plate) |
+| rppd_resistor | RM_A, RM_B, REF_A, REF_B, VSS (ring and substrate terminal) |
 
-The sizes of the test cells are set in `designs/primitives.toml`. The cascode test cell carries M1 at 50 fingers of 4 um and M2 at 40 fingers of 4 um, close to what the LNA will use.
+The sizes of the test cells are set in `designs/primitives.toml` at the values of the LNA's design point, and `doc/primitives.md` describes each generator with its limits and the mirror ratio at every corner.
 
 The hand analysis (`russet.analysis`) computes the transformer-coupled input, the whole amplifier's S11, S21 and noise figure with a breakdown by source, the fourth-order load, its ideal and finite-Q synthesis and a particle-swarm refinement of the load with the tap. It is described, with its comparison against the source papers and ngspice, in `doc/hand_analysis.md`.
 

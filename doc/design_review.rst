@@ -54,8 +54,8 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Hand-analysis scan that fails when no point meets S11 at both bands
        at every corner, then the sp testbench at five corners.
      - 2, 5, 6
-     - met in the hand model at the design point, worst S11 -11.12 dB at
-       2.4 GHz (ff_bcs_125) and -11.18 dB at 5.2 GHz (ff_bcs_m40), held by
+     - met in the hand model at the design point, worst S11 -11.23 dB at
+       2.4 GHz (ss_wcs_125) and -11.33 dB at 5.2 GHz (ff_bcs_m40), held by
        ``test_committed_point_meets_every_binding_row_at_every_corner``;
        the sp testbench is open
    * - DR2
@@ -120,9 +120,9 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Hand noise breakdown at ss_wcs_125 against the noise testbench on the
        schematic with the spiral models.
      - 2, 5, 6
-     - NF at 5.2 GHz at ss_wcs_125 is 3.89 dB in the hand model, with gamma
+     - NF at 5.2 GHz at ss_wcs_125 is 3.78 dB in the hand model, with gamma
        from the PDK model and winding loss at 125 C. The winding guideline
-       of 1.2 ohm/nH is not reached (LP 1.58, LSEC 2.14 at 125 C). The
+       of 1.2 ohm/nH is not reached (LP 1.47, LSEC 1.93 at 125 C). The
        noise testbench is open
    * - DR7
      - S
@@ -133,9 +133,9 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Hand S21 at 5.2 GHz at ss_wcs_125 with the spiral models, against the
        sp testbench at that corner.
      - 2, 5, 6
-     - S21 at 5.2 GHz at ss_wcs_125 is 8.95 dB in the hand model with the
-       tap, the device capacitance and the spiral shunts at D, CN 0.385 pF
-       and CA 0.123 pF drawn; the sp testbench is open
+     - S21 at 5.2 GHz at ss_wcs_125 is 8.56 dB in the hand model with the
+       tap, the device capacitance and the spiral shunts at D, CN 0.382 pF
+       and CA 0.127 pF drawn; the sp testbench is open
    * - DR8
      - S
      - Supply rejection was taken from the source behind the 1 nH and
@@ -184,8 +184,8 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Predicted change printed beside the fault run's figure.
      - 8
      - predicted in the hand model: half width of M1 takes S21 at 2.4 GHz
-       from 7.19 to 5.61 dB at ss_wcs_125 (weak) and S11 at 2.4 GHz from
-       -12.70 to -3.74 dB at ss_wcs_m40; the fault runs are open
+       from 7.24 to 5.77 dB at ss_wcs_125 (weak) and S11 at 2.4 GHz from
+       -12.44 to -3.76 dB at ss_wcs_m40; the fault runs are open
    * - DR12
      - M
      - Metal resistance had no temperature coefficient. Top-metal aluminium

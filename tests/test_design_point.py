@@ -142,8 +142,10 @@ def _design_text():
     ("ls   = { layer", "lq   = { layer", "lq"),
     ("turns = 2 }", "turns = 0 }", "turns"),
     ("turns = 2 }", "turns = 2.5 }", "turns"),
-    ('spacing_um = 2.1, turns = 4, under = "lp"', 'width_um = 9.0, spacing_um = 2.1, turns = 4, under = "lp"',
-     "stacked"),
+    ('turns = 4, under = "lp"', 'width_um = 9.0, turns = 4, under = "lp"', "stacked"),
+    ('turns = 4, under = "lp"', 'spacing_um = 2.1, turns = 4, under = "lp"', "stacked"),
+    ('turns = 4, under = "lp"', 'turns = 3, under = "lp"', "times the turns"),
+    ("lsec = 7.58e-9", "lsec = 7.2e-9", "gives"),
     ('under = "lp"', 'under = "lsec"', "itself"),
     ('under = "lp"', 'under = "lx"', "not a winding"),
     ("ct1  =", "ct3  =", "ct1"),
@@ -169,23 +171,29 @@ def test_design_refuses_a_file_that_is_not_toml(tmp_path):
 # Windings
 # ----------------------------------------------------------------------
 
-def test_stacked_winding_takes_the_outer_diameter_and_the_inductance():
-    top = winding.solve(2e-9, "TopMetal2", 20.0, 2.1, 2).spiral
-    below = point.stacked(8e-9, "TopMetal1", 2.1, 4, top.outer_um)
-    assert below.outer_um == pytest.approx(top.outer_um, abs=0.1)
-    assert winding.inductance(below) == pytest.approx(8e-9, rel=0.01)
+def test_secondary_fills_the_annulus_of_the_primary():
+    primary = winding.solve(2e-9, "TopMetal2", 20.0, 2.1, 2).spiral
+    secondary = winding.stacked_secondary(primary)
+    assert secondary.turns == 2 * primary.turns and secondary.layer == "TopMetal1"
+    assert secondary.inner_um == primary.inner_um and secondary.spacing_um == primary.spacing_um
+    assert primary.outer_um - 2 * secondary.turns * 0.005 <= secondary.outer_um <= primary.outer_um + 1e-9
 
 
-def test_stacked_winding_just_past_its_reach_is_refused():
-    top = winding.solve(2e-9, "TopMetal2", 20.0, 2.1, 2).spiral
-    least = winding._rule_limits("TopMetal1", tech.load())["width"][0]
-    inner = top.outer_um - 8 * least - 6 * 2.1
-    most = winding.inductance(winding.spiral("TopMetal1", least, 2.1, inner, 4))
-    point.stacked(most * 0.999, "TopMetal1", 2.1, 4, top.outer_um)
+def test_secondary_just_past_its_reach_is_refused():
+    # the 42.1 um band of this primary holds 10 turns of 2.32 um, but 12 turns are 1.58 um wide,
+    # below TM1.a, and 22 turns leave no width at all
+    primary = winding.solve(2e-9, "TopMetal2", 20.0, 2.1, 2).spiral
+    assert winding.stacked_secondary(primary, ratio=5).width_um == pytest.approx(2.32)
+    with pytest.raises(AnalysisError, match="TM1.a"):
+        winding.stacked_secondary(primary, ratio=6)
     with pytest.raises(winding.UnreachableError):
-        point.stacked(most * 1.001, "TopMetal1", 2.1, 4, top.outer_um)
-    with pytest.raises(winding.UnreachableError):
-        point.stacked(8e-9, "TopMetal1", 2.1, 12, top.outer_um)
+        winding.stacked_secondary(primary, ratio=11)
+
+
+def test_design_secondary_follows_its_primary(design):
+    found = point.spirals(design)
+    assert found["lsec"] == winding.stacked_secondary(found["lp"])
+    assert winding.inductance(found["lsec"]) == pytest.approx(design["lsec"], rel=point.STACKED_TOLERANCE)
 
 
 def test_shunt_capacitance_against_a_hand_calculation():

@@ -37,6 +37,9 @@ MIM      = ("c1", "c2", "cg", "cd", "ca", "cn", "ct1", "ct2", "cdec", "cb")
 WINDINGS = ("lp", "lsec", "ls", "la", "ln")
 GEOMETRY = {"layer", "width_um", "spacing_um", "turns", "under", "inner_um"}
 
+# a stacked winding's design value must follow its geometry this closely
+STACKED_TOLERANCE = 0.005
+
 # binding rows of every corner; the mismatch twins are judged at tt with the same figures
 ROWS = ("s11_2g4", "s11_5g2", "s21_2g4", "s21_5g2", "nf_2g4", "nf_5g2", "idd",
         "psr_2g4", "psr_5g2", "psr_100m", "k_min")
@@ -64,15 +67,14 @@ def check_windings(table):
         extra = set(entry) - GEOMETRY
         if extra:
             raise AnalysisError(f"[windings] {name}: unknown key {sorted(extra)[0]!r}")
-        needed = ("layer", "spacing_um", "turns") + (() if "under" in entry else ("width_um",))
+        needed = ("layer", "turns") + (() if "under" in entry else ("spacing_um", "width_um"))
         for key in needed:
             if key not in entry:
                 raise AnalysisError(f"[windings] {name}: {key} is missing")
-        if "under" in entry and "width_um" in entry:
-            raise AnalysisError(f"[windings] {name}: a stacked winding takes its width from its footprint, "
-                                "so width_um must be left out")
-        if "under" in entry and "inner_um" in entry:
-            raise AnalysisError(f"[windings] {name}: a stacked winding takes its inner diameter from its width")
+        for key in ("width_um", "spacing_um", "inner_um"):
+            if "under" in entry and key in entry:
+                raise AnalysisError(f"[windings] {name}: a stacked winding takes {key} from the winding above, "
+                                    "so it must be left out")
         if "under" in entry and entry["under"] not in WINDINGS:
             raise AnalysisError(f"[windings] {name}: under={entry['under']!r} is not a winding")
         if entry.get("under") == name:
@@ -81,13 +83,19 @@ def check_windings(table):
         if isinstance(turns, bool) or not isinstance(turns, int) or turns < 1:
             raise AnalysisError(f"[windings] {name}: turns={turns!r} must be a whole number of at least 1")
         checked[name] = dict(entry)
-        checked[name]["spacing_um"] = real(f"[windings] {name} spacing_um", entry["spacing_um"], above=0.0)
-        for key in ("width_um", "inner_um"):
+        for key in ("width_um", "spacing_um", "inner_um"):
             if key in entry:
                 checked[name][key] = real(f"[windings] {name} {key}", entry[key], above=0.0)
     for name, entry in checked.items():
-        if "under" in entry and "under" in checked[entry["under"]]:
+        if "under" not in entry:
+            continue
+        above = checked[entry["under"]]
+        if "under" in above:
             raise AnalysisError(f"[windings] {name} lies under {entry['under']}, which is stacked itself")
+        if entry["turns"] != winding.SECONDARY_RATIO * above["turns"]:
+            raise AnalysisError(f"[windings] {name}: a stacked winding has {winding.SECONDARY_RATIO} times the "
+                                f"turns of {entry['under']}, {winding.SECONDARY_RATIO * above['turns']}, "
+                                f"not {entry['turns']}")
     return checked
 
 
@@ -110,6 +118,13 @@ def read_design(path=DESIGN_FILE):
     if "windings" not in design:
         raise AnalysisError(f"design file {path} has no [windings] table")
     values["windings"] = check_windings(design["windings"])
+    for name, item in spirals(values).items():
+        if "under" not in values["windings"][name]:
+            continue
+        drawn = winding.inductance(item)
+        if abs(drawn / values[name] - 1) > STACKED_TOLERANCE:
+            raise AnalysisError(f"design {name} = {values[name] * 1e9:.4g} nH, but the winding under "
+                                f"{values['windings'][name]['under']} gives {drawn * 1e9:.4g} nH")
     return values
 
 
@@ -149,50 +164,10 @@ def limits(path=LIMITS_FILE):
 # Windings
 # ----------------------------------------------------------------------
 
-def stacked(target_h, layer, spacing_um, turns, outer_um, technology=None):
-    """Winding of the given turns on layer with the outer diameter of the winding above, width solved for target_h.
-
-    At a fixed outer diameter a wider turn pulls the mean diameter in, so the
-    inductance falls as the width grows.
-    """
-    technology = technology or tech.load()
-    target = real("target_h", target_h, above=0.0)
-    limits_um = winding._rule_limits(layer, technology)
-    least, most = limits_um["width"][0], limits_um["slit"][0]
-
-    def build(width):
-        inner = outer_um - 2 * turns * width - 2 * (turns - 1) * spacing_um
-        return winding.spiral(layer, width, spacing_um, round(inner, 6), turns, technology=technology)
-
-    def fits(width):
-        inner = outer_um - 2 * turns * width - 2 * (turns - 1) * spacing_um
-        return inner >= winding.minimum_inner_diameter(width, spacing_um, turns) - 1e-9
-
-    if not fits(least):
-        raise winding.UnreachableError(f"{turns} turns at s={spacing_um:g} um don't fit inside {outer_um:g} um "
-                                       f"on {layer}")
-    widest = most
-    while not fits(widest):
-        widest -= winding.DRAWN_STEP_UM
-    if target > winding.inductance(build(least)):
-        raise winding.UnreachableError(f"{target * 1e9:g} nH is above the {winding.inductance(build(least)) * 1e9:.3g}"
-                                       f" nH of {turns} turns of {least:g} um inside {outer_um:g} um on {layer}")
-    if target < winding.inductance(build(widest)):
-        raise winding.UnreachableError(f"{target * 1e9:g} nH is below the {winding.inductance(build(widest)) * 1e9:.3g}"
-                                       f" nH of {turns} turns of {widest:g} um inside {outer_um:g} um on {layer}")
-    low, high = least, widest
-    while high - low > 1e-6:
-        middle = (low + high) / 2
-        if winding.inductance(build(middle)) > target:
-            low = middle
-        else:
-            high = middle
-    width = round(round(low / winding.DRAWN_STEP_UM) * winding.DRAWN_STEP_UM, 6)
-    return build(min(max(width, least), widest))
-
-
 def spirals(design, technology=None):
-    """Spiral of every winding, its inner diameter (or, stacked, its width) solved for the design's inductance.
+    """Spiral of every winding, its inner diameter solved for the design's inductance.
+
+    A stacked winding follows from the winding above it (winding.stacked_secondary).
 
     A winding whose inner diameter is given is drawn as given, and its inductance
     follows from the geometry instead of the design value.
@@ -207,8 +182,8 @@ def spirals(design, technology=None):
             found[name] = winding.spiral(entry["layer"], entry["width_um"], entry["spacing_um"], entry["inner_um"],
                                          entry["turns"], technology=technology)
         elif "under" in entry:
-            found[name] = stacked(design[name], entry["layer"], entry["spacing_um"], entry["turns"],
-                                  found[entry["under"]].outer_um, technology)
+            found[name] = winding.stacked_secondary(found[entry["under"]], entry["layer"],
+                                                    technology=technology)
         else:
             found[name] = winding.solve(design[name], entry["layer"], entry["width_um"], entry["spacing_um"],
                                         entry["turns"], technology=technology).spiral
@@ -386,7 +361,6 @@ def misses(results, rows):
 # searched values and their ranges (architecture section 1.1 where it gives one)
 SEARCH = {
     "lp":   (1.5e-9, 5e-9),
-    "lsec": (2e-9, 10e-9),
     "k":    (0.70, 0.85),
     "c1":   (0.2e-12, 1.2e-12),
     "c2":   (0.01e-12, 0.4e-12),

@@ -27,6 +27,9 @@ BAND_LOW_HZ   = 2.4e9
 BAND_HIGH_HZ  = 5.2e9
 LOSS_LIMIT    = 1.2
 TEMP_RANGE_C  = (-55.0, 175.0)
+
+# turns of a transformer's secondary for each turn of its primary
+SECONDARY_RATIO = 2
 KIT_GRID_UM   = 0.005
 DRAWN_STEP_UM = 0.01
 
@@ -325,6 +328,25 @@ def solve(target_h, layer, width_um, spacing_um, turns, temp_c=27.0, shape="octa
 
     inner = max(round(above / DRAWN_STEP_UM) * DRAWN_STEP_UM, low.inner_um)
     return winding(build(min(round(inner, 6), INNER_MAX_UM)), temp_c)
+
+
+def stacked_secondary(primary, layer="TopMetal1", ratio=SECONDARY_RATIO, technology=None):
+    """Secondary under a primary: ratio times its turns at its spacing, in the same annulus.
+
+    The secondary keeps the primary's inner diameter, and its width fills the ring up
+    to the primary's outer diameter, rounded down onto the 5 nm grid. Its geometry
+    therefore follows from the primary's w, s, d and turns alone.
+    """
+    primary = _checked(primary)
+    ratio = _turns(ratio)
+    turns = ratio * primary.turns
+    band = (primary.outer_um - primary.inner_um) / 2 - (turns - 1) * primary.spacing_um
+    width = math.floor(band / turns / KIT_GRID_UM + 1e-9) * KIT_GRID_UM
+    if width <= 0:
+        raise UnreachableError(f"{turns} turns at s={primary.spacing_um:g} um don't fit in the "
+                               f"{primary.outer_um - primary.inner_um:g} um annulus of the primary")
+    return spiral(layer, round(width, 6), primary.spacing_um, primary.inner_um, turns, primary.shape,
+                  technology or tech.load())
 
 
 def worst(windings):

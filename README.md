@@ -32,7 +32,7 @@ The sizes of the test cells are set in `designs/primitives.toml` at the values o
 
 The hand analysis (`russet.analysis`) computes the transformer-coupled input, the whole amplifier's S11, S21 and noise figure with a breakdown by source, the fourth-order load, its ideal and finite-Q synthesis and a particle-swarm refinement of the load with the tap. It is described, with its comparison against the source papers and ngspice, in `doc/hand_analysis.md`.
 
-The design point of the LNA is held in `designs/lna.toml`, from which the later generators, schematics and models draw. In the hand model, with device values from ngspice operating points of the kit's transistors at every locked corner (`tests/fixtures/device_values.json`) and winding loss estimated from the kit's metal stack, it meets every binding row at every corner, with at least 1.11 dB of margin on the RF rows and 0.79 mA on the supply current. `python3 -m russet.analysis.design_point` prints the figures, and `doc/design_point.md` gives them with the bias, the supply network, the winding estimate and the predicted effect of each specification fault. No bench of the LNA has run yet, so every row of the specification stays in `signoff/pending`.
+The design point of the LNA is held in `designs/lna.toml`, from which the later generators, schematics and models draw. In the hand model, with device values from ngspice operating points of the kit's transistors at every locked corner (`tests/fixtures/device_values.json`) and winding loss estimated from the kit's metal stack, it meets every binding row at every corner, with at least 1.22 dB of margin on the RF rows and 0.79 mA on the supply current. `python3 -m russet.analysis.design_point` prints the figures, and `doc/design_point.md` gives them with the bias, the supply network, the winding estimate and the predicted effect of each specification fault. No bench of the LNA has run yet, so every row of the specification stays in `signoff/pending`.
 
 ## 2 Set-up and commands
 

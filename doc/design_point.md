@@ -4,7 +4,7 @@
 
 # Design point of the dual-band LNA
 
-The element values of the LNA are held in designs/lna.toml, which the later generators, schematics and models read. They were chosen in the hand model before any layout of the LNA is drawn, and in the hand model they meet every binding row of the specification at every locked corner, with at least 1.11 dB of margin on the RF rows and 0.79 mA on the supply current. Every figure of sections 1 to 3, 5.1 and 7 is printed by `python3 -m russet.analysis.design_point`, which evaluates the hand model with the device values of tests/fixtures/device_values.json (written by `python3 -m russet.analysis.devices --write tests/fixtures/device_values.json`) and exits non-zero when a row is missed. The figures are hand-model predictions, and no bench of the specification has run on them yet.
+The element values of the LNA are held in designs/lna.toml, which the later generators, schematics and models read. They were chosen in the hand model before any layout of the LNA is drawn, and in the hand model they meet every binding row of the specification at every locked corner, with at least 1.22 dB of margin on the RF rows and 0.79 mA on the supply current. Every figure of sections 1 to 3, 5.1 and 7 is printed by `python3 -m russet.analysis.design_point`, which evaluates the hand model with the device values of tests/fixtures/device_values.json (written by `python3 -m russet.analysis.devices --write tests/fixtures/device_values.json`) and exits non-zero when a row is missed. The figures are hand-model predictions, and no bench of the specification has run on them yet.
 
 ## 1 Element values
 
@@ -24,31 +24,33 @@ The RF elements are listed below. The capacitors are cap_cmim values at cap_typ,
 
 | Element | Value | Element | Value |
 |---|---|---|---|
-| LP (primary) | 1.86 nH | LA | 3.38 nH |
-| LSEC (secondary) | 7.63 nH | CA | 0.123 pF |
-| k | 0.729 | LN | 5.24 nH |
-| C1 | 0.786 pF | CN | 0.385 pF |
-| C2 | 0.010 pF | CT1 | 0.417 pF |
-| CG | 10 pF | CT2 | 0.215 pF |
-| CD | 0.0225 pF | LS | 0.793 nH |
+| LP (primary) | 1.894 nH | LA | 3.32 nH |
+| LSEC (secondary) | 7.58 nH | CA | 0.127 pF |
+| k | 0.726 | LN | 5.51 nH |
+| C1 | 0.811 pF | CN | 0.382 pF |
+| C2 | 0.010 pF | CT1 | 0.472 pF |
+| CG | 10 pF | CT2 | 0.351 pF |
+| CD | 0.0131 pF | LS | 0.855 nH |
 
-C2 and CD ended at or near the lower end of their search ranges. The shunt capacitance of the secondary (107 fF at NS) takes the place of C2, and Cgs of the wider M1 takes the place of most of CD, as the architecture (section 1.1) expects.
+C2 and CD ended at or near the lower end of their search ranges. The shunt capacitance of the secondary (127 fF at NS) takes the place of C2, and Cgs of the wider M1 takes the place of most of CD, as the architecture (section 1.1) expects.
 
-Every winding is an octagonal spiral with a spacing of 2.1 um. The inner diameter is solved for the inductance by the estimate of section 6, and the secondary lies under the primary with the same outer diameter, so its width is solved instead. The shunt capacitance is the drawn area of the winding over the oxide below it (section 6.4), and the resistance is the series resistance at 5.2 GHz.
+Every winding is an octagonal spiral with a spacing of 2.1 um. The inner diameter is solved for the inductance by the estimate of section 6. The secondary lies under the primary with twice its turns in the same annulus (same inner and outer diameter), so its geometry and LSEC follow from the primary, and the transformer's model can rebuild both windings from the primary's parameters alone. The shunt capacitance is the drawn area of the winding over the oxide below it (section 6.4), and the resistance is the series resistance at 5.2 GHz.
 
 | Winding | Layer | Turns | w (um) | d (um) | Outer (um) | L (nH) | R at 27 / 125 C (ohm) | Ohm per nH at 125 C | Shunt (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| LP   | TopMetal2 | 2 | 24.40 | 223.56 | 325.4 | 1.860 | 2.14 / 2.94  | 1.58 | 141.1 |
-| LSEC | TopMetal1 | 4 | 10.66 | 227.48 | 325.4 | 7.629 | 11.99 / 16.34 | 2.14 | 214.3 |
-| LS   | TopMetal2 | 2 | 10.40 | 95.91  | 141.7 | 0.793 | 2.17 / 2.98  | 3.76 | 26.0 |
-| LA   | TopMetal2 | 3 | 9.50  | 175.43 | 240.8 | 3.380 | 6.26 / 8.59  | 2.54 | 62.5 |
-| LN   | TopMetal2 | 3 | 13.40 | 267.06 | 355.9 | 5.240 | 6.64 / 9.11  | 1.74 | 131.9 |
+| LP   | TopMetal2 | 2 | 26.70 | 229.45 | 340.4 | 1.894 | 2.03 / 2.79  | 1.47 | 160.3 |
+| LSEC | TopMetal1 | 4 | 12.30 | 229.45 | 340.5 | 7.576 | 10.71 / 14.60 | 1.93 | 254.9 |
+| LS   | TopMetal2 | 2 | 11.40 | 103.51 | 153.3 | 0.855 | 2.14 / 2.94  | 3.44 | 30.9 |
+| LA   | TopMetal2 | 3 | 12.00 | 177.26 | 257.7 | 3.320 | 5.17 / 7.10  | 2.14 | 82.5 |
+| LN   | TopMetal2 | 3 | 12.00 | 274.85 | 355.2 | 5.510 | 7.50 / 10.29 | 1.87 | 119.5 |
+
+LP sits at the least inner diameter that the PDK's generator draws for its width and turns (229.43 um).
 
 ### 1.1 How the point was found
 
 The bias was set first. The starting values from the hand analysis ran M1 at 3.0 mA, which left S21 at 5.2 GHz near 0 dB at ss_wcs_125 once the winding loss of section 6 was included. The mirror ratio was raised from 10 to 25 and RREF lowered to 2.5 kOhm, so that the supply current came to about 5.2 mA at tt with the reference branch taking 4 % of it, and M2 was narrowed to 120 um to take capacitance off node X.
 
-The RF elements and the widths of LP, LS, LA and LN were then searched together by the particle swarm of `russet.analysis.design_point.search` (the `--search` option of the command), with the device values, the bias, CG, the turn counts and the spacing held fixed in each run. The cost is the least margin over S11, S21, NF and supply rejection at both bands and all five corners, and the search ranges are those of the architecture (section 1.1) where it gives one. Runs 7 to 10 changed the width of M1 at about the same current, with device values from the same bias deck for each width. The runs are listed below, each starting from the best point of the run named.
+The RF elements and the widths of LP, LS, LA and LN were then searched together by the particle swarm of `russet.analysis.design_point.search` (the `--search` option of the command), with the device values, the bias, CG, the turn counts and the spacing held fixed in each run. The cost is the least margin over S11, S21, NF and supply rejection at both bands and all five corners, and the search ranges are those of the architecture (section 1.1) where it gives one. Runs 7 to 10 changed the width of M1 at about the same current, with device values from the same bias deck for each width. Runs 1 to 10 solved the secondary's width for LSEC at the primary's outer diameter. Run 11 took the rule of section 1, under which LSEC follows from the primary and is no longer searched. The runs are listed below, each starting from the best point of the run named.
 
 | Run | M1, RREF | Turns LP / LSEC | Particles x iterations | Seed | Start | Least margin at the start | Least margin found |
 |---|---|---|---|---|---|---|---|
@@ -62,8 +64,9 @@ The RF elements and the widths of LP, LS, LA and LN were then searched together 
 | 8  | 160 um, 2.0 kOhm | 2 / 4 | 32 x 60 | 8  | run 4 | -2.03 dB | 0.66 dB |
 | 9  | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 9  | run 7 | 1.08 dB | 1.11 dB |
 | 10 | 280 um, 3.5 kOhm | 2 / 4 | 48 x 80 | 10 | run 7 | 0.92 dB | 1.14 dB |
+| 11 | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 11 | run 9, secondary in the primary's annulus | 0.63 dB | 1.22 dB |
 
-Out of reach means that the starting values gave a winding the geometry can't draw. Run 9 was taken. Run 10 gains 0.03 dB for 0.15 mA more current at ff_bcs_125, where the current has the least margin. The values of run 9 were rounded to three figures (widths to 0.1 um) and written to designs/lna.toml, which left the least margin of the RF rows at 1.11 dB. The turn counts of LS, LA and LN were not searched.
+Out of reach means that the starting values gave a winding the geometry can't draw. M1 at 240 um was kept, because run 10 gains 0.03 dB for 0.15 mA more current at ff_bcs_125, where the current has the least margin. Run 11 was run with `python3 -m russet.analysis.design_point --search 48 80 11 --jobs 5`. Its values were rounded to three figures (LP to four, widths to 0.1 um) and written to designs/lna.toml, which left the least margin of the RF rows at 1.22 dB. The turn counts of LS, LA and LN were not searched.
 
 ## 2 Predicted performance
 
@@ -71,21 +74,21 @@ The table gives every binding row at every corner, and the margin at the worst c
 
 | Row | Limit | tt | ss_wcs_m40 | ss_wcs_125 | ff_bcs_m40 | ff_bcs_125 | Margin | Worst corner |
 |---|---|---|---|---|---|---|---|---|
-| S11 at 2.4 GHz (dB) | <= -10 | -11.65 | -12.70 | -11.34 | -11.91 | -11.12 | 1.12 | ff_bcs_125 |
-| S11 at 5.2 GHz (dB) | <= -10 | -13.97 | -14.75 | -16.91 | -11.18 | -13.88 | 1.18 | ff_bcs_m40 |
-| S21 at 2.4 GHz (dB) | >= 6 | 11.74 | 9.61 | 7.19 | 16.62 | 12.36 | 1.19 | ss_wcs_125 |
-| S21 at 5.2 GHz (dB) | >= 6 | 11.23 | 11.57 | 8.95 | 12.29 | 9.73 | 2.95 | ss_wcs_125 |
-| NF at 2.4 GHz (dB) | <= 5 | 1.65 | 1.08 | 2.66 | 1.07 | 2.63 | 2.34 | ss_wcs_125 |
-| NF at 5.2 GHz (dB) | <= 5 | 2.44 | 1.77 | 3.89 | 1.61 | 3.52 | 1.11 | ss_wcs_125 |
+| S11 at 2.4 GHz (dB) | <= -10 | -11.66 | -12.44 | -11.23 | -11.93 | -11.30 | 1.23 | ss_wcs_125 |
+| S11 at 5.2 GHz (dB) | <= -10 | -14.24 | -15.13 | -16.97 | -11.33 | -14.14 | 1.33 | ff_bcs_m40 |
+| S21 at 2.4 GHz (dB) | >= 6 | 11.81 | 9.43 | 7.24 | 16.76 | 12.87 | 1.24 | ss_wcs_125 |
+| S21 at 5.2 GHz (dB) | >= 6 | 11.16 | 11.01 | 8.56 | 12.80 | 10.13 | 2.56 | ss_wcs_125 |
+| NF at 2.4 GHz (dB) | <= 5 | 1.54 | 1.01 | 2.49 | 0.99 | 2.45 | 2.51 | ss_wcs_125 |
+| NF at 5.2 GHz (dB) | <= 5 | 2.36 | 1.71 | 3.78 | 1.56 | 3.42 | 1.22 | ss_wcs_125 |
 | Supply current (mA) | <= 8 | 5.57 | 4.41 | 5.02 | 6.35 | 7.21 | 0.79 | ff_bcs_125 |
-| psr at 2.4 GHz (dB) | >= 20 | 29.58 | 33.11 | 34.23 | 26.89 | 26.84 | 6.84 | ff_bcs_125 |
-| psr at 5.2 GHz (dB) | >= 20 | 25.40 | 26.28 | 25.30 | 24.95 | 24.10 | 4.10 | ff_bcs_125 |
-| psr at 100 MHz (dB) | >= 20 | 49.31 | 46.80 | 44.45 | 51.28 | 48.80 | 24.45 | ss_wcs_125 |
-| k_min | >= 1.001 | 3.21 | 2.98 | 4.69 | 2.45 | 3.77 | 1.45 | ff_bcs_m40 |
+| psr at 2.4 GHz (dB) | >= 20 | 29.66 | 33.51 | 34.63 | 26.85 | 26.78 | 6.78 | ff_bcs_125 |
+| psr at 5.2 GHz (dB) | >= 20 | 25.64 | 26.50 | 25.57 | 25.20 | 24.38 | 4.38 | ff_bcs_125 |
+| psr at 100 MHz (dB) | >= 20 | 48.15 | 45.53 | 43.41 | 50.70 | 48.11 | 23.41 | ss_wcs_125 |
+| k_min | >= 1.001 | 3.09 | 2.85 | 4.50 | 2.37 | 3.65 | 1.36 | ff_bcs_m40 |
 
-S21 is taken between 50 ohm ports, so it includes the capacitive tap CT1 and CT2 and the harness of 1 nH and 0.5 ohm at the VDD pin. S21 at 5.2 GHz at ss_wcs_125 is 8.95 dB. The rows that bind are S11 at both bands at the fast corners against NF at 5.2 GHz and S21 at 2.4 GHz at ss_wcs_125, because gm rises by 42 % from ss_wcs_125 to ff_bcs_m40 and the real part of the input impedance follows it. The stretch noise figure of 3 dB is met at every corner at 2.4 GHz and missed at 5.2 GHz at both hot corners (3.89 and 3.52 dB).
+S21 is taken between 50 ohm ports, so it includes the capacitive tap CT1 and CT2 and the harness of 1 nH and 0.5 ohm at the VDD pin. S21 at 5.2 GHz at ss_wcs_125 is 8.56 dB. The rows that bind are S11 at 2.4 GHz at ss_wcs_125 and at 5.2 GHz at ff_bcs_m40 against NF at 5.2 GHz and S21 at 2.4 GHz at ss_wcs_125, because gm rises by 42 % from ss_wcs_125 to ff_bcs_m40 and the real part of the input impedance follows it. The stretch noise figure of 3 dB is met at every corner at 2.4 GHz and missed at 5.2 GHz at both hot corners (3.78 and 3.42 dB).
 
-The hand model has no mismatch, so the Monte Carlo twins of the binding rows are judged here only by the margin at tt, which is at least 1.65 dB on S11, 5.2 dB on S21, 2.56 dB on NF and 2.43 mA on the current. They stay open until the Monte Carlo bench runs.
+The hand model has no mismatch, so the Monte Carlo twins of the binding rows are judged here only by the margin at tt, which is at least 1.66 dB on S11, 5.16 dB on S21, 2.64 dB on NF and 2.43 mA on the current. They stay open until the Monte Carlo bench runs.
 
 ### 2.1 Hand model against ngspice at the design point
 
@@ -93,10 +96,10 @@ The design point was also simulated in ngspice at tt and ss_wcs_125, with the ki
 
 | Corner | Band | S11 hand (dB) | S11 ngspice (dB) | S21 hand (dB) | S21 ngspice (dB) | NF hand (dB) | NF ngspice (dB) |
 |---|---|---|---|---|---|---|---|
-| tt         | 2.4 GHz | -11.65 | -11.76 | 11.74 | 11.73 | 1.65 | 1.68 |
-| tt         | 5.2 GHz | -13.97 | -13.64 | 11.23 | 11.16 | 2.44 | 2.41 |
-| ss_wcs_125 | 2.4 GHz | -11.34 | -11.41 | 7.19  | 7.18  | 2.66 | 2.69 |
-| ss_wcs_125 | 5.2 GHz | -16.91 | -16.71 | 8.95  | 8.90  | 3.89 | 3.86 |
+| tt         | 2.4 GHz | -11.66 | -11.76 | 11.81 | 11.80 | 1.54 | 1.57 |
+| tt         | 5.2 GHz | -14.24 | -13.95 | 11.16 | 11.10 | 2.36 | 2.34 |
+| ss_wcs_125 | 2.4 GHz | -11.23 | -11.28 | 7.24  | 7.22  | 2.49 | 2.53 |
+| ss_wcs_125 | 5.2 GHz | -16.97 | -16.89 | 8.56  | 8.51  | 3.78 | 3.76 |
 
 The supply current of the deck is 5.22 mA at tt and 4.71 mA at ss_wcs_125, within 0.5 % of the fixture. The agreement shows that the hand model solves the same network as ngspice with the same devices. It says nothing about what both leave out (section 8).
 
@@ -106,10 +109,10 @@ The table gives the noise factor that each source adds at ss_wcs_125, so that th
 
 | Band | RB | LP | LSEC | LS | M1 | M2 | LA | LN | NF (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| 2.4 GHz | 0.040 | 0.093 | 0.418 | 0.040 | 0.143 | 0.038 | 0.039 | 0.033 | 2.66 |
-| 5.2 GHz | 0.027 | 0.269 | 0.326 | 0.058 | 0.509 | 0.147 | 0.053 | 0.058 | 3.89 |
+| 2.4 GHz | 0.039 | 0.091 | 0.362 | 0.036 | 0.138 | 0.036 | 0.033 | 0.040 | 2.49 |
+| 5.2 GHz | 0.026 | 0.270 | 0.321 | 0.058 | 0.467 | 0.143 | 0.046 | 0.058 | 3.78 |
 
-At 5.2 GHz the channel noise of M1 adds the most, and the two input windings together add slightly more than it. At 2.4 GHz the secondary dominates, because its 16 ohm at 125 C sits in series with the gate circuit where the input network has its voltage gain. RSUP, RREF and RM add less than 0.001 each.
+At 5.2 GHz the channel noise of M1 adds the most, and the two input windings together add more than it. At 2.4 GHz the secondary dominates, because its 15 ohm at 125 C sits in series with the gate circuit where the input network has its voltage gain. RSUP, RREF and RM add less than 0.001 each.
 
 ## 4 Supply current and bias
 
@@ -193,11 +196,11 @@ The block draws its supply from the VDD pin through RSUP into the internal rail 
 
 | Corner | Harness resonance (GHz) | With 0.9 CDEC (GHz) | Divider at 2.4 GHz, 0.9 CDEC | k_min at (GHz) | mu_min |
 |---|---|---|---|---|---|
-| tt         | 1.13 | 1.19 | 0.345 | 10.0 | 1.000 |
+| tt         | 1.13 | 1.19 | 0.346 | 10.0 | 1.000 |
 | ss_wcs_m40 | 1.07 | 1.13 | 0.314 | 10.0 | 1.000 |
 | ss_wcs_125 | 1.07 | 1.13 | 0.313 | 10.0 | 1.000 |
-| ff_bcs_m40 | 1.19 | 1.25 | 0.387 | 10.0 | 1.000 |
-| ff_bcs_125 | 1.19 | 1.25 | 0.376 | 10.0 | 1.000 |
+| ff_bcs_m40 | 1.19 | 1.25 | 0.389 | 10.0 | 1.000 |
+| ff_bcs_125 | 1.19 | 1.25 | 0.378 | 10.0 | 1.000 |
 
 The resonance lies well below 2.4 GHz at every corner, and CDEC sets the divider at 2.4 GHz, about 0.31 to 0.39 with a MIM spread of 10 %. The least K falls at the top of the sweep. mu_min lies just above 1 at 100 MHz, because S12 S21 is negligible there and mu tends to 1 / |S22| with S22 close to 0 dB.
 
@@ -392,31 +395,31 @@ Each winding's capacitance to the substrate is its drawn area (length times widt
 
 ## 7 Specification faults
 
-The three faults of the specification that are planted in the design values were run through the hand model at every corner. Half the width of M1 halves the finger width, and M3 follows because it shares it, so the mirror ratio and the current nearly hold. Its device values come from tests/fixtures/device_values_half_input_width.json, written by `python3 -m russet.analysis.design_point --write-fault-devices tests/fixtures/device_values_half_input_width.json`. LS one turn short keeps the width, spacing and inner diameter, which takes LS from 0.79 to 0.23 nH. CDEC removed sets it to zero. The table gives, for each fault, the rows it misses at the corner of least margin, against the design point at the same corner.
+The three faults of the specification that are planted in the design values were run through the hand model at every corner. Half the width of M1 halves the finger width, and M3 follows because it shares it, so the mirror ratio and the current nearly hold. Its device values come from tests/fixtures/device_values_half_input_width.json, written by `python3 -m russet.analysis.design_point --write-fault-devices tests/fixtures/device_values_half_input_width.json`. LS one turn short keeps the width, spacing and inner diameter, which takes LS from 0.86 to 0.24 nH. CDEC removed sets it to zero. The table gives, for each fault, the rows it misses at the corner of least margin, against the design point at the same corner.
 
 | Fault | Row | Corner | Design point | With the fault | Change |
 |---|---|---|---|---|---|
-| half_input_width | S11 at 2.4 GHz | ss_wcs_m40 | -12.70 dB | -3.74 dB | +8.95 dB |
-| half_input_width | S11 at 5.2 GHz | ss_wcs_m40 | -14.75 dB | -8.50 dB | +6.25 dB |
-| half_input_width | S21 at 2.4 GHz | ss_wcs_125 | 7.19 dB | 5.61 dB | -1.59 dB |
-| short_degeneration_turn | S11 at 2.4 GHz | ss_wcs_m40 | -12.70 dB | -8.68 dB | +4.02 dB |
-| short_degeneration_turn | S11 at 5.2 GHz | ff_bcs_m40 | -11.18 dB | -6.29 dB | +4.89 dB |
-| decap_removed_psr | psr at 2.4 GHz | ff_bcs_m40 | 26.89 dB | 16.96 dB | -9.92 dB |
-| decap_removed_psr | psr at 5.2 GHz | ss_wcs_125 | 25.30 dB | 6.79 dB | -18.50 dB |
-| decap_removed_psr | S21 at 5.2 GHz | ss_wcs_125 | 8.95 dB | 5.35 dB | -3.60 dB |
-| decap_removed_psr | k_min | ss_wcs_m40 | 2.98 | -1.03 | -4.01 |
+| half_input_width | S11 at 2.4 GHz | ss_wcs_m40 | -12.44 dB | -3.76 dB | +8.67 dB |
+| half_input_width | S11 at 5.2 GHz | ss_wcs_m40 | -15.13 dB | -8.21 dB | +6.92 dB |
+| half_input_width | S21 at 2.4 GHz | ss_wcs_125 | 7.24 dB | 5.77 dB | -1.47 dB |
+| short_degeneration_turn | S11 at 2.4 GHz | ss_wcs_m40 | -12.44 dB | -8.15 dB | +4.29 dB |
+| short_degeneration_turn | S11 at 5.2 GHz | ff_bcs_m40 | -11.33 dB | -6.66 dB | +4.67 dB |
+| decap_removed_psr | psr at 2.4 GHz | ff_bcs_m40 | 26.85 dB | 16.84 dB | -10.01 dB |
+| decap_removed_psr | psr at 5.2 GHz | ss_wcs_125 | 25.57 dB | 6.61 dB | -18.96 dB |
+| decap_removed_psr | S21 at 5.2 GHz | ss_wcs_125 | 8.56 dB | 4.76 dB | -3.79 dB |
+| decap_removed_psr | k_min | ss_wcs_m40 | 2.85 | -1.02 | -3.87 |
 
-Each fault should therefore be aimed as follows. half_input_width_s11 at S11 at 2.4 GHz, which it misses by 6.3 dB at ss_wcs_m40. half_input_width_s21 at S21 at 2.4 GHz, where the prediction misses the limit by only 0.39 dB at ss_wcs_125, so this fault bites weakly and may become a listed miss on the benches. It raises S21 at 5.2 GHz by 0.8 dB, because the smaller Cgs moves the input resonance up. short_degeneration_turn at S11 at 5.2 GHz (3.7 dB past the limit at ff_bcs_m40). decap_removed_psr at psr at 5.2 GHz (13.2 dB past the limit at ss_wcs_125). Without CDEC the amplifier is also predicted to be unstable (K below zero), so the bench of that fault may not settle to a clean figure. The full tables are printed by the command.
+Each fault should therefore be aimed as follows. half_input_width_s11 at S11 at 2.4 GHz, which it misses by 6.2 dB at ss_wcs_m40. half_input_width_s21 at S21 at 2.4 GHz, where the prediction misses the limit by only 0.23 dB at ss_wcs_125, so this fault bites weakly and may become a listed miss on the benches. It raises S21 at 5.2 GHz by 0.8 dB, because the smaller Cgs moves the input resonance up. short_degeneration_turn at S11 at 5.2 GHz (3.3 dB past the limit at ff_bcs_m40). decap_removed_psr at psr at 5.2 GHz (13.4 dB past the limit at ss_wcs_125). Without CDEC the amplifier is also predicted to be unstable (K below zero), so the bench of that fault may not settle to a clean figure. The full tables are printed by the command.
 
 ## 8 Open items and limits
 
 The items below are not met or not modelled, and each stays open until the part that settles it is built.
 
-- The loss of the input windings exceeds the 1.2 ohm per nH at 5.2 GHz that the architecture (section 1.1) sets as a guideline for NF at ss_wcs_125. LP reaches 1.58 and LSEC 2.14 at 125 C under the single-face skin estimate of section 6, and no width within the slit limit reaches 1.2 at 125 C on either layer. The NF row that the guideline serves is met with 1.11 dB of margin at that corner in the hand model.
-- k = 0.729 between the stacked windings is an input of the hand model. The transformer cell and its model must reach it, and LSEC at 10.66 um under a 24.4 um primary is the geometry that the model assumes.
+- The loss of the input windings exceeds the 1.2 ohm per nH at 5.2 GHz that the architecture (section 1.1) sets as a guideline for NF at ss_wcs_125. LP reaches 1.47 and LSEC 1.93 at 125 C under the single-face skin estimate of section 6, and no width within the slit limit reaches 1.2 at 125 C on either layer. The NF row that the guideline serves is met with 1.22 dB of margin at that corner in the hand model.
+- k = 0.726 between the stacked windings is an input of the hand model. The transformer cell and its model must reach it.
 - The turn counts of LS, LA and LN were not searched.
 - The Monte Carlo twins are judged only by the margin at tt (section 2).
-- The bias deck holds LS and LA as DC shorts, so the DC resistance of LS (0.83 ohm at 27 C, in the source of M1) and of LA (2.4 ohm) is left out of the operating point. It lowers the current by a few percent, which is the safe side for the current row and the other side for gain and noise.
+- The bias deck holds LS and LA as DC shorts, so the DC resistance of LS (0.82 ohm at 27 C, in the source of M1) and of LA (2.0 ohm) is left out of the operating point. It lowers the current by a few percent, which is the safe side for the current row and the other side for gain and noise.
 - The winding estimate counts no leads, crossings or vias, and the shunt capacitance of each winding is the area over the oxide with no fringe and no substrate resistance.
 
 The hand model also leaves out the items below, each of which can move the figures on the schematic and the extracted netlist.

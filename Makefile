@@ -6,14 +6,16 @@ PYTHON   ?= python3
 XSCHEM   ?= xschem
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-CELLS    := cascode_pair guard_ring bias_mirror mim_array rppd_resistor
+CELLS    := cascode_pair guard_ring bias_mirror mim_array rppd_resistor \
+            spiral_ls spiral_la spiral_ln transformer_t1
 GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-SOURCES  := $(wildcard russet/*.py russet/*/*.py) designs/primitives.toml
+SOURCES  := $(wildcard russet/*.py russet/*/*.py) designs/primitives.toml designs/lna.toml
+MODELS   := build/models/inductors.lib
 
-.PHONY: all setup gds netlists test pytest signoff clean
+.PHONY: all setup gds netlists models test pytest signoff clean
 
-all: setup gds netlists
+all: setup gds netlists models
 
 # ----------------------------------------------------------------------
 # Set-up on a fresh machine: installs only what is missing
@@ -34,6 +36,15 @@ gds: $(GDS)
 
 build/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m russet.layout.build $* $@ --design designs/primitives.toml
+
+# ----------------------------------------------------------------------
+# Spiral and transformer model
+# ----------------------------------------------------------------------
+
+models: $(MODELS)
+
+$(MODELS): $(SOURCES)
+	$(PYTHON) -m russet.models.spiral $@
 
 # ----------------------------------------------------------------------
 # Schematic netlists

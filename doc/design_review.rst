@@ -54,10 +54,11 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Hand-analysis scan that fails when no point meets S11 at both bands
        at every corner, then the sp testbench at five corners.
      - 2, 5, 6
-     - met in the hand model at the design point, worst S11 -11.23 dB at
-       2.4 GHz (ss_wcs_125) and -11.33 dB at 5.2 GHz (ff_bcs_m40), held by
-       ``test_committed_point_meets_every_binding_row_at_every_corner``;
-       the sp testbench is open
+     - C1 and C2 are in the design point. With the transformer model's
+       coupling and capacitance the hand model reaches -9.89 dB at both
+       bands at the worst corners, 0.11 dB short (design point study,
+       section 2); listed misses in ``tests/test_design_point.py``, and the
+       sp testbench is open
    * - DR2
      - C
      - With 40 fingers each and uncontacted middle diffusions, the deck sees
@@ -83,7 +84,11 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Test of inductance from the netlisted parameters against the drawn
        geometry for one to five turns, and signoff LVS of spiral.
      - 4
-     - open
+     - met: the deck reads back exactly the drawn w, s, d and nr_r
+       (``test_deck_reads_the_drawn_winding``,
+       ``test_netlisted_parameters_give_the_drawn_inductance``), and
+       signoff LVS passes for spiral_ls, spiral_la, spiral_ln and
+       transformer_t1
    * - DR4
      - C
      - inductor3 accepts LA and LB only on TopMetal1 and LC only on
@@ -93,7 +98,8 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
        between the secondary's hot end and the joined cold end.
      - signoff LVS of transformer.
      - 4
-     - open
+     - met: LA, LC, LB in x (``test_transformer_pins_lie_in_the_order_of_the_kit_symbol``)
+       and signoff LVS of transformer_t1 passes
    * - DR5
      - S
      - A 6 mA core through a resistor-fed mirror rises 25 to 35 % at
@@ -120,10 +126,10 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Hand noise breakdown at ss_wcs_125 against the noise testbench on the
        schematic with the spiral models.
      - 2, 5, 6
-     - NF at 5.2 GHz at ss_wcs_125 is 3.78 dB in the hand model, with gamma
-       from the PDK model and winding loss at 125 C. The winding guideline
-       of 1.2 ohm/nH is not reached (LP 1.47, LSEC 1.93 at 125 C). The
-       noise testbench is open
+     - NF at 5.2 GHz at ss_wcs_125 is 5.10 dB in the hand model with the
+       spiral model, gamma from the PDK model and winding loss at 125 C,
+       0.10 dB over the limit. The winding guideline of 1.2 ohm/nH is not
+       reached (LP 2.23, LSEC 3.13 at 125 C). The noise testbench is open
    * - DR7
      - S
      - With CN = 0.5 pF the tap and device capacitance use up CA. S21 at
@@ -133,9 +139,9 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Hand S21 at 5.2 GHz at ss_wcs_125 with the spiral models, against the
        sp testbench at that corner.
      - 2, 5, 6
-     - S21 at 5.2 GHz at ss_wcs_125 is 8.56 dB in the hand model with the
-       tap, the device capacitance and the spiral shunts at D, CN 0.382 pF
-       and CA 0.127 pF drawn; the sp testbench is open
+     - S21 at 5.2 GHz at ss_wcs_125 is 6.96 dB in the hand model with the
+       tap, the device capacitance and the spiral model at D, CN 0.377 pF
+       and CA 0.100 pF drawn; the sp testbench is open
    * - DR8
      - S
      - Supply rejection was taken from the source behind the 1 nH and
@@ -184,8 +190,8 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Predicted change printed beside the fault run's figure.
      - 8
      - predicted in the hand model: half width of M1 takes S21 at 2.4 GHz
-       from 7.24 to 5.77 dB at ss_wcs_125 (weak) and S11 at 2.4 GHz from
-       -12.44 to -3.76 dB at ss_wcs_m40; the fault runs are open
+       from 5.96 to 4.74 dB at ss_wcs_125 (weak) and S11 at 2.4 GHz from
+       -11.62 to -4.20 dB at ss_wcs_m40; the fault runs are open
    * - DR12
      - M
      - Metal resistance had no temperature coefficient. Top-metal aluminium
@@ -198,7 +204,9 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Model test that R(125 C)/R(27 C) equals 1 + 98 tc1 within 1 %, and
        spiral Q at three temperatures against the hand value.
      - 4
-     - open
+     - met for the spiral model (``test_resistance_follows_tc1``,
+       ``test_spiral_q_and_l_follow_the_hand_estimate``); the extractor
+       follows in step 8
    * - DR13
      - C
      - spec/values.csv exists only after signoff runs, and a fault whose
@@ -280,7 +288,10 @@ the spiral and its layout check, and nothing was simulated for it.
        turn, a shorted turn and no cold-end joint, then the check on the LNA
        layout.
      - 4, 7
-     - not built yet; listed in signoff/pending
+     - the trace is built for the spiral and transformer cells
+       (``test_trace_finds_an_open_crossing_and_a_shorted_turn``,
+       ``test_trace_finds_a_broken_transformer``); the check on the LNA
+       layout is not built yet and is listed in signoff/pending
    * - R2-2
      - The extractor writes no wire inductance. CDEC of 20 pF is -j1.5 ohm at
        5.2 GHz, but about 200 um of connection past the tank spirals adds

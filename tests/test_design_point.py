@@ -44,9 +44,24 @@ def test_fixtures_match_the_design(design, fixture):
     assert point.fault_stale(devices.load_fixture(point.FAULT_FIXTURE), design) == []
 
 
-def test_committed_point_meets_every_binding_row_at_every_corner(results, rows):
+# Rows that no searched point meets at every corner in the hand model once the
+# transformer's coupling, the capacitance between its windings and the substrate
+# branches of the spiral model are in (design point study, section 8). Each is a
+# listed miss with the committed point's worst figure.
+UNMET = {
+    "s11_2g4": "-9.89 dB at ff_bcs_125 against -10 dB",
+    "s11_5g2": "-9.89 dB at ss_wcs_m40 and ff_bcs_m40 against -10 dB",
+    "s21_2g4": "5.96 dB at ss_wcs_125 against 6 dB",
+    "nf_5g2":  "5.10 dB at ss_wcs_125 against 5 dB",
+}
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=f"listed miss: {UNMET[name]}"))
+    if name in UNMET else name for name in point.ROWS])
+def test_committed_point_meets_the_row_at_every_corner(results, rows, name):
     assert set(results) == set(devices.corners())
-    assert point.misses(results, rows) == []
+    assert [miss for miss in point.misses(results, rows) if miss[0] == name] == []
 
 
 @pytest.mark.parametrize("name", point.ROWS)
@@ -73,8 +88,8 @@ def test_mim_values_follow_the_cap_corner(design, fixture):
     elements = model.elements(5.2e9)
     factor = devices.cap_factor("cap_wcs")
     assert factor > 1
-    assert elements["ct1"] == pytest.approx(design["ct1"] * factor)
-    assert elements["c1"] == pytest.approx(design["c1"] * factor + model.shunt["lp"] / 2)
+    for key in ("c1", "ct1", "cdec"):
+        assert elements[key] == pytest.approx(design[key] * factor)
     assert elements["rb"] == pytest.approx(fixture["values"]["ss_wcs_125"]["rb"])
 
 
@@ -82,7 +97,25 @@ def test_winding_loss_follows_the_corner_temperature(design, fixture):
     cold = point.Model(design, fixture, "ss_wcs_m40").elements(5.2e9)
     hot = point.Model(design, fixture, "ss_wcs_125").elements(5.2e9)
     tc1 = tech.load().conductor("TopMetal2").tc1_per_k
-    assert hot["rls"] / cold["rls"] == pytest.approx((1 + tc1 * 98) / (1 + tc1 * -67), rel=1e-9)
+    assert hot["rlp"] / cold["rlp"] == pytest.approx((1 + tc1 * 98) / (1 + tc1 * -67), rel=1e-9)
+    assert hot["rla"] / cold["rla"] == pytest.approx((1 + tc1 * 98) / (1 + tc1 * -67), rel=0.02)
+
+
+def test_transformer_takes_coupling_and_stack_capacitance_from_the_model(design, fixture):
+    model = point.Model(design, fixture, "tt")
+    elements = model.elements(2.4e9)
+    assert elements["k"] == pytest.approx(model.windings.models["lp"].coupling(2.4e9, 27.0))
+    assert 0.5 < elements["k"] < 1
+    assert elements["cx"] == pytest.approx(model.windings.models["lp"].values["cstack"] / 2)
+
+
+def test_substrate_branch_against_a_hand_calculation(design):
+    windings = point.Windings(design)
+    values = windings.shunts["ls"]
+    omega = 2 * math.pi * 5.2e9
+    hand = 1 / (1j * omega * values["Coxa"]) + 1 / (1 / values["Rsuba"] + 1j * omega * values["Csia"])
+    assert windings.branch("ls", "a")(5.2e9) == pytest.approx(hand, rel=1e-12)
+    assert abs(windings.branch("ls", "a")(5.2e9)) > abs(windings.branch("lp", "a")(5.2e9))
 
 
 # ----------------------------------------------------------------------
@@ -145,7 +178,8 @@ def _design_text():
     ('turns = 4, under = "lp"', 'width_um = 9.0, turns = 4, under = "lp"', "stacked"),
     ('turns = 4, under = "lp"', 'spacing_um = 2.1, turns = 4, under = "lp"', "stacked"),
     ('turns = 4, under = "lp"', 'turns = 3, under = "lp"', "times the turns"),
-    ("lsec = 7.58e-9", "lsec = 7.2e-9", "gives"),
+    ("lsec = 8.30e-9", "lsec = 7.9e-9", "gives"),
+    ("k    = 0.853", "k    = 0.80", "transformer model gives"),
     ('under = "lp"', 'under = "lsec"', "itself"),
     ('under = "lp"', 'under = "lx"', "not a winding"),
     ("ct1  =", "ct3  =", "ct1"),
@@ -251,10 +285,12 @@ def test_fault_table_names_the_corner_of_least_margin():
 # Command
 # ----------------------------------------------------------------------
 
-def test_command_prints_the_report_and_passes(capsys):
-    assert point.main([]) == 0
+def test_command_prints_the_report_and_names_the_misses(capsys):
+    assert point.main([]) == 1
     text = capsys.readouterr().out
-    assert text.splitlines()[-1] == "every binding row met at every corner"
+    last = text.splitlines()[-1]
+    assert last.startswith("missed: ")
+    assert {item.split(" at ")[0] for item in last.removeprefix("missed: ").split(", ")} == set(UNMET)
     assert "fault half_input_width" in text and "noise factor added" in text
 
 

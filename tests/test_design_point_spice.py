@@ -4,6 +4,9 @@
 
 import pytest
 
+from russet.layout import spiral as layout_spiral
+from russet.models import spiral as model_library
+
 from russet.analysis import AnalysisError, amplifier, devices
 from russet.analysis import design_point as point
 
@@ -23,11 +26,19 @@ PRINTED   = FIGURES + ("i(vsupply)", GM["m1"], GM["m2"])
 # rppd resistors are drawn to size, so their values do not appear in the deck
 SIZED = ("rb", "rref", "rm")
 
-# Each winding resistor has a 1 H inductor across it. The fixture's bias deck holds LS
-# and LA as DC shorts and the hand model takes its device values from there, so the band
-# resistance must not move the op point (it would cut the current by 8 to 10 %). At
-# 2.4 GHz the 1 H shunt is above 15 Gohm and leaves the resistor and its noise as they are.
+# Each winding model has a 1 H inductor across it. The fixture's bias deck holds LS
+# and LA as DC shorts and the hand model takes its device values from there, so the
+# winding resistance must not move the op point (it would cut the current by 8 to 10 %).
+# At 2.4 GHz the 1 H shunt is above 15 Gohm and leaves the winding and its noise as they are.
 BYPASS = 1.0
+
+# winding, model cell, and its nodes in the model's pin order (LA LB or LA LC LB)
+WINDINGS = {
+    "ls": ("inductor2", ("s1", "0")),
+    "la": ("inductor2", ("d", "vddi")),
+    "ln": ("inductor2", ("d", "tank")),
+    "lp": ("inductor3", ("ns", "rfin", "0")),
+}
 
 
 # ----------------------------------------------------------------------
@@ -38,8 +49,8 @@ def _value(number):
     return f"{number:.9g}"
 
 
-def write_deck(model, sizes, band, folder):
-    """Whole LNA at the model's corner and one band, with the model's element values."""
+def write_deck(model, sizes, band, folder, library):
+    """Whole LNA at the model's corner and one band, with the windings of the model library."""
     frequency = point.BANDS[band]
     corner = model.corner
     design = model.design
@@ -58,16 +69,19 @@ def write_deck(model, sizes, band, folder):
     def capacitor(name, first, second, value=None):
         return f"{name} {first} {second} {_value(elements[name] if value is None else value)}"
 
-    def lossy(name, first, second):
-        inner = f"{name}1"
-        return [f"{name} {first} {inner} {_value(elements[name])}",
-                f"r{name} {inner} {second} {_value(elements['r' + name])}",
-                f"lbypass_{name} {inner} {second} {BYPASS:g}"]
+    def winding(name):
+        cell, nodes = WINDINGS[name]
+        measured = layout_spiral.measured(model.spirals[name])
+        sizes = f"w={measured['w']:.6g}u s={measured['s']:.6g}u d={measured['d']:.6g}u nr_r={measured['nr_r']}"
+        return [f"x{name} {' '.join(nodes)} 0 {cell} {sizes}",
+                f"x{name}_shunt {' '.join(nodes)} 0 {cell}_shunt {sizes}",
+                f"lbypass_{name} {nodes[0]} {nodes[-1]} {BYPASS:g}"]
 
     lines = [
         f"* lna_{corner.name}_{band}.cir  LNA design point at {corner.name}, {frequency / 1e9:g} GHz",
         f".lib cornerMOSlv.lib {corner.mos}",
         f".lib cornerRES.lib {corner.res}",
+        f".include {library}",
         f".temp {corner.temperature:g}",
         "",
         "* ports, source resistor at 290 K",
@@ -90,26 +104,22 @@ def write_deck(model, sizes, band, folder):
         "",
         "* input transformer and gate network",
         capacitor("c1", "rfin", "0"),
-        *lossy("lp", "rfin", "0"),
-        *lossy("lsec", "ns", "0"),
-        f"k1 lp lsec {_value(elements['k'])}",
+        *winding("lp"),
         capacitor("c2", "ns", "0"),
         capacitor("cg", "ns", "g1"),
         rppd("rb", "vb", "g1"),
         capacitor("cd", "g1", "s1"),
-        *lossy("ls", "s1", "0"),
-        capacitor("cshunt_s1", "s1", "0", model.shunt["ls"] / 2),
+        *winding("ls"),
         "",
         "* cascode",
         transistor("m1", "x", "g1", "s1"),
         transistor("m2", "d", "vddi", "x"),
         "",
         "* load and tap",
-        *lossy("la", "d", "vddi"),
+        *winding("la"),
         capacitor("ca", "d", "vddi"),
-        *lossy("ln", "d", "tank"),
+        *winding("ln"),
         capacitor("cn", "tank", "vddi"),
-        capacitor("cshunt_d", "d", "0", (model.shunt["la"] + model.shunt["ln"]) / 2),
         capacitor("ct1", "d", "rfout"),
         capacitor("ct2", "rfout", "0"),
         "",
@@ -171,7 +181,14 @@ def models(fixture):
 
 
 @pytest.fixture(scope="module")
-def run(models, fixture, tmp_path_factory):
+def library(tmp_path_factory):
+    path = tmp_path_factory.mktemp("models") / "inductors.lib"
+    model_library.write_library(path)
+    return path
+
+
+@pytest.fixture(scope="module")
+def run(models, fixture, library, tmp_path_factory):
     """Hand and ngspice figures of one corner and band; each deck runs once in a folder of its own."""
     done = {}
 
@@ -179,7 +196,7 @@ def run(models, fixture, tmp_path_factory):
         if (corner, band) not in done:
             model = models[corner]
             folder = tmp_path_factory.mktemp(f"{corner}_{band}")
-            deck = write_deck(model, fixture["resistors"], band, folder)
+            deck = write_deck(model, fixture["resistors"], band, folder, library)
             spice = read_figures(devices.run_deck(deck, folder))
             performance = model.band(point.BANDS[band])
             hand = {figure: float(getattr(performance, figure)) for figure in FIGURES}
@@ -195,14 +212,20 @@ def run(models, fixture, tmp_path_factory):
 
 @pytest.mark.parametrize("band", point.BANDS)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_deck_holds_the_element_values_of_the_model(models, fixture, tmp_path, corner, band):
+def test_deck_holds_the_element_values_of_the_model(models, fixture, library, tmp_path, corner, band):
     model = models[corner]
     elements = model.elements(point.BANDS[band])
-    values = deck_values(write_deck(model, fixture["resistors"], band, tmp_path))
-    for key in set(elements) - set(SIZED):
+    path = write_deck(model, fixture["resistors"], band, tmp_path, library)
+    values = deck_values(path)
+    plain = [key for key in elements if key in values]
+    assert set(plain) >= set(point.MIM) - {"cb"} | {"rsup", "lharness", "rharness"}
+    for key in plain:
         assert values[key] == pytest.approx(elements[key], rel=1e-8), key
-    assert values["cshunt_s1"] == pytest.approx(model.shunt["ls"] / 2, rel=1e-8)
-    assert values["cshunt_d"] == pytest.approx((model.shunt["la"] + model.shunt["ln"]) / 2, rel=1e-8)
+    text = path.read_text()
+    for name, (cell, nodes) in WINDINGS.items():
+        measured = layout_spiral.measured(model.spirals[name])
+        assert f"x{name} {' '.join(nodes)} 0 {cell} w={measured['w']:.6g}u" in text
+        assert f"x{name}_shunt {' '.join(nodes)} 0 {cell}_shunt" in text
 
 
 @pytest.mark.parametrize("corner", CORNERS)

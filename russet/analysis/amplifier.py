@@ -36,6 +36,7 @@ ELEMENTS = {
     "ct1":   (0.0, True,  None),
     "c1":    (0.0, False, 0.0),
     "c2":    (0.0, False, 0.0),
+    "cx":    (0.0, False, 0.0),
     "cd":    (0.0, False, 0.0),
     "ct2":   (0.0, False, 0.0),
     "rlp":   (0.0, False, 0.0),
@@ -56,6 +57,9 @@ ELEMENTS = {
     "cb":   (0.0, True, ABSENT),
 }
 TANK = ("la", "ca", "ln", "cn")
+
+# substrate branches of the windings, each an impedance to VSS at one node
+SHUNT_NODES = ("rfin", "ns", "s1", "d", "tank")
 BIAS = ("rref", "rm", "cb")
 
 DEVICES = {
@@ -122,9 +126,29 @@ def _values(mapping, table, what):
     return values
 
 
+def _impedance(name, value):
+    if not callable(value) and (isinstance(value, (bool, str)) or not isinstance(value, numbers.Complex)
+                                or not numpy.isfinite(value) or value == 0):
+        raise AnalysisError(f"elements: {name} {value!r} is not a finite, non-zero complex impedance")
+    return value
+
+
 def _elements(elements):
     if not isinstance(elements, dict):
         raise AnalysisError(f"elements must be a mapping of names to values, not {type(elements).__name__}")
+    shunts = {key: _impedance(key, elements[key]) for key in elements if key.startswith("shunt_")}
+    unknown = [key for key in shunts if key.removeprefix("shunt_") not in SHUNT_NODES]
+    if unknown:
+        raise AnalysisError(f"elements: unknown key {unknown[0]!r}")
+    elements = {key: value for key, value in elements.items() if key not in shunts}
+    values = _plain_elements(elements)
+    if "shunt_tank" in shunts and "zload" in values:
+        raise AnalysisError("elements: shunt_tank needs the tank, not zload")
+    values.update(shunts)
+    return values
+
+
+def _plain_elements(elements):
     table = dict(ELEMENTS)
     tank = [key for key in TANK if key in elements]
     if "zload" in elements:
@@ -208,6 +232,7 @@ def build(elements, devices, driven_pin=False):
     network.inductor("lsec", "ns", "0", values["lsec"], values["rlsec"])
     network.coupling("k1", "lp", "lsec", values["k"])
     network.capacitor("c2", "ns", "0", values["c2"])
+    network.capacitor("cx", "rfin", "ns", values["cx"])
     network.capacitor("cg", "ns", "g1", values["cg"])
     network.resistor("rb", "g1", vb, values["rb"])
     network.capacitor("cd", "g1", "s1", values["cd"])
@@ -246,6 +271,13 @@ def build(elements, devices, driven_pin=False):
         for name in ("la", "ln"):
             if values["r" + name] > 0:
                 noise.append((name, "emf", name, lambda frequency, r=values["r" + name]: r))
+    for node in SHUNT_NODES:
+        key = f"shunt_{node}"
+        if key in values:
+            load = values[key] if callable(values[key]) else (lambda frequency, value=values[key]: value)
+            network.impedance(key, node, "0", load)
+            noise.append((key, "current", (node, "0"),
+                          lambda frequency, load=load: (1.0 / complex(load(frequency))).real))
     network.capacitor("ct1", "d", "rfout", values["ct1"])
     network.capacitor("ct2", "rfout", "0", values["ct2"])
     return network, noise

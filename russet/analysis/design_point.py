@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -13,6 +14,8 @@ import numpy
 from russet import tech
 from russet.analysis import AnalysisError, amplifier, devices, winding
 from russet.analysis.network import real
+from russet.layout import spiral as layout_spiral
+from russet.models import spiral as models
 
 DESIGN_FILE = devices.DESIGN_FILE
 LIMITS_FILE = devices.LIMITS_FILE
@@ -37,7 +40,7 @@ MIM      = ("c1", "c2", "cg", "cd", "ca", "cn", "ct1", "ct2", "cdec", "cb")
 WINDINGS = ("lp", "lsec", "ls", "la", "ln")
 GEOMETRY = {"layer", "width_um", "spacing_um", "turns", "under", "inner_um"}
 
-# a stacked winding's design value must follow its geometry this closely
+# a stacked winding's inductance and the transformer's k must follow the geometry this closely
 STACKED_TOLERANCE = 0.005
 
 # binding rows of every corner; the mismatch twins are judged at tt with the same figures
@@ -125,6 +128,10 @@ def read_design(path=DESIGN_FILE):
         if abs(drawn / values[name] - 1) > STACKED_TOLERANCE:
             raise AnalysisError(f"design {name} = {values[name] * 1e9:.4g} nH, but the winding under "
                                 f"{values['windings'][name]['under']} gives {drawn * 1e9:.4g} nH")
+    coupling = Windings(values).models["lp"].coupling(models.CENTRE_HZ)
+    if abs(coupling / values["k"] - 1) > STACKED_TOLERANCE:
+        raise AnalysisError(f"design k = {values['k']:g}, but the transformer model gives {coupling:.4g} "
+                            f"at {models.CENTRE_HZ / 1e9:.3g} GHz")
     return values
 
 
@@ -218,10 +225,45 @@ def _device_values(entry):
     return table
 
 
-class Model:
-    """The LNA's hand model at one locked corner, with frequency-dependent winding loss."""
+class Windings:
+    """The windings of a design with the project's own spiral and transformer model."""
 
-    def __init__(self, design, fixture, corner_name, limits_path=LIMITS_FILE, technology=None):
+    def __init__(self, design, technology=None):
+        technology = technology or tech.load()
+        self.spirals = spirals(design, technology)
+        self.models, self.shunts = {}, {}
+        for name, cell in (("ls", "inductor2"), ("la", "inductor2"), ("ln", "inductor2"), ("lp", "inductor3")):
+            measured = layout_spiral.measured(self.spirals[name])
+            parameters = dict(w=measured["w"] * 1e-6, s=measured["s"] * 1e-6, d=measured["d"] * 1e-6,
+                              nr_r=measured["nr_r"])
+            try:
+                self.models[name] = models.model(cell, technology, **parameters)
+                self.shunts[name] = models.shunt(f"{cell}_shunt", technology, **parameters)
+            except models.ModelError as error:
+                raise winding.UnreachableError(f"{name}: {error}") from None
+        self.stack = self.models["lp"].values["cstack"]
+
+    def branch(self, name, end):
+        """Substrate branch of one end of a winding: oxide in series with the substrate."""
+        values = self.shunts[name]
+        oxide, resistance, silicon = (values[f"{key}{end}"] for key in ("Cox", "Rsub", "Csi"))
+
+        def impedance(frequency):
+            omega = 2 * math.pi * frequency
+            return 1 / (1j * omega * oxide) + 1 / (1 / resistance + 1j * omega * silicon)
+        return impedance
+
+
+def _parallel(*branches):
+    def impedance(frequency):
+        return 1 / sum(1 / branch(frequency) for branch in branches)
+    return impedance
+
+
+class Model:
+    """The LNA's hand model at one locked corner, with the windings of the project's spiral model."""
+
+    def __init__(self, design, fixture, corner_name, limits_path=LIMITS_FILE, technology=None, windings=None):
         self.technology = technology or tech.load()
         self.design = design
         self.corner = devices.locked_corner(corner_name, limits_path)
@@ -230,26 +272,37 @@ class Model:
         self.entry = fixture["values"][corner_name]
         self.hand = devices.hand_corner(fixture, corner_name, limits_path)
         self.factor = devices.cap_factor(self.corner.cap)
-        self.spirals = spirals(design, self.technology)
-        self.shunt = {name: shunt_capacitance(item, self.technology) for name, item in self.spirals.items()}
+        self.windings = windings or Windings(design, self.technology)
+        self.spirals = self.windings.spirals
         self.gamma = {name: self.entry[name]["gamma"] for name in ("m1", "m2", "m3")}
-
-        # each winding's shunt is split half to each end; ends at VSS or VDDI fall away
         self.devices = _device_values(self.entry)
-        self.devices["m1"]["csb"] += self.shunt["ls"] / 2
-        self.devices["m2"]["cdb"] += (self.shunt["la"] + self.shunt["ln"]) / 2
+
+        # the ends at VSS and VDDI fall away
+        branch = self.windings.branch
+        self.shunts = {
+            "shunt_rfin": branch("lp", "c"),
+            "shunt_ns":   branch("lp", "a"),
+            "shunt_s1":   branch("ls", "a"),
+            "shunt_d":    _parallel(branch("la", "a"), branch("ln", "a")),
+            "shunt_tank": branch("ln", "b"),
+        }
 
     def elements(self, frequency, cdec_scale=1.0):
-        design, factor = self.design, self.factor
+        """Element values at one frequency; each spiral is its model's series impedance there."""
+        design, factor, temperature = self.design, self.factor, self.corner.temperature
         values = {key: design[key] * factor for key in MIM if key != "cb"}
         values["cdec"] *= cdec_scale
-        values.update({name: winding.inductance(item) for name, item in self.spirals.items()})
-        values.update({f"r{name}": winding.resistance(item, frequency, self.corner.temperature)
-                       for name, item in self.spirals.items()})
-        values["k"] = design["k"]
-        values["c1"] += self.shunt["lp"] / 2
-        values["c2"] += self.shunt["lsec"] / 2
-        values["cn"] += self.shunt["ln"] / 2
+        for name in ("ls", "la", "ln"):
+            reading = self.windings.models[name].reading(frequency, temperature)
+            if not reading.inductance > 0:
+                raise AnalysisError(f"{name} is above its self-resonance at {frequency / 1e9:g} GHz")
+            values[name], values[f"r{name}"] = reading.inductance, reading.resistance
+        for name in ("lp", "lsec"):
+            values[name] = winding.inductance(self.spirals[name])
+            values[f"r{name}"] = winding.resistance(self.spirals[name], frequency, temperature)
+        values["k"] = self.windings.models["lp"].coupling(frequency, temperature)
+        values["cx"] = self.windings.stack / 2
+        values.update(self.shunts)
         values.update(rb=self.entry["rb"], rref=self.entry["rref"], rm=self.entry["rm"], cb=self.hand["cb"],
                       rsup=design["rsup"], **HARNESS)
         return values
@@ -323,7 +376,8 @@ class Model:
 
 def evaluate(design, fixture, limits_path=LIMITS_FILE, full=True, technology=None):
     table = devices.corners(limits_path)
-    return {name: Model(design, fixture, name, limits_path, technology).evaluate(full) for name in table}
+    windings = Windings(design, technology)
+    return {name: Model(design, fixture, name, limits_path, technology, windings).evaluate(full) for name in table}
 
 
 def margins(results, rows):
@@ -361,7 +415,6 @@ def misses(results, rows):
 # searched values and their ranges (architecture section 1.1 where it gives one)
 SEARCH = {
     "lp":   (1.5e-9, 5e-9),
-    "k":    (0.70, 0.85),
     "c1":   (0.2e-12, 1.2e-12),
     "c2":   (0.01e-12, 0.4e-12),
     "cd":   (0.01e-12, 0.4e-12),
@@ -405,8 +458,9 @@ def apply(design, point):
 def quick(design, fixture, limits_path=LIMITS_FILE, technology=None):
     """Band and supply-rejection figures at every corner, without the stability sweep."""
     results = {}
+    windings = Windings(design, technology)
     for name in devices.corners(limits_path):
-        model = Model(design, fixture, name, limits_path, technology)
+        model = Model(design, fixture, name, limits_path, technology, windings)
         result = model.evaluate(full=False)
         psr = model.rejection()
         for band in ("2g4", "5g2", "100m"):

@@ -326,7 +326,8 @@ def solve(target_h, layer, width_um, spacing_um, turns, temp_c=27.0, shape="octa
         else:
             above = middle
 
-    inner = max(round(above / DRAWN_STEP_UM) * DRAWN_STEP_UM, low.inner_um)
+    least = math.ceil(round(low.inner_um / DRAWN_STEP_UM, 6)) * DRAWN_STEP_UM
+    inner = max(round(above / DRAWN_STEP_UM) * DRAWN_STEP_UM, least)
     return winding(build(min(round(inner, 6), INNER_MAX_UM)), temp_c)
 
 
@@ -345,8 +346,11 @@ def stacked_secondary(primary, layer="TopMetal1", ratio=SECONDARY_RATIO, technol
     if width <= 0:
         raise UnreachableError(f"{turns} turns at s={primary.spacing_um:g} um don't fit in the "
                                f"{primary.outer_um - primary.inner_um:g} um annulus of the primary")
-    return spiral(layer, round(width, 6), primary.spacing_um, primary.inner_um, turns, primary.shape,
-                  technology or tech.load())
+    technology = technology or tech.load()
+    least, rule = _rule_limits(layer, technology)["width"]
+    if width < least - 1e-9:
+        raise UnreachableError(f"secondary width_um={width:g} is below {rule} ({least:g} um)")
+    return spiral(layer, round(width, 6), primary.spacing_um, primary.inner_um, turns, primary.shape, technology)
 
 
 def worst(windings):

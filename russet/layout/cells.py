@@ -8,6 +8,7 @@ from russet.layout.guard_ring import draw_guard_ring
 from russet.layout.mim import mim_array
 from russet.layout.mirror import bias_mirror
 from russet.layout.rppd import rppd_resistor
+from russet.layout.spiral import spiral, transformer
 
 BAR_GAP = 0.4
 
@@ -93,11 +94,15 @@ def guard_ring(layout=None, name="guard_ring", fingers=1, finger_width=1.0, leng
 
 
 GENERATORS = {
-    "cascode_pair":  cascode_pair,
-    "guard_ring":    guard_ring,
-    "bias_mirror":   bias_mirror,
-    "mim_array":     mim_array,
-    "rppd_resistor": rppd_resistor,
+    "cascode_pair":   cascode_pair,
+    "guard_ring":     guard_ring,
+    "bias_mirror":    bias_mirror,
+    "mim_array":      mim_array,
+    "rppd_resistor":  rppd_resistor,
+    "spiral_ls":      spiral,
+    "spiral_la":      spiral,
+    "spiral_ln":      spiral,
+    "transformer_t1": transformer,
 }
 
 

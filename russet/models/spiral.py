@@ -1,0 +1,1006 @@
+# ======================================================================
+# spiral.py  Lumped models of the spirals and the stacked transformer
+# ======================================================================
+
+import argparse
+import functools
+import math
+import numbers
+import operator
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+from russet import tech
+from russet.analysis import AnalysisError, winding
+from russet.analysis.network import Network
+from russet.models import ModelError
+
+COMMAND    = "python3 -m russet.models.spiral"
+LIBRARY    = "build/models/inductors.lib"
+
+# Nodes in the order of the kit's symbols (sg13g2_pr/inductor.sym and inductor3.sym), which
+# is also the x order in which the kit's LVS deck sorts the terminals.
+CELLS = {
+    "inductor2":       ("LA", "LB", "SUB"),
+    "inductor3":       ("LA", "LC", "LB", "SUB"),
+    "inductor2_shunt": ("LA", "LB", "SUB"),
+    "inductor3_shunt": ("LA", "LC", "LB", "SUB"),
+}
+PARAMETERS = ("w", "s", "d", "nr_r")
+
+# Every instance parameter defaults to a value that the checks refuse, so a line
+# without it stops ngspice instead of running with a zero.
+UNSET = -1
+
+PRIMARY   = "TopMetal2"
+SECONDARY = "TopMetal1"
+
+MU0                  = winding.MU0
+EPSILON0             = 8.8541878128e-12
+SILICON_PERMITTIVITY = 11.9
+COEFFICIENTS, PERIMETER = winding.SHAPES["octagon"]
+
+# skin-effect ladder
+FIT_BAND_HZ = (0.1e9, 10e9)
+FIT_POINTS  = 81
+BRANCHES    = 3
+FIT_LIMIT   = 0.015
+BANDS_HZ    = (winding.BAND_LOW_HZ, winding.BAND_HIGH_HZ)
+CENTRE_HZ   = math.sqrt(BANDS_HZ[0] * BANDS_HZ[1])
+
+# the checks give this much (um) to the conversion from metres
+SLACK_UM = 1e-9
+# nr_r counts as whole within this
+WHOLE    = 1e-6
+
+# substrate resistivity of the process specification, section 2.13
+SUBSTRATE_NAME = "RSBLK"
+
+STUDY_HZ      = (0.5e9, 1e9, 2.4e9, 5.2e9, 10e9)
+RESONANCE_SPAN_HZ = (0.5e9, 10e9)
+RESONANCE_STEP_HZ = 10e6
+STUDY_TEMPS_C = (27.0, 125.0)
+KIT_MISS      = 0.15
+
+
+# ----------------------------------------------------------------------
+# Expressions
+# ----------------------------------------------------------------------
+
+class Term:
+    """A value written as an ngspice expression that Python evaluates the same way."""
+
+    def __init__(self, text, evaluate):
+        self.text = text
+        self.evaluate = evaluate
+
+
+def _term(value):
+    if isinstance(value, Term):
+        return value
+    text = f"{float(value):.12g}"
+    number = float(text)
+    return Term(f"({text})" if number < 0 else text, lambda env: number)
+
+
+def _operators(symbol, operation):
+    def forward(self, other):
+        other = _term(other)
+        return Term(f"({self.text} {symbol} {other.text})",
+                    lambda env: operation(self.evaluate(env), other.evaluate(env)))
+
+    def reflected(self, other):
+        other = _term(other)
+        return Term(f"({other.text} {symbol} {self.text})",
+                    lambda env: operation(other.evaluate(env), self.evaluate(env)))
+
+    return forward, reflected
+
+
+Term.__add__, Term.__radd__ = _operators("+", operator.add)
+Term.__sub__, Term.__rsub__ = _operators("-", operator.sub)
+Term.__mul__, Term.__rmul__ = _operators("*", operator.mul)
+Term.__truediv__, Term.__rtruediv__ = _operators("/", operator.truediv)
+Term.__lt__ = _operators("<", operator.lt)[0]
+
+
+def _function(name, operation):
+    def apply(*arguments):
+        terms = [_term(argument) for argument in arguments]
+        return Term(f"{name}({', '.join(term.text for term in terms)})",
+                    lambda env: operation(*(term.evaluate(env) for term in terms)))
+    return apply
+
+
+ln       = _function("ln", math.log)
+sqrt     = _function("sqrt", math.sqrt)
+floor    = _function("floor", math.floor)
+atan     = _function("atan", math.atan)
+absolute = _function("abs", abs)
+
+
+def select(condition, chosen, otherwise):
+    chosen, otherwise = _term(chosen), _term(otherwise)
+    return Term(f"({condition.text} ? {chosen.text} : {otherwise.text})",
+                lambda env: chosen.evaluate(env) if condition.evaluate(env) else otherwise.evaluate(env))
+
+
+# ----------------------------------------------------------------------
+# Subcircuit sheets
+# ----------------------------------------------------------------------
+
+@dataclass
+class Element:
+    name:  str
+    nodes: tuple
+    value: Term
+    tc1:   object = None
+
+
+@dataclass
+class Sheet:
+    cell:     str
+    lines:    list = field(default_factory=list)
+    checks:   list = field(default_factory=list)
+    elements: list = field(default_factory=list)
+
+    def comment(self, text):
+        self.lines.append(("comment", text))
+
+    def define(self, name, value):
+        self.lines.append(("param", name, _term(value)))
+        return Term(name, lambda env: env[name])
+
+    def check(self, name, message, margin):
+        """margin >= 0 holds for a drawable geometry."""
+        term = self.define(name, margin)
+        self.checks.append((message, term))
+        return term
+
+    def add(self, name, first, second, value, tc1=None):
+        self.elements.append(Element(name, (first, second), _term(value), tc1))
+
+    def evaluate(self, parameters):
+        env = dict(parameters)
+        for entry in self.lines:
+            if entry[0] != "param":
+                continue
+            _, name, term = entry
+            try:
+                env[name] = float(term.evaluate(env))
+                if not math.isfinite(env[name]):
+                    raise ValueError(name)
+            except (ValueError, ZeroDivisionError, OverflowError):
+                failed = [message for message, margin in self.checks if _fails(margin, env)]
+                raise ModelError(f"{self.cell}: {'; '.join(failed) or f'{name} has no value'}") from None
+        return env
+
+    def text(self):
+        header = " ".join(CELLS[self.cell]) + " " + " ".join(f"{key}={UNSET}" for key in PARAMETERS)
+        lines = [f".subckt {self.cell} {header}"]
+        for entry in self.lines:
+            if entry[0] == "comment":
+                lines.append(f"* {entry[1]}")
+            else:
+                lines.append(f".param {entry[1]:<12} = {{{entry[2].text}}}")
+        lines.append("* elements")
+        for element in self.elements:
+            line = f"{element.name:<8} {element.nodes[0]:<4} {element.nodes[1]:<4} {{{element.value.text}}}"
+            if isinstance(element.tc1, Term):
+                line += f" tc1={{{element.tc1.text}}}"
+            elif element.tc1 is not None:
+                line += f" tc1={_term(element.tc1).text}"
+            lines.append(line)
+        lines.append(f".ends {self.cell}")
+        return "\n".join(lines)
+
+
+def _fails(margin, env):
+    try:
+        return not margin.evaluate(env) >= 0
+    except (KeyError, ValueError, ZeroDivisionError):
+        return False
+
+
+# ----------------------------------------------------------------------
+# Kit values
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Metal:
+    name:           str
+    thickness_um:   float
+    sheet_ohm:      float
+    tc1:            float
+    width_min_um:   float
+    width_max_um:   float
+    space_min_um:   float
+    height_um:      float
+    below:          float
+    side:           float
+    gap_um:         float
+    gap:            float
+
+
+def _metal(name, technology):
+    stack = technology.stack
+    conductor = technology.conductor(name)
+    prefix = winding.RULE_PREFIX[name]
+    height, below = stack.below(name)
+
+    # the kit's stack file embeds each conductor in the dielectric listed above it
+    index = stack.sequence.index(("conductor", name))
+    kind, above = stack.sequence[index - 1] if index else (None, None)
+    if kind != "dielectric":
+        raise tech.KitError(f"no dielectric around conductor {name} in the kit's stack")
+
+    lower = next((item for kind, item in stack.sequence[index + 1:] if kind == "conductor"), None)
+    if lower is None:
+        raise tech.KitError(f"no conductor below {name} in the kit's stack")
+    lower_height, _ = stack.below(lower)
+    gap = height - lower_height - technology.conductor(lower).thickness_um
+    layers = stack.sequence[index + 1:stack.sequence.index(("conductor", lower))]
+    layers = [item for kind, item in layers if kind == "dielectric"]
+    if gap <= 0 or not layers:
+        raise tech.KitError(f"no dielectric between {name} and {lower} in the kit's stack")
+    total = sum(layer.thickness_um for layer in layers)
+    permittivity = total / sum(layer.thickness_um / layer.permittivity for layer in layers)
+
+    return Metal(name, conductor.thickness_um, conductor.sheet_ohm, conductor.tc1_per_k,
+                 technology.rule(f"{prefix}.a"), technology.rule(f"Slt.c.{prefix}"), technology.rule(f"{prefix}.b"),
+                 height, below, above.permittivity, gap, permittivity)
+
+
+@functools.lru_cache(maxsize=None)
+def substrate_resistivity(technology=None):
+    """Substrate resistivity in ohm m, the target value of the process specification."""
+    technology = technology or tech.load()
+    text = tech.pdf_text(technology.root / tech.PROCESS_FILE)
+    match = re.search(rf"\b{SUBSTRATE_NAME}\s+\S*cm\s+(\d+(?:\.\d+)?)\s+(\d+(?:\.\d+)?)\s+(\d+(?:\.\d+)?)\b", text)
+    if not match:
+        raise tech.KitError(f"{tech.PROCESS_FILE}: {SUBSTRATE_NAME} (substrate resistivity) not found")
+    return float(match.group(2)) * 1e-2
+
+
+# ----------------------------------------------------------------------
+# Skin-effect ladder
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Ladder:
+    """R_dc (1 + sum of a_k R || L branches), each branch of corner p_k (tau_k = 1 / 2 pi p_k)."""
+    layer:    str
+    corners:  tuple
+    weights:  tuple
+    error:    float
+
+    @property
+    def taus(self):
+        return tuple(1 / (2 * math.pi * corner) for corner in self.corners)
+
+    def factor(self, frequency):
+        """Impedance of the ladder over R_dc."""
+        ratio = 1j * frequency / numpy.asarray(self.corners)
+        return complex(1 + numpy.sum(numpy.asarray(self.weights) * ratio / (1 + ratio)))
+
+    def inductance(self, frequency):
+        """Inductance of the ladder over R_dc (H per ohm)."""
+        return self.factor(frequency).imag / (2 * math.pi * frequency)
+
+
+@functools.lru_cache(maxsize=None)
+def ladder(layer, technology=None):
+    """Ladder fitted to winding.skin_factor over FIT_BAND_HZ.
+
+    The weights are a least-squares fit in relative error, and the corner frequencies are
+    searched for the smallest largest error.
+    """
+    technology = technology or tech.load()
+    points = numpy.geomspace(*FIT_BAND_HZ, FIT_POINTS)
+    target = numpy.array([winding.skin_factor(layer, point, technology) for point in points])
+
+    def solve(logs):
+        ratio = (points[:, None] / 10 ** logs[None, :]) ** 2
+        basis = ratio / (1 + ratio)
+        weights = numpy.linalg.lstsq(basis / target[:, None], (target - 1) / target, rcond=None)[0]
+        if numpy.any(weights <= 0):
+            return math.inf, weights
+        return float(numpy.max(numpy.abs((1 + basis @ weights) / target - 1))), weights
+
+    # coordinate search on the corner frequencies, decades apart to begin with
+    logs = numpy.linspace(math.log10(FIT_BAND_HZ[0]), math.log10(FIT_BAND_HZ[1]), BRANCHES)
+    error, _ = solve(logs)
+    step = 0.25
+    while step > 1e-3:
+        moved = False
+        for index in range(BRANCHES):
+            for sign in (1.0, -1.0):
+                trial = logs.copy()
+                trial[index] += sign * step
+                trial_error, _ = solve(trial)
+                if trial_error < error:
+                    logs, error, moved = trial, trial_error, True
+        if not moved:
+            step /= 2
+    error, weights = solve(logs)
+    if not error <= FIT_LIMIT:
+        raise ModelError(f"skin-effect ladder on {layer} misses winding.skin_factor by {error:.2%}, "
+                         f"above {FIT_LIMIT:.1%}")
+    return Ladder(layer, tuple(float(10 ** value) for value in logs), tuple(float(value) for value in weights), error)
+
+
+def fit_error(layer, frequency, technology=None):
+    """Relative error of the ladder's resistance against winding.skin_factor at one frequency."""
+    technology = technology or tech.load()
+    return ladder(layer, technology).factor(frequency).real / winding.skin_factor(layer, frequency, technology) - 1
+
+
+# ----------------------------------------------------------------------
+# Geometry
+# ----------------------------------------------------------------------
+
+def _micrometres(value):
+    # metres to um, rounded to 1e-9 um so that 2u reads as 2 exactly
+    return floor(value * 1e15 + 0.5) / 1e9
+
+
+def _drawn(sheet):
+    """Drawn width, spacing, inner diameter and turns (um) from the deck's w, s, d and nr_r.
+
+    This is the rule of russet.layout.spiral.drawn(), written as expressions;
+    tests/test_models.py compares the two for one to five turns.
+    """
+    names = {key: Term(key, lambda env, key=key: env[key]) for key in PARAMETERS}
+    sheet.comment("drawn geometry in um")
+    return (sheet.define("wdrawn", _micrometres(names["w"])),
+            sheet.define("sdrawn", _micrometres(names["s"])),
+            sheet.define("ddrawn", _micrometres(names["d"])),
+            sheet.define("ndrawn", floor(names["nr_r"] + 0.5)))
+
+
+def _grid_fix(value):
+    return floor(value / winding.KIT_GRID_UM + 0.001) * winding.KIT_GRID_UM
+
+
+def _least_inner(width, spacing, turns):
+    """winding.minimum_inner_diameter as an expression."""
+    root = 1 + math.sqrt(2)
+    grid = 0.01
+    cross = _grid_fix(width / math.sqrt(2) + spacing / 2) + _grid_fix(spacing * 0.4143)
+    one = _grid_fix((spacing + 2 * width) * root / 2 + 2 * grid) * 2
+    two = _grid_fix((cross + 2 * grid + width) * 2 * root + grid)
+    more = _grid_fix((2 * cross + 2 * spacing + 4 * width) * root)
+    return select(turns < 1.5, one, select(turns < 2.5, two, more))
+
+
+def _check_winding(sheet, tag, label, metal, width, spacing, inner, turns):
+    rule = winding.RULE_PREFIX[metal.name]
+    least = sheet.define(f"dleast{tag}", _least_inner(width, spacing, turns))
+    sheet.check(f"okwlow{tag}", f"{label} w below {rule}.a ({metal.width_min_um:g} um)",
+                width - metal.width_min_um + SLACK_UM)
+    sheet.check(f"okwhigh{tag}", f"{label} w above Slt.c.{rule} ({metal.width_max_um:g} um)",
+                metal.width_max_um - width + SLACK_UM)
+    sheet.check(f"okslow{tag}", f"{label} s below {rule}.b ({metal.space_min_um:g} um)",
+                spacing - metal.space_min_um + SLACK_UM)
+    sheet.check(f"okdlow{tag}", f"{label} d below the kit's least inner diameter", inner - least + SLACK_UM)
+    sheet.check(f"okdhigh{tag}", f"{label} d above {winding.INNER_MAX_UM:g} um",
+                winding.INNER_MAX_UM - inner + SLACK_UM)
+
+
+def _check_turns(sheet):
+    turns = Term("nr_r", lambda env: env["nr_r"])
+    sheet.check("oknwhole", "nr_r is not a whole number", WHOLE - absolute(turns - floor(turns + 0.5)))
+    sheet.check("oknlow", "nr_r below 1", turns - 1 + WHOLE)
+
+
+def _validity(sheet):
+    # A failed check gives sqrt of a negative number, so every value below is NaN
+    # and ngspice stops on the first element.
+    total = None
+    for _, margin in sheet.checks:
+        total = sqrt(margin) if total is None else total + sqrt(margin)
+    sheet.comment("NaN from here on when a check fails")
+    return sheet.define("valid", 1 + 0 * total)
+
+
+@dataclass
+class WindingTerms:
+    """Names of one winding's values in a sheet."""
+    prefix: str
+    metal:  Metal
+    width:  Term
+    inner:  Term
+    turns:  Term
+    outer:  Term
+    mean:   Term
+    fill:   Term
+    length: Term
+    area:   Term
+    lsheet: Term
+    rdc:    Term
+
+
+def _sheet_terms(fill, shift=None):
+    """ln(c2 / fill) + c3 fill + c4 fill^2, less shift; a zero coefficient is left out."""
+    _, c2, c3, c4 = COEFFICIENTS
+    total = ln(c2 / fill)
+    if shift is not None:
+        total = total - shift
+    if c3:
+        total = total + c3 * fill
+    if c4:
+        total = total + c4 * fill * fill
+    return total
+
+
+def _winding(sheet, prefix, metal, width, spacing, inner, turns):
+    c1 = COEFFICIENTS[0]
+    sheet.comment(f"{metal.name} winding")
+    outer = sheet.define(f"{prefix}outer", inner + 2 * turns * width + 2 * (turns - 1) * spacing)
+    mean = sheet.define(f"{prefix}mean", (inner + outer) / 2)
+    fill = sheet.define(f"{prefix}fill", (outer - inner) / (outer + inner))
+    length = sheet.define(f"{prefix}length", PERIMETER * turns * mean)
+    area = sheet.define(f"{prefix}area", length * width)
+    lsheet = sheet.define(f"{prefix}lsheet", MU0 * turns * turns * mean * 1e-6 * c1 / 2 * _sheet_terms(fill))
+    rdc = sheet.define(f"{prefix}rdc", metal.sheet_ohm * length / width)
+    return WindingTerms(prefix, metal, width, inner, turns, outer, mean, fill, length, area, lsheet, rdc)
+
+
+def _between_turns(sheet, item, spacing):
+    # Sidewall capacitance of each pair of adjacent turns, weighted by (1/n)^2 for a
+    # potential that falls evenly turn by turn, and one w x w overlap for each of the
+    # n - 1 crossings over the conductor below.
+    metal, turns = item.metal, item.turns
+    gaps = PERIMETER * ((turns - 1) * item.inner + turns * (turns - 1) * item.width
+                        + (turns - 1) * (turns - 1) * spacing)
+    sheet.define(f"{item.prefix}cturns", EPSILON0 * metal.side * metal.thickness_um * 1e-6 * gaps
+                 / (spacing * turns * turns))
+    sheet.define(f"{item.prefix}cunder", EPSILON0 * metal.gap * (turns - 1) * item.width * item.width * 1e-12
+                 / (metal.gap_um * 1e-6))
+
+
+def _series(sheet, item, hot, cold, name, ladder_fit):
+    """Current-sheet inductor and skin-effect ladder from hot to cold."""
+    metal, prefix = item.metal, item.prefix
+    compensation = ladder_fit.inductance(CENTRE_HZ)
+
+    # The ladder carries inductance of its own. It is taken off the main inductor at the
+    # band centre, and the main inductor's tc1 follows the ladder's, so the total there
+    # stays at the current-sheet value at every temperature.
+    lmain = sheet.define(f"{prefix}lmain", item.lsheet - item.rdc * compensation)
+    sheet.define(f"{prefix}tcmain", -metal.tc1 * item.rdc * compensation / lmain)
+
+    nodes = [hot] + [f"{prefix or 'n'}{index}" for index in range(1, BRANCHES + 3)]
+    nodes[-1] = cold
+    sheet.add(name, nodes[0], nodes[1], lmain, _named(prefix, "tcmain"))
+    sheet.add(f"R{prefix}0", nodes[1], nodes[2], item.rdc, metal.tc1)
+    for index, (weight, tau) in enumerate(zip(ladder_fit.weights, ladder_fit.taus), 1):
+        sheet.add(f"R{prefix}{index}", nodes[index + 1], nodes[index + 2], item.rdc * weight, metal.tc1)
+        sheet.add(f"L{prefix}{index}", nodes[index + 1], nodes[index + 2], item.rdc * weight * tau, metal.tc1)
+
+
+def _named(prefix, name):
+    key = f"{prefix}{name}"
+    return Term(key, lambda env: env[key])
+
+
+def _coupling(sheet, primary, secondary, distance_um):
+    """Current-sheet mutual inductance of two windings in one annulus, distance_um apart.
+
+    The current-sheet expression rests on the geometric mean distance of the sheet
+    across its annulus (ln(c2 / fill) holds ln(d_avg / GMD)). The mutual inductance takes
+    the GMD between the two sheets instead (Grover): two strips of width a, distance h
+    apart, against the strip's own GMD of a exp(-3/2).
+    """
+    ratio = sheet.define("spread", distance_um / ((primary.outer - primary.inner) / 2))
+    shift = sheet.define("shift", ln(1 + ratio * ratio) / 2 + 2 * ratio * atan(1 / ratio)
+                         - ratio * ratio / 2 * ln(1 + 1 / (ratio * ratio)))
+    return (MU0 * primary.turns * secondary.turns * primary.mean * 1e-6 * COEFFICIENTS[0] / 2
+            * _sheet_terms(primary.fill, shift))
+
+
+# ----------------------------------------------------------------------
+# Subcircuits
+# ----------------------------------------------------------------------
+
+def _kit_lines(sheet, metals):
+    for metal in metals:
+        sheet.comment(f"{metal.name}: t {metal.thickness_um:g} um, {metal.sheet_ohm * 1e3:g} mohm/sq, "
+                      f"tc1 {metal.tc1:g}/K, {metal.height_um:.4g} um over the substrate at er {metal.below:.4g}")
+
+
+def _primary(sheet, technology):
+    metal = _metal(PRIMARY, technology)
+    width, spacing, inner, turns = _drawn(sheet)
+    _check_turns(sheet)
+    _check_winding(sheet, "", "primary" if sheet.cell.startswith("inductor3") else "winding",
+                   metal, width, spacing, inner, turns)
+    return metal, width, spacing, inner, turns
+
+
+def _secondary_geometry(sheet, metal, width, spacing, inner, turns):
+    # winding.stacked_secondary: ratio times the turns in the primary's annulus, width on the grid
+    ratio = winding.SECONDARY_RATIO
+    outer = inner + 2 * turns * width + 2 * (turns - 1) * spacing
+    band = (outer - inner) / 2 - (ratio * turns - 1) * spacing
+    sheet.comment(f"secondary: {ratio} times the turns in the primary's annulus")
+    swidth = sheet.define("wsecond", floor(band / (ratio * turns) / winding.KIT_GRID_UM + 1e-9) * winding.KIT_GRID_UM)
+    sturns = sheet.define("nsecond", ratio * turns)
+    _check_winding(sheet, "sec", "secondary", metal, swidth, spacing, inner, sturns)
+    return swidth, sturns
+
+
+def inductor2_sheet(technology=None):
+    technology = technology or tech.load()
+    sheet = Sheet("inductor2")
+    metal, width, spacing, inner, turns = _primary(sheet, technology)
+    _kit_lines(sheet, [metal])
+    valid = _validity(sheet)
+    item = _winding(sheet, "", metal, width * valid, spacing, inner, turns)
+    _between_turns(sheet, item, spacing)
+    _series(sheet, item, "LA", "LB", "Lmain", ladder(PRIMARY, technology))
+    sheet.add("Cturns", "LA", "LB", _named("", "cturns"))
+    sheet.add("Cunder", "LA", "LB", _named("", "cunder"))
+    return sheet
+
+
+def _stacked_windings(sheet, technology):
+    """Primary and secondary of a transformer from its four parameters, with their metals."""
+    metal, width, spacing, inner, turns = _primary(sheet, technology)
+    lower = _metal(SECONDARY, technology)
+    swidth, sturns = _secondary_geometry(sheet, lower, width, spacing, inner, turns)
+    _kit_lines(sheet, [metal, lower])
+    valid = _validity(sheet)
+    primary = _winding(sheet, "p", metal, width * valid, spacing, inner, turns)
+    secondary = _winding(sheet, "s", lower, swidth * valid, spacing, inner, sturns)
+    return metal, lower, spacing, primary, secondary
+
+
+def inductor3_sheet(technology=None):
+    technology = technology or tech.load()
+    sheet = Sheet("inductor3")
+    metal, lower, spacing, primary, secondary = _stacked_windings(sheet, technology)
+    _between_turns(sheet, primary, spacing)
+    _between_turns(sheet, secondary, spacing)
+
+    # mid-planes of the two metals
+    distance = (metal.height_um + metal.thickness_um / 2) - (lower.height_um + lower.thickness_um / 2)
+    sheet.comment(f"coupling, windings {distance:.4g} um apart")
+    mutual = sheet.define("mutual", _coupling(sheet, primary, secondary, distance))
+    coupling = sheet.define("coupling", mutual / sqrt(primary.lsheet * secondary.lsheet))
+
+    # Every secondary turn lies under the primary, so the overlap is the secondary's area.
+    # Half of it is placed between the hot ends; the half at the joined cold ends falls away.
+    sheet.define("cstack", EPSILON0 * metal.gap * secondary.area * 1e-12 / (metal.gap_um * 1e-6))
+
+    _series(sheet, primary, "LC", "LB", "Lpri", ladder(PRIMARY, technology))
+    _series(sheet, secondary, "LA", "LB", "Lsec", ladder(SECONDARY, technology))
+    element = sheet.define("kelement", mutual / sqrt(_named("p", "lmain") * _named("s", "lmain")))
+    sheet.elements.append(Element("Kps", ("Lpri", "Lsec"), element))
+    sheet.add("Cpturns", "LC", "LB", _named("p", "cturns"))
+    sheet.add("Cpunder", "LC", "LB", _named("p", "cunder"))
+    sheet.add("Csturns", "LA", "LB", _named("s", "cturns"))
+    sheet.add("Csunder", "LA", "LB", _named("s", "cunder"))
+    sheet.add("Cstack", "LC", "LA", _named("", "cstack") / 2)
+    return sheet
+
+
+def _shunt_branches(sheet, branches, outer, technology):
+    # Substrate under the footprint, as a disc of the outer diameter on a half space:
+    # R = rho / 2D and, for the same field, C = 2 D eps_si, so R C = rho eps_si. Each
+    # branch takes its share of both by its oxide capacitance.
+    resistivity = substrate_resistivity(technology)
+    sheet.comment(f"substrate {resistivity * 1e2:g} ohm cm ({SUBSTRATE_NAME}), er {SILICON_PERMITTIVITY:g}")
+    rsub = sheet.define("rsub", resistivity / (2 * outer * 1e-6))
+    csi = sheet.define("csi", EPSILON0 * SILICON_PERMITTIVITY * 2 * outer * 1e-6)
+    total = None
+    for _, value in branches:
+        total = value if total is None else total + value
+    total = sheet.define("coxtotal", total)
+    for node, value in branches:
+        tag = node[1:].lower()
+        share = sheet.define(f"share{tag}", value / total)
+        sheet.add(f"Cox{tag}", node, f"sub{tag}", value)
+        sheet.add(f"Rsub{tag}", f"sub{tag}", "SUB", rsub / share)
+        sheet.add(f"Csi{tag}", f"sub{tag}", "SUB", csi * share)
+
+
+def _oxide(metal, area):
+    return EPSILON0 * metal.below * area * 1e-12 / (metal.height_um * 1e-6)
+
+
+def inductor2_shunt_sheet(technology=None):
+    technology = technology or tech.load()
+    sheet = Sheet("inductor2_shunt")
+    metal, width, spacing, inner, turns = _primary(sheet, technology)
+    _kit_lines(sheet, [metal])
+    valid = _validity(sheet)
+    item = _winding(sheet, "", metal, width * valid, spacing, inner, turns)
+    cox = sheet.define("cox", _oxide(metal, item.area))
+    _shunt_branches(sheet, [("LA", cox / 2), ("LB", cox / 2)], item.outer, technology)
+    return sheet
+
+
+def inductor3_shunt_sheet(technology=None):
+    technology = technology or tech.load()
+    sheet = Sheet("inductor3_shunt")
+    metal, lower, _, primary, secondary = _stacked_windings(sheet, technology)
+
+    # The secondary screens the primary from the substrate except over its gaps.
+    coxp = sheet.define("coxp", _oxide(metal, primary.area - secondary.area))
+    coxs = sheet.define("coxs", _oxide(lower, secondary.area))
+    _shunt_branches(sheet, [("LA", coxs / 2), ("LC", coxp / 2), ("LB", (coxs + coxp) / 2)], primary.outer, technology)
+    return sheet
+
+
+SHEETS = {
+    "inductor2":       inductor2_sheet,
+    "inductor3":       inductor3_sheet,
+    "inductor2_shunt": inductor2_shunt_sheet,
+    "inductor3_shunt": inductor3_shunt_sheet,
+}
+
+
+@functools.lru_cache(maxsize=None)
+def sheet(cell, technology=None):
+    if cell not in SHEETS:
+        raise ModelError(f"cell {cell!r} is not known; known: {', '.join(SHEETS)}")
+    return SHEETS[cell](technology or tech.load())
+
+
+def library_text(technology=None):
+    technology = technology or tech.load()
+    parts = ["* " + "=" * 70,
+             "* inductors.lib  Spiral and transformer models of russet-lna",
+             "* " + "=" * 70,
+             f"* Written by {COMMAND} from the PDK's stack. The models are an estimate,",
+             "* because no field solver is installed. Instance parameters w, s, d and nr_r",
+             "* are the values the PDK's LVS deck measures, in metres. The shunt branches to",
+             "* the substrate are the separate *_shunt cells."]
+    for cell in SHEETS:
+        parts += ["", sheet(cell, technology).text()]
+    return "\n".join(parts) + "\n"
+
+
+def write_library(path, technology=None):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(library_text(technology))
+    return path
+
+
+# ----------------------------------------------------------------------
+# Python side of the model
+# ----------------------------------------------------------------------
+
+def _parameters(parameters):
+    unknown = set(parameters) - set(PARAMETERS)
+    if unknown:
+        raise ModelError(f"unknown parameter {sorted(unknown)[0]!r}; known: {', '.join(PARAMETERS)}")
+    checked = {}
+    for key in PARAMETERS:
+        value = parameters.get(key)
+        if value is None:
+            raise ModelError(f"{key} is missing")
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise ModelError(f"{key}={value!r} is not a finite number")
+        checked[key] = float(value)
+    return checked
+
+
+def values(cell, technology=None, **parameters):
+    """Every .param of a cell for the given instance parameters, as ngspice computes them."""
+    return sheet(cell, technology).evaluate(_parameters(parameters))
+
+
+@dataclass(frozen=True)
+class Reading:
+    """Inductance, resistance and Q of one port at one frequency and temperature."""
+    inductance: float
+    resistance: float
+    quality:    float
+
+
+def _reading(impedance, frequency):
+    omega = 2 * math.pi * frequency
+    return Reading(impedance.imag / omega, impedance.real, impedance.imag / impedance.real)
+
+
+@dataclass(frozen=True)
+class Model:
+    cell:       str
+    parameters: dict
+    values:     dict
+    spirals:    dict
+    source:     Sheet
+
+    @property
+    def ports(self):
+        return ("LA",) if self.cell == "inductor2" else ("LC", "LA")
+
+    def network(self, temp_c=27.0, capacitors=True):
+        """The subcircuit as a Network at temp_c, LB as ground; tc1 as ngspice applies it (TNOM 27 C)."""
+        network = Network()
+        change = float(temp_c) - tech.TC_REFERENCE_C
+
+        def node(name):
+            return "0" if name == "LB" else name
+
+        for element in self.source.elements:
+            value = element.value.evaluate(self.values)
+            scale = 1.0 if element.tc1 is None else 1 + _term(element.tc1).evaluate(self.values) * change
+            kind = element.name[0]
+            first, second = (node(name) for name in element.nodes)
+            if kind == "R":
+                network.resistor(element.name, first, second, value * scale)
+            elif kind == "L":
+                network.inductor(element.name, first, second, value * scale)
+            elif kind == "C" and capacitors:
+                network.capacitor(element.name, first, second, value)
+            elif kind == "K":
+                network.coupling(element.name, *element.nodes, value)
+        return network
+
+    def impedance(self, frequency, temp_c=27.0, capacitors=True):
+        """Open-circuit impedance matrix of the ports (LA, or LC then LA) against LB."""
+        network = self.network(temp_c, capacitors)
+        excitations = numpy.column_stack([network.excitation(currents={port: 1.0}) for port in self.ports])
+        solution = network.solve(frequency, excitations)
+        rows = [network.node_index(port) for port in self.ports]
+        return solution[rows, :]
+
+    def reading(self, frequency, temp_c=27.0, capacitors=True, port=0):
+        return _reading(complex(self.impedance(frequency, temp_c, capacitors)[port, port]), frequency)
+
+    def coupling(self, frequency, temp_c=27.0):
+        """Coupling of the series windings, Im Z12 / sqrt(Im Z11 Im Z22)."""
+        if self.cell != "inductor3":
+            raise ModelError(f"{self.cell} has one winding")
+        matrix = self.impedance(frequency, temp_c, capacitors=False)
+        return float(matrix[0, 1].imag / math.sqrt(matrix[0, 0].imag * matrix[1, 1].imag))
+
+
+def model(cell, technology=None, **parameters):
+    """Model of one instance: w, s, d in metres and nr_r as the netlist gives them.
+
+    The drawn windings come from russet.layout.spiral.drawn() and, for inductor3,
+    winding.stacked_secondary(); either refuses a geometry the generator can't draw.
+    """
+    from russet.layout import spiral as layout
+    from russet.layout.canvas import LayoutError
+
+    technology = technology or tech.load()
+    if cell not in ("inductor2", "inductor3"):
+        raise ModelError(f"cell {cell!r} has no series model; known: inductor2, inductor3")
+    checked = _parameters(parameters)
+    computed = values(cell, technology, **checked)
+    try:
+        primary = layout.drawn(computed["wdrawn"], computed["sdrawn"], computed["ddrawn"], int(computed["ndrawn"]),
+                               PRIMARY)
+        spirals = {"primary": primary}
+        if cell == "inductor3":
+            spirals["secondary"] = winding.stacked_secondary(primary, SECONDARY, technology=technology)
+    except (AnalysisError, LayoutError) as error:
+        raise ModelError(f"{cell}: {error}") from None
+    return Model(cell, checked, computed, spirals, sheet(cell, technology))
+
+
+def shunt(cell, technology=None, **parameters):
+    """Element values (F, ohm) of a shunt cell by element name."""
+    if cell not in ("inductor2_shunt", "inductor3_shunt"):
+        raise ModelError(f"cell {cell!r} is not a shunt cell")
+    built = sheet(cell, technology)
+    env = built.evaluate(_parameters(parameters))
+    return {element.name: element.value.evaluate(env) for element in built.elements}
+
+
+# ----------------------------------------------------------------------
+# LNA windings
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Instance:
+    name:       str
+    cell:       str
+    parameters: dict
+    secondary:  str = None
+
+    def line(self, nodes):
+        values = " ".join(f"{key}={self.parameters[key] * 1e6:.6g}u" for key in ("w", "s", "d"))
+        return f"x{self.name} {' '.join(nodes)} {self.cell} {values} nr_r={self.parameters['nr_r']}"
+
+
+def lna_windings(design=None, technology=None):
+    """Cell and measured parameters of every LNA winding; T1 is an inductor3 on its primary."""
+    from russet.analysis import design_point
+    from russet.layout import spiral as layout
+
+    technology = technology or tech.load()
+    design = design or design_point.read_design()
+    found = design_point.spirals(design, technology)
+    geometry = design["windings"]
+    instances = {}
+    for name, item in found.items():
+        if "under" in geometry[name]:
+            continue
+        under = [other for other, entry in geometry.items() if entry.get("under") == name]
+        measured = layout.measured(item)
+        parameters = {key: measured[key] * 1e-6 for key in ("w", "s", "d")}
+        parameters["nr_r"] = int(measured["nr_r"])
+        instances[name] = Instance(name, "inductor3" if under else "inductor2", parameters,
+                                   under[0] if under else None)
+    return instances
+
+
+# ----------------------------------------------------------------------
+# Kit's estimate
+# ----------------------------------------------------------------------
+
+def kit_comparison(technology=None):
+    """The model against the inductance and resistance that the kit's cells carry, at their defaults.
+
+    The kit's cells hold lEstim and rEstim as fixed defaults, so the comparison is made
+    at each cell's default geometry, on the inductor2 model of that winding. The
+    inductance is taken at the band centre and at the lowest study frequency.
+    """
+    technology = technology or tech.load()
+    rows = []
+    for estimate in winding.kit_estimates(technology):
+        parameters = dict(w=estimate["width_um"] * 1e-6, s=estimate["spacing_um"] * 1e-6,
+                          d=estimate["inner_um"] * 1e-6, nr_r=estimate["turns"])
+        item = model("inductor2", technology, **parameters)
+        try:
+            model(estimate["cell"], technology, **parameters)
+            refusal = None
+        except ModelError as error:
+            refusal = str(error)
+        readings = {frequency: item.reading(frequency) for frequency in (STUDY_HZ[0], CENTRE_HZ)}
+        rows.append(dict(estimate, model=item, readings=readings, refusal=refusal,
+                         resistance_dc=item.values["rdc"],
+                         ratios={frequency: reading.inductance / estimate["inductance"]
+                                 for frequency, reading in readings.items()}))
+    return rows
+
+
+# ----------------------------------------------------------------------
+# Study
+# ----------------------------------------------------------------------
+
+def _study_models(technology):
+    instances = lna_windings(technology=technology)
+    return {name: (instance, model(instance.cell, technology, **instance.parameters))
+            for name, instance in instances.items()}
+
+
+def resonance(item, port=0, temp_c=27.0):
+    """Lowest frequency in RESONANCE_SPAN_HZ where a port's reactance falls through zero, or None."""
+    points = numpy.arange(*RESONANCE_SPAN_HZ, RESONANCE_STEP_HZ)
+    reactance = [complex(item.impedance(point, temp_c)[port, port]).imag for point in points]
+    for index in range(1, len(points)):
+        if reactance[index - 1] > 0 >= reactance[index]:
+            low, high = points[index - 1], points[index]
+            return low + (high - low) * reactance[index - 1] / (reactance[index - 1] - reactance[index])
+    return None
+
+
+def study(technology=None):
+    from russet.analysis import design_point
+
+    technology = technology or tech.load()
+    lines = []
+
+    lines.append("Skin-effect ladder, resistance against winding.resistance")
+    lines.append(f"{'layer':<10} {'corners (GHz)':<24} {'weights':<24} {'max':>6} {'2.4G':>7} {'5.2G':>7} "
+                 f"{'L/R at centre':>14}")
+    for layer in (PRIMARY, SECONDARY):
+        fit = ladder(layer, technology)
+        lines.append(f"{layer:<10} {' '.join(f'{corner / 1e9:.3f}' for corner in fit.corners):<24} "
+                     f"{' '.join(f'{weight:.4f}' for weight in fit.weights):<24} {fit.error:>6.2%} "
+                     f"{fit_error(layer, BANDS_HZ[0], technology):>+7.2%} "
+                     f"{fit_error(layer, BANDS_HZ[1], technology):>+7.2%} "
+                     f"{fit.inductance(CENTRE_HZ) * 1e12:>10.2f}pH/ohm")
+
+    models = _study_models(technology)
+    lines.append("")
+    lines.append("LNA windings, instance parameters and element values at 27 C")
+    lines.append(f"{'name':<5} {'cell':<10} {'w':>6} {'s':>5} {'d':>8} {'n':>2} {'L sheet':>9} {'L main':>9} "
+                 f"{'R dc':>7} {'C turns':>8} {'C under':>8} {'C stack/2':>9} {'k':>6}")
+    for name, (instance, item) in models.items():
+        found = item.values
+        parameters = instance.parameters
+        prefixes = ["p", "s"] if instance.cell == "inductor3" else [""]
+        for prefix in prefixes:
+            label = name if prefix in ("", "p") else instance.secondary
+            width = parameters["w"] * 1e6 if prefix != "s" else found["wsecond"]
+            turns = parameters["nr_r"] if prefix != "s" else int(found["nsecond"])
+            extra = (f"{found['cstack'] / 2 * 1e15:>7.1f}fF {found['coupling']:>6.3f}"
+                     if instance.cell == "inductor3" and prefix == "p" else f"{'':>9} {'':>6}")
+            lines.append(f"{label:<5} {instance.cell:<10} {width:>6.3f} {parameters['s'] * 1e6:>5.2f} "
+                         f"{parameters['d'] * 1e6:>8.3f} {turns:>2d} {found[prefix + 'lsheet'] * 1e9:>7.4f}nH "
+                         f"{found[prefix + 'lmain'] * 1e9:>7.4f}nH {found[prefix + 'rdc']:>7.4f} "
+                         f"{found[prefix + 'cturns'] * 1e15:>6.2f}fF {found[prefix + 'cunder'] * 1e15:>6.2f}fF {extra}")
+
+    lines.append("")
+    lines.append("Shunt cells at 27 C: oxide C, substrate R and silicon C of each branch, "
+                 "and the design point's oxide C of each winding")
+    for name, (instance, item) in models.items():
+        elements = shunt(f"{instance.cell}_shunt", technology, **instance.parameters)
+        parts = []
+        for tag in ("a", "c", "b"):
+            if f"Cox{tag}" in elements:
+                parts.append(f"L{tag.upper()} {elements[f'Cox{tag}'] * 1e15:.1f} fF / "
+                             f"{elements[f'Rsub{tag}']:.0f} ohm / {elements[f'Csi{tag}'] * 1e15:.1f} fF")
+        points = [(label, design_point.shunt_capacitance(spiral, technology))
+                  for label, spiral in zip((name, instance.secondary), item.spirals.values())]
+        lines.append(f"{name:<5} " + ",  ".join(parts) + ";  design point "
+                     + ", ".join(f"{label} {value * 1e15:.1f} fF" for label, value in points))
+
+    for temp_c in STUDY_TEMPS_C:
+        lines.append("")
+        lines.append(f"L, R and Q of the model at {temp_c:g} C against LB, no shunt cell; the other winding of T1 open")
+        lines.append(f"{'name':<5} {'f GHz':>6} {'L nH':>8} {'R ohm':>8} {'Q':>7} {'L series':>9} {'R series':>9} "
+                     f"{'Q series':>9} {'Q hand':>7}")
+        for name, (instance, item) in models.items():
+            ports = [(name, 0, item.spirals["primary"])]
+            if instance.cell == "inductor3":
+                ports.append((instance.secondary, 1, item.spirals["secondary"]))
+            for label, port, spiral in ports:
+                for frequency in STUDY_HZ:
+                    full = item.reading(frequency, temp_c, True, port)
+                    series = item.reading(frequency, temp_c, False, port)
+                    hand = winding.quality(spiral, frequency, temp_c)
+                    lines.append(f"{label:<5} {frequency / 1e9:>6.1f} {full.inductance * 1e9:>8.4f} "
+                                 f"{full.resistance:>8.3f} {full.quality:>7.2f} {series.inductance * 1e9:>9.4f} "
+                                 f"{series.resistance:>9.3f} {series.quality:>9.2f} {hand:>7.2f}")
+            if instance.cell == "inductor3":
+                lines.append(f"{name:<5} coupling of the series windings at "
+                             + ", ".join(f"{frequency / 1e9:g} GHz {item.coupling(frequency, temp_c):.4f}"
+                                         for frequency in (BANDS_HZ[0], CENTRE_HZ, BANDS_HZ[1])))
+            resonances = [resonance(item, port, temp_c) for port in range(len(item.ports))]
+            lines.append(f"{name:<5} first resonance below {RESONANCE_SPAN_HZ[1] / 1e9:g} GHz, other winding open: "
+                         + ", ".join("none" if found is None else f"{found / 1e9:.2f} GHz" for found in resonances))
+
+    lines.append("")
+    lines.append("Kit's estimate against the model (inductor2 network of the same winding, 27 C)")
+    lines.append(f"{'cell':<10} {'w/s/d um':<16} {'n':>2} {'L kit':>8} {'L 0.5G':>8} {'ratio':>6} {'L centre':>9} "
+                 f"{'ratio':>6} {'R kit':>7} {'R dc':>7} {'ratio':>6}  {'inductor3 model':<}")
+    for row in kit_comparison(technology):
+        low, centre = row["readings"][STUDY_HZ[0]], row["readings"][CENTRE_HZ]
+        geometry = f"{row['width_um']:g}/{row['spacing_um']:g}/{row['inner_um']:g}"
+        lines.append(f"{row['cell']:<10} {geometry:<16} {row['turns']:>2d} {row['inductance'] * 1e12:>6.1f}pH "
+                     f"{low.inductance * 1e12:>6.1f}pH {row['ratios'][STUDY_HZ[0]]:>6.3f} "
+                     f"{centre.inductance * 1e12:>7.1f}pH {row['ratios'][CENTRE_HZ]:>6.3f} "
+                     f"{row['resistance']:>7.3f} {row['resistance_dc']:>7.3f} "
+                     f"{row['resistance_dc'] / row['resistance']:>6.3f}  "
+                     f"{'builds' if row['refusal'] is None else 'refused: ' + row['refusal']}")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Spiral and transformer models of the LNA as a SPICE library.")
+    parser.add_argument("library", nargs="?", help=f"library to write, normally {LIBRARY}")
+    parser.add_argument("--study", action="store_true", help="print the tables of the spiral model study")
+    arguments = parser.parse_args(argv)
+    if not arguments.library and not arguments.study:
+        parser.error("give a library to write, --study, or both")
+    try:
+        if arguments.library:
+            write_library(arguments.library)
+        if arguments.study:
+            print(study())
+    except (ModelError, AnalysisError, tech.KitError) as error:
+        print(f"spiral: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

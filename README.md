@@ -8,7 +8,7 @@ russet-lna is a concurrent 2.4 GHz and 5.2 GHz low-noise amplifier for the IHP S
 
 ## 1 Status
 
-The cells below are drawn and signed off in DRC, LVS and extraction. Everything else of the specification, the LNA itself included, is listed in `signoff/pending` with its reason.
+The cells below are drawn and signed off in DRC and LVS, and all but the spirals and T1 in extraction, which waits for the own extractor. Everything else of the specification, the LNA itself included, is listed in `signoff/pending` with its reason.
 
 | Cell | Contents | Schematic |
 |---|---|---|
@@ -17,6 +17,8 @@ The cells below are drawn and signed off in DRC, LVS and extraction. Everything 
 | bias_mirror | 1:N sg13_lv_nmos mirror on one row, reference at the centre, shorted dummies at each end, inside a ptap ring | xschem/bias_mirror.sch |
 | mim_array | cap_cmim units in rows and columns with shared plates | xschem/mim_array.sch |
 | rppd_resistor | rppd resistors, straight or folded on Metal1, inside a ptap ring | xschem/rppd_resistor.sch |
+| spiral_ls, spiral_la, spiral_ln | the LNA's LS, LA and LN as the PDK's inductor2: every turn a separate TopMetal2 piece, TopMetal1 crossings, IND marker, inside a ptap ring | xschem/spiral_*.sch (generated) |
+| transformer_t1 | T1 as the PDK's inductor3: primary on TopMetal2 over a secondary with twice its turns on TopMetal1, cold ends joined | xschem/transformer_t1.sch (generated) |
 
 The ports of the cells are listed in the table below.
 
@@ -27,12 +29,14 @@ The ports of the cells are listed in the table below.
 | bias_mirror | REF (reference drain and both gates), OUT, VSS |
 | mim_array | PLUS (top plate), MINUS (bottom plate) |
 | rppd_resistor | RM_A, RM_B, REF_A, REF_B, VSS (ring and substrate terminal) |
+| spiral_ls, spiral_la, spiral_ln | LA, LB, VSS (ring and substrate) |
+| transformer_t1 | LA (secondary, NS), LC (primary, RFIN), LB (joined cold ends), VSS |
 
-The sizes of the test cells are set in `designs/primitives.toml` at the values of the LNA's design point, and `doc/primitives.md` describes each generator with its limits and the mirror ratio at every corner.
+The sizes of the test cells are set in `designs/primitives.toml` at the values of the LNA's design point, and *Layout primitives* (in doc/) describes each generator with its limits and the mirror ratio at every corner.
 
-The hand analysis (`russet.analysis`) computes the transformer-coupled input, the whole amplifier's S11, S21 and noise figure with a breakdown by source, the fourth-order load, its ideal and finite-Q synthesis and a particle-swarm refinement of the load with the tap. It is described, with its comparison against the source papers and ngspice, in `doc/hand_analysis.md`.
+The hand analysis (`russet.analysis`) computes the transformer-coupled input, the whole amplifier's S11, S21 and noise figure with a breakdown by source, the fourth-order load, its ideal and finite-Q synthesis and a particle-swarm refinement of the load with the tap. It is described, with its comparison against the source papers and ngspice, in the hand-analysis study in doc/.
 
-The design point of the LNA is held in `designs/lna.toml`, from which the later generators, schematics and models draw. In the hand model, with device values from ngspice operating points of the kit's transistors at every locked corner (`tests/fixtures/device_values.json`) and winding loss estimated from the kit's metal stack, it meets every binding row at every corner, with at least 1.22 dB of margin on the RF rows and 0.79 mA on the supply current. `python3 -m russet.analysis.design_point` prints the figures, and `doc/design_point.md` gives them with the bias, the supply network, the winding estimate and the predicted effect of each specification fault. No bench of the LNA has run yet, so every row of the specification stays in `signoff/pending`.
+The design point of the LNA is held in `designs/lna.toml`, from which the later generators, schematics and models draw. In the hand model, with device values from ngspice operating points of the kit's transistors at every locked corner (`tests/fixtures/device_values.json`) and the spirals and transformer of the project's own model (`russet.models`, described in *Spiral and transformer model* in doc/), it meets the supply current, S21 at 5.2 GHz, NF at 2.4 GHz, supply rejection and stability at every corner, and misses S11 at both bands, S21 at 2.4 GHz and NF at 5.2 GHz by 0.04 to 0.11 dB at their worst corners. No searched point met every row. `python3 -m russet.analysis.design_point` prints the figures, and *Design point of the dual-band LNA* in doc/ gives them with the bias, the supply network, the winding estimate and the predicted effect of each specification fault. No bench of the LNA has run yet, so every row of the specification stays in `signoff/pending`.
 
 ## 2 Set-up and commands
 
@@ -65,7 +69,8 @@ Two faults of the specification are planted now, each as a patch in `tests/fault
 |---|---|
 | russet/tech.py | layer numbers, rule values and metal stack of the kit, read from the kit's files |
 | russet/layout/ | klayout.db generators of the primitives |
-| russet/analysis/ | hand analysis, load synthesis and swarm refinement |
+| russet/models/ | the own lumped model of the spirals and the transformer, written as a SPICE library |
+| russet/analysis/ | hand analysis, load synthesis, swarm refinement and the design point |
 | designs/ | sizes of the cells |
 | xschem/ | schematics of the cells |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

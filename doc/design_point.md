@@ -4,7 +4,7 @@
 
 # Design point of the dual-band LNA
 
-The element values of the LNA are held in designs/lna.toml, which the later generators, schematics and models read. They were chosen in the hand model before any layout of the LNA is drawn, and in the hand model they meet every binding row of the specification at every locked corner, with at least 1.22 dB of margin on the RF rows and 0.79 mA on the supply current. Every figure of sections 1 to 3, 5.1 and 7 is printed by `python3 -m russet.analysis.design_point`, which evaluates the hand model with the device values of tests/fixtures/device_values.json (written by `python3 -m russet.analysis.devices --write tests/fixtures/device_values.json`) and exits non-zero when a row is missed. The figures are hand-model predictions, and no bench of the specification has run on them yet.
+The element values of the LNA are held in designs/lna.toml, which the later generators, schematics and models read. They were chosen in the hand model before any layout of the LNA is drawn, with every spiral and the transformer taken from the project's own model (*Spiral and transformer model*). In that model the design point meets the supply current, S21 at 5.2 GHz, NF at 2.4 GHz, supply rejection and stability at every locked corner, and it misses S11 at both bands, S21 at 2.4 GHz and NF at 5.2 GHz by 0.04 to 0.11 dB at their worst corners (section 2). No point within the searched ranges met every row (section 1.1). Every figure of sections 1 to 3, 5.1 and 7 is printed by `python3 -m russet.analysis.design_point`, which evaluates the hand model with the device values of tests/fixtures/device_values.json (written by `python3 -m russet.analysis.devices --write tests/fixtures/device_values.json`) and exits non-zero while a row is missed. The figures are hand-model predictions, and no bench of the specification has run on them yet.
 
 ## 1 Element values
 
@@ -20,53 +20,65 @@ The devices and the bias path are listed below. M1 and M2 are sg13_lv_nmos, and 
 | RB | 10 kOhm, rppd 1 x 38.65 um | VB to the gate of M1 |
 | RSUP, CDEC | 10 ohm, 20 pF | VDD pin to VDDI, VDDI to VSS |
 
-The RF elements are listed below. The capacitors are cap_cmim values at cap_typ, and the inductances are those of the windings in the next table.
+The RF elements are listed below. The capacitors are cap_cmim values at cap_typ. LSEC and k follow from the geometry of T1, and the design file holds them only as a record that `read_design` holds to the geometry within 0.5 %.
 
 | Element | Value | Element | Value |
 |---|---|---|---|
-| LP (primary) | 1.894 nH | LA | 3.32 nH |
-| LSEC (secondary) | 7.58 nH | CA | 0.127 pF |
-| k | 0.726 | LN | 5.51 nH |
-| C1 | 0.811 pF | CN | 0.382 pF |
-| C2 | 0.010 pF | CT1 | 0.472 pF |
-| CG | 10 pF | CT2 | 0.351 pF |
-| CD | 0.0131 pF | LS | 0.855 nH |
+| LP (primary) | 2.074 nH | LA | 3.85 nH |
+| LSEC (secondary) | 8.30 nH | CA | 0.100 pF |
+| k (model, 3.53 GHz) | 0.853 | LN | 5.32 nH |
+| C1 | 0.580 pF | CN | 0.377 pF |
+| C2 | 0.010 pF | CT1 | 0.378 pF |
+| CG | 10 pF | CT2 | 0.272 pF |
+| CD | 0.010 pF | LS | 0.915 nH |
 
-C2 and CD ended at or near the lower end of their search ranges. The shunt capacitance of the secondary (127 fF at NS) takes the place of C2, and Cgs of the wider M1 takes the place of most of CD, as the architecture (section 1.1) expects.
+C2 and CD ended at the lower ends of their search ranges, and CA at the 0.1 pF that the architecture (section 1.1) asks to stay drawn. The substrate branch of the secondary at NS takes the place of C2, and Cgs of the wider M1 takes the place of most of CD.
 
-Every winding is an octagonal spiral with a spacing of 2.1 um. The inner diameter is solved for the inductance by the estimate of section 6. The secondary lies under the primary with twice its turns in the same annulus (same inner and outer diameter), so its geometry and LSEC follow from the primary, and the transformer's model can rebuild both windings from the primary's parameters alone. The shunt capacitance is the drawn area of the winding over the oxide below it (section 6.4), and the resistance is the series resistance at 5.2 GHz.
+Every winding is an octagonal spiral with a spacing of 2.1 um. The inner diameter is solved for the inductance by the current-sheet expression of section 6, and the secondary lies under the primary with twice its turns in the same annulus (same inner and outer diameter), so its geometry and LSEC follow from the primary and the transformer's model rebuilds both windings from the primary's parameters alone. The resistance is the series resistance at 5.2 GHz of section 6.
 
-| Winding | Layer | Turns | w (um) | d (um) | Outer (um) | L (nH) | R at 27 / 125 C (ohm) | Ohm per nH at 125 C | Shunt (fF) |
-|---|---|---|---|---|---|---|---|---|---|
-| LP   | TopMetal2 | 2 | 26.70 | 229.45 | 340.4 | 1.894 | 2.03 / 2.79  | 1.47 | 160.3 |
-| LSEC | TopMetal1 | 4 | 12.30 | 229.45 | 340.5 | 7.576 | 10.71 / 14.60 | 1.93 | 254.9 |
-| LS   | TopMetal2 | 2 | 11.40 | 103.51 | 153.3 | 0.855 | 2.14 / 2.94  | 3.44 | 30.9 |
-| LA   | TopMetal2 | 3 | 12.00 | 177.26 | 257.7 | 3.320 | 5.17 / 7.10  | 2.14 | 82.5 |
-| LN   | TopMetal2 | 3 | 12.00 | 274.85 | 355.2 | 5.510 | 7.50 / 10.29 | 1.87 | 119.5 |
+| Winding | Layer | Turns | w (um) | d (um) | Outer (um) | L (nH) | R at 27 / 125 C (ohm) | Ohm per nH at 125 C |
+|---|---|---|---|---|---|---|---|---|
+| LP   | TopMetal2 | 2 | 14.80 | 230.32 | 293.7 | 2.074 | 3.37 / 4.63   | 2.23 |
+| LSEC | TopMetal1 | 4 | 6.35  | 230.32 | 293.7 | 8.296 | 19.08 / 26.00 | 3.13 |
+| LS   | TopMetal2 | 2 | 12.20 | 110.70 | 163.7 | 0.915 | 2.14 / 2.94   | 3.21 |
+| LA   | TopMetal2 | 3 | 14.10 | 205.50 | 298.5 | 3.850 | 5.10 / 7.00   | 1.82 |
+| LN   | TopMetal2 | 3 | 15.00 | 274.44 | 372.8 | 5.320 | 6.16 / 8.46   | 1.59 |
 
-LP sits at the least inner diameter that the PDK's generator draws for its width and turns (229.43 um).
+In the hand model LS, LA and LN are the series impedance of their model at each frequency and temperature, which includes the capacitance between turns, so that at 5.2 GHz and 27 C LA reads 4.07 nH and LN 5.90 nH. T1 is the two windings above with the model's coupling (0.846 at 2.4 GHz, 0.859 at 5.2 GHz) and half the model's capacitance between the stacked windings (143 fF) from RFIN to NS. Each winding end that is not on VSS or VDDI carries the model's substrate branch, oxide capacitance in series with the substrate resistance.
 
 ### 1.1 How the point was found
 
-The bias was set first. The starting values from the hand analysis ran M1 at 3.0 mA, which left S21 at 5.2 GHz near 0 dB at ss_wcs_125 once the winding loss of section 6 was included. The mirror ratio was raised from 10 to 25 and RREF lowered to 2.5 kOhm, so that the supply current came to about 5.2 mA at tt with the reference branch taking 4 % of it, and M2 was narrowed to 120 um to take capacitance off node X.
+The bias was set first. The starting values from the hand analysis ran M1 at 3.0 mA, which left S21 at 5.2 GHz near 0 dB at ss_wcs_125 once the winding loss of section 6 was included. The mirror ratio was raised to 25 and later 30, M2 was narrowed to 120 um to take capacitance off node X, and the current came to 5.26 mA at tt.
 
-The RF elements and the widths of LP, LS, LA and LN were then searched together by the particle swarm of `russet.analysis.design_point.search` (the `--search` option of the command), with the device values, the bias, CG, the turn counts and the spacing held fixed in each run. The cost is the least margin over S11, S21, NF and supply rejection at both bands and all five corners, and the search ranges are those of the architecture (section 1.1) where it gives one. Runs 7 to 10 changed the width of M1 at about the same current, with device values from the same bias deck for each width. Runs 1 to 10 solved the secondary's width for LSEC at the primary's outer diameter. Run 11 took the rule of section 1, under which LSEC follows from the primary and is no longer searched. The runs are listed below, each starting from the best point of the run named.
+The RF elements and the widths of LP, LS, LA and LN were then searched together by the particle swarm of `russet.analysis.design_point.search` (the `--search` option of the command), with the device values, the bias, CG, the turn counts and the spacing held fixed in each run. The cost is the least margin over S11, S21, NF and supply rejection at both bands and all five corners, and the search ranges are those of the architecture (section 1.1) where it gives one. The model of the windings changed twice on the way. Runs 1 to 10 took ideal windings with series loss, an assumed k searched from 0.70 to 0.85 and the secondary's width solved for LSEC. Run 11 took the secondary in the primary's annulus. Runs 12 and later took the spiral and transformer model, in which k and the capacitance between the windings follow from the geometry. The runs are listed below, each starting from the best point of the run named.
 
-| Run | M1, RREF | Turns LP / LSEC | Particles x iterations | Seed | Start | Least margin at the start | Least margin found |
-|---|---|---|---|---|---|---|---|
-| 1  | 200 um, 2.5 kOhm | 2 / 4 | 24 x 40 | 1  | hand-analysis values | -5.01 dB | 0.37 dB |
-| 2  | 200 um, 2.5 kOhm | 2 / 4 | 32 x 60 | 2  | run 1 | 0.37 dB | 0.76 dB |
-| 3  | 200 um, 2.5 kOhm | 2 / 3 | 32 x 60 | 3  | hand-analysis values | out of reach | -0.51 dB |
-| 4  | 200 um, 2.5 kOhm | 2 / 4 | 32 x 60 | 4  | run 2 | 0.76 dB | 0.83 dB |
-| 5  | 200 um, 2.5 kOhm | 3 / 5 | 32 x 60 | 5  | run 2 | out of reach | -0.96 dB |
-| 6  | 200 um, 2.5 kOhm | 2 / 4 | 48 x 80 | 6  | run 4 | 0.83 dB | 0.91 dB |
-| 7  | 240 um, 3.0 kOhm | 2 / 4 | 32 x 60 | 7  | run 4 | 0.76 dB | 1.08 dB |
-| 8  | 160 um, 2.0 kOhm | 2 / 4 | 32 x 60 | 8  | run 4 | -2.03 dB | 0.66 dB |
-| 9  | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 9  | run 7 | 1.08 dB | 1.11 dB |
-| 10 | 280 um, 3.5 kOhm | 2 / 4 | 48 x 80 | 10 | run 7 | 0.92 dB | 1.14 dB |
-| 11 | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 11 | run 9, secondary in the primary's annulus | 0.63 dB | 1.22 dB |
+| Run | Windings | M1, RREF | Turns LP / LSEC | Particles x iterations | Seed | Start | Least margin at the start | Least margin found |
+|---|---|---|---|---|---|---|---|---|
+| 1  | ideal | 200 um, 2.5 kOhm | 2 / 4 | 24 x 40 | 1  | hand-analysis values | -5.01 dB | 0.37 dB |
+| 2  | ideal | 200 um, 2.5 kOhm | 2 / 4 | 32 x 60 | 2  | run 1 | 0.37 dB | 0.76 dB |
+| 3  | ideal | 200 um, 2.5 kOhm | 2 / 3 | 32 x 60 | 3  | hand-analysis values | out of reach | -0.51 dB |
+| 4  | ideal | 200 um, 2.5 kOhm | 2 / 4 | 32 x 60 | 4  | run 2 | 0.76 dB | 0.83 dB |
+| 5  | ideal | 200 um, 2.5 kOhm | 3 / 5 | 32 x 60 | 5  | run 2 | out of reach | -0.96 dB |
+| 6  | ideal | 200 um, 2.5 kOhm | 2 / 4 | 48 x 80 | 6  | run 4 | 0.83 dB | 0.91 dB |
+| 7  | ideal | 240 um, 3.0 kOhm | 2 / 4 | 32 x 60 | 7  | run 4 | 0.76 dB | 1.08 dB |
+| 8  | ideal | 160 um, 2.0 kOhm | 2 / 4 | 32 x 60 | 8  | run 4 | -2.03 dB | 0.66 dB |
+| 9  | ideal | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 9  | run 7 | 1.08 dB | 1.11 dB |
+| 10 | ideal | 280 um, 3.5 kOhm | 2 / 4 | 48 x 80 | 10 | run 7 | 0.92 dB | 1.14 dB |
+| 11 | ideal, secondary in the annulus | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 11 | run 9 | 0.63 dB | 1.22 dB |
+| 12 | model | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 12 | run 11 | -4.30 dB | -0.18 dB |
+| 13 | model | 240 um, 3.0 kOhm | 2 / 4 | 40 x 60 | 13 | run 12 | -0.18 dB | -0.12 dB |
+| 14 | model | 240 um, 3.0 kOhm | 1 / 2 | 40 x 60 | 14 | run 12 | out of reach | out of reach |
+| 15 | model | 240 um, 3.0 kOhm | 3 / 6 | 40 x 60 | 15 | run 12 | out of reach | -1.12 dB |
+| 16 | model | 280 um, 3.5 kOhm | 2 / 4 | 40 x 60 | 16 | run 12 | -0.37 dB | -0.11 dB |
+| 17 | model | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 17 | run 13 | -0.12 dB | -0.105 dB |
+| 18 | model | 280 um, 3.5 kOhm | 2 / 4 | 48 x 80 | 18 | run 16 | -0.11 dB | -0.091 dB |
+| 19 | model | 240 um, 2.8 kOhm | 2 / 4 | 48 x 80 | 19 | run 13 | -0.15 dB | -0.075 dB |
+| 20 | model, LA of 2 turns | 240 um, 3.0 kOhm | 2 / 4 | 40 x 60 | 23 | run 17 | out of reach | -0.19 dB |
+| 21 | model, LA of 4 turns | 240 um, 3.0 kOhm | 2 / 4 | 40 x 60 | 24 | run 17 | out of reach | -0.27 dB |
+| 22 | model, LN of 2 turns | 240 um, 3.0 kOhm | 2 / 4 | 40 x 60 | 25 | run 17 | out of reach | -4.26 dB |
+| 23 | model, LN of 4 turns | 240 um, 3.0 kOhm | 2 / 4 | 40 x 60 | 26 | run 17 | out of reach | -0.12 dB |
 
-Out of reach means that the starting values gave a winding the geometry can't draw. M1 at 240 um was kept, because run 10 gains 0.03 dB for 0.15 mA more current at ff_bcs_125, where the current has the least margin. Run 11 was run with `python3 -m russet.analysis.design_point --search 48 80 11 --jobs 5`. Its values were rounded to three figures (LP to four, widths to 0.1 um) and written to designs/lna.toml, which left the least margin of the RF rows at 1.22 dB. The turn counts of LS, LA and LN were not searched.
+Out of reach means that a winding of the starting values, or of every particle, can't be drawn. LA and LN have 3 turns and LS 2 except where the table names other counts. Runs 12 and 13 were run with the command (`--search 48 80 12 --jobs 5`), the others with the same function from a short script that set the turns, M1 and RREF. Three runs that narrowed the secondary to part of its slot in the annulus (to 85, 70 and 50 %) gained nothing and were not kept. Run 17 was taken. Run 18 gains 0.014 dB for 0.15 mA more current at ff_bcs_125, and run 19 gains 0.03 dB for about 0.4 mA more, where the current has the least margin. Its values were rounded to three figures (LP to four, widths to 0.1 um) and written to designs/lna.toml, which moved the least margin from -0.105 to -0.11 dB. Other turn counts of LS were not tried.
 
 ## 2 Predicted performance
 
@@ -74,45 +86,47 @@ The table gives every binding row at every corner, and the margin at the worst c
 
 | Row | Limit | tt | ss_wcs_m40 | ss_wcs_125 | ff_bcs_m40 | ff_bcs_125 | Margin | Worst corner |
 |---|---|---|---|---|---|---|---|---|
-| S11 at 2.4 GHz (dB) | <= -10 | -11.66 | -12.44 | -11.23 | -11.93 | -11.30 | 1.23 | ss_wcs_125 |
-| S11 at 5.2 GHz (dB) | <= -10 | -14.24 | -15.13 | -16.97 | -11.33 | -14.14 | 1.33 | ff_bcs_m40 |
-| S21 at 2.4 GHz (dB) | >= 6 | 11.81 | 9.43 | 7.24 | 16.76 | 12.87 | 1.24 | ss_wcs_125 |
-| S21 at 5.2 GHz (dB) | >= 6 | 11.16 | 11.01 | 8.56 | 12.80 | 10.13 | 2.56 | ss_wcs_125 |
-| NF at 2.4 GHz (dB) | <= 5 | 1.54 | 1.01 | 2.49 | 0.99 | 2.45 | 2.51 | ss_wcs_125 |
-| NF at 5.2 GHz (dB) | <= 5 | 2.36 | 1.71 | 3.78 | 1.56 | 3.42 | 1.22 | ss_wcs_125 |
+| S11 at 2.4 GHz (dB) | <= -10 | -10.57 | -11.62 | -10.36 | -10.84 | -9.89 | -0.11 | ff_bcs_125 |
+| S11 at 5.2 GHz (dB) | <= -10 | -11.62 | -9.89 | -13.48 | -9.89 | -14.56 | -0.11 | ff_bcs_m40 |
+| S21 at 2.4 GHz (dB) | >= 6 | 10.25 | 8.44 | 5.96 | 14.27 | 10.67 | -0.04 | ss_wcs_125 |
+| S21 at 5.2 GHz (dB) | >= 6 | 9.18 | 9.64 | 6.96 | 10.15 | 7.42 | 0.96 | ss_wcs_125 |
+| NF at 2.4 GHz (dB) | <= 5 | 2.31 | 1.55 | 3.61 | 1.53 | 3.57 | 1.39 | ss_wcs_125 |
+| NF at 5.2 GHz (dB) | <= 5 | 3.37 | 2.49 | 5.10 | 2.32 | 4.79 | -0.10 | ss_wcs_125 |
 | Supply current (mA) | <= 8 | 5.57 | 4.41 | 5.02 | 6.35 | 7.21 | 0.79 | ff_bcs_125 |
-| psr at 2.4 GHz (dB) | >= 20 | 29.66 | 33.51 | 34.63 | 26.85 | 26.78 | 6.78 | ff_bcs_125 |
-| psr at 5.2 GHz (dB) | >= 20 | 25.64 | 26.50 | 25.57 | 25.20 | 24.38 | 4.38 | ff_bcs_125 |
-| psr at 100 MHz (dB) | >= 20 | 48.15 | 45.53 | 43.41 | 50.70 | 48.11 | 23.41 | ss_wcs_125 |
-| k_min | >= 1.001 | 3.09 | 2.85 | 4.50 | 2.37 | 3.65 | 1.36 | ff_bcs_m40 |
+| psr at 2.4 GHz (dB) | >= 20 | 28.66 | 31.84 | 32.08 | 26.48 | 25.99 | 5.99 | ff_bcs_125 |
+| psr at 5.2 GHz (dB) | >= 20 | 26.08 | 27.05 | 25.73 | 25.79 | 24.63 | 4.63 | ff_bcs_125 |
+| psr at 100 MHz (dB) | >= 20 | 48.10 | 46.47 | 44.05 | 49.98 | 47.33 | 24.05 | ss_wcs_125 |
+| k_min | >= 1.001 | 7.87 | 6.14 | 13.15 | 4.30 | 10.66 | 3.29 | ff_bcs_m40 |
 
-S21 is taken between 50 ohm ports, so it includes the capacitive tap CT1 and CT2 and the harness of 1 nH and 0.5 ohm at the VDD pin. S21 at 5.2 GHz at ss_wcs_125 is 8.56 dB. The rows that bind are S11 at 2.4 GHz at ss_wcs_125 and at 5.2 GHz at ff_bcs_m40 against NF at 5.2 GHz and S21 at 2.4 GHz at ss_wcs_125, because gm rises by 42 % from ss_wcs_125 to ff_bcs_m40 and the real part of the input impedance follows it. The stretch noise figure of 3 dB is met at every corner at 2.4 GHz and missed at 5.2 GHz at both hot corners (3.78 and 3.42 dB).
+S21 is taken between 50 ohm ports, so it includes the capacitive tap CT1 and CT2 and the harness of 1 nH and 0.5 ohm at the VDD pin. S21 at 5.2 GHz at ss_wcs_125 is 6.96 dB.
 
-The hand model has no mismatch, so the Monte Carlo twins of the binding rows are judged here only by the margin at tt, which is at least 1.66 dB on S11, 5.16 dB on S21, 2.64 dB on NF and 2.43 mA on the current. They stay open until the Monte Carlo bench runs.
+Four rows are unmet in the hand model: S11 at 2.4 GHz (-9.89 dB at ff_bcs_125), S11 at 5.2 GHz (-9.89 dB at ss_wcs_m40 and ff_bcs_m40), S21 at 2.4 GHz (5.96 dB at ss_wcs_125) and NF at 5.2 GHz (5.10 dB at ss_wcs_125). They pull against each other through the spread of M1 over the corners. gm rises by 42 % from ss_wcs_125 to ff_bcs_m40, and the real part of the input impedance follows it, so the match at the fast corners and the gain and noise at the slow hot corner can't all be held. The stacked transformer makes it harder than the first model showed. Its coupling (0.85) and the capacitance between its windings (143 fF from RFIN to NS) follow from the geometry, and its narrow secondary (6.35 um of TopMetal1, 26 ohm at 125 C) adds noise. Every one of these rows stays in signoff/pending until a bench measures it. The way on is a bias with less spread over the corners than the resistor-fed mirror (the architecture, section 1.1, names it), which the search can't reach because it holds the bias fixed.
+
+The hand model has no mismatch, so the Monte Carlo twins of the binding rows are judged here only by the margin at tt, which is at least 0.57 dB on S11, 3.18 dB on S21, 1.63 dB on NF and 2.43 mA on the current. They stay open until the Monte Carlo bench runs.
 
 ### 2.1 Hand model against ngspice at the design point
 
-The design point was also simulated in ngspice at tt and ss_wcs_125, with the kit's sg13_lv_nmos for M1, M2 and M3, the kit's rppd for RREF, RM and RB, the harness, and each winding as an ideal inductor in series with the model's resistance at that band and temperature (ideal elements are allowed in this test deck only). A 1 H inductor across each winding resistor keeps the windings DC shorts, as in the bias deck, without changing the resistance in band. The figures below come from `tests/test_design_point_spice.py`, which holds S11 and S21 within 1.5 dB and NF within 0.5 dB of the hand model.
+The design point was also simulated in ngspice at tt and ss_wcs_125, with the PDK's sg13_lv_nmos for M1, M2 and M3, the PDK's rppd for RREF, RM and RB, the harness, and each spiral and T1 as an instance of the project's model library (inductor2, inductor3 and their substrate subcircuits, written by `python3 -m russet.models.spiral`). A 1 H inductor across each winding keeps the windings DC shorts, as in the bias deck, without changing them in band. The figures below come from `tests/test_design_point_spice.py`, which holds S11 and S21 within 1.5 dB and NF within 0.5 dB of the hand model.
 
 | Corner | Band | S11 hand (dB) | S11 ngspice (dB) | S21 hand (dB) | S21 ngspice (dB) | NF hand (dB) | NF ngspice (dB) |
 |---|---|---|---|---|---|---|---|
-| tt         | 2.4 GHz | -11.66 | -11.76 | 11.81 | 11.80 | 1.54 | 1.57 |
-| tt         | 5.2 GHz | -14.24 | -13.95 | 11.16 | 11.10 | 2.36 | 2.34 |
-| ss_wcs_125 | 2.4 GHz | -11.23 | -11.28 | 7.24  | 7.22  | 2.49 | 2.53 |
-| ss_wcs_125 | 5.2 GHz | -16.97 | -16.89 | 8.56  | 8.51  | 3.78 | 3.76 |
+| tt         | 2.4 GHz | -10.57 | -11.48 | 10.25 | 10.28 | 2.31 | 2.31 |
+| tt         | 5.2 GHz | -11.62 | -10.98 | 9.18  | 8.93  | 3.37 | 3.39 |
+| ss_wcs_125 | 2.4 GHz | -10.36 | -11.23 | 5.96  | 5.98  | 3.61 | 3.59 |
+| ss_wcs_125 | 5.2 GHz | -13.48 | -12.86 | 6.96  | 6.72  | 5.10 | 5.14 |
 
-The supply current of the deck is 5.22 mA at tt and 4.71 mA at ss_wcs_125, within 0.5 % of the fixture. The agreement shows that the hand model solves the same network as ngspice with the same devices. It says nothing about what both leave out (section 8).
+The supply current of the deck is 5.22 mA at tt and 4.71 mA at ss_wcs_125, within 0.5 % of the fixture. The hand model takes T1 as two coupled windings with the model's series resistance and coupling, where the library holds the skin-effect ladder and the capacitance between turns inside each winding, which accounts for the larger difference in S11. The agreement says nothing about what both leave out (section 8).
 
 ## 3 Noise at ss_wcs_125
 
-The table gives the noise factor that each source adds at ss_wcs_125, so that the noise factor is one plus the sum of a row. The channel noise of each transistor is sid from the kit model's operating point, which gives gamma = 0.83 for M1 and 0.87 for M2 at this corner. Induced gate noise and the substrate loss of the windings are not in the hand model.
+The table gives the noise factor that each source adds at ss_wcs_125, so that the noise factor is one plus the sum of a row. The channel noise of each transistor is sid from the PDK model's operating point, which gives gamma = 0.83 for M1 and 0.87 for M2 at this corner. The substrate branches are those of the spiral model at NS, at D and at the node between LN and CN. Induced gate noise is not in the hand model.
 
-| Band | RB | LP | LSEC | LS | M1 | M2 | LA | LN | NF (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| 2.4 GHz | 0.039 | 0.091 | 0.362 | 0.036 | 0.138 | 0.036 | 0.033 | 0.040 | 2.49 |
-| 5.2 GHz | 0.026 | 0.270 | 0.321 | 0.058 | 0.467 | 0.143 | 0.046 | 0.058 | 3.78 |
+| Band | RB | LP | LSEC | LS | M1 | M2 | LA | LN | Substrate at NS | at D | at LN, CN | NF (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 2.4 GHz | 0.043 | 0.110 | 0.659 | 0.044 | 0.186 | 0.043 | 0.033 | 0.033 | 0.108 | 0.010 | 0.028 | 3.61 |
+| 5.2 GHz | 0.046 | 0.278 | 0.449 | 0.089 | 0.872 | 0.170 | 0.053 | 0.081 | 0.123 | 0.063 | 0.012 | 5.10 |
 
-At 5.2 GHz the channel noise of M1 adds the most, and the two input windings together add more than it. At 2.4 GHz the secondary dominates, because its 15 ohm at 125 C sits in series with the gate circuit where the input network has its voltage gain. RSUP, RREF and RM add less than 0.001 each.
+At 5.2 GHz the channel noise of M1 adds the most, and the two input windings with the substrate under the secondary add about as much again. At 2.4 GHz the secondary dominates, because its 26 ohm at 125 C sits in series with the gate circuit where the input network has its voltage gain. RSUP, RREF, RM and the substrate branches at RFIN and S1 add less than 0.003 each.
 
 ## 4 Supply current and bias
 
@@ -196,13 +210,13 @@ The block draws its supply from the VDD pin through RSUP into the internal rail 
 
 | Corner | Harness resonance (GHz) | With 0.9 CDEC (GHz) | Divider at 2.4 GHz, 0.9 CDEC | k_min at (GHz) | mu_min |
 |---|---|---|---|---|---|
-| tt         | 1.13 | 1.19 | 0.346 | 10.0 | 1.000 |
-| ss_wcs_m40 | 1.07 | 1.13 | 0.314 | 10.0 | 1.000 |
-| ss_wcs_125 | 1.07 | 1.13 | 0.313 | 10.0 | 1.000 |
-| ff_bcs_m40 | 1.19 | 1.25 | 0.389 | 10.0 | 1.000 |
-| ff_bcs_125 | 1.19 | 1.25 | 0.378 | 10.0 | 1.000 |
+| tt         | 1.13 | 1.19 | 0.349 | 1.50 | 1.000 |
+| ss_wcs_m40 | 1.07 | 1.13 | 0.317 | 1.50 | 1.000 |
+| ss_wcs_125 | 1.07 | 1.13 | 0.316 | 6.31 | 1.000 |
+| ff_bcs_m40 | 1.19 | 1.25 | 0.387 | 1.58 | 1.000 |
+| ff_bcs_125 | 1.19 | 1.25 | 0.380 | 6.31 | 1.000 |
 
-The resonance lies well below 2.4 GHz at every corner, and CDEC sets the divider at 2.4 GHz, about 0.31 to 0.39 with a MIM spread of 10 %. The least K falls at the top of the sweep. mu_min lies just above 1 at 100 MHz, because S12 S21 is negligible there and mu tends to 1 / |S22| with S22 close to 0 dB.
+The resonance lies well below 2.4 GHz at every corner, and CDEC sets the divider at 2.4 GHz, about 0.31 to 0.39 with a MIM spread of 10 %. The least K falls at 1.5 GHz at the cold corners and at 6.3 GHz at the hot ones, and stays above 4 at every corner. mu_min lies just above 1 at 100 MHz, because S12 S21 is negligible there and mu tends to 1 / |S22| with S22 close to 0 dB.
 
 ### 5.2 Definitions
 
@@ -389,43 +403,45 @@ The command also searches widths from 6 to 30 um in 1 um steps for the narrowest
 
 The limit of 1.2 ohm per nH at 5.2 GHz is therefore not met at 125 C by any primary of 2 to 5 nH on TopMetal2 in this estimate, and the best reachable figures lie about 17 % above it. The spread between the two skin-effect forms in section 6.1 is larger than this gap, so the estimate alone cannot settle whether the limit is within reach.
 
-### 6.4 Shunt capacitance
+### 6.4 Capacitance to the substrate
 
-Each winding's capacitance to the substrate is its drawn area (length times width) over the oxide below its layer, with the series permittivity of the dielectric layers of the stack file: 11.63 um at 4.18 under TopMetal2 and 6.83 um at 4.23 under TopMetal1. Half of it is placed at each end, and the half at an end on VSS or VDDI falls away. The form is the oxide branch of Yue and Wong and counts no fringe, so it reads low for narrow turns. `tests/test_design_point.py::test_shunt_capacitance_against_a_hand_calculation` compares it with a hand calculation.
+The first estimate took each winding's drawn area (length times width) over the oxide below its layer, with the series permittivity of the dielectric layers of the stack file: 11.63 um at 4.18 under TopMetal2 and 6.83 um at 4.23 under TopMetal1. `tests/test_design_point.py::test_shunt_capacitance_against_a_hand_calculation` compares it with a hand calculation. The design point now takes the substrate branches of the spiral model instead, which add the substrate resistance under the oxide and let the secondary screen most of the primary from the substrate (*Spiral and transformer model*). `test_substrate_branch_against_a_hand_calculation` compares one branch's impedance with its elements.
 
 ## 7 Specification faults
 
-The three faults of the specification that are planted in the design values were run through the hand model at every corner. Half the width of M1 halves the finger width, and M3 follows because it shares it, so the mirror ratio and the current nearly hold. Its device values come from tests/fixtures/device_values_half_input_width.json, written by `python3 -m russet.analysis.design_point --write-fault-devices tests/fixtures/device_values_half_input_width.json`. LS one turn short keeps the width, spacing and inner diameter, which takes LS from 0.86 to 0.24 nH. CDEC removed sets it to zero. The table gives, for each fault, the rows it misses at the corner of least margin, against the design point at the same corner.
+The three faults of the specification that are planted in the design values were run through the hand model at every corner. Half the width of M1 halves the finger width, and M3 follows because it shares it, so the mirror ratio and the current nearly hold. Its device values come from tests/fixtures/device_values_half_input_width.json, written by `python3 -m russet.analysis.design_point --write-fault-devices tests/fixtures/device_values_half_input_width.json`. LS one turn short keeps the width, spacing and inner diameter, which takes LS from 0.92 to 0.26 nH. CDEC removed sets it to zero. The table gives, for each fault, the rows it misses at the corner of least margin, against the design point at the same corner.
 
 | Fault | Row | Corner | Design point | With the fault | Change |
 |---|---|---|---|---|---|
-| half_input_width | S11 at 2.4 GHz | ss_wcs_m40 | -12.44 dB | -3.76 dB | +8.67 dB |
-| half_input_width | S11 at 5.2 GHz | ss_wcs_m40 | -15.13 dB | -8.21 dB | +6.92 dB |
-| half_input_width | S21 at 2.4 GHz | ss_wcs_125 | 7.24 dB | 5.77 dB | -1.47 dB |
-| short_degeneration_turn | S11 at 2.4 GHz | ss_wcs_m40 | -12.44 dB | -8.15 dB | +4.29 dB |
-| short_degeneration_turn | S11 at 5.2 GHz | ff_bcs_m40 | -11.33 dB | -6.66 dB | +4.67 dB |
-| decap_removed_psr | psr at 2.4 GHz | ff_bcs_m40 | 26.85 dB | 16.84 dB | -10.01 dB |
-| decap_removed_psr | psr at 5.2 GHz | ss_wcs_125 | 25.57 dB | 6.61 dB | -18.96 dB |
-| decap_removed_psr | S21 at 5.2 GHz | ss_wcs_125 | 8.56 dB | 4.76 dB | -3.79 dB |
-| decap_removed_psr | k_min | ss_wcs_m40 | 2.85 | -1.02 | -3.87 |
+| half_input_width | S11 at 2.4 GHz | ss_wcs_m40 | -11.62 dB | -4.20 dB | +7.41 dB |
+| half_input_width | S11 at 5.2 GHz | ss_wcs_m40 | -9.89 dB | -7.96 dB | +1.93 dB |
+| half_input_width | S21 at 2.4 GHz | ss_wcs_125 | 5.96 dB | 4.74 dB | -1.21 dB |
+| short_degeneration_turn | S11 at 2.4 GHz | ss_wcs_m40 | -11.62 dB | -9.94 dB | +1.67 dB |
+| short_degeneration_turn | S11 at 5.2 GHz | ff_bcs_m40 | -9.89 dB | -6.52 dB | +3.37 dB |
+| short_degeneration_turn | NF at 5.2 GHz | ss_wcs_125 | 5.10 dB | 5.40 dB | +0.30 dB |
+| decap_removed_psr | psr at 2.4 GHz | ff_bcs_m40 | 26.48 dB | 16.67 dB | -9.80 dB |
+| decap_removed_psr | psr at 5.2 GHz | ss_wcs_125 | 25.73 dB | 7.29 dB | -18.45 dB |
+| decap_removed_psr | S21 at 5.2 GHz | ss_wcs_125 | 6.96 dB | 4.06 dB | -2.90 dB |
+| decap_removed_psr | k_min | ss_wcs_m40 | 6.14 | 0.33 | -5.81 |
 
-Each fault should therefore be aimed as follows. half_input_width_s11 at S11 at 2.4 GHz, which it misses by 6.2 dB at ss_wcs_m40. half_input_width_s21 at S21 at 2.4 GHz, where the prediction misses the limit by only 0.23 dB at ss_wcs_125, so this fault bites weakly and may become a listed miss on the benches. It raises S21 at 5.2 GHz by 0.8 dB, because the smaller Cgs moves the input resonance up. short_degeneration_turn at S11 at 5.2 GHz (3.3 dB past the limit at ff_bcs_m40). decap_removed_psr at psr at 5.2 GHz (13.4 dB past the limit at ss_wcs_125). Without CDEC the amplifier is also predicted to be unstable (K below zero), so the bench of that fault may not settle to a clean figure. The full tables are printed by the command.
+Rows that the design point already misses (section 2) are left out of the table unless the fault moves them by more than 0.2 dB. Each fault should therefore be aimed as follows. half_input_width_s11 at S11 at 2.4 GHz, which it misses by 5.8 dB at ss_wcs_m40. half_input_width_s21 at S21 at 2.4 GHz, where it takes the figure 1.21 dB further below the limit at ss_wcs_125, so this fault bites weakly. It raises S21 at 5.2 GHz by 1.2 dB, because the smaller Cgs moves the input resonance up. short_degeneration_turn at S11 at 5.2 GHz (3.5 dB past the limit at ff_bcs_m40). decap_removed_psr at psr at 5.2 GHz (12.7 dB past the limit at ss_wcs_125). Without CDEC the amplifier comes close to instability (K of 0.33 at ss_wcs_m40), so the bench of that fault may not settle to a clean figure. The full tables are printed by the command.
 
 ## 8 Open items and limits
 
 The items below are not met or not modelled, and each stays open until the part that settles it is built.
 
-- The loss of the input windings exceeds the 1.2 ohm per nH at 5.2 GHz that the architecture (section 1.1) sets as a guideline for NF at ss_wcs_125. LP reaches 1.47 and LSEC 1.93 at 125 C under the single-face skin estimate of section 6, and no width within the slit limit reaches 1.2 at 125 C on either layer. The NF row that the guideline serves is met with 1.22 dB of margin at that corner in the hand model.
-- k = 0.726 between the stacked windings is an input of the hand model. The transformer cell and its model must reach it.
-- The turn counts of LS, LA and LN were not searched.
+- S11 at both bands, S21 at 2.4 GHz and NF at 5.2 GHz miss by 0.04 to 0.11 dB in the hand model at their worst corners (section 2), after the searches of section 1.1. The best figures are those of section 2, and each row stays in signoff/pending.
+- The loss of the input windings exceeds the 1.2 ohm per nH at 5.2 GHz that the architecture (section 1.1) sets as a guideline for NF at ss_wcs_125. LP reaches 2.23 and LSEC 3.13 at 125 C under the single-face skin estimate of section 6, and no width within the slit limit reaches 1.2 at 125 C on either layer.
+- The secondary of T1 drops to Metal5 under the primary's crossings, which adds about 1.8 ohm at 27 C that neither the hand model nor the spiral model includes.
+- The bias and the turn counts were not searched together with the RF elements, only run by run.
 - The Monte Carlo twins are judged only by the margin at tt (section 2).
-- The bias deck holds LS and LA as DC shorts, so the DC resistance of LS (0.82 ohm at 27 C, in the source of M1) and of LA (2.0 ohm) is left out of the operating point. It lowers the current by a few percent, which is the safe side for the current row and the other side for gain and noise.
-- The winding estimate counts no leads, crossings or vias, and the shunt capacitance of each winding is the area over the oxide with no fringe and no substrate resistance.
+- The bias deck holds LS and LA as DC shorts, so the DC resistance of LS (0.82 ohm at 27 C, in the source of M1) and of LA (1.95 ohm) is left out of the operating point. It lowers the current by a few percent, which is the safe side for the current row and the other side for gain and noise.
+- The winding estimate counts no leads or vias.
 
 The hand model also leaves out the items below, each of which can move the figures on the schematic and the extracted netlist.
 
 - The transcapacitances, gate resistance and non-quasi-static behaviour of the kit's transistor model.
-- The substrate branches of the spiral models and the capacitance of the rppd resistors to the substrate, which add paths from VDDI and VB.
+- The substrate branches at the VDDI ends of LA and LN, and the capacitance of the rppd resistors to the substrate, which add paths from VDDI and VB.
 - The series resistance and inductance of CDEC and of its wiring. The review case in `tests/test_review_cases.py` shows that 0.2 nH in series with 20 pF triples the gain from VDD to VDDI at 5.2 GHz.
 - Coupling through the substrate and between the bond wire of VDD and the RF pins.
 - Any change of the operating point with the supply ripple. The model is linear about one operating point at one corner.

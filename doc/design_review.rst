@@ -55,9 +55,9 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
        at every corner, then the sp testbench at five corners.
      - 2, 5, 6
      - C1 and C2 are in the design point. With the transformer model's
-       coupling and capacitance the hand model reaches -9.89 dB at both
-       bands at the worst corners, 0.11 dB short (design point study,
-       section 2); listed misses in ``tests/test_design_point.py``, and the
+       coupling and capacitance the hand model reaches -10.14 dB at
+       2.4 GHz and -9.92 dB at 5.2 GHz at the worst corners, 0.08 dB short
+       there (design point study, section 2); listed misses in ``tests/test_design_point.py``, and the
        sp testbench is open
    * - DR2
      - C
@@ -126,10 +126,10 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Hand noise breakdown at ss_wcs_125 against the noise testbench on the
        schematic with the spiral models.
      - 2, 5, 6
-     - NF at 5.2 GHz at ss_wcs_125 is 5.10 dB in the hand model with the
+     - NF at 5.2 GHz at ss_wcs_125 is 5.06 dB in the hand model with the
        spiral model, gamma from the PDK model and winding loss at 125 C,
-       0.10 dB over the limit. The winding guideline of 1.2 ohm/nH is not
-       reached (LP 2.23, LSEC 3.13 at 125 C). The noise testbench is open
+       0.06 dB over the limit. The winding guideline of 1.2 ohm/nH is not
+       reached (LP 2.22, LSEC 3.12 at 125 C). The noise testbench is open
    * - DR7
      - S
      - With CN = 0.5 pF the tap and device capacitance use up CA. S21 at
@@ -139,8 +139,8 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Hand S21 at 5.2 GHz at ss_wcs_125 with the spiral models, against the
        sp testbench at that corner.
      - 2, 5, 6
-     - S21 at 5.2 GHz at ss_wcs_125 is 6.96 dB in the hand model with the
-       tap, the device capacitance and the spiral model at D, CN 0.377 pF
+     - S21 at 5.2 GHz at ss_wcs_125 is 6.36 dB in the hand model with the
+       tap, the device capacitance and the spiral model at D, CN 0.378 pF
        and CA 0.100 pF drawn; the sp testbench is open
    * - DR8
      - S
@@ -190,8 +190,8 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Predicted change printed beside the fault run's figure.
      - 8
      - predicted in the hand model: half width of M1 takes S21 at 2.4 GHz
-       from 5.96 to 4.74 dB at ss_wcs_125 (weak) and S11 at 2.4 GHz from
-       -11.62 to -4.20 dB at ss_wcs_m40; the fault runs are open
+       from 5.97 to 4.87 dB at ss_wcs_125 (weak) and S11 at 2.4 GHz from
+       -11.86 to -4.31 dB at ss_wcs_m40; the fault runs are open
    * - DR12
      - M
      - Metal resistance had no temperature coefficient. Top-metal aluminium
@@ -217,9 +217,11 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - ``.ci/run`` in a fresh clone with an empty build folder on 2 cores,
        with the time of each stage recorded.
      - 1 and every landing
-     - recorded for step 1 (install 13 s, build 1 s, tests and signoff 44 s
-       on 2 cores, ``.ci/run`` in a fresh clone with an empty HOME); no
-       simulation runs yet
+     - recorded at each landing on 2 cores, ``.ci/run`` in a fresh clone
+       with an empty HOME: step 1 install 13 s, build 1 s, tests and
+       signoff 44 s; with the primitives, spirals, transformer and model
+       library install 11 s, build 8 s, pytest 24 s, signoff 37 s. No
+       benches of the LNA run yet
    * - DR14
      - M
      - Two-tone settling of 2 ns leaks into the IM3 bins at about -51 dBc.
@@ -324,7 +326,89 @@ the spiral and its layout check, and nothing was simulated for it.
      - 8
      - not built yet; listed in signoff/pending
 
-4  Upkeep
+4  Review of the transformer as built
+-------------------------------------
+
+The transformer was built with three changes to the plan: the secondary has
+twice the primary's turns in the same annulus, the primary crosses over on
+TopMetal1 while the secondary drops to Metal5 under it, and the design point
+takes every spiral and T1 from the project's own lumped model. One fresh
+reviewer, with the plan, the code and the design point study, worked concrete
+cases with short scripts and ngspice. The geometry rule was found sound (LSEC
+is four times LP, and every secondary turn lies under a primary turn), the
+crossings were found sound for LVS (the PDK's deck takes only TopMetal1 and
+TopMetal2 inside the marker out of the connectivity), and the hand model's
+nodes and values were found right, with the faults in Table 3.
+
+.. list-table:: Table 3. Findings on the transformer as built
+   :header-rows: 1
+   :widths: 6 5 30 27 22 10
+
+   * - ID
+     - Sev.
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R3-1
+     - S
+     - The hand model left out the capacitance between the turns of each
+       winding of T1 (14.1 fF across the primary, 10.8 fF across the
+       secondary). Through the model library S11 at 5.2 GHz read -9.33 dB at
+       ss_wcs_m40 where the hand model read -9.89 dB.
+     - Both capacitances are added to C1 and C2 in the hand model, across
+       the windings as the model places them.
+     - ``tests/test_design_point_spice.py`` against the model library,
+       now at all five corners
+     - fixed in the hand model. S11 still differs from ngspice with the
+       model library by up to 0.8 dB, with no cause found, and is listed
+       in the design point study (section 8)
+   * - R3-2
+     - M
+     - The model's mutual inductance moved with temperature (3.566, 3.538
+       and 3.495 nH at -40, 27 and 125 C), because the coupled inductors
+       carried the tc1 that holds each winding's inductance at the band
+       centre.
+     - The temperature compensation moves into an inductor of its own
+       outside the coupled pair.
+     - ``test_transformer_mutual_inductance_holds_over_temperature``
+     - fixed
+   * - R3-3
+     - M
+     - The secondary's Metal5 dives under the primary's bridges, its own
+       Metal5 crossings and their TopVia1 add about 3.7 ohm at 27 C (about
+       5 ohm at 125 C), where the plan had estimated 1.8 ohm, and the model
+       holds none of it. Adding 2.7 ohm took NF at 5.2 GHz at ss_wcs_125 up
+       by about 0.2 dB. The bridges also add about 24 fF between the
+       windings.
+     - The model takes the dives, crossings and vias from w, s, d and nr_r,
+       and a Metal4 strap under each dive saves about 0.9 ohm.
+     - The own extractor's secondary resistance against the model's, within
+       5 % (build step 8)
+     - open, listed in signoff/pending
+   * - R3-4
+     - M
+     - The model places half the capacitance between the stacked windings
+       from RFIN to NS. Weighting the overlap by the potential along the
+       drawn winding order gives about 80 fF from RFIN to NS and 16 fF from
+       each to VSS instead of 143 fF, which moves S11 at 5.2 GHz by more
+       than the rows miss by.
+     - The split follows from the drawn winding order, written into
+       inductor3.
+     - A test of the split against a discretised potential integral for one
+       to three primary turns
+     - open, listed in signoff/pending
+   * - R3-5
+     - M
+     - The design point's search accepted windings that the layout generator
+       refuses: 20 of 245 two-turn primaries within the ranges had markers
+       of 400.4 to 438.6 um against GFil.i (400 um).
+     - The hand model refuses a winding the generator can't draw (marker
+       and least inner diameter).
+     - ``test_a_winding_the_generator_refuses_is_out_of_reach``
+     - fixed
+
+5  Upkeep
 ---------
 
 This table is updated when a covering test or run lands, and the row's status

@@ -49,10 +49,9 @@ def test_fixtures_match_the_design(design, fixture):
 # branches of the spiral model are in (design point study, section 8). Each is a
 # listed miss with the committed point's worst figure.
 UNMET = {
-    "s11_2g4": "-9.89 dB at ff_bcs_125 against -10 dB",
-    "s11_5g2": "-9.89 dB at ss_wcs_m40 and ff_bcs_m40 against -10 dB",
-    "s21_2g4": "5.96 dB at ss_wcs_125 against 6 dB",
-    "nf_5g2":  "5.10 dB at ss_wcs_125 against 5 dB",
+    "s11_5g2": "-9.92 dB at ff_bcs_m40 against -10 dB",
+    "s21_2g4": "5.97 dB at ss_wcs_125 against 6 dB",
+    "nf_5g2":  "5.06 dB at ss_wcs_125 against 5 dB",
 }
 
 
@@ -178,7 +177,7 @@ def _design_text():
     ('turns = 4, under = "lp"', 'width_um = 9.0, turns = 4, under = "lp"', "stacked"),
     ('turns = 4, under = "lp"', 'spacing_um = 2.1, turns = 4, under = "lp"', "stacked"),
     ('turns = 4, under = "lp"', 'turns = 3, under = "lp"', "times the turns"),
-    ("lsec = 8.30e-9", "lsec = 7.9e-9", "gives"),
+    ("lsec = 8.26e-9", "lsec = 7.9e-9", "gives"),
     ("k    = 0.853", "k    = 0.80", "transformer model gives"),
     ('under = "lp"', 'under = "lsec"', "itself"),
     ('under = "lp"', 'under = "lx"', "not a winding"),
@@ -311,3 +310,11 @@ def test_search_keeps_the_start_when_nothing_beats_it(design, fixture):
     best, cost, start = point.search(design, fixture, swarm_size=2, iterations=2, seed=1, jobs=1)
     assert cost <= start
     assert set(best) == set(point.SEARCH)
+
+
+def test_a_winding_the_generator_refuses_is_out_of_reach(design, fixture, rows):
+    # a 2.5 nH primary of 22.5 um turns needs a marker wider than GFil.i allows
+    changed = point.apply(design, {"lp": 2.5e-9, "lp_width_um": 22.5})
+    with pytest.raises(winding.UnreachableError, match="GFil.i"):
+        point.Windings(changed)
+    assert point.search_cost(changed, fixture, rows) == point.UNREACHABLE_COST

@@ -10,7 +10,7 @@ from russet.models import spiral as model_library
 from russet.analysis import AnalysisError, amplifier, devices
 from russet.analysis import design_point as point
 
-CORNERS   = ("tt", "ss_wcs_125")
+CORNERS   = ("tt", "ss_wcs_m40", "ss_wcs_125", "ff_bcs_m40", "ff_bcs_125")
 FIGURES   = ("s11_db", "s21_db", "nf_db")
 LABELS    = {"s11_db": "S11", "s21_db": "S21", "nf_db": "NF"}
 TOLERANCE = {"s11_db": 1.5, "s21_db": 1.5, "nf_db": 0.5}

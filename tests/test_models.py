@@ -530,3 +530,14 @@ def test_kit_inductance_within_15_percent(kit_rows, cell, frequency):
     print(f"{cell} at {frequency / 1e9:.3g} GHz: {row['readings'][frequency].inductance * 1e12:.1f} pH against "
           f"{row['inductance'] * 1e12:.1f} pH, ratio {ratio:.3f}")
     assert abs(ratio - 1) <= model.KIT_MISS
+
+
+def test_transformer_mutual_inductance_holds_over_temperature(technology, windings):
+    # the mutual inductance follows the geometry alone, so the model must not move it with tc1
+    item = model.model(windings["lp"].cell, technology, **windings["lp"].parameters)
+    omega = 2 * math.pi * model.CENTRE_HZ
+    mutual = {temp_c: item.impedance(model.CENTRE_HZ, temp_c, capacitors=False)[0, 1].imag / omega
+              for temp_c in (-40.0, 27.0, 125.0)}
+    assert mutual[-40.0] == pytest.approx(mutual[27.0], rel=1e-3)
+    assert mutual[125.0] == pytest.approx(mutual[27.0], rel=1e-3)
+    assert mutual[27.0] == pytest.approx(item.values["mutual"], rel=1e-3)

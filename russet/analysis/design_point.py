@@ -15,6 +15,7 @@ from russet import tech
 from russet.analysis import AnalysisError, amplifier, devices, winding
 from russet.analysis.network import real
 from russet.layout import spiral as layout_spiral
+from russet.layout.canvas import LayoutError
 from russet.models import spiral as models
 
 DESIGN_FILE = devices.DESIGN_FILE
@@ -231,6 +232,7 @@ class Windings:
     def __init__(self, design, technology=None):
         technology = technology or tech.load()
         self.spirals = spirals(design, technology)
+        self._drawable(technology)
         self.models, self.shunts = {}, {}
         for name, cell in (("ls", "inductor2"), ("la", "inductor2"), ("ln", "inductor2"), ("lp", "inductor3")):
             measured = layout_spiral.measured(self.spirals[name])
@@ -242,6 +244,21 @@ class Windings:
             except models.ModelError as error:
                 raise winding.UnreachableError(f"{name}: {error}") from None
         self.stack = self.models["lp"].values["cstack"]
+
+    def _drawable(self, technology):
+        """Refuse a winding that the layout generator can't draw."""
+        for name in ("ls", "la", "ln", "lp"):
+            item = self.spirals[name]
+            least = layout_spiral.transformer_least_inner_diameter if name == "lp" \
+                else layout_spiral.least_inner_diameter
+            try:
+                layout_spiral.marker_fits(technology, item)
+                inner, reason = least(item.width_um, item.spacing_um, item.turns, technology)
+            except LayoutError as error:
+                raise winding.UnreachableError(f"{name}: {error}") from None
+            if inner is None or item.inner_um < inner - 1e-9:
+                raise winding.UnreachableError(f"{name}: inner diameter {item.inner_um:g} um is below the least "
+                                               f"the generator draws, set by {reason}")
 
     def branch(self, name, end):
         """Substrate branch of one end of a winding: oxide in series with the substrate."""
@@ -297,11 +314,20 @@ class Model:
             if not reading.inductance > 0:
                 raise AnalysisError(f"{name} is above its self-resonance at {frequency / 1e9:g} GHz")
             values[name], values[f"r{name}"] = reading.inductance, reading.resistance
-        for name in ("lp", "lsec"):
-            values[name] = winding.inductance(self.spirals[name])
-            values[f"r{name}"] = winding.resistance(self.spirals[name], frequency, temperature)
-        values["k"] = self.windings.models["lp"].coupling(frequency, temperature)
+
+        # T1 as its model's two series windings and their coupling at this frequency
+        matrix = self.windings.models["lp"].impedance(frequency, temperature, capacitors=False)
+        omega = 2 * math.pi * frequency
+        for index, name in enumerate(("lp", "lsec")):
+            values[name] = matrix[index, index].imag / omega
+            values[f"r{name}"] = matrix[index, index].real
+        values["k"] = matrix[0, 1].imag / math.sqrt(matrix[0, 0].imag * matrix[1, 1].imag)
         values["cx"] = self.windings.stack / 2
+
+        # the capacitance between the turns of each winding of T1 lies across it, to VSS
+        transformer = self.windings.models["lp"].values
+        values["c1"] += transformer["pcturns"] + transformer["pcunder"]
+        values["c2"] += transformer["scturns"] + transformer["scunder"]
         values.update(self.shunts)
         values.update(rb=self.entry["rb"], rref=self.entry["rref"], rm=self.entry["rm"], cb=self.hand["cb"],
                       rsup=design["rsup"], **HARNESS)

@@ -131,7 +131,7 @@ def _geometry(technology, width, spacing, inner_diameter, turns):
     return width, spacing, inner, turns
 
 
-def _marker_fits(technology, item):
+def marker_fits(technology, item):
     """The marker carries GatPoly:nofill, whose extent GFil.i limits."""
     text = str(technology.rules.get("GFil.i", ""))
     match = re.fullmatch(r"\s*(\d+(?:\.\d+)?)\s*x\s*(\d+(?:\.\d+)?)\s*", text)
@@ -512,7 +512,7 @@ def _checked(technology, kind, geometry):
         raise LayoutError(f"inner_diameter={inner:g} um is below the least of {least} um for a {kind} with "
                           f"w={width:g}, s={spacing:g} and {turns} turns, set by {reason}")
     item = drawn(width, spacing, inner, turns)
-    _marker_fits(technology, item)
+    marker_fits(technology, item)
     return item
 
 

@@ -463,20 +463,31 @@ def _between_turns(sheet, item, spacing):
                  / (metal.gap_um * 1e-6))
 
 
-def _series(sheet, item, hot, cold, name, ladder_fit):
+def _series(sheet, item, hot, cold, name, ladder_fit, coupled=False):
     """Current-sheet inductor and skin-effect ladder from hot to cold."""
     metal, prefix = item.metal, item.prefix
     compensation = ladder_fit.inductance(CENTRE_HZ)
 
-    # The ladder carries inductance of its own. It is taken off the main inductor at the
-    # band centre, and the main inductor's tc1 follows the ladder's, so the total there
-    # stays at the current-sheet value at every temperature.
-    lmain = sheet.define(f"{prefix}lmain", item.lsheet - item.rdc * compensation)
-    sheet.define(f"{prefix}tcmain", -metal.tc1 * item.rdc * compensation / lmain)
+    # The ladder carries inductance of its own, which rises with the ladder's tc1. It is
+    # taken off the main inductor at the band centre, and a part with the opposite tc1
+    # keeps the total there at the current-sheet value at every temperature. A coupled
+    # winding keeps that part out of the coupled inductor, so that the mutual inductance
+    # does not change with temperature either.
+    if coupled:
+        lmain = sheet.define(f"{prefix}lmain", item.lsheet - 2 * item.rdc * compensation)
+        sheet.define(f"{prefix}lhold", item.rdc * compensation)
+        sheet.define(f"{prefix}tchold", -metal.tc1)
+    else:
+        lmain = sheet.define(f"{prefix}lmain", item.lsheet - item.rdc * compensation)
+        sheet.define(f"{prefix}tcmain", -metal.tc1 * item.rdc * compensation / lmain)
 
     nodes = [hot] + [f"{prefix or 'n'}{index}" for index in range(1, BRANCHES + 3)]
     nodes[-1] = cold
-    sheet.add(name, nodes[0], nodes[1], lmain, _named(prefix, "tcmain"))
+    if coupled:
+        sheet.add(name, nodes[0], f"{prefix}h", lmain)
+        sheet.add(f"L{prefix}hold", f"{prefix}h", nodes[1], _named(prefix, "lhold"), _named(prefix, "tchold"))
+    else:
+        sheet.add(name, nodes[0], nodes[1], lmain, _named(prefix, "tcmain"))
     sheet.add(f"R{prefix}0", nodes[1], nodes[2], item.rdc, metal.tc1)
     for index, (weight, tau) in enumerate(zip(ladder_fit.weights, ladder_fit.taus), 1):
         sheet.add(f"R{prefix}{index}", nodes[index + 1], nodes[index + 2], item.rdc * weight, metal.tc1)
@@ -577,8 +588,8 @@ def inductor3_sheet(technology=None):
     # Half of it is placed between the hot ends; the half at the joined cold ends falls away.
     sheet.define("cstack", EPSILON0 * metal.gap * secondary.area * 1e-12 / (metal.gap_um * 1e-6))
 
-    _series(sheet, primary, "LC", "LB", "Lpri", ladder(PRIMARY, technology))
-    _series(sheet, secondary, "LA", "LB", "Lsec", ladder(SECONDARY, technology))
+    _series(sheet, primary, "LC", "LB", "Lpri", ladder(PRIMARY, technology), coupled=True)
+    _series(sheet, secondary, "LA", "LB", "Lsec", ladder(SECONDARY, technology), coupled=True)
     element = sheet.define("kelement", mutual / sqrt(_named("p", "lmain") * _named("s", "lmain")))
     sheet.elements.append(Element("Kps", ("Lpri", "Lsec"), element))
     sheet.add("Cpturns", "LC", "LB", _named("p", "cturns"))

@@ -36,7 +36,7 @@ The sizes of the test cells are set in `designs/primitives.toml` at the values o
 
 The hand analysis (`russet.analysis`) computes the transformer-coupled input, the whole amplifier's S11, S21 and noise figure with a breakdown by source, the fourth-order load, its ideal and finite-Q synthesis and a particle-swarm refinement of the load with the tap. It is described, with its comparison against the source papers and ngspice, in the hand-analysis study in doc/.
 
-The design point of the LNA is held in `designs/lna.toml`, from which the later generators, schematics and models draw. In the hand model, with device values from ngspice operating points of the kit's transistors at every locked corner (`tests/fixtures/device_values.json`) and the spirals and transformer of the project's own model (`russet.models`, described in *Spiral and transformer model* in doc/), it meets the supply current, S21 at 5.2 GHz, NF at 2.4 GHz, supply rejection and stability at every corner, and misses S11 at both bands, S21 at 2.4 GHz and NF at 5.2 GHz by 0.04 to 0.11 dB at their worst corners. No searched point met every row. `python3 -m russet.analysis.design_point` prints the figures, and *Design point of the dual-band LNA* in doc/ gives them with the bias, the supply network, the winding estimate and the predicted effect of each specification fault. No bench of the LNA has run yet, so every row of the specification stays in `signoff/pending`.
+The design point of the LNA is held in `designs/lna.toml`, from which the later generators, schematics and models draw. In the hand model, with device values from ngspice operating points of the kit's transistors at every locked corner (`tests/fixtures/device_values.json`) and the spirals and transformer of the project's own model (`russet.models`, described in *Spiral and transformer model* in doc/), it meets the supply current, S11 at 2.4 GHz, S21 at 5.2 GHz, NF at 2.4 GHz, supply rejection and stability at every corner, and misses S11 at 5.2 GHz, S21 at 2.4 GHz and NF at 5.2 GHz by 0.03 to 0.08 dB at their worst corners. No searched point met every row. `python3 -m russet.analysis.design_point` prints the figures, and *Design point of the dual-band LNA* in doc/ gives them with the bias, the supply network, the winding estimate and the predicted effect of each specification fault. No bench of the LNA has run yet, so every row of the specification stays in `signoff/pending`.
 
 ## 2 Set-up and commands
 

@@ -10,7 +10,7 @@ Every spiral of the LNA is simulated with the project's own lumped model, writte
 
 ### 1.1 Cells
 
-The library holds four subcircuits. Each takes w, s, d and nr_r in metres as the netlist gives them (w=14.8u), and each defaults them to -1, which the parameter checks refuse. The nodes are in the order in which the kit's symbols (sg13g2_pr/inductor.sym and inductor3.sym) netlist their pins, which is also the x order in which the kit's LVS deck sorts the terminals.
+The library holds four subcircuits. Each takes w, s, d and nr_r in metres as the netlist gives them (w=14.9u), and each defaults them to -1, which the parameter checks refuse. The nodes are in the order in which the kit's symbols (sg13g2_pr/inductor.sym and inductor3.sym) netlist their pins, which is also the x order in which the kit's LVS deck sorts the terminals.
 
 | Cell | Nodes | Contents |
 |---|---|---|
@@ -29,7 +29,7 @@ The secondary of inductor3 is `winding.stacked_secondary()` of the primary. It h
 
 ### 1.3 Series branch
 
-Each winding is a main inductor in series with a skin-effect ladder. The elements of inductor2 are listed below, and inductor3 holds one such branch for each winding, prefixed p and s.
+Each winding is a main inductor in series with a skin-effect ladder. The elements of inductor2 are listed below, and inductor3 holds one such branch for each winding, prefixed p and s. In inductor3 the main inductor is split into a coupled part (Lpri or Lsec) of L_sheet - 2 R_dc L_ladder(f_c) without tc1 and a separate inductor (Lphold or Lshold) of R_dc L_ladder(f_c) with tc1 = -tc1_metal, which is placed in series outside the coupled pair.
 
 | Element | Nodes | Value |
 |---|---|---|
@@ -43,7 +43,7 @@ Each winding is a main inductor in series with a skin-effect ladder. The element
 
 L_sheet is the current-sheet expression of Mohan et al. with the octagonal coefficients of winding.py, and the length is n times the octagon perimeter at the mean diameter. Leads, crossings and vias are not counted, as in the winding-loss estimate (design point, section 6.1). The resistances carry ngspice's tc1 at the default TNOM of 27 C, so R(125 C) / R(27 C) = 1 + 98 tc1. The ladder's inductors carry the same tc1, so the ladder's impedance scales as a whole and its skin depth stays at its 27 C value, as in winding.resistance.
 
-A ladder that follows the rise of resistance with frequency must carry inductance of its own. L_ladder(f_c) is that inductance per ohm of R_dc at the band centre f_c = sqrt(2.4 x 5.2) GHz = 3.533 GHz, and it is taken off the main inductor. The main inductor's negative tc1 follows the ladder's rise, so the total inductance at f_c equals L_sheet at every temperature. Away from f_c the ladder moves the total, by at most 1.5 % in either band for the LNA windings (section 4) and by much more below 1 GHz (section 5).
+A ladder that follows the rise of resistance with frequency must carry inductance of its own. L_ladder(f_c) is that inductance per ohm of R_dc at the band centre f_c = sqrt(2.4 x 5.2) GHz = 3.533 GHz, and it is taken off the main inductor. The main inductor's negative tc1 (in inductor3 that of Lphold and Lshold) follows the ladder's rise, so the total inductance at f_c equals L_sheet at every temperature. Away from f_c the ladder moves the total, by at most 1.5 % in either band for the LNA windings (section 4) and by much more below 1 GHz (section 5).
 
 ### 1.4 Capacitance between turns and windings
 
@@ -57,7 +57,7 @@ The coupling k is an expression of the geometry. The current-sheet expression re
 
     shift = ln(1 + (h/a)^2) / 2 + 2 (h/a) atan(a/h) - (h/a)^2 / 2 ln(1 + (a/h)^2)
 
-and k = M / sqrt(L_p L_s). A test compares the shift with a numerical double integral of ln(distance) across the two strips. The K element between Lpri and Lsec is M / sqrt(Lmain_p Lmain_s), so the series windings couple with exactly k at f_c and 27 C. At 125 C the main inductors fall by 1.2 % and the coupling with them.
+and k = M / sqrt(L_p L_s). A test compares the shift with a numerical double integral of ln(distance) across the two strips. The K element between Lpri and Lsec is M / sqrt(Lpri Lsec). Lpri and Lsec carry no tc1, and the temperature compensation sits in Lphold and Lshold outside the coupled pair, so the mutual inductance stays at M and the series windings couple with exactly k at f_c at every temperature.
 
 ### 1.6 Shunt cells
 
@@ -80,26 +80,26 @@ The ladder is fitted when the library is written, to winding.skin_factor of each
 
 ## 3 LNA windings
 
-The instance parameters and the element values at 27 C are listed below. T1 is one inductor3 on the primary's parameters, and lsec is its secondary.
+The instance parameters and the element values at 27 C are listed below. T1 is one inductor3 on the primary's parameters, and lsec is its secondary. For T1 the Lmain column holds the coupled parts Lpri and Lsec.
 
 | Winding | Cell | w (um) | s (um) | d (um) | Turns | L_sheet (nH) | Lmain (nH) | R_dc (ohm) | Cturns (fF) | Cunder (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lp (T1) | inductor3 | 14.8 | 2.1 | 230.32 | 2 | 2.0740 | 2.0116 | 1.2907 | 11.26 | 2.84 |
-| lsec (T1) | inductor3 | 6.35 | 2.1 | 230.32 | 4 | 8.2961 | 8.0260 | 9.8448 | 5.63 | 5.17 |
-| ls | inductor2 | 12.2 | 2.1 | 110.70 | 2 | 0.9150 | 0.8753 | 0.8198 | 5.89 | 1.93 |
-| la | inductor2 | 14.1 | 2.1 | 205.50 | 3 | 3.8501 | 3.7555 | 1.9544 | 9.62 | 5.16 |
-| ln | inductor2 | 15.0 | 2.1 | 274.44 | 3 | 5.3199 | 5.2058 | 2.3594 | 12.36 | 5.83 |
+| lp (T1) | inductor3 | 14.9 | 2.1 | 229.78 | 2 | 2.0660 | 1.9421 | 1.2803 | 11.24 | 2.88 |
+| lsec (T1) | inductor3 | 6.4 | 2.1 | 229.78 | 4 | 8.2641 | 7.7288 | 9.7552 | 5.62 | 5.25 |
+| ls | inductor2 | 12.3 | 2.1 | 114.11 | 2 | 0.9460 | 0.9056 | 0.8346 | 6.05 | 1.96 |
+| la | inductor2 | 14.1 | 2.1 | 214.86 | 3 | 4.0500 | 3.9519 | 2.0270 | 9.98 | 5.16 |
+| ln | inductor2 | 16.2 | 2.1 | 271.61 | 3 | 5.1999 | 5.0939 | 2.1898 | 12.39 | 6.81 |
 
-T1 has a coupling of k = 0.853 and 143.0 fF between LC and LA.
+T1 has a coupling of k = 0.853 and 143.9 fF between LC and LA.
 
 The shunt cells at the same windings hold the branches below (oxide C, substrate R, silicon C).
 
 | Winding | LA branch | LC branch | LB branch |
 |---|---|---|---|
-| T1 | 60.5 fF, 1865 ohm, 28.2 fF | 5.8 fF, 19467 ohm, 2.7 fF | 66.3 fF, 1702 ohm, 30.9 fF |
-| ls | 17.6 fF, 3054 ohm, 17.2 fF | | 17.6 fF, 3054 ohm, 17.2 fF |
-| la | 56.2 fF, 1675 ohm, 31.5 fF | | 56.2 fF, 1675 ohm, 31.5 fF |
-| ln | 76.7 fF, 1341 ohm, 39.3 fF | | 76.7 fF, 1341 ohm, 39.3 fF |
+| T1 | 60.9 fF, 1865 ohm, 28.2 fF | 5.8 fF, 19616 ohm, 2.7 fF | 66.7 fF, 1703 ohm, 30.9 fF |
+| ls | 18.3 fF, 2985 ohm, 17.6 fF | | 18.3 fF, 2985 ohm, 17.6 fF |
+| la | 58.2 fF, 1624 ohm, 32.4 fF | | 58.2 fF, 1624 ohm, 32.4 fF |
+| ln | 83.1 fF, 1326 ohm, 39.7 fF | | 83.1 fF, 1326 ohm, 39.7 fF |
 
 ## 4 Inductance, resistance and Q against frequency
 
@@ -109,60 +109,60 @@ The spirals at 27 C are listed below.
 
 | Winding | f (GHz) | L (nH) | R (ohm) | Q | L series (nH) | R series (ohm) | Q series | Q hand |
 |---|---|---|---|---|---|---|---|---|
-| ls | 0.5 | 0.9906 | 1.147 | 2.71 | 0.9906 | 1.147 | 2.71 | 2.48 |
-| ls | 1.0 | 0.9582 | 1.324 | 4.55 | 0.9579 | 1.323 | 4.55 | 4.36 |
-| ls | 2.4 | 0.9262 | 1.650 | 8.47 | 0.9247 | 1.644 | 8.48 | 8.37 |
-| ls | 5.2 | 0.9130 | 2.174 | 13.72 | 0.9061 | 2.141 | 13.83 | 13.96 |
-| ls | 10.0 | 0.9164 | 2.930 | 19.65 | 0.8913 | 2.771 | 20.21 | 20.57 |
-| la | 0.5 | 4.0325 | 2.738 | 4.63 | 4.0302 | 2.734 | 4.63 | 4.39 |
-| la | 1.0 | 3.9614 | 3.169 | 7.85 | 3.9524 | 3.154 | 7.87 | 7.70 |
-| la | 2.4 | 3.9240 | 4.023 | 14.71 | 3.8731 | 3.919 | 14.90 | 14.78 |
-| la | 5.2 | 4.0746 | 5.781 | 23.03 | 3.8289 | 5.104 | 24.51 | 24.65 |
-| la | 10.0 | 4.8704 | 10.894 | 28.09 | 3.7935 | 6.606 | 36.08 | 36.30 |
-| ln | 0.5 | 5.5427 | 3.308 | 5.26 | 5.5374 | 3.301 | 5.27 | 5.02 |
-| ln | 1.0 | 5.4646 | 3.838 | 8.95 | 5.4435 | 3.808 | 8.98 | 8.82 |
-| ln | 2.4 | 5.4684 | 4.948 | 16.67 | 5.3478 | 4.732 | 17.04 | 16.91 |
-| ln | 5.2 | 5.9003 | 7.655 | 25.18 | 5.2944 | 6.162 | 28.07 | 28.21 |
-| ln | 10.0 | 8.4276 | 20.555 | 25.76 | 5.2516 | 7.974 | 41.38 | 41.55 |
+| ls | 0.5 | 1.0230 | 1.168 | 2.75 | 1.0229 | 1.168 | 2.75 | 2.52 |
+| ls | 1.0 | 0.9900 | 1.348 | 4.61 | 0.9897 | 1.347 | 4.62 | 4.43 |
+| ls | 2.4 | 0.9575 | 1.680 | 8.60 | 0.9558 | 1.674 | 8.61 | 8.50 |
+| ls | 5.2 | 0.9445 | 2.215 | 13.93 | 0.9369 | 2.180 | 14.05 | 14.18 |
+| ls | 10.0 | 0.9494 | 2.993 | 19.93 | 0.9218 | 2.821 | 20.53 | 20.89 |
+| la | 0.5 | 4.2394 | 2.840 | 4.69 | 4.2369 | 2.836 | 4.69 | 4.45 |
+| la | 1.0 | 4.1664 | 3.288 | 7.96 | 4.1562 | 3.272 | 7.98 | 7.81 |
+| la | 2.4 | 4.1316 | 4.181 | 14.90 | 4.0740 | 4.065 | 15.11 | 14.99 |
+| la | 5.2 | 4.3080 | 6.056 | 23.24 | 4.0281 | 5.294 | 24.86 | 25.00 |
+| la | 10.0 | 5.2398 | 11.814 | 27.87 | 3.9913 | 6.851 | 36.61 | 36.82 |
+| ln | 0.5 | 5.4071 | 3.070 | 5.53 | 5.4018 | 3.064 | 5.54 | 5.29 |
+| ln | 1.0 | 5.3359 | 3.563 | 9.41 | 5.3146 | 3.534 | 9.45 | 9.28 |
+| ln | 2.4 | 5.3473 | 4.599 | 17.53 | 5.2258 | 4.392 | 17.94 | 17.81 |
+| ln | 5.2 | 5.7895 | 7.156 | 26.43 | 5.1762 | 5.719 | 29.57 | 29.71 |
+| ln | 10.0 | 8.4051 | 19.835 | 26.62 | 5.1365 | 7.401 | 43.61 | 43.76 |
 
 The spirals at 125 C are listed below.
 
 | Winding | f (GHz) | L (nH) | R (ohm) | Q | L series (nH) | R series (ohm) | Q series | Q hand |
 |---|---|---|---|---|---|---|---|---|
-| ls | 0.5 | 1.0188 | 1.574 | 2.03 | 1.0187 | 1.574 | 2.03 | 1.81 |
-| ls | 1.0 | 0.9742 | 1.817 | 3.37 | 0.9739 | 1.816 | 3.37 | 3.18 |
-| ls | 2.4 | 0.9298 | 2.264 | 6.19 | 0.9283 | 2.256 | 6.20 | 6.10 |
-| ls | 5.2 | 0.9096 | 2.983 | 9.96 | 0.9028 | 2.938 | 10.04 | 10.18 |
-| ls | 10.0 | 0.9070 | 4.019 | 14.18 | 0.8824 | 3.803 | 14.58 | 14.99 |
-| la | 0.5 | 4.0995 | 3.757 | 3.43 | 4.0973 | 3.753 | 3.43 | 3.20 |
-| la | 1.0 | 3.9996 | 4.349 | 5.78 | 3.9906 | 4.329 | 5.79 | 5.61 |
-| la | 2.4 | 3.9326 | 5.522 | 10.74 | 3.8817 | 5.379 | 10.88 | 10.77 |
-| la | 5.2 | 4.0653 | 7.932 | 16.75 | 3.8211 | 7.005 | 17.82 | 17.96 |
-| la | 10.0 | 4.8345 | 14.902 | 20.38 | 3.7724 | 9.065 | 26.15 | 26.45 |
-| ln | 0.5 | 5.6237 | 4.540 | 3.89 | 5.6184 | 4.530 | 3.90 | 3.66 |
-| ln | 1.0 | 5.5108 | 5.268 | 6.57 | 5.4896 | 5.226 | 6.60 | 6.42 |
-| ln | 2.4 | 5.4788 | 6.791 | 12.17 | 5.3582 | 6.494 | 12.44 | 12.32 |
-| ln | 5.2 | 5.8876 | 10.501 | 18.32 | 5.2849 | 8.456 | 20.42 | 20.56 |
-| ln | 10.0 | 8.3581 | 28.039 | 18.73 | 5.2262 | 10.944 | 30.00 | 30.28 |
+| ls | 0.5 | 1.0516 | 1.603 | 2.06 | 1.0515 | 1.603 | 2.06 | 1.84 |
+| ls | 1.0 | 1.0062 | 1.850 | 3.42 | 1.0060 | 1.849 | 3.42 | 3.23 |
+| ls | 2.4 | 0.9611 | 2.305 | 6.29 | 0.9595 | 2.297 | 6.30 | 6.20 |
+| ls | 5.2 | 0.9410 | 3.040 | 10.12 | 0.9336 | 2.991 | 10.20 | 10.33 |
+| ls | 10.0 | 0.9398 | 4.105 | 14.39 | 0.9128 | 3.871 | 14.82 | 15.22 |
+| la | 0.5 | 4.3090 | 3.897 | 3.47 | 4.3064 | 3.892 | 3.48 | 3.24 |
+| la | 1.0 | 4.2060 | 4.513 | 5.86 | 4.1957 | 4.490 | 5.87 | 5.69 |
+| la | 2.4 | 4.1406 | 5.739 | 10.88 | 4.0829 | 5.579 | 11.04 | 10.92 |
+| la | 5.2 | 4.2982 | 8.309 | 16.90 | 4.0199 | 7.265 | 18.08 | 18.22 |
+| la | 10.0 | 5.2008 | 16.156 | 20.23 | 3.9695 | 9.402 | 26.53 | 26.83 |
+| ln | 0.5 | 5.4823 | 4.214 | 4.09 | 5.4769 | 4.205 | 4.09 | 3.85 |
+| ln | 1.0 | 5.3787 | 4.890 | 6.91 | 5.3573 | 4.851 | 6.94 | 6.77 |
+| ln | 2.4 | 5.3571 | 6.312 | 12.80 | 5.2354 | 6.027 | 13.10 | 12.98 |
+| ln | 5.2 | 5.7777 | 9.817 | 19.23 | 5.1674 | 7.849 | 21.51 | 21.65 |
+| ln | 10.0 | 8.3380 | 27.058 | 19.36 | 5.1129 | 10.157 | 31.63 | 31.89 |
 
-In both bands and at -40, 27 and 125 C, the series Q of every LNA winding lies within 1.8 % of the winding-loss estimate and the series inductance within 1.5 % of L_sheet, the largest differences being those of ls at 125 C. At 5.2 GHz the capacitance between turns puts the two-terminal inductance of ln 10.9 % and that of la 5.8 % above L_sheet, and it lowers the two-terminal Q. Below 1 GHz the ladder's own inductance raises L and Q above the current-sheet values (section 1.3).
+In both bands and at -40, 27 and 125 C, the series Q of every LNA winding lies within 1.7 % of the winding-loss estimate and the series inductance within 1.5 % of L_sheet, the largest differences being those of ls at 125 C. At 5.2 GHz the capacitance between turns puts the two-terminal inductance of ln 11.3 % and that of la 6.4 % above L_sheet, and it lowers the two-terminal Q. Below 1 GHz the ladder's own inductance raises L and Q above the current-sheet values (section 1.3).
 
 The series windings of T1 at 27 C and 125 C are listed below. The coupling is that of the series windings.
 
 | Winding | f (GHz) | L 27 C (nH) | R 27 C (ohm) | Q 27 C | Q hand 27 C | L 125 C (nH) | R 125 C (ohm) | Q 125 C | Q hand 125 C |
 |---|---|---|---|---|---|---|---|---|---|
-| lp | 0.5 | 2.1930 | 1.806 | 3.82 | 3.58 | 2.2373 | 2.478 | 2.84 | 2.61 |
-| lp | 1.0 | 2.1416 | 2.083 | 6.46 | 6.28 | 2.1668 | 2.859 | 4.76 | 4.58 |
-| lp | 2.4 | 2.0893 | 2.588 | 12.17 | 12.05 | 2.0949 | 3.552 | 8.89 | 8.78 |
-| lp | 5.2 | 2.0601 | 3.371 | 19.97 | 20.11 | 2.0549 | 4.626 | 14.51 | 14.65 |
-| lp | 10.0 | 2.0367 | 4.362 | 29.34 | 29.61 | 2.0227 | 5.987 | 21.23 | 21.58 |
-| lsec | 0.5 | 8.8375 | 12.257 | 2.27 | 2.11 | 9.0339 | 16.702 | 1.70 | 1.55 |
-| lsec | 1.0 | 8.5989 | 13.512 | 4.00 | 3.87 | 8.7087 | 18.412 | 2.97 | 2.84 |
-| lsec | 2.4 | 8.3628 | 15.713 | 8.03 | 7.95 | 8.3870 | 21.411 | 5.91 | 5.83 |
-| lsec | 5.2 | 8.2357 | 19.077 | 14.10 | 14.20 | 8.2138 | 25.994 | 10.32 | 10.42 |
-| lsec | 10.0 | 8.1347 | 23.360 | 21.88 | 22.17 | 8.0762 | 31.830 | 15.94 | 16.27 |
+| lp | 0.5 | 2.1840 | 1.791 | 3.83 | 3.59 | 2.2280 | 2.458 | 2.85 | 2.62 |
+| lp | 1.0 | 2.1331 | 2.067 | 6.49 | 6.31 | 2.1581 | 2.836 | 4.78 | 4.60 |
+| lp | 2.4 | 2.0811 | 2.568 | 12.22 | 12.10 | 2.0868 | 3.524 | 8.93 | 8.82 |
+| lp | 5.2 | 2.0522 | 3.344 | 20.05 | 20.19 | 2.0470 | 4.589 | 14.57 | 14.71 |
+| lp | 10.0 | 2.0290 | 4.327 | 29.46 | 29.74 | 2.0152 | 5.939 | 21.32 | 21.67 |
+| lsec | 0.5 | 8.8006 | 12.146 | 2.28 | 2.13 | 8.9952 | 16.550 | 1.71 | 1.56 |
+| lsec | 1.0 | 8.5641 | 13.389 | 4.02 | 3.89 | 8.6730 | 18.244 | 2.99 | 2.86 |
+| lsec | 2.4 | 8.3302 | 15.570 | 8.07 | 7.99 | 8.3541 | 21.216 | 5.94 | 5.86 |
+| lsec | 5.2 | 8.2042 | 18.903 | 14.18 | 14.28 | 8.1825 | 25.758 | 10.38 | 10.48 |
+| lsec | 10.0 | 8.1042 | 23.148 | 22.00 | 22.28 | 8.0462 | 31.541 | 16.03 | 16.35 |
 
-The coupling of the series windings is 0.8463, 0.8528 and 0.8588 at 2.4 GHz, f_c and 5.2 GHz at 27 C, and 0.8339, 0.8427 and 0.8508 at 125 C. With the capacitances included, T1 driven at one winding with the other open resonates at 7.16 GHz (primary driven) and 6.84 GHz (secondary driven) at 27 C, because of the 143 fF between the hot ends. At 125 C it resonates at 6.82 GHz with the secondary driven, and the primary driven shows no resonance below 10 GHz. None of the spirals resonates below 10 GHz. At 2.4 GHz the primary then reads 2.2172 nH and the secondary 9.4093 nH.
+The coupling of the series windings is 0.8467, 0.8532 and 0.8592 at 2.4 GHz, f_c and 5.2 GHz at 27 C, and 0.8444, 0.8532 and 0.8614 at 125 C. With the capacitances included, T1 driven at one winding with the other open resonates at 7.15 GHz (primary driven) and 6.84 GHz (secondary driven) at 27 C, because of the 144 fF between the hot ends. At 125 C it resonates at 7.81 GHz with the primary driven and at 6.88 GHz with the secondary driven. None of the spirals resonates below 10 GHz. At 2.4 GHz the primary then reads 2.2091 nH and the secondary 9.3755 nH.
 
 ## 5 Comparison with the kit's estimate
 
@@ -184,10 +184,10 @@ The model differs from the first hand model of the design point in three ways th
 | Item | First hand model | Model | Note |
 |---|---|---|---|
 | Coupling of T1 | k from designs/lna.toml, searched from 0.70 to 0.85 | 0.853 from the geometry | designs/lna.toml now holds the model's k (0.853) |
-| Capacitance between the windings of T1 | none | 143.0 fF from LC to LA | T1 with one winding open resonates at 6.82 to 7.16 GHz |
-| Substrate shunt of the primary | full area of lp (81.7 fF) | 11.6 fF, the rest is screened by the secondary | the secondary's shunt is 121.0 fF in both |
+| Capacitance between the windings of T1 | none | 143.9 fF from LC to LA | T1 with one winding open resonates at 6.84 to 7.81 GHz |
+| Substrate shunt of the primary | full area of lp (82.2 fF) | 11.6 fF, the rest is screened by the secondary | the secondary's shunt is 121.8 fF in both |
 
-The coupling of a secondary that fills the primary's annulus is set by the 5.3 um between the windings against an annulus of 31.7 um, which leaves little room below 0.85. A lower k needs the secondary offset from the primary or a different winding arrangement. The design point has been searched again with the model's k, the capacitance between the windings and the screened shunt (*Design point of the dual-band LNA*, section 1.1).
+The coupling of a secondary that fills the primary's annulus is set by the 5.3 um between the windings against an annulus of 31.9 um, which leaves little room below 0.85. A lower k needs the secondary offset from the primary or a different winding arrangement. The design point has been searched again with the model's k, the capacitance between the windings and the screened shunt (*Design point of the dual-band LNA*, section 1.1).
 
 ## 7 Limits of the estimate
 
@@ -197,6 +197,6 @@ The coupling of a secondary that fills the primary's annulus is set by the 5.3 u
 - The ladder's inductance is compensated only at f_c, and below 1 GHz the model's L and Q read high.
 - The capacitance between turns assumes a potential that falls evenly turn by turn. A symmetric winding places turns of different halves side by side and can carry more.
 - The crossings are counted as one w x w overlap each over the next metal down, and the leads are not counted. In the layout the primary of T1 crosses over on TopMetal1 and the secondary drops to Metal5 beneath, and these crossings are counted as over the next metal down all the same.
-- The drawn secondary of T1 drops to Metal5 under the primary's crossings, which adds about 1.8 ohm at 27 C that the model leaves out.
+- The drawn secondary of T1 drops to Metal5 under the primary's crossings. The dives, the secondary's own Metal5 crossings and their TopVia1 add about 3.7 ohm at 27 C that the model leaves out (design review, finding R3-3).
 - Half of the capacitance between the stacked windings is placed between the hot ends. With a potential that falls evenly along both windings, one third would hold the same energy.
 - The substrate branch is the spreading resistance of a disc on a half space, with no guard ring, no wafer thickness and no temperature coefficient.

@@ -220,7 +220,7 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - recorded at each landing on 2 cores, ``.ci/run`` in a fresh clone
        with an empty HOME: step 1 install 13 s, build 1 s, tests and
        signoff 44 s; with the primitives, spirals, transformer and model
-       library install 11 s, build 8 s, pytest 24 s, signoff 37 s. No
+       library install 7 s, build 6 s, pytest 15 s, signoff 34 s. No
        benches of the LNA run yet
    * - DR14
      - M

@@ -660,7 +660,8 @@ def report(design, fixture, fault_fixture=None, limits_path=LIMITS_FILE, technol
     lines = [f"# {COMMAND}", f"# device values from {fixture['generator']}", ""]
 
     # windings
-    lines.append("windings at 5.2 GHz (R at 27 C / 125 C, shunt to substrate)")
+    # the hand model takes the model's substrate branches, where the secondary screens the primary
+    lines.append("windings at 5.2 GHz (R at 27 C / 125 C; C is the oxide under the whole winding, unscreened)")
     lines.append(f"{'name':<5} {'layer':<10} {'turns':>5} {'w um':>6} {'s um':>5} {'d um':>7} {'outer':>6} "
                  f"{'L nH':>6} {'R 27':>6} {'R 125':>6} {'ohm/nH':>6} {'C fF':>6}")
     for name, item in spirals(design, technology).items():

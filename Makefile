@@ -6,9 +6,13 @@ PYTHON   ?= python3
 XSCHEM   ?= xschem
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
+# cells at the LNA's design point, each with an xschem schematic
 CELLS    := cascode_pair guard_ring bias_mirror mim_array rppd_resistor \
             spiral_ls spiral_la spiral_ln transformer_t1
-GDS      := $(CELLS:%=build/gds/%.gds)
+# second sizes, each with the netlist that the library writes beside its GDS
+SECONDS  := cascode_pair_mixer guard_ring_switch bias_mirror_mixer mim_array_switch \
+            rppd_resistor_switch spiral_3n transformer_balun
+GDS      := $(CELLS:%=build/gds/%.gds) $(SECONDS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SOURCES  := $(wildcard russet/*.py russet/*/*.py) russet/models/fit.json designs/primitives.toml designs/lna.toml
 MODELS   := build/models/inductors.lib
@@ -34,8 +38,9 @@ build/setup.done: pyproject.toml
 
 gds: $(GDS)
 
+# the netlist is written beside the GDS
 build/gds/%.gds: $(SOURCES)
-	$(PYTHON) -m russet.layout.build $* $@ --design designs/primitives.toml
+	$(PYTHON) -m russet.layout.build $* --parameters designs/primitives.toml --output build/gds
 
 # ----------------------------------------------------------------------
 # Spiral and transformer model

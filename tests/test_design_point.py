@@ -7,9 +7,13 @@ import math
 import pytest
 
 from russet import tech
-from russet.analysis import AnalysisError, devices, winding
+from russet.analysis import AnalysisError, devices
 from russet.analysis import design_point as point
+from russet.analysis import inductors
+from russet.layout import winding as geometry
+from russet.layout.canvas import LayoutError
 from russet.models import spiral as model_library
+from russet.models import winding as sheet
 
 
 @pytest.fixture(scope="module")
@@ -221,8 +225,8 @@ def test_design_refuses_a_file_that_is_not_toml(tmp_path):
 # ----------------------------------------------------------------------
 
 def test_secondary_fills_the_annulus_of_the_primary():
-    primary = winding.solve(2e-9, "TopMetal2", 20.0, 2.1, 2).spiral
-    secondary = winding.stacked_secondary(primary)
+    primary = sheet.solve(2e-9, "TopMetal2", 20.0, 2.1, 2).spiral
+    secondary = geometry.stacked_secondary(primary)
     assert secondary.turns == 2 * primary.turns and secondary.layer == "TopMetal1"
     assert secondary.inner_um == primary.inner_um and secondary.spacing_um == primary.spacing_um
     assert primary.outer_um - 2 * secondary.turns * 0.005 <= secondary.outer_um <= primary.outer_um + 1e-9
@@ -231,26 +235,26 @@ def test_secondary_fills_the_annulus_of_the_primary():
 def test_secondary_just_past_its_reach_is_refused():
     # the 42.1 um band of this primary holds 10 turns of 2.32 um, but 12 turns are 1.58 um wide,
     # below TM1.a, and 22 turns leave no width at all
-    primary = winding.solve(2e-9, "TopMetal2", 20.0, 2.1, 2).spiral
-    assert winding.stacked_secondary(primary, ratio=5).width_um == pytest.approx(2.32)
-    with pytest.raises(AnalysisError, match="TM1.a"):
-        winding.stacked_secondary(primary, ratio=6)
-    with pytest.raises(winding.UnreachableError):
-        winding.stacked_secondary(primary, ratio=11)
+    primary = sheet.solve(2e-9, "TopMetal2", 20.0, 2.1, 2).spiral
+    assert geometry.stacked_secondary(primary, ratio=5).width_um == pytest.approx(2.32)
+    with pytest.raises(LayoutError, match="TM1.a"):
+        geometry.stacked_secondary(primary, ratio=6)
+    with pytest.raises(LayoutError, match="don't fit"):
+        geometry.stacked_secondary(primary, ratio=11)
 
 
 def test_design_secondary_follows_its_primary(design):
     found = point.spirals(design)
-    assert found["lsec"] == winding.stacked_secondary(found["lp"])
-    assert point.estimate(found["lp"], "secondary") == pytest.approx(design["lsec"], rel=point.STACKED_TOLERANCE)
+    assert found["lsec"] == geometry.stacked_secondary(found["lp"])
+    assert point.estimate(found["lp"], "secondary") == pytest.approx(design["lsec"], rel=point.DRAWN_TOLERANCE)
 
 
 def test_shunt_capacitance_against_a_hand_calculation():
     # oxide below TopMetal2 from the stack file, in series: 11.63 um at a permittivity of 4.177
-    item = winding.spiral("TopMetal2", 10.0, 2.1, 150.0, 2)
+    item = geometry.spiral("TopMetal2", 10.0, 2.1, 150.0, 2)
     hand = 8.854e-12 * 4.177 * (item.length_um * 10.0 * 1e-12) / 11.63e-6
-    assert point.shunt_capacitance(item) == pytest.approx(hand, rel=0.002)
-    assert point.shunt_capacitance(item) == pytest.approx(1.45e-13, rel=0.05)
+    assert inductors.shunt_capacitance(item) == pytest.approx(hand, rel=0.002)
+    assert inductors.shunt_capacitance(item) == pytest.approx(1.45e-13, rel=0.05)
 
 
 # ----------------------------------------------------------------------
@@ -276,7 +280,7 @@ def test_short_degeneration_turn_shortens_ls(design):
     short = point.spirals(point.short_degeneration_turn(design))["ls"]
     assert short.turns == whole.turns - 1
     assert short.inner_um == whole.inner_um
-    assert winding.inductance(short) < 0.6 * winding.inductance(whole)
+    assert sheet.inductance(short) < 0.6 * sheet.inductance(whole)
 
 
 @pytest.mark.xfail(strict=True, reason=(
@@ -306,12 +310,21 @@ def test_fault_table_names_the_corner_of_least_margin():
 # Command
 # ----------------------------------------------------------------------
 
+def test_last_line_names_each_missed_row_once():
+    left = [("s11_5g2", "tt", -8.95), ("s11_5g2", "ss_wcs_m40", -8.07), ("nf_5g2", "ss_wcs_125", 5.09)]
+    line = point.last_line(left)
+    assert line.startswith("missed: 2 binding rows (s11_5g2, nf_5g2), so the command exits with status 1: ")
+    assert line.endswith("s11_5g2 at tt (-8.95), s11_5g2 at ss_wcs_m40 (-8.07), nf_5g2 at ss_wcs_125 (5.09)")
+    assert point.last_line([]) == "every binding row met at every corner"
+
+
 def test_command_prints_the_report_and_names_the_misses(capsys):
     assert point.main([]) == 1
     text = capsys.readouterr().out
     last = text.splitlines()[-1]
-    assert last.startswith("missed: ")
-    assert {item.split(" at ")[0] for item in last.removeprefix("missed: ").split(", ")} == set(UNMET)
+    assert last.startswith(f"missed: {len(UNMET)} binding rows (")
+    assert set(last.split("(", 1)[1].split(")", 1)[0].split(", ")) == set(UNMET)
+    assert "so the command exits with status 1" in last
     assert "fault half_input_width" in text and "noise factor added" in text
 
 
@@ -338,11 +351,28 @@ def test_a_winding_the_generator_refuses_is_out_of_reach(design, fixture, rows):
     # a 2.5 nH primary of 22.5 um turns needs a marker wider than GFil.i allows, so the
     # solver stops at the largest inner diameter whose marker fits
     changed = point.apply(design, {"lp": 2.5e-9, "lp_width_um": 22.5})
-    with pytest.raises(winding.UnreachableError, match="largest inner diameter"):
+    with pytest.raises(sheet.UnreachableError, match="largest inner diameter"):
         point.Windings(changed)
     assert point.search_cost(changed, fixture, rows) == point.UNREACHABLE_COST
 
     # drawn as given, the same winding is refused by the marker's extent
     changed["windings"]["lp"] = dict(changed["windings"]["lp"], inner_um=300.0)
-    with pytest.raises(winding.UnreachableError, match="GFil.i"):
+    with pytest.raises(sheet.UnreachableError, match="GFil.i"):
         point.Windings(changed)
+
+
+def test_drawn_inner_diameters_are_the_solved_ones(design):
+    lines = point.winding_table(design).splitlines()
+    assert lines[0].split() == ["name", "w", "um", "n", "L", "nH", "d", "file", "d", "solved"]
+    rows = {line.split()[0]: line.split() for line in lines[1:]}
+    assert set(rows) == {"lp", "ls", "la", "ln"}
+    for name, row in rows.items():
+        assert float(row[4]) == pytest.approx(float(row[5]), abs=0.011), name
+
+
+def test_drawn_winding_off_its_inductance_is_refused(tmp_path, root):
+    text = (root / "designs/lna.toml").read_text().replace("inner_um = 121.96", "inner_um = 118.00")
+    changed = tmp_path / "lna.toml"
+    changed.write_text(text)
+    with pytest.raises(AnalysisError, match="design ls = 0.946 nH, but the drawn winding gives"):
+        point.read_design(changed)

@@ -4,7 +4,7 @@
 
 import pytest
 
-from russet.layout import spiral as layout_spiral
+from russet.layout import inductor as layout_spiral
 from russet.models import spiral as model_library
 
 from russet.analysis import AnalysisError, amplifier, devices

@@ -11,6 +11,7 @@ import pytest
 
 from russet.analysis import AnalysisError, devices
 from russet.analysis.amplifier import DEVICES
+from russet.tech import KitError
 
 CURRENT_TOLERANCE = 0.25
 
@@ -345,7 +346,7 @@ def test_filter_values_at_zero_are_refused(arguments):
 
 
 def test_rppd_below_its_contact_resistance_is_refused():
-    with pytest.raises(AnalysisError, match="contact"):
+    with pytest.raises(KitError, match="contact"):
         devices.rppd_size(30.0, 1.0)
     assert devices.rppd_size(200.0, 1.0) > 0
 

@@ -10,9 +10,11 @@ import sys
 import pytest
 
 from russet.analysis import design_point
+from russet.layout import inductor as layout
 from russet.layout import paths as pathmodule
-from russet.layout import spiral as layout
+from russet.layout import winding as geometry
 from russet.models import ModelError, drawn, fit, partial
+from russet.models import fitted as coefficients
 from russet.models import spiral as model
 
 MU0 = 4e-7 * math.pi
@@ -37,7 +39,7 @@ def grid():
 
 @pytest.fixture(scope="module")
 def fitted():
-    return fit.load()
+    return coefficients.load()
 
 
 def _parameters(width, spacing, inner, turns):
@@ -62,10 +64,10 @@ def lna_figures(technology, lna):
 # ----------------------------------------------------------------------
 
 def test_grid_covers_every_cell_and_turn_count(grid):
-    for cell, counts in fit.TURNS.items():
+    for cell, counts in coefficients.TURNS.items():
         for turns in counts:
             rows = [values for values in grid if values["cell"] == cell and values["nr_r"] == turns]
-            assert len(rows) >= 2 * len(fit.features(cell, 10.0, 2.0, 100.0))
+            assert len(rows) >= 2 * len(coefficients.features(cell, 10.0, 2.0, 100.0))
 
 
 def test_grid_is_the_fitted_range(technology, grid):
@@ -75,7 +77,7 @@ def test_grid_is_the_fitted_range(technology, grid):
 
 def test_fit_holds_the_grid(technology, grid, fitted):
     worst = fit.worst_errors(fitted, grid, technology)
-    assert set(worst) == {(cell, quantity) for cell, names in fit.QUANTITIES.items() for quantity in names}
+    assert set(worst) == {(cell, quantity) for cell, names in coefficients.QUANTITIES.items() for quantity in names}
     missed = {key: error for key, error in worst.items() if abs(error) > FIT_TOLERANCE}
     assert not missed
 
@@ -134,7 +136,7 @@ def test_model_follows_the_summation_on_the_lna_windings(technology, lna, lna_fi
 @pytest.mark.parametrize("width, spacing, inner, turns", [
     (2.0, 2.1, 15.48, 1), (10.0, 2.1, 150.0, 2), (12.0, 2.1, 177.26, 3), (6.0, 2.1, 97.82, 4), (8.0, 3.0, 200.0, 5)])
 def test_netlisted_parameters_give_the_drawn_inductance(technology, width, spacing, inner, turns):
-    item = model.winding.spiral("TopMetal2", width, spacing, inner, turns, technology=technology)
+    item = geometry.spiral("TopMetal2", width, spacing, inner, turns, technology=technology)
     measured = layout.measured(item)
     found = model.values("inductor2", technology, **_parameters(measured["w"], measured["s"], measured["d"],
                                                                 measured["nr_r"]))
@@ -421,17 +423,17 @@ def test_grid_with_a_missing_value_fails(tmp_path):
 
 def test_missing_fit_fails(tmp_path):
     with pytest.raises(ModelError, match="not found"):
-        fit.load(tmp_path / "none.json")
+        coefficients.load(tmp_path / "none.json")
 
 
 def test_garbled_fit_fails(tmp_path):
     path = tmp_path / "fit.json"
-    path.write_text(fit.FIT_FILE.read_text().replace('"l":', '"l": "x", "unused":', 1))
+    path.write_text(coefficients.FIT_FILE.read_text().replace('"l":', '"l": "x", "unused":', 1))
     with pytest.raises(ModelError, match="garbled"):
-        fit.load(path)
+        coefficients.load(path)
     path.write_text("{")
     with pytest.raises(ModelError, match="not JSON"):
-        fit.load(path)
+        coefficients.load(path)
 
 
 def test_fit_file_is_what_the_grid_gives(technology, grid, fitted):

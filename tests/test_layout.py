@@ -7,11 +7,11 @@ import re
 import klayout.db as db
 import pytest
 
-from geometry import region
+from geometry import build, cell_parameters, region
 from russet.layout import build as buildmodule
-from russet.layout import cells, mos
+from russet.layout import mos
 from russet.layout.canvas import Canvas, LayoutError, new_layout
-from russet.layout.guard_ring import draw_guard_ring, least_clearance, least_width
+from russet.layout.ring import draw_guard_ring, least_clearance, least_width
 
 
 
@@ -36,7 +36,7 @@ def split_rows(boxes):
 @pytest.mark.parametrize("m1, m2", [((50, 4.0), (40, 4.0)), ((40, 4.0), (50, 4.0)),
                                     ((20, 3.0), (12, 5.0)), ((12, 5.0), (20, 3.0))])
 def test_cascode_rows_match_their_parameters(technology, m1, m2):
-    layout, cell = cells.build("cascode_pair", {"m1_fingers": m1[0], "m1_finger_width": m1[1],
+    layout, cell = build("cascode_pair", {"m1_fingers": m1[0], "m1_finger_width": m1[1],
                                                 "m2_fingers": m2[0], "m2_finger_width": m2[1],
                                                 "length": 0.13})
     lower, upper = split_rows(gates(cell, technology))
@@ -48,7 +48,7 @@ def test_cascode_rows_match_their_parameters(technology, m1, m2):
 
 
 def test_every_diffusion_of_the_cascode_is_contacted(technology):
-    layout, cell = cells.build("cascode_pair", {"m1_fingers": 6, "m2_fingers": 4})
+    layout, cell = build("cascode_pair", {"m1_fingers": 6, "m2_fingers": 4})
     diffusion = region(cell, technology, "Activ") - region(cell, technology, "GatPoly")
     diffusion -= region(cell, technology, "pSD")
     contacts = region(cell, technology, "Cont")
@@ -59,7 +59,7 @@ def test_every_diffusion_of_the_cascode_is_contacted(technology):
 
 
 def test_node_x_is_one_metal2_piece_over_both_rows(technology):
-    layout, cell = cells.build("cascode_pair", {"m1_fingers": 6, "m2_fingers": 4})
+    layout, cell = build("cascode_pair", {"m1_fingers": 6, "m2_fingers": 4})
     lower, upper = split_rows(gates(cell, technology))
     metal2 = region(cell, technology, "Metal2").merged()
     dbu = layout.dbu
@@ -71,7 +71,7 @@ def test_node_x_is_one_metal2_piece_over_both_rows(technology):
 # guard ring
 
 def test_guard_ring_is_closed_around_its_device(technology):
-    layout, cell = cells.build("guard_ring", {"strip": False})
+    layout, cell = build("guard_ring", {"strip": False})
     ring = region(cell, technology, "pSD").merged()
     assert ring.count() == 1
     polygon = next(ring.each())
@@ -81,7 +81,7 @@ def test_guard_ring_is_closed_around_its_device(technology):
 
 
 def test_guard_ring_strip_joins_the_ring(technology):
-    layout, cell = cells.build("guard_ring", {"strip": True})
+    layout, cell = build("guard_ring", {"strip": True})
     assert region(cell, technology, "pSD").merged().count() == 1
     assert next(region(cell, technology, "pSD").merged().each()).holes() == 2
 
@@ -90,21 +90,21 @@ def test_guard_ring_strip_joins_the_ring(technology):
 
 def test_length_just_below_the_rule_is_refused():
     with pytest.raises(LayoutError, match="Gat.a1"):
-        cells.build("cascode_pair", {"length": 0.125})
+        build("cascode_pair", {"length": 0.125})
 
 
 def test_finger_width_just_below_the_least_is_refused(technology):
     layout = new_layout()
     canvas = Canvas(layout.create_cell("probe"), technology)
     least = mos.least_bussed_width(canvas)
-    cells.build("guard_ring", {"finger_width": least})
+    build("guard_ring", {"finger_width": least})
     with pytest.raises(LayoutError, match="finger width"):
-        cells.build("guard_ring", {"finger_width": round(least - 0.005, 3)})
+        build("guard_ring", {"finger_width": round(least - 0.005, 3)})
 
 
 def test_zero_fingers_are_refused():
     with pytest.raises(LayoutError, match="finger count"):
-        cells.build("cascode_pair", {"m2_fingers": 0})
+        build("cascode_pair", {"m2_fingers": 0})
 
 
 def test_ring_clearance_and_width_just_below_the_least_are_refused(technology):
@@ -120,27 +120,27 @@ def test_ring_clearance_and_width_just_below_the_least_are_refused(technology):
 
 def test_off_grid_size_is_refused():
     with pytest.raises(LayoutError, match="grid"):
-        cells.build("cascode_pair", {"m1_finger_width": 4.002})
+        build("cascode_pair", {"m1_finger_width": 4.002})
 
 
 # design file
 
 def test_missing_design_file_fails(tmp_path, capsys):
-    assert buildmodule.main(["cascode_pair", str(tmp_path / "out.gds"), "--design", str(tmp_path / "none.toml")]) == 1
+    assert buildmodule.main(["cascode_pair", "--parameters", str(tmp_path / "none.toml"), "--output", str(tmp_path)]) == 1
     assert "not found" in capsys.readouterr().err
 
 
 def test_garbled_design_file_fails(tmp_path, capsys):
     design = tmp_path / "design.toml"
-    design.write_text("[cascode_pair]\nm1_fingers = = 4\n")
-    assert buildmodule.main(["cascode_pair", str(tmp_path / "out.gds"), "--design", str(design)]) == 1
+    design.write_text("[cascode_pair]\nprimitive = \"cascode_pair\"\nm1_fingers = = 4\n")
+    assert buildmodule.main(["cascode_pair", "--parameters", str(design), "--output", str(tmp_path)]) == 1
     assert "design.toml" in capsys.readouterr().err
 
 
 def test_unknown_design_parameter_fails(tmp_path, capsys):
     design = tmp_path / "design.toml"
-    design.write_text("[cascode_pair]\nfinger_count = 4\n")
-    assert buildmodule.main(["cascode_pair", str(tmp_path / "out.gds"), "--design", str(design)]) == 1
+    design.write_text("[cascode_pair]\nprimitive = \"cascode_pair\"\nfinger_count = 4\n")
+    assert buildmodule.main(["cascode_pair", "--parameters", str(design), "--output", str(tmp_path)]) == 1
 
 
 # schematic against the design file
@@ -161,7 +161,7 @@ def micro(text):
 
 
 def test_schematics_carry_the_drawn_sizes(root):
-    design = buildmodule.read_design(root / "designs/primitives.toml", "cascode_pair")
+    design = cell_parameters(root / "designs/primitives.toml", "cascode_pair")
     devices = netlist_devices(root / "build/xschem/cascode_pair.spice")
     assert set(devices) == {"XM1", "XM2"}
     for name, prefix in (("XM1", "m1"), ("XM2", "m2")):
@@ -172,7 +172,7 @@ def test_schematics_carry_the_drawn_sizes(root):
         assert micro(values["l"]) == pytest.approx(design["length"])
     assert devices["XM1"][0][0] == devices["XM2"][0][2] == "X"
 
-    design = buildmodule.read_design(root / "designs/primitives.toml", "guard_ring")
+    design = cell_parameters(root / "designs/primitives.toml", "guard_ring")
     nodes, model, values = netlist_devices(root / "build/xschem/guard_ring.spice")["XM1"]
     assert int(values["ng"]) == design["fingers"]
     assert micro(values["w"]) == pytest.approx(design["fingers"] * design["finger_width"])

@@ -11,9 +11,9 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from geometry import region
+from geometry import build as draw, cell_parameters, region
 from russet.layout import build as buildmodule
-from russet.layout import cells, mim
+from russet.layout import mim
 from russet.layout.canvas import GRID_UM, LayoutError, new_layout
 
 CORNER_FILE = "libs.tech/ngspice/models/cornerCAP.lib"
@@ -38,7 +38,7 @@ def kit_model(kit_folder):
 
 @pytest.fixture(scope="module")
 def design(root):
-    return buildmodule.read_design(root / "designs/primitives.toml", "mim_array")
+    return cell_parameters(root / "designs/primitives.toml", "mim_array")
 
 
 @pytest.fixture(scope="module")
@@ -49,7 +49,7 @@ def cdec(root):
 
 @pytest.fixture(scope="module")
 def drawn(design):
-    layout, cell = cells.build("mim_array", design)
+    layout, cell = draw("mim_array", design)
     _, record = mim.mim_array(new_layout(), **design)
     return layout, cell, record
 
@@ -346,12 +346,12 @@ def test_garbled_parameter_is_refused(parameters):
 def test_garbled_design_table_fails(tmp_path, capsys):
     design = tmp_path / "design.toml"
     for table in ('[mim_array]\nrows = "four"\nunit_width = 10.0\n',
-                  "[mim_array]\nrows = 4\nunit_widht = 10.0\n",
-                  "[mim_array]\nrows = = 4\n"):
+                  "[mim_array]\nprimitive = \"mim_array\"\nrows = 4\nunit_widht = 10.0\n",
+                  "[mim_array]\nprimitive = \"mim_array\"\nrows = = 4\n"):
         design.write_text(table)
-        assert buildmodule.main(["mim_array", str(tmp_path / "out.gds"), "--design", str(design)]) == 1
+        assert buildmodule.main(["mim_array", "--parameters", str(design), "--output", str(tmp_path)]) == 1
         assert "mim_array" in capsys.readouterr().err
-    assert not (tmp_path / "out.gds").exists()
+    assert not list(tmp_path.glob("*.gds"))
 
 
 # ----------------------------------------------------------------------

@@ -5,12 +5,13 @@
 import klayout.db as db
 import pytest
 
-from geometry import region
+from geometry import cell_parameters, region
+from russet import layout as library
 from russet.layout import build as buildmodule
-from russet.layout import cells, mos
+from russet.layout import mos
 from russet.layout.canvas import Canvas, LayoutError, new_layout
-from russet.layout.guard_ring import least_clearance
 from russet.layout.mirror import DUMMY, OUTPUT, REFERENCE, bias_mirror, greatest_finger_width
+from russet.layout.ring import least_clearance
 
 GRID_UM = 0.005
 
@@ -74,9 +75,9 @@ class Nets:
 # ----------------------------------------------------------------------
 
 def test_test_cell_fingers_and_assignment(root, technology):
-    design = buildmodule.read_design(root / "designs/primitives.toml", "bias_mirror")
-    layout = new_layout()
-    cell, record = cells.GENERATORS["bias_mirror"](layout, name="bias_mirror", **design)
+    design = cell_parameters(root / "designs/primitives.toml", "bias_mirror")
+    drawn = library.draw("bias_mirror", **design)
+    cell, record = drawn.cell, drawn.record
     dummies, reference = design["dummies"], design["reference_fingers"]
     total = 2 * dummies + reference + design["output_fingers"]
 
@@ -221,9 +222,9 @@ def test_garbled_or_missing_parameter_is_refused(name, value):
 
 def test_unknown_design_parameter_fails(tmp_path, capsys):
     design = tmp_path / "design.toml"
-    design.write_text("[bias_mirror]\n" + "".join(f"{key} = {value}\n" for key, value in sizes().items())
+    design.write_text("[bias_mirror]\nprimitive = \"bias_mirror\"\n" + "".join(f"{key} = {value}\n" for key, value in sizes().items())
                       + "ratio = 30\n")
-    assert buildmodule.main(["bias_mirror", str(tmp_path / "out.gds"), "--design", str(design)]) == 1
+    assert buildmodule.main(["bias_mirror", "--parameters", str(design), "--output", str(tmp_path)]) == 1
     assert "ratio" in capsys.readouterr().err
 
 
@@ -237,7 +238,7 @@ def micro(text):
 
 
 def test_schematic_carries_the_drawn_sizes(root):
-    design = buildmodule.read_design(root / "designs/primitives.toml", "bias_mirror")
+    design = cell_parameters(root / "designs/primitives.toml", "bias_mirror")
     devices = {}
     for line in (root / "build/xschem/bias_mirror.spice").read_text().splitlines():
         if line.startswith("X"):

@@ -13,10 +13,13 @@ import numpy
 import pytest
 
 import decks
-from russet.analysis import design_point, winding
-from russet.layout import spiral as layout
+from russet.analysis import design_point
+from russet.analysis import inductors
+from russet.layout import inductor as layout
+from russet.layout import winding as geometry
 from russet.models import ModelError
 from russet.models import spiral as model
+from russet.models import winding as sheet
 
 TEMPS_C     = (-40.0, 27.0, 125.0)
 BANDS_HZ    = model.BANDS_HZ
@@ -148,7 +151,7 @@ def test_library_holds_no_instance_multiplier(library):
 
 @pytest.mark.parametrize("width, spacing, inner, turns", GEOMETRIES)
 def test_drawn_rule_follows_the_generator(technology, width, spacing, inner, turns):
-    item = winding.spiral("TopMetal2", width, spacing, inner, turns, technology=technology)
+    item = geometry.spiral("TopMetal2", width, spacing, inner, turns, technology=technology)
     measured = layout.measured(item)
     parameters = {key: measured[key] * 1e-6 for key in ("w", "s", "d")}
     parameters["nr_r"] = measured["nr_r"]
@@ -156,27 +159,27 @@ def test_drawn_rule_follows_the_generator(technology, width, spacing, inner, tur
     drawn = layout.drawn(measured["w"], measured["s"], measured["d"], measured["nr_r"], "TopMetal2")
     assert (found["wdrawn"], found["sdrawn"], found["ddrawn"], found["ndrawn"]) == pytest.approx(
         (drawn.width_um, drawn.spacing_um, drawn.inner_um, drawn.turns), abs=1e-9)
-    assert found["lsheet"] == pytest.approx(winding.inductance(item), rel=1e-9)
-    assert found["rsheet"] == pytest.approx(winding.resistance(item), rel=1e-9)
+    assert found["lsheet"] == pytest.approx(sheet.inductance(item), rel=1e-9)
+    assert found["rsheet"] == pytest.approx(sheet.resistance(item), rel=1e-9)
 
 
 @pytest.mark.parametrize("width, spacing, turns", [
     (2.0, 2.1, 1), (2.0, 2.1, 2), (5.0, 2.1, 3), (10.0, 3.0, 3), (6.0, 2.1, 4), (8.0, 2.1, 2), (26.7, 2.1, 2)])
 def test_least_inner_diameter_follows_the_kit(technology, width, spacing, turns):
-    least = winding.minimum_inner_diameter(width, spacing, turns)
+    least = geometry.minimum_inner_diameter(width, spacing, turns)
     found = model.values("inductor2", technology, w=width * 1e-6, s=spacing * 1e-6, d=least * 1e-6, nr_r=turns)
     assert found["dleast"] == pytest.approx(least, abs=1e-9)
 
 
 @pytest.mark.parametrize("width, inner, turns", [(26.7, 229.45, 2), (20.0, 150.0, 1), (12.0, 200.0, 3)])
 def test_secondary_follows_stacked_secondary(technology, width, inner, turns):
-    primary = winding.spiral("TopMetal2", width, 2.1, inner, turns, technology=technology)
-    secondary = winding.stacked_secondary(primary, technology=technology)
+    primary = geometry.spiral("TopMetal2", width, 2.1, inner, turns, technology=technology)
+    secondary = geometry.stacked_secondary(primary, technology=technology)
     found = model.values("inductor3", technology, w=width * 1e-6, s=2.1e-6, d=inner * 1e-6, nr_r=turns)
     assert found["wsecond"] == pytest.approx(secondary.width_um, abs=1e-9)
     assert found["nsecond"] == secondary.turns
-    assert found["slsheet"] == pytest.approx(winding.inductance(secondary), rel=1e-9)
-    assert found["srsheet"] == pytest.approx(winding.resistance(secondary), rel=1e-9)
+    assert found["slsheet"] == pytest.approx(sheet.inductance(secondary), rel=1e-9)
+    assert found["srsheet"] == pytest.approx(sheet.resistance(secondary), rel=1e-9)
 
 
 def test_lna_windings_carry_the_measured_parameters(technology, windings):
@@ -190,7 +193,7 @@ def test_lna_windings_carry_the_measured_parameters(technology, windings):
             {key: measured[key] * (1 if key == "nr_r" else 1e-6) for key in model.PARAMETERS}, rel=1e-12)
         assert instance.cell == ("inductor3" if name in stacked else "inductor2")
         if name in stacked:
-            secondary = model.model("inductor3", technology, **instance.parameters).spirals["secondary"]
+            secondary = inductors.model("inductor3", technology, **instance.parameters).spirals["secondary"]
             expected = found[stacked[name]]
             assert (secondary.width_um, secondary.inner_um, secondary.turns) == (
                 expected.width_um, expected.inner_um, expected.turns)
@@ -198,9 +201,9 @@ def test_lna_windings_carry_the_measured_parameters(technology, windings):
 
 def test_shunt_oxide_follows_the_design_point(technology, windings):
     instance = windings["la"]
-    item = model.model("inductor2", technology, **instance.parameters)
+    item = inductors.model("inductor2", technology, **instance.parameters)
     elements = model.shunt("inductor2_shunt", technology, **instance.parameters)
-    expected = design_point.shunt_capacitance(item.spirals["primary"], technology)
+    expected = inductors.shunt_capacitance(item.spirals["primary"], technology)
     assert elements["Coxa"] == pytest.approx(expected / 2, rel=1e-9)
     assert elements["Coxb"] == pytest.approx(expected / 2, rel=1e-9)
     assert elements["Rsuba"] * elements["Csia"] == pytest.approx(
@@ -363,7 +366,7 @@ def test_spiral_q_and_l_follow_the_drawn_path(technology, la_path, spiral_runs, 
 
 @pytest.mark.parametrize("temp_c", TEMPS_C)
 def test_python_side_follows_ngspice(technology, windings, spiral_runs, temp_c):
-    item = model.model("inductor2", technology, **windings["la"].parameters)
+    item = inductors.model("inductor2", technology, **windings["la"].parameters)
     for band, frequency in enumerate(BANDS_HZ):
         for name, capacitors in (("terminal", True), ("series", False)):
             expected = complex(item.impedance(frequency, temp_c, capacitors)[0, 0])
@@ -387,7 +390,7 @@ def transformer_runs(library, run, windings):
 
 
 def test_transformer_holds_the_summation_at_the_band_centre(technology, windings, transformer_runs):
-    item = model.model("inductor3", technology, **windings["lp"].parameters)
+    item = inductors.model("inductor3", technology, **windings["lp"].parameters)
     frequency, matrix = transformer_runs["centre"]
     omega = 2 * math.pi * frequency
     primary, secondary = matrix[0, 0].imag / omega, matrix[1, 1].imag / omega
@@ -402,7 +405,7 @@ def test_transformer_holds_the_summation_at_the_band_centre(technology, windings
 
 @pytest.mark.parametrize("tag", ["low", "high"])
 def test_transformer_inductance_in_the_bands(technology, windings, transformer_runs, tag):
-    item = model.model("inductor3", technology, **windings["lp"].parameters)
+    item = inductors.model("inductor3", technology, **windings["lp"].parameters)
     frequency, matrix = transformer_runs[tag]
     omega = 2 * math.pi * frequency
     for index, name in enumerate(("plsum", "slsum")):
@@ -417,7 +420,7 @@ def test_transformer_python_side_follows_ngspice(technology, library, run, windi
     body = ["idrive 0 c dc 0 ac 1", _instance("x1", "a c 0 0", "inductor3", parameters)]
     printed = run("t1_open", _deck(library, "T1 primary driven, secondary open", 27.0, body,
                                    _ac(BANDS_HZ[0], "low", {"primary": "v(c)", "secondary": "v(a)"})))
-    expected = model.model("inductor3", technology, **parameters).impedance(BANDS_HZ[0])[:, 0]
+    expected = inductors.model("inductor3", technology, **parameters).impedance(BANDS_HZ[0])[:, 0]
     for index, name in enumerate(("primary", "secondary")):
         assert abs(_complex(printed, name, "low") / complex(expected[index]) - 1) < SPICE_TOLERANCE, name
 
@@ -449,7 +452,7 @@ def test_coupling_shift_is_the_mean_distance_of_two_strips(technology, windings)
 # ----------------------------------------------------------------------
 
 def _least(width=2.0, spacing=2.1, turns=2):
-    return winding.minimum_inner_diameter(width, spacing, turns)
+    return geometry.minimum_inner_diameter(width, spacing, turns)
 
 
 GOOD = dict(w=10e-6, s=2.1e-6, d=150e-6, nr_r=2)
@@ -473,13 +476,13 @@ def test_python_side_refuses_a_garbled_geometry(technology, cell, label, paramet
     if message is None:
         model.values(cell, technology, **parameters)
         if cell == "inductor2":
-            model.model(cell, technology, **parameters)
+            inductors.model(cell, technology, **parameters)
         return
     with pytest.raises(ModelError, match=message):
         model.values(cell, technology, **parameters)
     if cell == "inductor2":
         with pytest.raises(ModelError):
-            model.model(cell, technology, **parameters)
+            inductors.model(cell, technology, **parameters)
 
 
 @pytest.mark.parametrize("label, parameters, message", LIMITS, ids=[row[0] for row in LIMITS])
@@ -516,24 +519,24 @@ def test_spice_side_fails_on_a_missing_parameter(library, attempt, windings, cel
 def test_python_side_refuses_a_missing_parameter(technology, missing):
     parameters = {key: value for key, value in GOOD.items() if key != missing}
     with pytest.raises(ModelError, match=f"{missing} is missing"):
-        model.model("inductor2", technology, **parameters)
+        inductors.model("inductor2", technology, **parameters)
 
 
 @pytest.mark.parametrize("value", ["10u", float("nan"), True, None])
 def test_python_side_refuses_a_value_that_is_no_number(technology, value):
     with pytest.raises(ModelError):
-        model.model("inductor2", technology, **dict(GOOD, w=value))
+        inductors.model("inductor2", technology, **dict(GOOD, w=value))
 
 
 def test_python_side_refuses_an_unknown_parameter(technology):
     with pytest.raises(ModelError, match="unknown parameter"):
-        model.model("inductor2", technology, **GOOD, l=1e-9)
+        inductors.model("inductor2", technology, **GOOD, l=1e-9)
 
 
 def test_transformer_refuses_a_secondary_that_does_not_fit(technology):
     # the kit's inductor3 default: three 2.1 um gaps between four turns exceed its 6.1 um annulus
     with pytest.raises(ModelError, match="secondary w below TM1.a"):
-        model.model("inductor3", technology, w=2e-6, s=2.1e-6, d=25.84e-6, nr_r=2)
+        inductors.model("inductor3", technology, w=2e-6, s=2.1e-6, d=25.84e-6, nr_r=2)
 
 
 # ----------------------------------------------------------------------
@@ -542,7 +545,7 @@ def test_transformer_refuses_a_secondary_that_does_not_fit(technology):
 
 @pytest.fixture(scope="module")
 def kit_rows(technology):
-    return {row["cell"]: row for row in model.kit_comparison(technology)}
+    return {row["cell"]: row for row in inductors.kit_comparison(technology)}
 
 
 @pytest.mark.parametrize("cell, frequency", [
@@ -552,10 +555,10 @@ def kit_rows(technology):
     pytest.param("inductor3", CENTRE_HZ, marks=pytest.mark.xfail(strict=True, reason=(
         "at the band centre the two-turn 2/2.1/25.84 um winding reads 173.7 pH in the summation over its drawn "
         "path against the kit's 221.5 pH (ratio 0.784)"))),
-    pytest.param("inductor2", model.STUDY_HZ[0], marks=pytest.mark.xfail(strict=True, reason=(
+    pytest.param("inductor2", inductors.STUDY_HZ[0], marks=pytest.mark.xfail(strict=True, reason=(
         "at 0.5 GHz the one-turn 2/2.1/15.48 um winding reads 66.5 pH against the kit's 33.3 pH (ratio 1.996); "
         "the skin-effect ladders add their inductance below the band centre, where it is not compensated"))),
-    pytest.param("inductor3", model.STUDY_HZ[0], marks=pytest.mark.xfail(strict=True, reason=(
+    pytest.param("inductor3", inductors.STUDY_HZ[0], marks=pytest.mark.xfail(strict=True, reason=(
         "at 0.5 GHz the two-turn 2/2.1/25.84 um winding reads 291.6 pH against the kit's 221.5 pH (ratio 1.316); "
         "the skin-effect ladders add their inductance below the band centre, where it is not compensated"))),
 ])
@@ -564,12 +567,12 @@ def test_kit_inductance_within_15_percent(kit_rows, cell, frequency):
     ratio = row["ratios"][frequency]
     print(f"{cell} at {frequency / 1e9:.3g} GHz: {row['readings'][frequency].inductance * 1e12:.1f} pH against "
           f"{row['inductance'] * 1e12:.1f} pH, ratio {ratio:.3f}")
-    assert abs(ratio - 1) <= model.KIT_MISS
+    assert abs(ratio - 1) <= inductors.KIT_MISS
 
 
 def test_transformer_mutual_inductance_holds_over_temperature(technology, windings):
     # the mutual inductance follows the geometry alone, so the model must not move it with tc1
-    item = model.model(windings["lp"].cell, technology, **windings["lp"].parameters)
+    item = inductors.model(windings["lp"].cell, technology, **windings["lp"].parameters)
     omega = 2 * math.pi * model.CENTRE_HZ
     mutual = {temp_c: item.impedance(model.CENTRE_HZ, temp_c, capacitors=False)[0, 1].imag / omega
               for temp_c in (-40.0, 27.0, 125.0)}

@@ -9,7 +9,8 @@ import pytest
 
 from geometry import region
 from russet.analysis import design_point
-from russet.layout import paths, spiral
+from russet.layout import inductor as spiral
+from russet.layout import paths
 from russet.layout.canvas import LayoutError, new_layout
 
 NM = 1000

@@ -9,7 +9,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from geometry import region
+from geometry import cell_parameters, region
 from russet.analysis import devices
 from russet.layout import build as buildmodule
 from russet.layout.canvas import GRID_UM, LayoutError, new_layout
@@ -83,7 +83,7 @@ def test_drawn_length_gives_its_resistance(technology):
 def test_test_cell_holds_the_bias_resistors_of_the_lna(root):
     with open(root / "designs/lna.toml", "rb") as handle:
         bias = tomllib.load(handle)["bias"]
-    design = buildmodule.read_design(root / "designs/primitives.toml", "rppd_resistor")
+    design = cell_parameters(root / "designs/primitives.toml", "rppd_resistor")
     tables = {table["name"]: table for table in design["resistors"]}
     assert tables["RM"]["resistance"] == bias["rm"] and tables["RM"]["width"] == devices.RPPD_WIDTH["rm"]
     assert tables["RM"]["segments"] > 1
@@ -195,8 +195,8 @@ def test_garbled_parameters_are_refused(technology, parameters, match):
 
 def test_unknown_parameter_fails_the_build(tmp_path):
     design = tmp_path / "design.toml"
-    design.write_text("[rppd_resistor]\nwidth = 1.0\nresistance = 3e3\nfolds = 2\n")
-    assert buildmodule.main(["rppd_resistor", str(tmp_path / "out.gds"), "--design", str(design)]) == 1
+    design.write_text("[rppd_resistor]\nprimitive = \"rppd_resistor\"\nwidth = 1.0\nresistance = 3e3\nfolds = 2\n")
+    assert buildmodule.main(["rppd_resistor", "--parameters", str(design), "--output", str(tmp_path)]) == 1
 
 
 # ----------------------------------------------------------------------
@@ -265,7 +265,7 @@ def test_schematic_carries_the_drawn_sizes(root):
             words = line.split()
             instances[words[0]] = (words[1:4], words[4], dict(word.split("=", 1) for word in words[5:]))
 
-    design = buildmodule.read_design(root / "designs/primitives.toml", "rppd_resistor")
+    design = cell_parameters(root / "designs/primitives.toml", "rppd_resistor")
     _, record = rppd_resistor(new_layout(), **design)
     assert set(instances) == {f"X{rppd.name}" for rppd in record["resistors"]}
     for rppd in record["resistors"]:

@@ -5,11 +5,14 @@
 import klayout.db as db
 import pytest
 
-from geometry import region
-from russet.analysis import design_point, winding
+from geometry import deck_reading, region
+from russet import layout as library
+from russet.analysis import design_point
 from russet.layout import build as buildmodule
-from russet.layout import cells, spiral
+from russet.layout import inductor as spiral
+from russet.layout import winding as windings
 from russet.layout.canvas import LayoutError, new_layout
+from russet.models import winding as sheet
 
 NM = 1000
 
@@ -24,29 +27,6 @@ def geometry(width, spacing, turns, inner=None, kind="spiral"):
     least = spiral.least_inner_diameter if kind == "spiral" else spiral.transformer_least_inner_diameter
     inner = least(width, spacing, turns)[0] if inner is None else inner
     return {"width": width, "spacing": spacing, "inner_diameter": inner, "turns": turns}
-
-
-def deck_reading(cell, technology):
-    """w, s, d (um) and nr_r read off the drawn geometry as calc_ind_params of the kit's LVS deck does.
-
-    w and s are the least width and space of TopMetal2 inside IND with projection metrics,
-    nr_r the number of its pieces, and d the top edge of the TopMetal extent (the edge
-    that touches no edge that touches a pin) less n w and (n - 1) s on each side.
-    """
-    marker = region(cell, technology, "IND").merged()
-    core = ((region(cell, technology, "TopMetal2") + region(cell, technology, "TopMetal1")) & marker).merged()
-    ports = (region(cell, technology, "IND.pin") & core).interacting(marker.edges())
-    pieces = (region(cell, technology, "TopMetal2") & core).merged()
-    longest = max(edge.length() for edge in marker.edges().each())
-    widths = [pair.distance() for pair in
-              pieces.width_check(longest, False, db.Metrics.Projection, None, 10).each() if pair.distance()]
-    spaces = [pair.distance() for pair in pieces.space_check(longest, False, db.Metrics.Projection).each()]
-    extent = core.extents().edges()
-    remaining = extent.not_interacting(extent.interacting(ports))
-    turns = pieces.count()
-    width, space = min(widths), min(spaces)
-    inner = remaining.length() - 2 * (turns - 1) * space - 2 * turns * width
-    return {"w": width / NM, "s": space / NM, "d": inner / NM, "nr_r": turns}, ports.count(), core.count()
 
 
 def polygons(source):
@@ -110,9 +90,9 @@ def test_deck_reads_the_primary_of_a_transformer(technology, turns, width, spaci
 @pytest.mark.parametrize("turns, width, spacing", CASES)
 def test_netlisted_parameters_give_the_drawn_inductance(turns, width, spacing):
     inner = spiral.least_inner_diameter(width, spacing, turns)[0]
-    item = winding.spiral("TopMetal2", width, spacing, inner, turns)
+    item = windings.spiral("TopMetal2", width, spacing, inner, turns)
     rebuilt = spiral.drawn(**spiral.measured(item))
-    assert winding.inductance(rebuilt) == pytest.approx(winding.inductance(item), rel=1e-12)
+    assert sheet.inductance(rebuilt) == pytest.approx(sheet.inductance(item), rel=1e-12)
     assert rebuilt == item
 
 
@@ -231,7 +211,7 @@ def test_trace_finds_a_broken_transformer(technology, fault, match):
 
 def test_secondary_is_the_stacked_winding_of_the_primary(technology):
     layout, cell, record = draw("transformer", primary="lp")
-    assert record.secondary == winding.stacked_secondary(record.primary)
+    assert record.secondary == windings.stacked_secondary(record.primary)
     assert record.primary == design_point.spirals(design_point.read_design())["lp"]
 
     # least width and space, inner diameter from the extent, and rings along the diagonal
@@ -378,10 +358,10 @@ def test_bad_winding_names_are_refused(kind, parameters, match):
 
 def test_unknown_or_missing_cell_parameter_fails_the_build(tmp_path, capsys):
     design = tmp_path / "design.toml"
-    design.write_text("[spiral_ls]\nturn_count = 2\n")
-    assert buildmodule.main(["spiral_ls", str(tmp_path / "out.gds"), "--design", str(design)]) == 1
-    design.write_text("[spiral_ls]\nspacing = 2.1\n")
-    assert buildmodule.main(["spiral_ls", str(tmp_path / "out.gds"), "--design", str(design)]) == 1
+    design.write_text("[spiral_ls]\nprimitive = \"spiral\"\nturn_count = 2\n")
+    assert buildmodule.main(["spiral_ls", "--parameters", str(design), "--output", str(tmp_path)]) == 1
+    design.write_text("[spiral_ls]\nprimitive = \"spiral\"\nspacing = 2.1\n")
+    assert buildmodule.main(["spiral_ls", "--parameters", str(design), "--output", str(tmp_path)]) == 1
     assert "width is missing" in capsys.readouterr().err
 
 
@@ -391,9 +371,9 @@ def test_unknown_or_missing_cell_parameter_fails_the_build(tmp_path, capsys):
 
 @pytest.mark.parametrize("name", list(spiral.TEST_CELLS))
 def test_test_cell_draws_the_design_point(root, name):
-    parameters = buildmodule.read_design(root / "designs/primitives.toml", name)
-    layout = new_layout()
-    cell, record = cells.GENERATORS[name](layout, name=name, **parameters)
+    primitive, parameters = buildmodule.read_cell(root / "designs/primitives.toml", name)
+    drawn = library.draw(primitive, name=name, **parameters)
+    cell, record = drawn.cell, drawn.record
     kind, key, values = spiral.cell_parameters(name)
     drawn = record.winding if kind == "spiral" else record.primary
     assert drawn == design_point.spirals(design_point.read_design())[key]

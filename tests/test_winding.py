@@ -9,7 +9,11 @@ import pytest
 
 from russet.analysis import AnalysisError
 from russet.analysis import winding
-from russet.analysis.winding import UnreachableError
+from russet.layout import winding as geometry
+from russet.layout.canvas import LayoutError
+from russet.models import ModelError
+from russet.models import winding as sheet
+from russet.models.winding import UnreachableError
 from russet.tech import KitError
 
 MU0 = 4e-7 * math.pi
@@ -47,13 +51,13 @@ def comparison(technology):
 
 @pytest.fixture
 def octagon(technology):
-    return winding.spiral("TopMetal2", 10.0, 2.1, 200.0, 2, technology=technology)
+    return geometry.spiral("TopMetal2", 10.0, 2.1, 200.0, 2, technology=technology)
 
 
 # geometry
 
 def test_geometry_of_an_octagon(technology):
-    item = winding.spiral("TopMetal2", 10.0, 2.0, 200.0, 3, technology=technology)
+    item = geometry.spiral("TopMetal2", 10.0, 2.0, 200.0, 3, technology=technology)
     assert item.outer_um == pytest.approx(200 + 60 + 8)
     assert item.mean_um == pytest.approx(234.0)
     assert item.fill == pytest.approx(68 / 468)
@@ -62,7 +66,7 @@ def test_geometry_of_an_octagon(technology):
 
 @pytest.mark.parametrize("shape, sides", [("square", 4), ("octagon", 8)])
 def test_length_is_the_sum_of_the_turns(technology, shape, sides):
-    item = winding.spiral("TopMetal1", 8.0, 2.1, 150.0, 4, shape, technology=technology)
+    item = geometry.spiral("TopMetal1", 8.0, 2.1, 150.0, 4, shape, technology=technology)
     turns = [150.0 + 8.0 + 2 * index * (8.0 + 2.1) for index in range(4)]
     assert item.length_um == pytest.approx(sum(sides * diameter * math.tan(math.pi / sides) for diameter in turns))
 
@@ -71,7 +75,7 @@ def test_length_is_the_sum_of_the_turns(technology, shape, sides):
     (2.0, 2.1, 1, 14.76), (2.0, 2.1, 2, 25.84), (5.0, 2.1, 3, 84.76),
     (10.0, 3.0, 3, 158.42), (6.0, 2.1, 4, 97.82), (8.0, 2.1, 2, 75.305)])
 def test_minimum_inner_diameter_follows_the_kit(width, spacing, turns, expected):
-    assert winding.minimum_inner_diameter(width, spacing, turns) == pytest.approx(expected, abs=1e-9)
+    assert geometry.minimum_inner_diameter(width, spacing, turns) == pytest.approx(expected, abs=1e-9)
 
 
 # inductance
@@ -79,20 +83,20 @@ def test_minimum_inner_diameter_follows_the_kit(width, spacing, turns, expected)
 @pytest.mark.parametrize("shape", ["square", "octagon"])
 @pytest.mark.parametrize("width, spacing, inner, turns", GEOMETRIES)
 def test_current_sheet_agrees_with_modified_wheeler(technology, shape, width, spacing, inner, turns):
-    item = winding.spiral("TopMetal2", width, spacing, inner, turns, shape, technology=technology)
-    assert winding.inductance(item) == pytest.approx(modified_wheeler(item), rel=EXPRESSION_SPREAD)
+    item = geometry.spiral("TopMetal2", width, spacing, inner, turns, shape, technology=technology)
+    assert sheet.inductance(item) == pytest.approx(modified_wheeler(item), rel=EXPRESSION_SPREAD)
 
 
 @pytest.mark.parametrize("shape", ["square", "octagon"])
 @pytest.mark.parametrize("width, spacing, inner, turns", GEOMETRIES)
 def test_current_sheet_agrees_with_monomial(technology, shape, width, spacing, inner, turns):
-    item = winding.spiral("TopMetal2", width, spacing, inner, turns, shape, technology=technology)
-    assert winding.inductance(item) == pytest.approx(monomial(item), rel=EXPRESSION_SPREAD)
+    item = geometry.spiral("TopMetal2", width, spacing, inner, turns, shape, technology=technology)
+    assert sheet.inductance(item) == pytest.approx(monomial(item), rel=EXPRESSION_SPREAD)
 
 
 @pytest.mark.parametrize("shape", ["square", "octagon"])
 def test_inductance_rises_with_inner_diameter(technology, shape):
-    values = [winding.inductance(winding.spiral("TopMetal2", 10.0, 2.1, inner, 3, shape, technology=technology))
+    values = [sheet.inductance(geometry.spiral("TopMetal2", 10.0, 2.1, inner, 3, shape, technology=technology))
               for inner in (150.2, 180.0, 220.0, 260.0, 300.0)]
     assert values == sorted(values) and len(set(values)) == len(values)
 
@@ -100,42 +104,42 @@ def test_inductance_rises_with_inner_diameter(technology, shape):
 # resistance and skin effect
 
 def test_dc_resistance_from_sheet_and_length(technology, octagon):
-    sheet = technology.conductor("TopMetal2").sheet_ohm
-    assert winding.resistance(octagon) == pytest.approx(sheet * octagon.length_um / 10.0)
+    sheet_ohm = technology.conductor("TopMetal2").sheet_ohm
+    assert sheet.resistance(octagon) == pytest.approx(sheet_ohm * octagon.length_um / 10.0)
 
 
 @pytest.mark.parametrize("layer", ["TopMetal1", "TopMetal2"])
 def test_resistivity_is_sheet_times_thickness(technology, layer):
     conductor = technology.conductor(layer)
-    assert winding.resistivity(layer, technology) == pytest.approx(conductor.sheet_ohm * conductor.thickness_um * 1e-6)
+    assert sheet.resistivity(layer, technology) == pytest.approx(conductor.sheet_ohm * conductor.thickness_um * 1e-6)
 
 
 @pytest.mark.parametrize("layer", ["TopMetal1", "TopMetal2"])
 def test_skin_depth_of_a_non_magnetic_metal(technology, layer):
-    depth = winding.skin_depth_um(layer, 5.2e9, technology)
-    assert depth * 1e-6 == pytest.approx(math.sqrt(winding.resistivity(layer, technology) / (math.pi * 5.2e9 * MU0)))
-    assert winding.skin_depth_um(layer, 4 * 5.2e9, technology) == pytest.approx(depth / 2)
+    depth = sheet.skin_depth_um(layer, 5.2e9, technology)
+    assert depth * 1e-6 == pytest.approx(math.sqrt(sheet.resistivity(layer, technology) / (math.pi * 5.2e9 * MU0)))
+    assert sheet.skin_depth_um(layer, 4 * 5.2e9, technology) == pytest.approx(depth / 2)
 
 
 @pytest.mark.parametrize("layer", ["TopMetal1", "TopMetal2"])
 def test_skin_effect_vanishes_at_low_frequency(technology, layer):
-    item = winding.spiral(layer, 10.0, 2.1, 200.0, 2, technology=technology)
-    assert winding.resistance(item, 1.0) == pytest.approx(winding.resistance(item, 0.0), rel=1e-4)
-    assert winding.skin_factor(layer, 0.0, technology) == 1.0
+    item = geometry.spiral(layer, 10.0, 2.1, 200.0, 2, technology=technology)
+    assert sheet.resistance(item, 1.0) == pytest.approx(sheet.resistance(item, 0.0), rel=1e-4)
+    assert sheet.skin_factor(layer, 0.0, technology) == 1.0
 
 
 @pytest.mark.parametrize("layer", ["TopMetal1", "TopMetal2"])
 def test_skin_effect_raises_resistance_with_frequency(technology, layer):
-    item = winding.spiral(layer, 10.0, 2.1, 200.0, 2, technology=technology)
-    values = [winding.resistance(item, frequency) for frequency in (0.0, 1e8, 1e9, 2.4e9, 5.2e9, 1e10, 1e11)]
+    item = geometry.spiral(layer, 10.0, 2.1, 200.0, 2, technology=technology)
+    values = [sheet.resistance(item, frequency) for frequency in (0.0, 1e8, 1e9, 2.4e9, 5.2e9, 1e10, 1e11)]
     assert all(later > earlier for earlier, later in zip(values, values[1:]))
 
 
 @pytest.mark.parametrize("layer", ["TopMetal1", "TopMetal2"])
 def test_skin_factor_tends_to_thickness_over_depth(technology, layer):
     thickness = technology.conductor(layer).thickness_um
-    assert winding.skin_factor(layer, 1e13, technology) == pytest.approx(
-        thickness / winding.skin_depth_um(layer, 1e13, technology), rel=1e-6)
+    assert sheet.skin_factor(layer, 1e13, technology) == pytest.approx(
+        thickness / sheet.skin_depth_um(layer, 1e13, technology), rel=1e-6)
 
 
 # temperature (DR12)
@@ -143,77 +147,77 @@ def test_skin_factor_tends_to_thickness_over_depth(technology, layer):
 @pytest.mark.parametrize("layer", ["TopMetal1", "TopMetal2"])
 @pytest.mark.parametrize("frequency", [0.0, 2.4e9, 5.2e9])
 def test_resistance_at_125_c_follows_tc1(technology, layer, frequency):
-    item = winding.spiral(layer, 10.0, 2.1, 200.0, 2, technology=technology)
+    item = geometry.spiral(layer, 10.0, 2.1, 200.0, 2, technology=technology)
     tc1 = technology.conductor(layer).tc1_per_k
     assert tc1 > 0
-    ratio = winding.resistance(item, frequency, 125.0) / winding.resistance(item, frequency, 27.0)
+    ratio = sheet.resistance(item, frequency, 125.0) / sheet.resistance(item, frequency, 27.0)
     assert ratio == pytest.approx(1 + 98 * tc1, rel=0.01)
 
 
 @pytest.mark.parametrize("layer", ["TopMetal1", "TopMetal2"])
 def test_resistance_at_minus_40_c_follows_tc1(technology, layer):
-    item = winding.spiral(layer, 10.0, 2.1, 200.0, 2, technology=technology)
+    item = geometry.spiral(layer, 10.0, 2.1, 200.0, 2, technology=technology)
     tc1 = technology.conductor(layer).tc1_per_k
-    ratio = winding.resistance(item, 0.0, -40.0) / winding.resistance(item, 0.0, 27.0)
+    ratio = sheet.resistance(item, 0.0, -40.0) / sheet.resistance(item, 0.0, 27.0)
     assert ratio == pytest.approx(1 - 67 * tc1, rel=0.01)
 
 
 def test_quality_and_loss_per_nh(octagon):
-    value = winding.inductance(octagon)
-    resistance = winding.resistance(octagon, 5.2e9, 125.0)
-    assert winding.quality(octagon, 5.2e9, 125.0) == pytest.approx(2 * math.pi * 5.2e9 * value / resistance)
-    assert winding.loss_per_nh(octagon, 5.2e9, 125.0) == pytest.approx(resistance / (value * 1e9))
+    value = sheet.inductance(octagon)
+    resistance = sheet.resistance(octagon, 5.2e9, 125.0)
+    assert sheet.quality(octagon, 5.2e9, 125.0) == pytest.approx(2 * math.pi * 5.2e9 * value / resistance)
+    assert sheet.loss_per_nh(octagon, 5.2e9, 125.0) == pytest.approx(resistance / (value * 1e9))
 
 
 # limits
 
 @pytest.mark.parametrize("width, spacing, turns", [(2.0, 2.1, 1), (8.0, 2.1, 2), (10.0, 2.1, 3)])
 def test_inner_diameter_just_below_the_minimum_is_refused(technology, width, spacing, turns):
-    least = winding.minimum_inner_diameter(width, spacing, turns)
-    winding.spiral("TopMetal2", width, spacing, least, turns, technology=technology)
-    with pytest.raises(UnreachableError, match="below the kit's minimum"):
-        winding.spiral("TopMetal2", width, spacing, least - 0.005, turns, technology=technology)
+    least = geometry.minimum_inner_diameter(width, spacing, turns)
+    geometry.spiral("TopMetal2", width, spacing, least, turns, technology=technology)
+    with pytest.raises(LayoutError, match="below the kit's minimum"):
+        geometry.spiral("TopMetal2", width, spacing, least - 0.005, turns, technology=technology)
 
 
 def test_inner_diameter_just_above_the_maximum_is_refused(technology):
-    winding.spiral("TopMetal2", 10.0, 2.1, winding.INNER_MAX_UM, 2, technology=technology)
-    with pytest.raises(UnreachableError, match="largest inner diameter"):
-        winding.spiral("TopMetal2", 10.0, 2.1, winding.INNER_MAX_UM + 0.01, 2, technology=technology)
+    geometry.spiral("TopMetal2", 10.0, 2.1, geometry.INNER_MAX_UM, 2, technology=technology)
+    with pytest.raises(LayoutError, match="largest inner diameter"):
+        geometry.spiral("TopMetal2", 10.0, 2.1, geometry.INNER_MAX_UM + 0.01, 2, technology=technology)
 
 
 @pytest.mark.parametrize("layer, rule", [("TopMetal2", "TM2.a"), ("TopMetal1", "TM1.a")])
 def test_width_just_below_the_rule_is_refused(technology, layer, rule):
     least = technology.rule(rule)
-    winding.spiral(layer, least, 2.1, 200.0, 2, technology=technology)
-    with pytest.raises(AnalysisError, match=rf"below {rule}"):
-        winding.spiral(layer, least - 0.01, 2.1, 200.0, 2, technology=technology)
+    geometry.spiral(layer, least, 2.1, 200.0, 2, technology=technology)
+    with pytest.raises(LayoutError, match=rf"below {rule}"):
+        geometry.spiral(layer, least - 0.01, 2.1, 200.0, 2, technology=technology)
 
 
 @pytest.mark.parametrize("layer, rule", [("TopMetal2", "TM2.b"), ("TopMetal1", "TM1.b")])
 def test_spacing_just_below_the_rule_is_refused(technology, layer, rule):
     least = technology.rule(rule)
-    winding.spiral(layer, 10.0, least, 200.0, 2, technology=technology)
-    with pytest.raises(AnalysisError, match=rf"below {rule}"):
-        winding.spiral(layer, 10.0, least - 0.01, 200.0, 2, technology=technology)
+    geometry.spiral(layer, 10.0, least, 200.0, 2, technology=technology)
+    with pytest.raises(LayoutError, match=rf"below {rule}"):
+        geometry.spiral(layer, 10.0, least - 0.01, 200.0, 2, technology=technology)
 
 
 def test_width_just_above_the_slit_rule_is_refused(technology):
     most = technology.rule("Slt.c.TM2")
-    winding.spiral("TopMetal2", most, 2.1, 280.0, 2, technology=technology)
-    with pytest.raises(AnalysisError, match="Slt.c.TM2"):
-        winding.spiral("TopMetal2", most + 0.01, 2.1, 280.0, 2, technology=technology)
+    geometry.spiral("TopMetal2", most, 2.1, 280.0, 2, technology=technology)
+    with pytest.raises(LayoutError, match="Slt.c.TM2"):
+        geometry.spiral("TopMetal2", most + 0.01, 2.1, 280.0, 2, technology=technology)
 
 
 @pytest.mark.parametrize("turns, message", [(0, "at least 1"), (-2, "at least 1"), (2.5, "not a whole number"),
                                             (math.nan, "not a whole number"), (True, "not a number"),
                                             ("3", "not a number"), (None, "turns is missing")])
 def test_bad_turns_are_refused(technology, turns, message):
-    with pytest.raises(AnalysisError, match=message):
-        winding.spiral("TopMetal2", 10.0, 2.1, 200.0, turns, technology=technology)
+    with pytest.raises(LayoutError, match=message):
+        geometry.spiral("TopMetal2", 10.0, 2.1, 200.0, turns, technology=technology)
 
 
 def test_whole_float_turns_are_accepted(technology):
-    assert winding.spiral("TopMetal2", 10.0, 2.1, 200.0, 2.0, technology=technology).turns == 2
+    assert geometry.spiral("TopMetal2", 10.0, 2.1, 200.0, 2.0, technology=technology).turns == 2
 
 
 # missing and garbled inputs
@@ -221,8 +225,8 @@ def test_whole_float_turns_are_accepted(technology):
 @pytest.mark.parametrize("layer, message", [(None, "layer is missing"), (5, "not a layer name"),
                                             ("Metal5", "not a spiral layer"), ("topmetal2", "not a spiral layer")])
 def test_bad_layer_is_refused(technology, layer, message):
-    with pytest.raises(AnalysisError, match=message):
-        winding.spiral(layer, 10.0, 2.1, 200.0, 2, technology=technology)
+    with pytest.raises(LayoutError, match=message):
+        geometry.spiral(layer, 10.0, 2.1, 200.0, 2, technology=technology)
 
 
 @pytest.mark.parametrize("name, value, message", [
@@ -232,39 +236,39 @@ def test_bad_layer_is_refused(technology, layer, message):
 def test_bad_dimension_is_refused(technology, name, value, message):
     values = dict(width_um=10.0, spacing_um=2.1, inner_um=200.0)
     values[name] = value
-    with pytest.raises(AnalysisError, match=message):
-        winding.spiral("TopMetal2", turns=2, technology=technology, **values)
+    with pytest.raises(LayoutError, match=message):
+        geometry.spiral("TopMetal2", turns=2, technology=technology, **values)
 
 
 def test_unknown_shape_is_refused(technology):
-    with pytest.raises(AnalysisError, match="shape 'circle'"):
-        winding.spiral("TopMetal2", 10.0, 2.1, 200.0, 2, "circle", technology=technology)
+    with pytest.raises(LayoutError, match="shape 'circle'"):
+        geometry.spiral("TopMetal2", 10.0, 2.1, 200.0, 2, "circle", technology=technology)
 
 
 @pytest.mark.parametrize("temp_c, message", [(None, "temp_c is missing"), ("hot", "not a number"),
                                              (175.1, "outside"), (-55.1, "outside")])
 def test_bad_temperature_is_refused(octagon, temp_c, message):
-    with pytest.raises(AnalysisError, match=message):
-        winding.resistance(octagon, 5.2e9, temp_c)
+    with pytest.raises(ModelError, match=message):
+        sheet.resistance(octagon, 5.2e9, temp_c)
 
 
 @pytest.mark.parametrize("frequency, message", [(None, "frequency is missing"), ("5G", "not a number"),
                                                 (-1.0, "at least 0"), (math.inf, "not a finite number")])
 def test_bad_frequency_is_refused(octagon, frequency, message):
-    with pytest.raises(AnalysisError, match=message):
-        winding.resistance(octagon, frequency)
+    with pytest.raises(ModelError, match=message):
+        sheet.resistance(octagon, frequency)
 
 
 def test_zero_frequency_has_no_quality_or_skin_depth(technology, octagon):
-    with pytest.raises(AnalysisError, match="must be above 0"):
-        winding.quality(octagon, 0.0)
-    with pytest.raises(AnalysisError, match="must be above 0"):
-        winding.skin_depth_um("TopMetal2", 0.0, technology)
+    with pytest.raises(ModelError, match="must be above 0"):
+        sheet.quality(octagon, 0.0)
+    with pytest.raises(ModelError, match="must be above 0"):
+        sheet.skin_depth_um("TopMetal2", 0.0, technology)
 
 
-@pytest.mark.parametrize("function", [winding.inductance, winding.resistance, winding.winding])
+@pytest.mark.parametrize("function", [sheet.inductance, sheet.resistance, sheet.winding])
 def test_something_other_than_a_spiral_is_refused(function):
-    with pytest.raises(AnalysisError, match="is not a Spiral"):
+    with pytest.raises(ModelError, match="is not a Spiral"):
         function({"w": 10.0})
 
 
@@ -273,51 +277,51 @@ def test_something_other_than_a_spiral_is_refused(function):
 @pytest.mark.parametrize("layer, target, width, turns", [("TopMetal2", 2e-9, 10.0, 2), ("TopMetal1", 5e-9, 8.0, 3),
                                                          ("TopMetal2", 10e-9, 12.0, 4)])
 def test_solve_reaches_the_target(technology, layer, target, width, turns):
-    found = winding.solve(target, layer, width, 2.1, turns, 125.0, technology=technology)
+    found = sheet.solve(target, layer, width, 2.1, turns, 125.0, technology=technology)
     assert found.inductance == pytest.approx(target, rel=1e-3)
-    steps = found.spiral.inner_um / winding.DRAWN_STEP_UM
+    steps = found.spiral.inner_um / geometry.DRAWN_STEP_UM
     assert steps == pytest.approx(round(steps), abs=1e-6)
     assert found.r_dc < found.r_2g4 < found.r_5g2
-    assert found.r_5g2 == pytest.approx(winding.resistance(found.spiral, 5.2e9, 125.0))
-    assert found.q_2g4 == pytest.approx(winding.quality(found.spiral, 2.4e9, 125.0))
-    assert found.q_5g2 == pytest.approx(winding.quality(found.spiral, 5.2e9, 125.0))
-    assert found.loss == pytest.approx(winding.loss_per_nh(found.spiral, 5.2e9, 125.0))
+    assert found.r_5g2 == pytest.approx(sheet.resistance(found.spiral, 5.2e9, 125.0))
+    assert found.q_2g4 == pytest.approx(sheet.quality(found.spiral, 2.4e9, 125.0))
+    assert found.q_5g2 == pytest.approx(sheet.quality(found.spiral, 5.2e9, 125.0))
+    assert found.loss == pytest.approx(sheet.loss_per_nh(found.spiral, 5.2e9, 125.0))
     assert found.temp_c == 125.0
 
 
 def test_solve_at_both_ends_of_the_diameter_range(technology):
-    least = winding.minimum_inner_diameter(10.0, 2.1, 2)
-    smallest = winding.inductance(winding.spiral("TopMetal2", 10.0, 2.1, least, 2, technology=technology))
-    largest = winding.inductance(winding.spiral("TopMetal2", 10.0, 2.1, winding.INNER_MAX_UM, 2,
+    least = geometry.minimum_inner_diameter(10.0, 2.1, 2)
+    smallest = sheet.inductance(geometry.spiral("TopMetal2", 10.0, 2.1, least, 2, technology=technology))
+    largest = sheet.inductance(geometry.spiral("TopMetal2", 10.0, 2.1, geometry.INNER_MAX_UM, 2,
                                                 technology=technology))
     # the kit's minimum lies on its 5 nm grid, and a solved diameter on the 10 nm drawing step
-    assert least <= winding.solve(smallest, "TopMetal2", 10.0, 2.1, 2, technology=technology).spiral.inner_um <= least + 0.01
-    assert winding.solve(largest, "TopMetal2", 10.0, 2.1, 2, technology=technology).spiral.inner_um == winding.INNER_MAX_UM
+    assert least <= sheet.solve(smallest, "TopMetal2", 10.0, 2.1, 2, technology=technology).spiral.inner_um <= least + 0.01
+    assert sheet.solve(largest, "TopMetal2", 10.0, 2.1, 2, technology=technology).spiral.inner_um == geometry.INNER_MAX_UM
     with pytest.raises(UnreachableError, match="below the .* smallest inner diameter"):
-        winding.solve(smallest * 0.999, "TopMetal2", 10.0, 2.1, 2, technology=technology)
+        sheet.solve(smallest * 0.999, "TopMetal2", 10.0, 2.1, 2, technology=technology)
     with pytest.raises(UnreachableError, match="above the .* largest inner diameter"):
-        winding.solve(largest * 1.001, "TopMetal2", 10.0, 2.1, 2, technology=technology)
+        sheet.solve(largest * 1.001, "TopMetal2", 10.0, 2.1, 2, technology=technology)
 
 
 @pytest.mark.parametrize("target, message", [(None, "target_h is missing"), ("2n", "not a number"),
                                              (0.0, "must be above 0"), (-2e-9, "must be above 0")])
 def test_bad_target_is_refused(technology, target, message):
-    with pytest.raises(AnalysisError, match=message):
-        winding.solve(target, "TopMetal2", 10.0, 2.1, 2, technology=technology)
+    with pytest.raises(ModelError, match=message):
+        sheet.solve(target, "TopMetal2", 10.0, 2.1, 2, technology=technology)
 
 
 def test_solve_refuses_bad_geometry_before_searching(technology):
-    with pytest.raises(AnalysisError, match="below TM2.a"):
-        winding.solve(2e-9, "TopMetal2", 1.0, 2.1, 2, technology=technology)
-    with pytest.raises(AnalysisError, match="at least 1"):
-        winding.solve(2e-9, "TopMetal2", 10.0, 2.1, 0, technology=technology)
+    with pytest.raises(ModelError, match="below TM2.a"):
+        sheet.solve(2e-9, "TopMetal2", 1.0, 2.1, 2, technology=technology)
+    with pytest.raises(ModelError, match="at least 1"):
+        sheet.solve(2e-9, "TopMetal2", 10.0, 2.1, 0, technology=technology)
 
 
 # least and greatest picks
 
 def test_worst_picks_the_higher_loss_in_either_order(technology):
-    narrow = winding.solve(5e-9, "TopMetal1", 6.0, 2.1, 3, technology=technology)
-    wide = winding.solve(5e-9, "TopMetal2", 15.0, 2.1, 3, technology=technology)
+    narrow = sheet.solve(5e-9, "TopMetal1", 6.0, 2.1, 3, technology=technology)
+    wide = sheet.solve(5e-9, "TopMetal2", 15.0, 2.1, 3, technology=technology)
     assert narrow.loss > wide.loss
     assert winding.worst([narrow, wide]) is narrow
     assert winding.worst([wide, narrow]) is narrow

@@ -11,12 +11,16 @@ from pathlib import Path
 
 import numpy
 
+from russet import design as designs
 from russet import tech
-from russet.analysis import AnalysisError, amplifier, devices, winding
+from russet.analysis import AnalysisError, amplifier, devices, inductors
 from russet.analysis.network import real
-from russet.layout import spiral as layout_spiral
+from russet.layout import inductor
+from russet.layout import winding as geometry
 from russet.layout.canvas import LayoutError
+from russet.models import ModelError, fitted
 from russet.models import spiral as models
+from russet.models import winding
 
 DESIGN_FILE = devices.DESIGN_FILE
 LIMITS_FILE = devices.LIMITS_FILE
@@ -31,18 +35,11 @@ HARNESS = {"lharness": 1e-9, "rharness": 0.5}
 # DR9 asks for the supply divider with a MIM spread of 10 %
 CDEC_SPREAD = 0.9
 
-ELEMENT_KEYS = {
-    "input":  ("lp", "lsec", "k", "c1", "c2", "cg", "cd", "ls"),
-    "load":   ("la", "ca", "ln", "cn", "ct1", "ct2"),
-    "bias":   ("rref", "rm", "cb", "rb"),
-    "supply": ("rsup", "cdec"),
-}
 MIM      = ("c1", "c2", "cg", "cd", "ca", "cn", "ct1", "ct2", "cdec", "cb")
-WINDINGS = ("lp", "lsec", "ls", "la", "ln")
-GEOMETRY = {"layer", "width_um", "spacing_um", "turns", "under", "inner_um"}
+WINDINGS = designs.WINDINGS
 
-# a stacked winding's inductance and the transformer's k must follow the geometry this closely
-STACKED_TOLERANCE = 0.005
+# a drawn winding's inductance and the transformer's k must follow the design values this closely
+DRAWN_TOLERANCE = 0.005
 
 # binding rows of every corner; the mismatch twins are judged at tt with the same figures
 ROWS = ("s11_2g4", "s11_5g2", "s21_2g4", "s21_5g2", "nf_2g4", "nf_5g2", "idd",
@@ -54,84 +51,33 @@ UNITS = {"s11": "dB", "s21": "dB", "nf": "dB", "idd": "mA", "psr": "dB", "k_min"
 # Design file and limits
 # ----------------------------------------------------------------------
 
-def check_windings(table):
-    """Winding geometry: layer, width, spacing and turns of each spiral, or the winding it lies under."""
-    if not isinstance(table, dict):
-        raise AnalysisError("[windings] must be a table")
-    unknown = set(table) - set(WINDINGS)
-    if unknown:
-        raise AnalysisError(f"[windings]: unknown winding {sorted(unknown)[0]!r}")
-    checked = {}
-    for name in WINDINGS:
-        if name not in table:
-            raise AnalysisError(f"[windings] {name} is missing")
-        entry = table[name]
-        if not isinstance(entry, dict):
-            raise AnalysisError(f"[windings] {name} must be a table")
-        extra = set(entry) - GEOMETRY
-        if extra:
-            raise AnalysisError(f"[windings] {name}: unknown key {sorted(extra)[0]!r}")
-        needed = ("layer", "turns") + (() if "under" in entry else ("spacing_um", "width_um"))
-        for key in needed:
-            if key not in entry:
-                raise AnalysisError(f"[windings] {name}: {key} is missing")
-        for key in ("width_um", "spacing_um", "inner_um"):
-            if "under" in entry and key in entry:
-                raise AnalysisError(f"[windings] {name}: a stacked winding takes {key} from the winding above, "
-                                    "so it must be left out")
-        if "under" in entry and entry["under"] not in WINDINGS:
-            raise AnalysisError(f"[windings] {name}: under={entry['under']!r} is not a winding")
-        if entry.get("under") == name:
-            raise AnalysisError(f"[windings] {name} can't lie under itself")
-        turns = entry["turns"]
-        if isinstance(turns, bool) or not isinstance(turns, int) or turns < 1:
-            raise AnalysisError(f"[windings] {name}: turns={turns!r} must be a whole number of at least 1")
-        checked[name] = dict(entry)
-        for key in ("width_um", "spacing_um", "inner_um"):
-            if key in entry:
-                checked[name][key] = real(f"[windings] {name} {key}", entry[key], above=0.0)
-    for name, entry in checked.items():
-        if "under" not in entry:
-            continue
-        above = checked[entry["under"]]
-        if "under" in above:
-            raise AnalysisError(f"[windings] {name} lies under {entry['under']}, which is stacked itself")
-        if entry["turns"] != winding.SECONDARY_RATIO * above["turns"]:
-            raise AnalysisError(f"[windings] {name}: a stacked winding has {winding.SECONDARY_RATIO} times the "
-                                f"turns of {entry['under']}, {winding.SECONDARY_RATIO * above['turns']}, "
-                                f"not {entry['turns']}")
-    return checked
-
-
 def read_design(path=DESIGN_FILE):
-    """Every design value of the LNA: element values in SI units, device sizes and winding geometry."""
-    design = devices.read_toml(path, "design file")
+    """Every design value of the LNA: element values in SI units, device sizes and winding geometry.
+
+    The inductance of every drawn winding and the transformer's k are checked against the
+    spiral model of the geometry in the file.
+    """
     values = dict(devices.read_design(path))
-    for table, keys in ELEMENT_KEYS.items():
-        if table not in design:
-            raise AnalysisError(f"design file {path} has no [{table}] table")
-        for key in keys:
-            if key not in design[table]:
-                raise AnalysisError(f"design file {path}: [{table}] {key} is missing")
-            if key in ("cd", "c2", "rsup"):
-                values[key] = real(f"design {key}", design[table][key], at_least=0.0)
-            else:
-                values[key] = real(f"design {key}", design[table][key], above=0.0)
-    if not values["k"] < 1:
-        raise AnalysisError(f"design k={values['k']:g} must be below 1")
-    if "windings" not in design:
-        raise AnalysisError(f"design file {path} has no [windings] table")
-    values["windings"] = check_windings(design["windings"])
+    try:
+        values.update(designs.lna(path))
+    except designs.DesignError as error:
+        raise AnalysisError(str(error)) from None
     found = spirals(values)
     for name, item in found.items():
-        if "under" not in values["windings"][name]:
+        entry = values["windings"][name]
+        if "under" in entry:
+            drawn = estimate(found[entry["under"]], "secondary")
+        elif "inner_um" in entry:
+            role = "primary" if any(other.get("under") == name for other in values["windings"].values()) \
+                else "spiral"
+            drawn = estimate(item, role)
+        else:
             continue
-        drawn = estimate(found[values["windings"][name]["under"]], "secondary")
-        if abs(drawn / values[name] - 1) > STACKED_TOLERANCE:
-            raise AnalysisError(f"design {name} = {values[name] * 1e9:.4g} nH, but the winding under "
-                                f"{values['windings'][name]['under']} gives {drawn * 1e9:.4g} nH")
+        if abs(drawn / values[name] - 1) > DRAWN_TOLERANCE:
+            raise AnalysisError(f"design {name} = {values[name] * 1e9:.4g} nH, but the drawn winding gives "
+                                f"{drawn * 1e9:.4g} nH")
     coupling = Windings(values).models["lp"].coupling(models.CENTRE_HZ)
-    if abs(coupling / values["k"] - 1) > STACKED_TOLERANCE:
+    if abs(coupling / values["k"] - 1) > DRAWN_TOLERANCE:
         raise AnalysisError(f"design k = {values['k']:g}, but the transformer model gives {coupling:.4g} "
                             f"at {models.CENTRE_HZ / 1e9:.3g} GHz")
     return values
@@ -184,58 +130,52 @@ def estimate(item, role="spiral", technology=None):
     if role not in keys:
         raise AnalysisError(f"role {role!r} is not known; known: {', '.join(keys)}")
     cell, key = keys[role]
-    measured = layout_spiral.measured(item)
+    measured = inductor.measured(item)
     try:
         return models.values(cell, technology, w=measured["w"] * 1e-6, s=measured["s"] * 1e-6,
                              d=measured["d"] * 1e-6, nr_r=measured["nr_r"])[key]
-    except models.ModelError as error:
+    except ModelError as error:
         raise winding.UnreachableError(str(error)) from None
 
 
 def _most_inner(entry):
     # largest inner diameter of the model's fitted range for this annulus
-    from russet.models import fit
-
     annulus = 2 * entry["turns"] * entry["width_um"] + 2 * (entry["turns"] - 1) * entry["spacing_um"]
-    return min(fit.INNER_HIGH, fit.OUTER_HIGH - annulus)
+    return min(fitted.INNER_HIGH, fitted.OUTER_HIGH - annulus)
 
 
 def spirals(design, technology=None):
     """Spiral of every winding, its inner diameter solved for the design's inductance in the spiral model.
 
-    A stacked winding follows from the winding above it (winding.stacked_secondary).
+    A stacked winding follows from the winding above it (stacked_secondary).
 
     A winding whose inner diameter is given is drawn as given, and its inductance
     follows from the geometry instead of the design value.
     """
     technology = technology or tech.load()
-    geometry = design["windings"]
+    table = design["windings"]
     found = {}
-    order = sorted(WINDINGS, key=lambda name: "under" in geometry[name])
-    stacked = {entry["under"] for entry in geometry.values() if "under" in entry}
+    order = sorted(WINDINGS, key=lambda name: "under" in table[name])
+    stacked = {entry["under"] for entry in table.values() if "under" in entry}
     for name in order:
-        entry = geometry[name]
-        if "inner_um" in entry:
-            found[name] = winding.spiral(entry["layer"], entry["width_um"], entry["spacing_um"], entry["inner_um"],
-                                         entry["turns"], technology=technology)
-        elif "under" in entry:
-            found[name] = winding.stacked_secondary(found[entry["under"]], entry["layer"],
-                                                    technology=technology)
-        else:
-            role = "primary" if name in stacked else "spiral"
-            found[name] = winding.solve(design[name], entry["layer"], entry["width_um"], entry["spacing_um"],
-                                        entry["turns"], technology=technology,
-                                        estimate=lambda item, role=role: estimate(item, role, technology),
-                                        most_um=_most_inner(entry)).spiral
+        entry = table[name]
+        try:
+            if "inner_um" in entry:
+                found[name] = geometry.spiral(entry["layer"], entry["width_um"], entry["spacing_um"],
+                                              entry["inner_um"], entry["turns"], technology=technology)
+                continue
+            if "under" in entry:
+                found[name] = geometry.stacked_secondary(found[entry["under"]], entry["layer"],
+                                                         technology=technology)
+                continue
+        except LayoutError as error:
+            raise winding.UnreachableError(f"{name}: {error}") from None
+        role = "primary" if name in stacked else "spiral"
+        found[name] = winding.solve(design[name], entry["layer"], entry["width_um"], entry["spacing_um"],
+                                    entry["turns"], technology=technology,
+                                    estimate=lambda item, role=role: estimate(item, role, technology),
+                                    most_um=_most_inner(entry)).spiral
     return found
-
-
-def shunt_capacitance(item, technology=None):
-    """Capacitance (F) of a winding to the substrate, its drawn area over the oxide below (Yue and Wong)."""
-    technology = technology or tech.load()
-    height_um, permittivity = technology.stack.below(item.layer)
-    area = item.length_um * item.width_um * 1e-12
-    return 8.8541878128e-12 * permittivity * area / (height_um * 1e-6)
 
 
 # ----------------------------------------------------------------------
@@ -267,13 +207,13 @@ class Windings:
         self._drawable(technology)
         self.models, self.shunts = {}, {}
         for name, cell in (("ls", "inductor2"), ("la", "inductor2"), ("ln", "inductor2"), ("lp", "inductor3")):
-            measured = layout_spiral.measured(self.spirals[name])
+            measured = inductor.measured(self.spirals[name])
             parameters = dict(w=measured["w"] * 1e-6, s=measured["s"] * 1e-6, d=measured["d"] * 1e-6,
                               nr_r=measured["nr_r"])
             try:
-                self.models[name] = models.model(cell, technology, **parameters)
+                self.models[name] = inductors.model(cell, technology, **parameters)
                 self.shunts[name] = models.shunt(f"{cell}_shunt", technology, **parameters)
-            except models.ModelError as error:
+            except ModelError as error:
                 raise winding.UnreachableError(f"{name}: {error}") from None
         transformer = self.models["lp"].values
         self.stack = {key: transformer[key] for key in ("chot", "cpcold", "cscold")}
@@ -282,10 +222,10 @@ class Windings:
         """Refuse a winding that the layout generator can't draw."""
         for name in ("ls", "la", "ln", "lp"):
             item = self.spirals[name]
-            least = layout_spiral.transformer_least_inner_diameter if name == "lp" \
-                else layout_spiral.least_inner_diameter
+            least = inductor.transformer_least_inner_diameter if name == "lp" \
+                else inductor.least_inner_diameter
             try:
-                layout_spiral.marker_fits(technology, item)
+                inductor.marker_fits(technology, item)
                 inner, reason = least(item.width_um, item.spacing_um, item.turns, technology)
             except LayoutError as error:
                 raise winding.UnreachableError(f"{name}: {error}") from None
@@ -499,19 +439,25 @@ STEP    = 0.2
 
 
 def apply(design, point):
-    """Copy of the design with searched values set; widths go into the winding table."""
+    """Copy of the design with searched values set; widths go into the winding table.
+
+    A winding whose inductance or width is set loses its inner diameter, which is then
+    solved again for the inductance.
+    """
     changed = dict(design)
     changed["windings"] = {name: dict(entry) for name, entry in design["windings"].items()}
     for key, value in point.items():
         if key not in SEARCH:
             raise AnalysisError(f"unknown search value {key!r}")
+        name = key.removesuffix("_width_um")
         if key.endswith("_width_um"):
-            name = key.removesuffix("_width_um")
             if "under" in changed["windings"][name]:
                 raise AnalysisError(f"{name} is stacked, so its width is not searched")
             changed["windings"][name]["width_um"] = round(float(value), 2)
         else:
             changed[key] = float(value)
+        if name in changed["windings"]:
+            changed["windings"][name].pop("inner_um", None)
     return changed
 
 
@@ -712,7 +658,7 @@ def report(design, fixture, fault_fixture=None, limits_path=LIMITS_FILE, technol
                      f"{item.inner_um:>7.2f} {item.outer_um:>6.1f} {inductance * 1e9:>6.3f} {cold:>6.2f} "
                      f"{hot:>6.2f} {hot / (inductance * 1e9):>6.2f} {winding.inductance(item) * 1e9:>6.3f} "
                      f"{winding.resistance(item, BANDS['5g2'], 27.0):>6.2f} "
-                     f"{shunt_capacitance(item, technology) * 1e15:>6.1f}")
+                     f"{inductors.shunt_capacitance(item, technology) * 1e15:>6.1f}")
 
     # figures per corner
     lines.append("")
@@ -764,8 +710,29 @@ def report(design, fixture, fault_fixture=None, limits_path=LIMITS_FILE, technol
 
     left = misses(results, rows)
     lines.append("")
-    lines.append("every binding row met at every corner" if not left else
-                 "missed: " + ", ".join(f"{name} at {corner} ({value:.2f})" for name, corner, value in left))
+    lines.append(last_line(left))
+    return "\n".join(lines)
+
+
+def last_line(left):
+    """Closing line of the report, naming every missed row; the command exits with 1 when it does."""
+    if not left:
+        return "every binding row met at every corner"
+    rows = list(dict.fromkeys(name for name, _, _ in left))
+    return (f"missed: {len(rows)} binding rows ({', '.join(rows)}), so the command exits with status 1: "
+            + ", ".join(f"{name} at {corner} ({value:.2f})" for name, corner, value in left))
+
+
+def winding_table(design, technology=None):
+    """Inner diameter of each drawn winding in the file beside the one solved for its inductance."""
+    solved = spirals(dict(design, windings={name: {key: value for key, value in entry.items() if key != "inner_um"}
+                                            for name, entry in design["windings"].items()}), technology)
+    lines = [f"{'name':<5} {'w um':>6} {'n':>2} {'L nH':>7} {'d file':>8} {'d solved':>8}"]
+    for name, entry in design["windings"].items():
+        if "under" in entry:
+            continue
+        lines.append(f"{name:<5} {entry['width_um']:>6.2f} {entry['turns']:>2d} {design[name] * 1e9:>7.3f} "
+                     f"{entry.get('inner_um', float('nan')):>8.2f} {solved[name].inner_um:>8.2f}")
     return "\n".join(lines)
 
 
@@ -784,10 +751,15 @@ def main(argv=None):
                         help="run the bias path of the half-width fault at every corner and write its fixture")
     action.add_argument("--search", nargs=3, type=int, metavar=("SWARM", "ITERATIONS", "SEED"),
                         help="particle swarm from the design, printing the best values found")
+    action.add_argument("--windings", action="store_true",
+                        help="solve each inner diameter for its inductance and print it beside the file's")
     parser.add_argument("--jobs", type=int, default=1, help="worker processes of the search")
     arguments = parser.parse_args(argv)
     try:
         design = read_design(arguments.design)
+        if arguments.windings:
+            print(winding_table(design))
+            return 0
         if arguments.write_fault_devices:
             fixture = fault_devices(design, arguments.limits)
             Path(arguments.write_fault_devices).write_text(json.dumps(fixture, indent=1) + "\n")
@@ -810,8 +782,8 @@ def main(argv=None):
             raise AnalysisError(f"fault fixture is stale ({stale[0]}); regenerate with {FAULT_GENERATOR}")
         text = report(design, fixture, fault_fixture, arguments.limits)
         print(text)
-        return 1 if "missed:" in text.splitlines()[-1] else 0
-    except AnalysisError as error:
+        return 1 if text.splitlines()[-1].startswith("missed:") else 0
+    except (AnalysisError, ModelError, LayoutError, tech.KitError) as error:
         print(f"design_point: {error}", file=sys.stderr)
         return 1
 

@@ -11,24 +11,26 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from russet import design as designs
+from russet import kit
 from russet.analysis import AnalysisError
 from russet.analysis.amplifier import BOLTZMANN, DEVICES
 from russet.analysis.network import real
+from russet.kit import cap_factor, kit_folder, rppd_model, rppd_resistance, rppd_size
+from russet.tech import KitError
 
-ROOT         = Path(__file__).resolve().parent.parent.parent
-DESIGN_FILE  = ROOT / "designs/lna.toml"
+ROOT         = designs.ROOT
+DESIGN_FILE  = designs.DESIGN_FILE
 LIMITS_FILE  = ROOT / "signoff/lna.limits.toml"
 FIXTURE      = ROOT / "tests/fixtures/device_values.json"
 GENERATOR    = "python3 -m russet.analysis.devices --write tests/fixtures/device_values.json"
 REPORTER     = "python3 -m russet.analysis.devices --report"
 MIRROR_BENCH = "python3 -m russet.analysis.devices --mirror build/mirror"
 
-KIT          = "ihp-sg13g2"
-MODELS       = "libs.tech/ngspice/models"
+KIT          = kit.KIT
 SPICEINIT    = "libs.tech/ngspice/.spiceinit"
 DEVICE       = "sg13_lv_nmos"
 TIMEOUT      = 120
@@ -39,7 +41,6 @@ RB_RANGE     = (5e3, 20e3)
 
 # rppd widths (um). RREF is drawn wider because it carries the reference current.
 RPPD_WIDTH = {"rref": 2.0, "rm": 1.0, "rb": 1.0}
-RPPD_GRID  = 0.005
 
 # design keys of the bias path
 DESIGN_KEYS = {
@@ -72,12 +73,9 @@ class Corner:
 
 def read_toml(path, what):
     try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise AnalysisError(f"{what} {path} not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise AnalysisError(f"{what} {path}: {error}") from None
+        return designs.read_toml(path, what)
+    except designs.DesignError as error:
+        raise AnalysisError(str(error)) from None
 
 
 def corners(limits=LIMITS_FILE):
@@ -132,111 +130,15 @@ def check_design(values):
 
 
 def read_design(path=DESIGN_FILE):
-    design = read_toml(path, "design file")
-    values = {}
-    for table, keys in DESIGN_KEYS.items():
-        if table not in design:
-            raise AnalysisError(f"design file {path} has no [{table}] table")
-        for key in keys:
-            if key not in design[table]:
-                raise AnalysisError(f"design file {path}: [{table}] {key} is missing")
-            values[key] = design[table][key]
-    return check_design(values)
+    try:
+        return check_design(designs.tables(path, DESIGN_KEYS))
+    except designs.DesignError as error:
+        raise AnalysisError(str(error)) from None
 
 
 # ----------------------------------------------------------------------
-# Kit values
+# Resistor sizes
 # ----------------------------------------------------------------------
-
-def kit_folder():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise AnalysisError("PDK_ROOT is not set")
-    folder = Path(pdk_root) / KIT
-    if not folder.is_dir():
-        raise AnalysisError(f"kit folder {folder} not found")
-    return folder
-
-
-def _kit_text(name):
-    path = kit_folder() / MODELS / name
-    if not path.is_file():
-        raise AnalysisError(f"kit file {path} not found")
-    return path.read_text(errors="replace")
-
-
-def _section(text, name, file):
-    match = re.search(rf"^\.LIB\s+{re.escape(name)}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
-    if not match:
-        raise AnalysisError(f"{file} has no section {name}")
-    return match.group(1)
-
-
-def _parameter(text, name, where):
-    match = re.search(rf"\b{re.escape(name)}\s*=\s*([-+0-9.eE*]+)", text)
-    if not match:
-        raise AnalysisError(f"{where}: {name} not found")
-    product = 1.0
-    for factor in match.group(1).split("*"):
-        try:
-            product *= float(factor)
-        except ValueError:
-            raise AnalysisError(f"{where}: {name}={match.group(1)} is not a number") from None
-    return product
-
-
-def rppd_model(res):
-    """Sheet resistance of the res corner and the temperature terms of the kit's rppd."""
-    sheet = _parameter(_section(_kit_text("cornerRES.lib"), res, "cornerRES.lib"), "rsh_rppd", f"cornerRES.lib {res}")
-    text = _kit_text("resistors_mod.lib")
-    match = re.search(r"^\.subckt\s+rppd\b(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise AnalysisError("resistors_mod.lib has no rppd subcircuit")
-    body = match.group(1)
-    where = "resistors_mod.lib rppd"
-    offset = re.search(r"\bweff\s*=\s*w\s*\+\s*([0-9.eE+-]+)", body)
-    if not offset:
-        raise AnalysisError(f"{where}: weff not found")
-    return {
-        "sheet":   sheet,
-        # the subcircuit widens w by weff and the r3_cmc model again by xw (um)
-        "delta_w": float(offset.group(1)) + _parameter(body, "xw", where) * 1e-6,
-        "contact": _parameter(body, "rzspec", where),
-        "tc1":     _parameter(body, "tc1", where),
-        "tc2":     _parameter(body, "tc2", where),
-        "tc1rc":   _parameter(body, "tc1rc", where),
-    }
-
-
-def rppd_resistance(width_um, length_um, corner, model=None):
-    """rppd resistance (ohm) at the corner's res section and temperature, both end contacts included."""
-    width = real("rppd width", width_um, above=0.0) * 1e-6
-    length = real("rppd length", length_um, above=0.0) * 1e-6
-    model = model or rppd_model(corner.res)
-    rise = corner.temperature - 27.0
-    body = model["sheet"] * length / (width + model["delta_w"]) * (1 + model["tc1"] * rise + model["tc2"] * rise ** 2)
-    contacts = 2 * model["contact"] / width * (1 + model["tc1rc"] * rise)
-    return body + contacts
-
-
-def rppd_size(resistance, width_um, model=None):
-    """rppd length (um, on the drawing grid) that gives the resistance at res_typ and 27 C."""
-    resistance = real("rppd resistance", resistance, above=0.0)
-    width = real("rppd width", width_um, above=0.0) * 1e-6
-    model = model or rppd_model("res_typ")
-    body = resistance - 2 * model["contact"] / width
-    if body <= 0:
-        raise AnalysisError(f"rppd of {resistance:g} ohm is below its contact resistance at w = {width_um:g} um")
-    length = body * (width + model["delta_w"]) / model["sheet"] * 1e6
-    return round(round(length / RPPD_GRID) * RPPD_GRID, 6)
-
-
-def cap_factor(cap):
-    """MIM capacitance per area of the cap corner relative to cap_typ."""
-    text = _kit_text("cornerCAP.lib")
-    typical = _parameter(_section(text, "cap_typ", "cornerCAP.lib"), "cap_carea", "cornerCAP.lib cap_typ")
-    return _parameter(_section(text, cap, "cornerCAP.lib"), "cap_carea", f"cornerCAP.lib {cap}") / typical
-
 
 def resistor_sizes(design):
     model = rppd_model("res_typ")
@@ -556,7 +458,8 @@ def hand_corner(fixture, name, limits=LIMITS_FILE):
 
 
 def hand_model(fixture, limits=LIMITS_FILE):
-    return {name: hand_corner(fixture, name, limits) for name in fixture["values"]}
+    """Hand figures at every locked corner; a corner missing from the fixture fails."""
+    return {name: hand_corner(fixture, name, limits) for name in corners(limits)}
 
 
 def worst_corner(values, highest=True):
@@ -701,7 +604,7 @@ def main(argv=None):
             return 0
         print(report(load_fixture(arguments.report), arguments.limits))
         return 0
-    except AnalysisError as error:
+    except (AnalysisError, KitError) as error:
         print(f"devices: {error}", file=sys.stderr)
         return 1
 

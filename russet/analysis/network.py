@@ -8,6 +8,7 @@ from dataclasses import dataclass
 
 import numpy
 
+from russet import values
 from russet.analysis import AnalysisError
 
 GROUND = ("0", "vss", "gnd")
@@ -18,20 +19,7 @@ GROUND = ("0", "vss", "gnd")
 # ----------------------------------------------------------------------
 
 def real(name, value, above=None, at_least=None, below=None, infinite=False):
-    if value is None:
-        raise AnalysisError(f"{name} is missing")
-    if isinstance(value, (bool, numpy.bool_)) or not isinstance(value, numbers.Real):
-        raise AnalysisError(f"{name}={value!r} is not a number")
-    value = float(value)
-    if math.isnan(value) or (math.isinf(value) and not infinite):
-        raise AnalysisError(f"{name}={value!r} is not a finite number")
-    if above is not None and not value > above:
-        raise AnalysisError(f"{name}={value:g} must be above {above:g}")
-    if at_least is not None and not value >= at_least:
-        raise AnalysisError(f"{name}={value:g} must be at least {at_least:g}")
-    if below is not None and not value < below:
-        raise AnalysisError(f"{name}={value:g} must be below {below:g}")
-    return value
+    return values.real(name, value, above, at_least, below, infinite, error=AnalysisError)
 
 
 def frequencies(value):

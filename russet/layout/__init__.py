@@ -1,3 +1,259 @@
 # ======================================================================
-# __init__.py  klayout.db generators of the primitives
+# __init__.py  Layout primitives of russet, one function each
 # ======================================================================
+
+from russet import tech as techmodule
+from russet.layout import cells, inductor, mim, mirror, rppd
+from russet.layout.canvas import LayoutError, new_layout
+from russet.layout.primitive import Device, Primitive, check_name
+
+MOS = "sg13_lv_nmos"
+
+
+def _um(value):
+    return round(float(value), 6)
+
+
+def _draw(generator, name, tech, **parameters):
+    layout = new_layout()
+    cell, record = generator(layout, name=check_name(name), tech=tech, **parameters)
+    return layout, cell, record
+
+
+def _mos(name, drain, gate, source, fingers, finger_width, length):
+    return Device(name, MOS, (drain, gate, source, "VSS"),
+                  {"w": _um(fingers * finger_width), "l": _um(length), "ng": fingers, "m": 1})
+
+
+# ----------------------------------------------------------------------
+# Transistors
+# ----------------------------------------------------------------------
+
+def cascode_pair(m1_fingers=50, m1_finger_width=4.0, m2_fingers=40, m2_finger_width=4.0, length=0.13,
+                 clearance=1.0, ring_width=0.5, name="cascode_pair", tech=None):
+    """Common-source M1 below cascode M2, two sg13_lv_nmos inside a ptap ring.
+
+    m1_fingers, m2_fingers            gate fingers of each device
+    m1_finger_width, m2_finger_width  width of one finger, um, on the 5 nm grid
+    length                            gate length, um, at least Gat.a1 (0.13)
+    clearance, ring_width             row to the ring's inner edge and ring width, um
+
+    Ports D (M2 drain), VC (M2 gate), G1 (M1 gate), S1 (M1 source), VSS (ring and body);
+    the node X between the devices is strapped on Metal2.
+    """
+    layout, cell, record = _draw(cells.cascode_pair, name, tech, m1_fingers=m1_fingers,
+                                 m1_finger_width=m1_finger_width, m2_fingers=m2_fingers,
+                                 m2_finger_width=m2_finger_width, length=length, clearance=clearance,
+                                 ring_width=ring_width)
+    lower, upper = record["rows"]
+    parameters = {"m1_fingers": lower.fingers, "m1_finger_width": lower.finger_width,
+                  "m2_fingers": upper.fingers, "m2_finger_width": upper.finger_width, "length": lower.length,
+                  "clearance": _um(clearance), "ring_width": _um(ring_width)}
+    devices = [_mos("M1", "X", "G1", "S1", lower.fingers, lower.finger_width, lower.length),
+               _mos("M2", "D", "VC", "X", upper.fingers, upper.finger_width, upper.length)]
+    return Primitive("cascode_pair", layout, cell, ("D", "VC", "G1", "S1", "VSS"), parameters, devices, record)
+
+
+def guard_ring(fingers=1, finger_width=1.0, length=0.13, clearance=1.0, ring_width=0.5, strip=True,
+               name="guard_ring", tech=None):
+    """One sg13_lv_nmos inside a closed ptap ring, with a substrate tie strip above it when strip is true.
+
+    fingers, finger_width (um) and length (um) size the device; clearance and ring_width (um)
+    size the ring. Ports D, G, S and VSS.
+    """
+    layout, cell, record = _draw(cells.guard_ring, name, tech, fingers=fingers, finger_width=finger_width,
+                                 length=length, clearance=clearance, ring_width=ring_width, strip=strip)
+    (row,) = record["rows"]
+    parameters = {"fingers": row.fingers, "finger_width": row.finger_width, "length": row.length,
+                  "clearance": _um(clearance), "ring_width": _um(ring_width), "strip": bool(strip)}
+    devices = [_mos("M1", "D", "G", "S", row.fingers, row.finger_width, row.length)]
+    return Primitive("guard_ring", layout, cell, ("D", "G", "S", "VSS"), parameters, devices, record)
+
+
+def bias_mirror(reference_fingers, output_fingers, finger_width, length=0.13, dummies=2, clearance=1.0,
+                ring_width=0.5, name="bias_mirror", tech=None):
+    """1:N sg13_lv_nmos current mirror on one row, reference at the centre, inside a ptap ring.
+
+    reference_fingers  fingers of the diode-connected reference (REF)
+    output_fingers     fingers of the output device (OUT), a whole even multiple N of the reference
+    finger_width       width of every finger, um
+    length             gate length, um
+    dummies            shorted dummy fingers at each end
+    clearance, ring_width  row to the ring and ring width, um
+
+    Ports REF, OUT and VSS. The dummies have gate, source and drain at VSS, and the netlist
+    leaves them out, as LVS drops shorted devices.
+    """
+    layout, cell, record = _draw(mirror.bias_mirror, name, tech, reference_fingers=reference_fingers,
+                                 output_fingers=output_fingers, finger_width=finger_width, length=length,
+                                 dummies=dummies, clearance=clearance, ring_width=ring_width)
+    parameters = {"reference_fingers": len(record.fingers_of(mirror.REFERENCE)),
+                  "output_fingers": len(record.fingers_of(mirror.OUTPUT)),
+                  "finger_width": _um(finger_width), "length": _um(length),
+                  "dummies": len(record.fingers_of(mirror.DUMMY)) // 2,
+                  "clearance": _um(clearance), "ring_width": _um(ring_width)}
+    devices = [_mos("MREF", "REF", "REF", "VSS", parameters["reference_fingers"], finger_width, length),
+               _mos("MOUT", "OUT", "REF", "VSS", parameters["output_fingers"], finger_width, length)]
+    return Primitive("bias_mirror", layout, cell, ("REF", "OUT", "VSS"), parameters, devices, record)
+
+
+# ----------------------------------------------------------------------
+# Passives
+# ----------------------------------------------------------------------
+
+def mim_array(rows=4, columns=4, unit_width=None, unit_length=None, capacitance=None,
+              terminal_width=mim.TERMINAL_WIDTH_UM, name="mim_array", tech=None):
+    """cap_cmim units in rows and columns with shared top and bottom plates.
+
+    rows, columns   units up and across, 1 to 16 each
+    unit_width      MIM width of one unit, um, on the 5 nm grid
+    unit_length     MIM length of one unit, um; the width when left out
+    capacitance     target of the whole array, F, instead of the unit sizes: square units whose
+                    count comes closest by the kit model at cap_typ
+    terminal_width  width of the PLUS and MINUS strips, um
+
+    Ports PLUS (top plate, TopMetal1) and MINUS (bottom plate, Metal5). parameters gives the
+    capacitance of the drawn units by the kit model at cap_typ, in F.
+    """
+    layout, cell, record = _draw(mim.mim_array, name, tech, rows=rows, columns=columns, unit_width=unit_width,
+                                 unit_length=unit_length, capacitance=capacitance, terminal_width=terminal_width)
+    parameters = {"rows": record.rows, "columns": record.columns, "unit_width": record.unit_width,
+                  "unit_length": record.unit_length, "terminal_width": _um(terminal_width),
+                  "capacitance": record.capacitance}
+    devices = [Device("C1", mim.MODEL, ("PLUS", "MINUS"),
+                      {"w": record.unit_width, "l": record.unit_length, "m": record.count})]
+    return Primitive("mim_array", layout, cell, ("PLUS", "MINUS"), parameters, devices, record)
+
+
+def rppd_resistor(width=None, length=None, resistance=None, segments=1, spacing=None, resistors=None,
+                  clearance=1.0, ring_width=0.5, name="rppd_resistor", tech=None):
+    """rppd resistors side by side inside a ptap ring, straight or folded on Metal1.
+
+    One resistor takes width (um) and either length (um, of each segment) or resistance
+    (ohm at res_typ and 27 C, end contacts included), with segments for a folded one, and
+    has ports A, B and VSS. Several take resistors, a list of tables with those keys and a
+    name each, and have ports NAME_A, NAME_B and VSS. spacing is the poly space between
+    segments, um (the least by default).
+
+    parameters gives each resistor's drawn segment length and total length (um) and its
+    resistance by the kit model (ohm). The netlist gives each resistor as one rppd of the
+    total length, which LVS compares with the segments merged in series.
+    """
+    layout, cell, record = _draw(rppd.rppd_resistor, name, tech, width=width, length=length,
+                                 resistance=resistance, segments=segments, spacing=spacing, resistors=resistors,
+                                 clearance=clearance, ring_width=ring_width)
+    found, devices, ports = [], [], []
+    for item in record["resistors"]:
+        ends = sorted(item.terminals)
+        found.append({"name": item.name, "width": item.width, "segment_length": item.segment_length,
+                      "segments": item.segments, "spacing": item.spacing, "length": item.length,
+                      "resistance": item.resistance})
+        devices.append(Device(item.name or "R1", rppd.MODEL, (*ends, "VSS"),
+                              {"w": item.width, "l": item.length, "m": 1, "b": 0}))
+        ports += ends
+    parameters = {"resistors": found, "clearance": _um(clearance), "ring_width": _um(ring_width)}
+    return Primitive("rppd_resistor", layout, cell, (*ports, "VSS"), parameters, devices, record)
+
+
+# ----------------------------------------------------------------------
+# Spiral and transformer
+# ----------------------------------------------------------------------
+
+def _inner(kind, inner_diameter, inductance, width, spacing, turns, technology, design=None):
+    if design is not None:
+        if inductance is not None:
+            raise LayoutError(f"{design!r} and inductance can't be given together")
+        return inner_diameter
+    if inner_diameter is not None and inductance is not None:
+        raise LayoutError("give one of inner_diameter and inductance, not both")
+    if inductance is None:
+        return inner_diameter
+    # the model package reads the generator, so it is imported only here
+    from russet.models import ModelError
+    from russet.models import spiral as library
+    try:
+        return library.solve_inner_diameter(kind, inductance, width, spacing, turns, technology)
+    except ModelError as error:
+        raise LayoutError(f"{kind} of inductance {inductance!r} H: {error}") from None
+
+
+def _figures(kind, record, technology):
+    from russet.models import ModelError
+    from russet.models import spiral as library
+    drawn = record.measured
+    try:
+        return library.figures(kind, drawn["w"], drawn["s"], drawn["d"], drawn["nr_r"], technology)
+    except ModelError as error:
+        return {"model": f"outside the model's fitted range: {error}"}
+
+
+def _winding(kind, generator, device, model, ports, name, tech, sizes, inner_diameter, inductance, design):
+    technology = tech or techmodule.load()
+    inner = _inner(kind, inner_diameter, inductance, sizes["width"], sizes["spacing"], sizes["turns"], technology,
+                   design)
+    layout, cell, record = _draw(generator, name, technology, inner_diameter=inner, **sizes)
+    drawn = record.measured
+    parameters = {"width": drawn["w"], "spacing": drawn["s"], "inner_diameter": drawn["d"], "turns": drawn["nr_r"]}
+    if kind == "transformer":
+        parameters.update(secondary_width=record.secondary.width_um, secondary_turns=record.secondary.turns)
+    parameters.update(_figures(kind, record, technology))
+    devices = [Device(device, model, ports, dict(drawn))]
+    return Primitive(kind, layout, cell, ports, parameters, devices, record)
+
+
+def spiral(width=None, spacing=None, turns=None, inner_diameter=None, inductance=None, winding=None, name="spiral",
+           tech=None):
+    """Symmetric octagonal spiral on TopMetal2 with TopMetal1 crossings, in the kit's inductor2 marker.
+
+    width, spacing   turn width and spacing, um, on the 5 nm grid (TM2.a, TM2.b, Slt.c.TM2)
+    turns            whole turns
+    inner_diameter   across the flats, um, on the 10 nm grid
+    inductance       target, H, instead of inner_diameter: the inner diameter is solved in the
+                     project's model library (the fitted summation over the drawn path)
+    winding          a winding of the LNA's design point by name (ls, la, ln), instead of the sizes
+
+    Ports LA, LB and VSS (substrate tie). parameters gives the drawn sizes, and the model
+    library's series inductance (H) and DC resistance (ohm) at 27 C.
+    """
+    return _winding("spiral", inductor.spiral, "L1", "inductor2", ("LA", "LB", "VSS"), name, tech,
+                    dict(width=width, spacing=spacing, turns=turns, winding=winding), inner_diameter, inductance,
+                    winding)
+
+
+def transformer(width=None, spacing=None, turns=None, inner_diameter=None, inductance=None, primary=None,
+                name="transformer", tech=None):
+    """Primary on TopMetal2 over a secondary on TopMetal1 with twice its turns, cold ends joined,
+    in the kit's inductor3 marker.
+
+    width, spacing, turns and inner_diameter (um) are the primary's; inductance (H) is the
+    primary's target instead of inner_diameter, and primary names a primary of the LNA's
+    design point (lp) instead of the sizes. The secondary fills the same annulus.
+
+    Ports from left to right LA (secondary's hot end), LC (primary's hot end), LB (joined
+    cold ends) and VSS. parameters gives the secondary's width and turns, and the model
+    library's inductance and DC resistance of each winding and their coupling k.
+    """
+    return _winding("transformer", inductor.transformer, "T1", "inductor3", ("LA", "LC", "LB", "VSS"), name, tech,
+                    dict(width=width, spacing=spacing, turns=turns, primary=primary), inner_diameter, inductance,
+                    primary)
+
+
+PRIMITIVES = {
+    "cascode_pair":  cascode_pair,
+    "guard_ring":    guard_ring,
+    "bias_mirror":   bias_mirror,
+    "mim_array":     mim_array,
+    "rppd_resistor": rppd_resistor,
+    "spiral":        spiral,
+    "transformer":   transformer,
+}
+
+
+def draw(primitive, name=None, tech=None, **parameters):
+    """Any primitive by its name in PRIMITIVES, drawn under the top-cell name given."""
+    if primitive not in PRIMITIVES:
+        raise LayoutError(f"no primitive {primitive!r}; the primitives are {', '.join(PRIMITIVES)}")
+    try:
+        return PRIMITIVES[primitive](name=name or primitive, tech=tech, **parameters)
+    except TypeError as error:
+        raise LayoutError(f"{primitive}: {error}") from None

@@ -24,6 +24,14 @@ def snap_down(value):
     return round(math.floor(value / GRID_UM + 1e-9) * GRID_UM, 6)
 
 
+def layout_for(layout, generator):
+    """The layout to draw in. A layout made here would be freed on return, and with it the cell."""
+    if layout is None:
+        raise LayoutError(f"{generator}: pass the layout to draw in, or call russet.layout.{generator}, "
+                          "which keeps its own")
+    return layout
+
+
 def new_layout():
     layout = db.Layout()
     layout.dbu = DBU_UM

@@ -1,14 +1,10 @@
 # ======================================================================
-# cells.py  Cascode pair and guard ring test cells
+# cells.py  Cascode pair and guard ring generators
 # ======================================================================
 
 from russet.layout import mos
-from russet.layout.canvas import Canvas, LayoutError, new_layout, snap
-from russet.layout.guard_ring import draw_guard_ring
-from russet.layout.mim import mim_array
-from russet.layout.mirror import bias_mirror
-from russet.layout.rppd import rppd_resistor
-from russet.layout.spiral import spiral, transformer
+from russet.layout.canvas import Canvas, layout_for, snap
+from russet.layout.ring import draw_guard_ring
 
 BAR_GAP = 0.4
 
@@ -33,7 +29,7 @@ def cascode_pair(layout=None, name="cascode_pair", m1_fingers=50, m1_finger_widt
 
     Ports: D (M2 drain), VC (M2 gate), G1 (M1 gate), S1 (M1 source), VSS (ring and body).
     """
-    layout = layout or new_layout()
+    layout = layout_for(layout, "cascode_pair")
     cell = layout.create_cell(name)
     canvas = Canvas(cell, tech)
     for fingers, width in ((m1_fingers, m1_finger_width), (m2_fingers, m2_finger_width)):
@@ -72,7 +68,7 @@ def guard_ring(layout=None, name="guard_ring", fingers=1, finger_width=1.0, leng
 
     Ports: D, G, S, VSS.
     """
-    layout = layout or new_layout()
+    layout = layout_for(layout, "guard_ring")
     cell = layout.create_cell(name)
     canvas = Canvas(cell, tech)
     device = mos.draw_row(canvas, fingers, finger_width, length)
@@ -91,24 +87,3 @@ def guard_ring(layout=None, name="guard_ring", fingers=1, finger_width=1.0, leng
     _port(canvas, "Metal1", "G", device.lower_gate_bar)
     _port(canvas, "Metal1", "VSS", (ring.outer[0], ring.outer[1], ring.outer[2], ring.outer[1] + ring_width))
     return cell, {"rows": (device,), "ring": ring}
-
-
-GENERATORS = {
-    "cascode_pair":   cascode_pair,
-    "guard_ring":     guard_ring,
-    "bias_mirror":    bias_mirror,
-    "mim_array":      mim_array,
-    "rppd_resistor":  rppd_resistor,
-    "spiral_ls":      spiral,
-    "spiral_la":      spiral,
-    "spiral_ln":      spiral,
-    "transformer_t1": transformer,
-}
-
-
-def build(name, parameters, tech=None):
-    if name not in GENERATORS:
-        raise LayoutError(f"no generator for cell {name!r}")
-    layout = new_layout()
-    cell, _ = GENERATORS[name](layout, name=name, tech=tech, **parameters)
-    return layout, cell

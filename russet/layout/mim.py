@@ -11,7 +11,7 @@ from numbers import Integral, Real
 import klayout.db as db
 
 from russet import tech as techmodule
-from russet.layout.canvas import DBU_UM, GRID_UM, Canvas, LayoutError, new_layout, snap
+from russet.layout.canvas import DBU_UM, GRID_UM, Canvas, LayoutError, layout_for, snap
 from russet.tech import KitError
 
 MODEL = "cap_cmim"
@@ -271,7 +271,7 @@ def mim_array(layout=None, name="mim_array", rows=4, columns=4, unit_width=None,
     if terminal + enclose >= min(rule("Slt.c.M5"), rule("Slt.c.TM1")):
         raise LayoutError(f"terminal width {terminal} um would need metal slits (Slt.c)")
 
-    layout = layout or new_layout()
+    layout = layout_for(layout, "mim_array")
     cell = layout.create_cell(name)
     canvas = Canvas(cell, tech)
     unit = layout.create_cell(f"{name}_unit")

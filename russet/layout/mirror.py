@@ -5,8 +5,8 @@
 from dataclasses import dataclass
 
 from russet.layout import mos
-from russet.layout.canvas import Canvas, LayoutError, new_layout, snap
-from russet.layout.guard_ring import GuardRing, draw_guard_ring
+from russet.layout.canvas import Canvas, LayoutError, layout_for, snap
+from russet.layout.ring import GuardRing, draw_guard_ring
 
 DUMMY     = "dummy"
 REFERENCE = "reference"
@@ -165,7 +165,7 @@ def bias_mirror(layout=None, name="bias_mirror", reference_fingers=None, output_
     clearance = _size("clearance", clearance)
     ring_width = _size("ring_width", ring_width)
 
-    layout = layout or new_layout()
+    layout = layout_for(layout, "bias_mirror")
     cell = layout.create_cell(name)
     canvas = Canvas(cell, tech)
     mos.check_size(canvas, reference_fingers, finger_width, length)

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from russet.layout import spiral as generator
+from russet import tech as techmodule
+from russet.layout import inductor as generator
 from russet.layout.canvas import LayoutError, new_layout
 
 NM = 1000
@@ -365,14 +366,10 @@ def paths(kind, width, spacing, inner_diameter, turns, tech=None):
     if kind == "spiral":
         cell, record = generator.spiral(layout, tech=tech, width=width, spacing=spacing,
                                         inner_diameter=inner_diameter, turns=turns)
-        return {"winding": spiral_path(cell, record, tech or _technology())}, record
+        return {"winding": spiral_path(cell, record, tech or techmodule.load())}, record
     if kind == "transformer":
         cell, record = generator.transformer(layout, tech=tech, width=width, spacing=spacing,
                                              inner_diameter=inner_diameter, turns=turns)
-        return transformer_paths(cell, record, tech or _technology()), record
+        return transformer_paths(cell, record, tech or techmodule.load()), record
     raise LayoutError(f"kind {kind!r} is not known; known: spiral, transformer")
 
-
-def _technology():
-    from russet import tech
-    return tech.load()

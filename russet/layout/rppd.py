@@ -8,9 +8,9 @@ import numbers
 import re
 from dataclasses import dataclass, field
 
-from russet.analysis import AnalysisError, devices
-from russet.layout.canvas import GRID_UM, Canvas, LayoutError, new_layout, snap
-from russet.layout.guard_ring import draw_guard_ring, least_clearance
+from russet import kit
+from russet.layout.canvas import GRID_UM, Canvas, LayoutError, layout_for, snap
+from russet.layout.ring import draw_guard_ring, least_clearance
 
 MODEL = "rppd"
 
@@ -25,7 +25,7 @@ SEGMENTS_MAX   = 16
 DRC_DECK = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
 
 # the rppd functions read only the res section and the temperature
-TYPICAL = devices.Corner("typical", "mos_tt", "res_typ", "cap_typ", 27.0, 1.2)
+TYPICAL = kit.TYPICAL
 
 RESISTOR_KEYS = ("name", "width", "length", "resistance", "segments", "spacing")
 
@@ -114,8 +114,8 @@ def _whole(what, value):
 @functools.lru_cache(maxsize=None)
 def _model():
     try:
-        return devices.rppd_model(TYPICAL.res)
-    except AnalysisError as error:
+        return kit.rppd_model(TYPICAL.res)
+    except kit.KitError as error:
         raise LayoutError(f"kit rppd model: {error}") from None
 
 
@@ -144,8 +144,8 @@ def size_resistor(canvas, width, length=None, resistance=None, segments=1, spaci
                               f"{RESISTANCE_MIN:g} to {RESISTANCE_MAX:g} ohm")
         # each segment carries its own two end contacts
         try:
-            length = devices.rppd_size(resistance / segments, width, model)
-        except AnalysisError as error:
+            length = kit.rppd_size(resistance / segments, width, model)
+        except kit.KitError as error:
             raise LayoutError(f"{error} (segments={segments})") from None
     else:
         length = _on_grid("length", _real("length", length))
@@ -154,7 +154,7 @@ def size_resistor(canvas, width, length=None, resistance=None, segments=1, spaci
     if length > LENGTH_MAX + 1e-9:
         raise LayoutError(f"segment length {length:g} um is above the generator's {LENGTH_MAX:g} um")
 
-    drawn = segments * devices.rppd_resistance(width, length, TYPICAL, model)
+    drawn = segments * kit.rppd_resistance(width, length, TYPICAL, model)
     if resistance is None and not RESISTANCE_MIN <= drawn <= RESISTANCE_MAX:
         raise LayoutError(f"resistance {drawn:.1f} ohm of the drawn length lies outside the generator's "
                           f"{RESISTANCE_MIN:g} to {RESISTANCE_MAX:g} ohm")
@@ -257,7 +257,7 @@ def rppd_resistor(layout=None, name="rppd_resistor", width=None, length=None, re
     LVS compares with the segments merged in series. Note that this one rppd simulates
     2 (segments - 1) rzspec / w below the drawn resistance, because it has only two end contacts.
     """
-    layout = layout or new_layout()
+    layout = layout_for(layout, "rppd_resistor")
     cell = layout.create_cell(name)
     canvas = Canvas(cell, tech)
     size = dimensions(canvas)

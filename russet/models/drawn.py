@@ -8,10 +8,9 @@ from dataclasses import dataclass, field
 import numpy
 
 from russet import tech
-from russet.analysis import winding
 from russet.layout import paths as pathmodule
 from russet.layout.canvas import LayoutError
-from russet.models import ModelError, partial
+from russet.models import ModelError, partial, winding
 
 EPSILON0 = 8.8541878128e-12
 

@@ -15,9 +15,10 @@ from pathlib import Path
 import numpy
 
 from russet import tech
-from russet.analysis import AnalysisError, winding
-from russet.analysis.network import Network
-from russet.models import ModelError
+from russet.layout import winding as geometry
+from russet import design as designs
+from russet.layout import inductor as layout
+from russet.models import ModelError, fitted, winding
 
 COMMAND    = "python3 -m russet.models.spiral"
 LIBRARY    = "build/models/inductors.lib"
@@ -47,7 +48,8 @@ LEAST_OHM = 1e-6
 MU0                  = winding.MU0
 EPSILON0             = 8.8541878128e-12
 SILICON_PERMITTIVITY = 11.9
-COEFFICIENTS, PERIMETER = winding.SHAPES["octagon"]
+COEFFICIENTS         = winding.COEFFICIENTS["octagon"]
+PERIMETER            = geometry.PERIMETER["octagon"]
 
 # skin-effect ladder
 FIT_BAND_HZ = (0.1e9, 10e9)
@@ -65,11 +67,6 @@ WHOLE    = 1e-6
 # substrate resistivity of the process specification, section 2.13
 SUBSTRATE_NAME = "RSBLK"
 
-STUDY_HZ      = (0.5e9, 1e9, 2.4e9, 5.2e9, 10e9)
-RESONANCE_SPAN_HZ = (0.5e9, 10e9)
-RESONANCE_STEP_HZ = 10e6
-STUDY_TEMPS_C = (27.0, 125.0)
-KIT_MISS      = 0.15
 
 
 # ----------------------------------------------------------------------
@@ -234,7 +231,7 @@ class Metal:
 def _metal(name, technology):
     stack = technology.stack
     conductor = technology.conductor(name)
-    prefix = winding.RULE_PREFIX[name]
+    prefix = geometry.RULE_PREFIX[name]
     height, below = stack.below(name)
 
     # the kit's stack file embeds each conductor in the dielectric listed above it
@@ -360,7 +357,7 @@ def _micrometres(value):
 def _drawn(sheet):
     """Drawn width, spacing, inner diameter and turns (um) from the deck's w, s, d and nr_r.
 
-    This is the rule of russet.layout.spiral.drawn(), written as expressions;
+    This is the rule of russet.layout.inductor.drawn(), written as expressions;
     tests/test_models.py compares the two for one to five turns.
     """
     names = {key: Term(key, lambda env, key=key: env[key]) for key in PARAMETERS}
@@ -372,11 +369,11 @@ def _drawn(sheet):
 
 
 def _grid_fix(value):
-    return floor(value / winding.KIT_GRID_UM + 0.001) * winding.KIT_GRID_UM
+    return floor(value / geometry.KIT_GRID_UM + 0.001) * geometry.KIT_GRID_UM
 
 
 def _least_inner(width, spacing, turns):
-    """winding.minimum_inner_diameter as an expression."""
+    """geometry.minimum_inner_diameter as an expression."""
     root = 1 + math.sqrt(2)
     grid = 0.01
     cross = _grid_fix(width / math.sqrt(2) + spacing / 2) + _grid_fix(spacing * 0.4143)
@@ -387,7 +384,7 @@ def _least_inner(width, spacing, turns):
 
 
 def _check_winding(sheet, tag, label, metal, width, spacing, inner, turns):
-    rule = winding.RULE_PREFIX[metal.name]
+    rule = geometry.RULE_PREFIX[metal.name]
     least = sheet.define(f"dleast{tag}", _least_inner(width, spacing, turns))
     sheet.check(f"okwlow{tag}", f"{label} w below {rule}.a ({metal.width_min_um:g} um)",
                 width - metal.width_min_um + SLACK_UM)
@@ -396,8 +393,8 @@ def _check_winding(sheet, tag, label, metal, width, spacing, inner, turns):
     sheet.check(f"okslow{tag}", f"{label} s below {rule}.b ({metal.space_min_um:g} um)",
                 spacing - metal.space_min_um + SLACK_UM)
     sheet.check(f"okdlow{tag}", f"{label} d below the kit's least inner diameter", inner - least + SLACK_UM)
-    sheet.check(f"okdhigh{tag}", f"{label} d above {winding.INNER_MAX_UM:g} um",
-                winding.INNER_MAX_UM - inner + SLACK_UM)
+    sheet.check(f"okdhigh{tag}", f"{label} d above {geometry.INNER_MAX_UM:g} um",
+                geometry.INNER_MAX_UM - inner + SLACK_UM)
 
 
 def _check_turns(sheet):
@@ -478,11 +475,10 @@ ROLES = {
 
 def _fitted(sheet, name, cell, quantity, turns, width, spacing, inner):
     """One quantity of the fit, its polynomial chosen by the turns."""
-    from russet.models import fit as fitmodule
 
-    entry = fitmodule.load()["cells"][cell]["turns"]
+    entry = fitted.load()["cells"][cell]["turns"]
     counts = sorted(int(key) for key in entry)
-    basis = fitmodule.features(cell, width, spacing, inner, log=ln)
+    basis = fitted.features(cell, width, spacing, inner, log=ln)
 
     def polynomial(count):
         total = None
@@ -499,9 +495,8 @@ def _fitted(sheet, name, cell, quantity, turns, width, spacing, inner):
 
 def check_fit_range(sheet, cell, tag, label, width, spacing, outer, turns):
     """Refuse a geometry outside the grid that the fit was made on."""
-    from russet.models import fit as fitmodule
 
-    entry = fitmodule.load()["cells"][cell]["range"]
+    entry = fitted.load()["cells"][cell]["range"]
     counts = sorted(int(key) for key in entry)
     most = counts[-1]
     sheet.check(f"oknfit{tag}", f"{label} nr_r above the fitted {most} turns", most + WHOLE - turns)
@@ -511,15 +506,15 @@ def check_fit_range(sheet, cell, tag, label, width, spacing, outer, turns):
         high = select(turns < count + 0.5, entry[str(count)][1], high)
     sheet.check(f"okwfitlow{tag}", f"{label} w below the fitted range for its turns", width - low + SLACK_UM)
     sheet.check(f"okwfithigh{tag}", f"{label} w above the fitted range for its turns", high - width + SLACK_UM)
-    sheet.check(f"oksfit{tag}", f"{label} s above the fitted {max(fitmodule.SPACINGS):g} um",
-                max(fitmodule.SPACINGS) - spacing + SLACK_UM)
-    sheet.check(f"okofit{tag}", f"{label} outer diameter above the fitted {fitmodule.OUTER_HIGH:g} um",
-                fitmodule.OUTER_HIGH - outer + SLACK_UM)
+    sheet.check(f"oksfit{tag}", f"{label} s above the fitted {max(fitted.SPACINGS):g} um",
+                max(fitted.SPACINGS) - spacing + SLACK_UM)
+    sheet.check(f"okofit{tag}", f"{label} outer diameter above the fitted {fitted.OUTER_HIGH:g} um",
+                fitted.OUTER_HIGH - outer + SLACK_UM)
 
 
 def _ceil_grid(value):
     # up onto the generator's 5 nm grid
-    step = winding.KIT_GRID_UM
+    step = geometry.KIT_GRID_UM
     return 0 - floor(0 - value / step + 1e-9) * step
 
 
@@ -543,7 +538,6 @@ def _path(sheet, item, role, spacing, technology, primary=None):
 
     The fit of an inductor3 is made in the primary's geometry, which the secondary follows.
     """
-    from russet.layout import spiral as layout
 
     cell, inductance, main, lower = ROLES[role]
     prefix, metal = item.prefix, item.metal
@@ -581,8 +575,7 @@ def _least_resistance(value):
 
 
 def fit_source():
-    from russet.models import fit as fitmodule
-    return f"{fitmodule.COMMAND} --fit"
+    return f"{fitted.COMMAND} --fit"
 
 
 def _between_turns(sheet, item, spacing):
@@ -696,12 +689,12 @@ def _primary(sheet, technology):
 
 
 def _secondary_geometry(sheet, metal, width, spacing, inner, turns):
-    # winding.stacked_secondary: ratio times the turns in the primary's annulus, width on the grid
-    ratio = winding.SECONDARY_RATIO
+    # geometry.stacked_secondary: ratio times the turns in the primary's annulus, width on the grid
+    ratio = geometry.SECONDARY_RATIO
     outer = inner + 2 * turns * width + 2 * (turns - 1) * spacing
     band = (outer - inner) / 2 - (ratio * turns - 1) * spacing
     sheet.comment(f"secondary: {ratio} times the turns in the primary's annulus")
-    swidth = sheet.define("wsecond", floor(band / (ratio * turns) / winding.KIT_GRID_UM + 1e-9) * winding.KIT_GRID_UM)
+    swidth = sheet.define("wsecond", floor(band / (ratio * turns) / geometry.KIT_GRID_UM + 1e-9) * geometry.KIT_GRID_UM)
     sturns = sheet.define("nsecond", ratio * turns)
     _check_winding(sheet, "sec", "secondary", metal, swidth, spacing, inner, sturns)
     return swidth, sturns
@@ -913,98 +906,6 @@ def values(cell, technology=None, **parameters):
     return sheet(cell, technology).evaluate(_parameters(parameters))
 
 
-@dataclass(frozen=True)
-class Reading:
-    """Inductance, resistance and Q of one port at one frequency and temperature."""
-    inductance: float
-    resistance: float
-    quality:    float
-
-
-def _reading(impedance, frequency):
-    omega = 2 * math.pi * frequency
-    return Reading(impedance.imag / omega, impedance.real, impedance.imag / impedance.real)
-
-
-@dataclass(frozen=True)
-class Model:
-    cell:       str
-    parameters: dict
-    values:     dict
-    spirals:    dict
-    source:     Sheet
-
-    @property
-    def ports(self):
-        return ("LA",) if self.cell == "inductor2" else ("LC", "LA")
-
-    def network(self, temp_c=27.0, capacitors=True):
-        """The subcircuit as a Network at temp_c, LB as ground; tc1 as ngspice applies it (TNOM 27 C)."""
-        network = Network()
-        change = float(temp_c) - tech.TC_REFERENCE_C
-
-        def node(name):
-            return "0" if name == "LB" else name
-
-        for element in self.source.elements:
-            value = element.value.evaluate(self.values)
-            scale = 1.0 if element.tc1 is None else 1 + _term(element.tc1).evaluate(self.values) * change
-            kind = element.name[0]
-            first, second = (node(name) for name in element.nodes)
-            if kind == "R":
-                network.resistor(element.name, first, second, value * scale)
-            elif kind == "L":
-                network.inductor(element.name, first, second, value * scale)
-            elif kind == "C" and capacitors:
-                network.capacitor(element.name, first, second, value)
-            elif kind == "K":
-                network.coupling(element.name, *element.nodes, value)
-        return network
-
-    def impedance(self, frequency, temp_c=27.0, capacitors=True):
-        """Open-circuit impedance matrix of the ports (LA, or LC then LA) against LB."""
-        network = self.network(temp_c, capacitors)
-        excitations = numpy.column_stack([network.excitation(currents={port: 1.0}) for port in self.ports])
-        solution = network.solve(frequency, excitations)
-        rows = [network.node_index(port) for port in self.ports]
-        return solution[rows, :]
-
-    def reading(self, frequency, temp_c=27.0, capacitors=True, port=0):
-        return _reading(complex(self.impedance(frequency, temp_c, capacitors)[port, port]), frequency)
-
-    def coupling(self, frequency, temp_c=27.0):
-        """Coupling of the series windings, Im Z12 / sqrt(Im Z11 Im Z22)."""
-        if self.cell != "inductor3":
-            raise ModelError(f"{self.cell} has one winding")
-        matrix = self.impedance(frequency, temp_c, capacitors=False)
-        return float(matrix[0, 1].imag / math.sqrt(matrix[0, 0].imag * matrix[1, 1].imag))
-
-
-def model(cell, technology=None, **parameters):
-    """Model of one instance: w, s, d in metres and nr_r as the netlist gives them.
-
-    The drawn windings come from russet.layout.spiral.drawn() and, for inductor3,
-    winding.stacked_secondary(); either refuses a geometry the generator can't draw.
-    """
-    from russet.layout import spiral as layout
-    from russet.layout.canvas import LayoutError
-
-    technology = technology or tech.load()
-    if cell not in ("inductor2", "inductor3"):
-        raise ModelError(f"cell {cell!r} has no series model; known: inductor2, inductor3")
-    checked = _parameters(parameters)
-    computed = values(cell, technology, **checked)
-    try:
-        primary = layout.drawn(computed["wdrawn"], computed["sdrawn"], computed["ddrawn"], int(computed["ndrawn"]),
-                               PRIMARY)
-        spirals = {"primary": primary}
-        if cell == "inductor3":
-            spirals["secondary"] = winding.stacked_secondary(primary, SECONDARY, technology=technology)
-    except (AnalysisError, LayoutError) as error:
-        raise ModelError(f"{cell}: {error}") from None
-    return Model(cell, checked, computed, spirals, sheet(cell, technology))
-
-
 def shunt(cell, technology=None, **parameters):
     """Element values (F, ohm) of a shunt cell by element name."""
     if cell not in ("inductor2_shunt", "inductor3_shunt"):
@@ -1012,6 +913,67 @@ def shunt(cell, technology=None, **parameters):
     built = sheet(cell, technology)
     env = built.evaluate(_parameters(parameters))
     return {element.name: element.value.evaluate(env) for element in built.elements}
+
+
+# ----------------------------------------------------------------------
+# Windings by inductance
+# ----------------------------------------------------------------------
+
+KINDS = {"spiral": "inductor2", "transformer": "inductor3"}
+
+
+def _kind(kind):
+    if kind not in KINDS:
+        raise ModelError(f"kind {kind!r} is not known; known: {', '.join(KINDS)}")
+    return KINDS[kind]
+
+
+def figures(kind, width, spacing, inner_diameter, turns, technology=None):
+    """Series figures of a drawn spiral or transformer at 27 C and DC, as the model library holds them.
+
+    Sizes in um. A spiral gives inductance (H) and resistance (ohm); a transformer gives the
+    primary and secondary inductance and resistance, and the coupling k.
+    """
+    cell = _kind(kind)
+    found = values(cell, technology, w=width * 1e-6, s=spacing * 1e-6, d=inner_diameter * 1e-6, nr_r=turns)
+    if cell == "inductor2":
+        return {"inductance": found["lsum"], "resistance": found["rdc"]}
+    return {"primary_inductance": found["plsum"], "secondary_inductance": found["slsum"],
+            "primary_resistance": found["prdc"], "secondary_resistance": found["srdc"],
+            "coupling": found["coupling"]}
+
+
+def solve_inner_diameter(kind, inductance, width, spacing, turns, technology=None):
+    """Inner diameter (um, on the generator's 10 nm step) at which a spiral, or a transformer's
+    primary, of the given width, spacing (um) and turns has the inductance (H) of the model library.
+
+    The diameter lies between the least that the generator draws and the largest of the
+    fitted range, and an inductance outside that span is refused.
+    """
+    technology = technology or tech.load()
+    cell = _kind(kind)
+    key = "lsum" if cell == "inductor2" else "plsum"
+    least_of = layout.least_inner_diameter if cell == "inductor2" else layout.transformer_least_inner_diameter
+    try:
+        least, reason = least_of(width, spacing, turns, technology)
+    except layout.LayoutError as error:
+        raise ModelError(str(error)) from None
+    if least is None:
+        raise ModelError(f"no {kind} with w={width:g} um, s={spacing:g} um and {turns} turns can be drawn: {reason}")
+    annulus = 2 * turns * width + 2 * (turns - 1) * spacing
+    most = min(fitted.INNER_HIGH, fitted.OUTER_HIGH - annulus)
+
+    def estimate(item):
+        measured = layout.measured(item)
+        try:
+            return values(cell, technology, w=measured["w"] * 1e-6, s=measured["s"] * 1e-6, d=measured["d"] * 1e-6,
+                          nr_r=measured["nr_r"])[key]
+        except ModelError as error:
+            raise winding.UnreachableError(str(error)) from None
+
+    found = winding.solve(inductance, PRIMARY, width, spacing, turns, technology=technology, estimate=estimate,
+                          most_um=most, least_um=least)
+    return found.spiral.inner_um
 
 
 # ----------------------------------------------------------------------
@@ -1030,20 +992,23 @@ class Instance:
         return f"x{self.name} {' '.join(nodes)} {self.cell} {values} nr_r={self.parameters['nr_r']}"
 
 
-def lna_windings(design=None, technology=None):
+def lna_windings(path=None, technology=None):
     """Cell and measured parameters of every LNA winding; T1 is an inductor3 on its primary."""
-    from russet.analysis import design_point
-    from russet.layout import spiral as layout
 
     technology = technology or tech.load()
-    design = design or design_point.read_design()
-    found = design_point.spirals(design, technology)
-    geometry = design["windings"]
+    try:
+        table = designs.lna(path or designs.DESIGN_FILE)["windings"]
+    except designs.DesignError as error:
+        raise ModelError(str(error)) from None
     instances = {}
-    for name, item in found.items():
-        if "under" in geometry[name]:
+    for name, entry in table.items():
+        if "under" in entry:
             continue
-        under = [other for other, entry in geometry.items() if entry.get("under") == name]
+        if "inner_um" not in entry:
+            raise ModelError(f"winding {name} has no inner_um in the design file")
+        under = [other for other, found in table.items() if found.get("under") == name]
+        item = layout.drawn(entry["width_um"], entry["spacing_um"], entry["inner_um"], entry["turns"],
+                              entry["layer"])
         measured = layout.measured(item)
         parameters = {key: measured[key] * 1e-6 for key in ("w", "s", "d")}
         parameters["nr_r"] = int(measured["nr_r"])
@@ -1053,198 +1018,16 @@ def lna_windings(design=None, technology=None):
 
 
 # ----------------------------------------------------------------------
-# Kit's estimate
-# ----------------------------------------------------------------------
-
-def kit_comparison(technology=None):
-    """The model against the inductance and resistance that the kit's cells carry, at their defaults.
-
-    The kit's cells hold lEstim and rEstim as fixed defaults, so the comparison is made
-    at each cell's default geometry, on the inductor2 model of that winding. The
-    inductance is taken at the band centre and at the lowest study frequency.
-    """
-    technology = technology or tech.load()
-    rows = []
-    for estimate in winding.kit_estimates(technology):
-        parameters = dict(w=estimate["width_um"] * 1e-6, s=estimate["spacing_um"] * 1e-6,
-                          d=estimate["inner_um"] * 1e-6, nr_r=estimate["turns"])
-        item = model("inductor2", technology, **parameters)
-        try:
-            model(estimate["cell"], technology, **parameters)
-            refusal = None
-        except ModelError as error:
-            refusal = str(error)
-        readings = {frequency: item.reading(frequency) for frequency in (STUDY_HZ[0], CENTRE_HZ)}
-        rows.append(dict(estimate, model=item, readings=readings, refusal=refusal,
-                         resistance_dc=item.values["rdc"],
-                         ratios={frequency: reading.inductance / estimate["inductance"]
-                                 for frequency, reading in readings.items()}))
-    return rows
-
-
-# ----------------------------------------------------------------------
-# Study
-# ----------------------------------------------------------------------
-
-def _study_models(technology):
-    instances = lna_windings(technology=technology)
-    return {name: (instance, model(instance.cell, technology, **instance.parameters))
-            for name, instance in instances.items()}
-
-
-def resonance(item, port=0, temp_c=27.0):
-    """Lowest frequency in RESONANCE_SPAN_HZ where a port's reactance falls through zero, or None."""
-    points = numpy.arange(*RESONANCE_SPAN_HZ, RESONANCE_STEP_HZ)
-    reactance = [complex(item.impedance(point, temp_c)[port, port]).imag for point in points]
-    for index in range(1, len(points)):
-        if reactance[index - 1] > 0 >= reactance[index]:
-            low, high = points[index - 1], points[index]
-            return low + (high - low) * reactance[index - 1] / (reactance[index - 1] - reactance[index])
-    return None
-
-
-def study(technology=None):
-    from russet.analysis import design_point
-
-    technology = technology or tech.load()
-    lines = []
-
-    lines.append("Skin-effect ladder, resistance against the single-face skin factor of each layer")
-    lines.append(f"{'layer':<10} {'corners (GHz)':<24} {'weights':<24} {'max':>6} {'2.4G':>7} {'5.2G':>7} "
-                 f"{'L/R at centre':>14}")
-    for layer in (PRIMARY, SECONDARY, LOWER[SECONDARY]):
-        fit = ladder(layer, technology)
-        lines.append(f"{layer:<10} {' '.join(f'{corner / 1e9:.3f}' for corner in fit.corners):<24} "
-                     f"{' '.join(f'{weight:.4f}' for weight in fit.weights):<24} {fit.error:>6.2%} "
-                     f"{fit_error(layer, BANDS_HZ[0], technology):>+7.2%} "
-                     f"{fit_error(layer, BANDS_HZ[1], technology):>+7.2%} "
-                     f"{fit.inductance(CENTRE_HZ) * 1e12:>10.2f}pH/ohm")
-
-    models = _study_models(technology)
-    lines.append("")
-    lines.append("LNA windings, instance parameters and element values at 27 C")
-    lines.append(f"{'name':<5} {'cell':<10} {'w':>6} {'s':>5} {'d':>8} {'n':>2} {'L sheet':>9} {'L sum':>9} "
-                 f"{'L main':>9} {'R sheet':>8} {'R path':>8} {'R metal':>8} {'R below':>8} {'R vias':>7} "
-                 f"{'C turns':>8} {'C under':>8}")
-    for name, (instance, item) in models.items():
-        found = item.values
-        parameters = instance.parameters
-        prefixes = ["p", "s"] if instance.cell == "inductor3" else [""]
-        for prefix in prefixes:
-            label = name if prefix in ("", "p") else instance.secondary
-            width = parameters["w"] * 1e6 if prefix != "s" else found["wsecond"]
-            turns = parameters["nr_r"] if prefix != "s" else int(found["nsecond"])
-            lines.append(f"{label:<5} {instance.cell:<10} {width:>6.3f} {parameters['s'] * 1e6:>5.2f} "
-                         f"{parameters['d'] * 1e6:>8.3f} {turns:>2d} {found[prefix + 'lsheet'] * 1e9:>7.4f}nH "
-                         f"{found[prefix + 'lsum'] * 1e9:>7.4f}nH {found[prefix + 'lmain'] * 1e9:>7.4f}nH "
-                         f"{found[prefix + 'rsheet']:>8.4f} {found[prefix + 'rdc']:>8.4f} "
-                         f"{found[prefix + 'rmain']:>8.4f} {found[prefix + 'rlower']:>8.4f} "
-                         f"{found[prefix + 'rvias']:>7.4f} "
-                         f"{found[prefix + 'cturns'] * 1e15:>6.2f}fF {found[prefix + 'cunder'] * 1e15:>6.2f}fF")
-        if instance.cell == "inductor3":
-            lines.append(f"{name:<5} k {found['coupling']:.4f} (current sheet {found['ksheet']:.4f}), between the "
-                         f"windings {found['chot'] * 1e15:.1f} fF LC-LA, {found['cpcold'] * 1e15:.1f} fF LC-LB, "
-                         f"{found['cscold'] * 1e15:.1f} fF LA-LB (plate value of the overlap "
-                         f"{found['cstack'] * 1e15:.1f} fF)")
-
-    lines.append("")
-    lines.append("Summation over the drawn path, recomputed, against the current sheet and the model's series "
-                 "branch at 27 C")
-    lines.append(f"{'name':<5} {'L sum':>9} {'L sheet':>9} {'sheet/sum':>9} {'L 2.4G':>9} {'L 5.2G':>9} "
-                 f"{'R path':>8} {'R sheet':>8} {'path/sheet':>10}")
-    for name, (instance, item) in models.items():
-        from russet.models import drawn
-        geometry = [instance.parameters[key] * 1e6 for key in ("w", "s", "d")] + [instance.parameters["nr_r"]]
-        kind = "transformer" if instance.cell == "inductor3" else "spiral"
-        summed = drawn.figures(kind, *geometry, technology)
-        ports = [("winding", name, "", 0)] if kind == "spiral" else \
-            [("primary", name, "p", 0), ("secondary", instance.secondary, "s", 1)]
-        for role, label, prefix, port in ports:
-            inductance = summed.inductance[role]
-            readings = [item.reading(frequency, 27.0, False, port).inductance for frequency in BANDS_HZ]
-            path = summed.resistance[role].total
-            sheet_value = item.values[prefix + "lsheet"]
-            lines.append(f"{label:<5} {inductance * 1e9:>7.4f}nH {sheet_value * 1e9:>7.4f}nH "
-                         f"{sheet_value / inductance:>9.4f} {readings[0] * 1e9:>7.4f}nH {readings[1] * 1e9:>7.4f}nH "
-                         f"{path:>8.4f} {item.values[prefix + 'rsheet']:>8.4f} "
-                         f"{path / item.values[prefix + 'rsheet']:>10.4f}")
-        if kind == "transformer":
-            lines.append(f"{name:<5} k from the summation {summed.coupling:.4f}, model at the band centre "
-                         f"{item.coupling(CENTRE_HZ):.4f}")
-
-    lines.append("")
-    lines.append("Shunt cells at 27 C: oxide C, substrate R and silicon C of each branch, "
-                 "and the design point's oxide C of each winding")
-    for name, (instance, item) in models.items():
-        elements = shunt(f"{instance.cell}_shunt", technology, **instance.parameters)
-        parts = []
-        for tag in ("a", "c", "b"):
-            if f"Cox{tag}" in elements:
-                parts.append(f"L{tag.upper()} {elements[f'Cox{tag}'] * 1e15:.1f} fF / "
-                             f"{elements[f'Rsub{tag}']:.0f} ohm / {elements[f'Csi{tag}'] * 1e15:.1f} fF")
-        points = [(label, design_point.shunt_capacitance(spiral, technology))
-                  for label, spiral in zip((name, instance.secondary), item.spirals.values())]
-        lines.append(f"{name:<5} " + ",  ".join(parts) + ";  design point "
-                     + ", ".join(f"{label} {value * 1e15:.1f} fF" for label, value in points))
-
-    for temp_c in STUDY_TEMPS_C:
-        lines.append("")
-        lines.append(f"L, R and Q of the model at {temp_c:g} C against LB, no shunt cell; the other winding of T1 open")
-        lines.append(f"{'name':<5} {'f GHz':>6} {'L nH':>8} {'R ohm':>8} {'Q':>7} {'L series':>9} {'R series':>9} "
-                     f"{'Q series':>9} {'Q sheet':>7}")
-        for name, (instance, item) in models.items():
-            ports = [(name, 0, item.spirals["primary"])]
-            if instance.cell == "inductor3":
-                ports.append((instance.secondary, 1, item.spirals["secondary"]))
-            for label, port, spiral in ports:
-                for frequency in STUDY_HZ:
-                    full = item.reading(frequency, temp_c, True, port)
-                    series = item.reading(frequency, temp_c, False, port)
-                    hand = winding.quality(spiral, frequency, temp_c)
-                    lines.append(f"{label:<5} {frequency / 1e9:>6.1f} {full.inductance * 1e9:>8.4f} "
-                                 f"{full.resistance:>8.3f} {full.quality:>7.2f} {series.inductance * 1e9:>9.4f} "
-                                 f"{series.resistance:>9.3f} {series.quality:>9.2f} {hand:>7.2f}")
-            if instance.cell == "inductor3":
-                lines.append(f"{name:<5} coupling of the series windings at "
-                             + ", ".join(f"{frequency / 1e9:g} GHz {item.coupling(frequency, temp_c):.4f}"
-                                         for frequency in (BANDS_HZ[0], CENTRE_HZ, BANDS_HZ[1])))
-            resonances = [resonance(item, port, temp_c) for port in range(len(item.ports))]
-            lines.append(f"{name:<5} first resonance below {RESONANCE_SPAN_HZ[1] / 1e9:g} GHz, other winding open: "
-                         + ", ".join("none" if found is None else f"{found / 1e9:.2f} GHz" for found in resonances))
-
-    lines.append("")
-    lines.append("Kit's estimate against the model (inductor2 network of the same winding, 27 C)")
-    lines.append(f"{'cell':<10} {'w/s/d um':<16} {'n':>2} {'L kit':>8} {'L 0.5G':>8} {'ratio':>6} {'L centre':>9} "
-                 f"{'ratio':>6} {'R kit':>7} {'R dc':>7} {'ratio':>6}  {'inductor3 model':<}")
-    for row in kit_comparison(technology):
-        low, centre = row["readings"][STUDY_HZ[0]], row["readings"][CENTRE_HZ]
-        geometry = f"{row['width_um']:g}/{row['spacing_um']:g}/{row['inner_um']:g}"
-        lines.append(f"{row['cell']:<10} {geometry:<16} {row['turns']:>2d} {row['inductance'] * 1e12:>6.1f}pH "
-                     f"{low.inductance * 1e12:>6.1f}pH {row['ratios'][STUDY_HZ[0]]:>6.3f} "
-                     f"{centre.inductance * 1e12:>7.1f}pH {row['ratios'][CENTRE_HZ]:>6.3f} "
-                     f"{row['resistance']:>7.3f} {row['resistance_dc']:>7.3f} "
-                     f"{row['resistance_dc'] / row['resistance']:>6.3f}  "
-                     f"{'builds' if row['refusal'] is None else 'refused: ' + row['refusal']}")
-    return "\n".join(lines)
-
-
-# ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Spiral and transformer models of the LNA as a SPICE library.")
-    parser.add_argument("library", nargs="?", help=f"library to write, normally {LIBRARY}")
-    parser.add_argument("--study", action="store_true", help="print the tables of the spiral model study")
+    parser.add_argument("library", help=f"library to write, normally {LIBRARY}")
     arguments = parser.parse_args(argv)
-    if not arguments.library and not arguments.study:
-        parser.error("give a library to write, --study, or both")
     try:
-        if arguments.library:
-            write_library(arguments.library)
-        if arguments.study:
-            print(study())
-    except (ModelError, AnalysisError, tech.KitError) as error:
+        write_library(arguments.library)
+    except (ModelError, tech.KitError) as error:
         print(f"spiral: {error}", file=sys.stderr)
         return 1
     return 0

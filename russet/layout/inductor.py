@@ -1,5 +1,5 @@
 # ======================================================================
-# spiral.py  Spiral inductor and stacked transformer
+# inductor.py  Spiral inductor and stacked transformer
 # ======================================================================
 
 import argparse
@@ -13,8 +13,9 @@ from pathlib import Path
 import klayout.db as db
 
 from russet import tech as techmodule
-from russet.analysis import AnalysisError, design_point, winding
-from russet.layout.canvas import Canvas, LayoutError, new_layout
+from russet import design as designs
+from russet.layout import winding
+from russet.layout.canvas import Canvas, LayoutError, layout_for
 
 SQRT2 = math.sqrt(2.0)
 NM    = 1000
@@ -41,7 +42,7 @@ TEST_CELLS = {
     "spiral_ln":      ("spiral", {"winding": "ln"}),
     "transformer_t1": ("transformer", {"primary": "lp"}),
 }
-COMMAND = "python3 -m russet.layout.spiral --schematics xschem/"
+COMMAND = "python3 -m russet.layout.inductor --schematics xschem/"
 
 NOFILL = ("Activ.nofill", "GatPoly.nofill", "Metal1.nofill", "Metal2.nofill", "Metal3.nofill",
           "Metal4.nofill", "Metal5.nofill", "TopMetal1.nofill", "TopMetal2.nofill", "PWell.block")
@@ -70,10 +71,7 @@ def measured(item):
 
 def drawn(w, s, d, nr_r, layer="TopMetal2"):
     """The drawn winding (a winding.Spiral) whose measured parameters are w, s, d and nr_r."""
-    try:
-        return winding.spiral(layer, w, s, d, nr_r)
-    except AnalysisError as error:
-        raise LayoutError(str(error)) from None
+    return winding.spiral(layer, w, s, d, nr_r)
 
 
 # ----------------------------------------------------------------------
@@ -145,15 +143,14 @@ def marker_fits(technology, item):
 
 
 def _design_winding(name, technology):
-    if not isinstance(name, str):
-        raise LayoutError(f"winding {name!r} is not a winding name")
     try:
-        found = design_point.spirals(design_point.read_design(), technology)
-    except AnalysisError as error:
+        entry = designs.winding(name)
+    except designs.DesignError as error:
         raise LayoutError(f"design point: {error}") from None
-    if name not in found:
-        raise LayoutError(f"winding {name!r} is not in the design point; known: {', '.join(found)}")
-    return found[name]
+    if "under" in entry:
+        raise LayoutError(f"winding {name} lies under {entry['under']}, so it is drawn with that transformer")
+    return winding.spiral(entry["layer"], entry["width_um"], entry["spacing_um"], entry["inner_um"], entry["turns"],
+                          technology=technology)
 
 
 def _requested(technology, name, item, explicit):
@@ -399,7 +396,7 @@ def _stacked(technology, width, spacing, inner, turns):
     primary = winding.Spiral(technology.conductor("TopMetal2"), "octagon", width, spacing, inner, turns)
     try:
         return winding.stacked_secondary(primary, technology=technology)
-    except AnalysisError as error:
+    except LayoutError as error:
         raise LayoutError(f"secondary: {error}") from None
 
 
@@ -543,7 +540,7 @@ def spiral(layout=None, name="spiral", tech=None, width=None, spacing=None, inne
         technology, "winding", winding,
         {"width": width, "spacing": spacing, "inner_diameter": inner_diameter, "turns": turns}))
 
-    layout = layout or new_layout()
+    layout = layout_for(layout, "spiral")
     cell = layout.create_cell(name)
     canvas = Canvas(cell, technology)
     plan = _plan(technology, item)
@@ -613,7 +610,7 @@ def transformer(layout=None, name="transformer", tech=None, width=None, spacing=
         {"width": width, "spacing": spacing, "inner_diameter": inner_diameter, "turns": turns}))
     lower_item = _stacked(technology, item.width_um, item.spacing_um, item.inner_um, item.turns)
 
-    layout = layout or new_layout()
+    layout = layout_for(layout, "transformer")
     cell = layout.create_cell(name)
     canvas = Canvas(cell, technology)
     plan = _plan(technology, item)
@@ -756,7 +753,7 @@ def main(argv=None):
                 folder.mkdir(parents=True, exist_ok=True)
                 (folder / f"{name}.sch").write_text(schematic(name))
     except (LayoutError, techmodule.KitError) as error:
-        print(f"spiral: {error}", file=sys.stderr)
+        print(f"inductor: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,5 +1,5 @@
 # ======================================================================
-# guard_ring.py  Closed ptap ring and substrate tie strips
+# ring.py  Closed ptap ring and substrate tie strips
 # ======================================================================
 
 from dataclasses import dataclass, field

@@ -6,9 +6,22 @@
 
 russet-lna is a concurrent 2.4 GHz and 5.2 GHz low-noise amplifier for the IHP SG13G2 process, supplied from a shared 1.2 V rail, together with `russet`, a Python library of klayout.db layout primitives from which the LNA and later blocks (a band-select switch, then a mixer) are drawn. Every device is an SG13G2 kit device drawn by the project's own generators, and each primitive is signed off as a cell of its own with the kit's DRC and LVS.
 
-## 1 Status
+## 1 Library
 
-The cells below are drawn and signed off in DRC and LVS, and all but the spirals and T1 in extraction, which waits for the own extractor. Everything else of the specification, the LNA itself included, is listed in `signoff/pending` with its reason.
+`russet.layout` is the library's entry point, with one function for each primitive (cascode_pair, guard_ring, bias_mirror, mim_array, rppd_resistor, spiral, transformer). Each returns the live layout and top cell, the sizes as drawn, the kit devices at the parameters that the PDK's LVS deck measures, and the cell's SPICE subcircuit, so that LVS of a cell drawn at a team's own size needs no netlist typed by hand. A spiral and a transformer can be asked for by inductance.
+
+```python
+from russet import layout
+
+coil = layout.spiral(width=8.0, spacing=2.1, turns=3, inductance=3e-9, name="lo_coil")
+coil.write("build/gds")    # lo_coil.gds and lo_coil.spice
+```
+
+`python3 -m russet.layout.build CELL --parameters FILE --output FOLDER` draws the table CELL of a TOML file of one's own, and `--list` lists the primitives with their parameters. *Layout primitives* (in doc/) gives every parameter with its unit, range and rule, and says which function gives which inductance figure.
+
+## 2 Status
+
+Every primitive has two test cells, listed below, which are drawn and signed off in DRC and LVS, and in extraction all but the spirals and transformers, which wait for the own extractor. The first is at the LNA's design point and has an xschem schematic. The second is at a size that the band-select switch or the mixer will need and is checked against the netlist that the library writes beside its GDS. Everything else of the specification, the LNA itself included, is listed in `signoff/pending` with its reason.
 
 | Cell | Contents | Schematic |
 |---|---|---|
@@ -19,8 +32,9 @@ The cells below are drawn and signed off in DRC and LVS, and all but the spirals
 | rppd_resistor | rppd resistors, straight or folded on Metal1, inside a ptap ring | xschem/rppd_resistor.sch |
 | spiral_ls, spiral_la, spiral_ln | the LNA's LS, LA and LN as the PDK's inductor2: every turn a separate TopMetal2 piece, TopMetal1 crossings, IND marker, inside a ptap ring | xschem/spiral_*.sch (generated) |
 | transformer_t1 | T1 as the PDK's inductor3: primary on TopMetal2 over a secondary with twice its turns on TopMetal1, cold ends joined | xschem/transformer_t1.sch (generated) |
+| cascode_pair_mixer, guard_ring_switch, bias_mirror_mixer, mim_array_switch, rppd_resistor_switch, spiral_3n, transformer_balun | the second sizes | build/gds/CELL.spice, written by the library |
 
-The ports of the cells are listed in the table below.
+The ports of the cells are listed in the table below. A second size has the ports of its first cell, except rppd_resistor_switch, whose resistors are RG and RB.
 
 | Cell | Ports |
 |---|---|
@@ -32,29 +46,36 @@ The ports of the cells are listed in the table below.
 | spiral_ls, spiral_la, spiral_ln | LA, LB, VSS (ring and substrate) |
 | transformer_t1 | LA (secondary, NS), LC (primary, RFIN), LB (joined cold ends), VSS |
 
-The sizes of the test cells are set in `designs/primitives.toml` at the values of the LNA's design point, and *Layout primitives* (in doc/) describes each generator with its limits and the mirror ratio at every corner.
+The sizes of the test cells are set in `designs/primitives.toml`, and *Layout primitives* describes each generator with its limits and the mirror ratio at every corner.
 
 The hand analysis (`russet.analysis`) computes the transformer-coupled input, the whole amplifier's S11, S21 and noise figure with a breakdown by source, the fourth-order load, its ideal and finite-Q synthesis and a particle-swarm refinement of the load with the tap. It is described, with its comparison against the source papers and ngspice, in the hand-analysis study in doc/.
 
-The design point of the LNA is held in `designs/lna.toml`, from which the later generators, schematics and models draw. The spiral and transformer model (`russet.models`, described in *Spiral and transformer model* in doc/) takes each winding's inductance from a partial-inductance summation over the current path that the generator draws, and its resistance from the same path with every crossing, dive and via array. The subcircuits carry the summation through a fit to a grid of drawn windings, which `python3 -m russet.models.fit --grid` computes outside CI into tests/cases/spiral_grid.csv (about 3 minutes on seven cores) and `python3 -m russet.models.fit --fit` fits into russet/models/fit.json. In the hand model, with device values from ngspice operating points of the kit's transistors at every locked corner (`tests/fixtures/device_values.json`) and this model, the design point meets the supply current, S11 at 2.4 GHz, S21 at 5.2 GHz, NF at 2.4 GHz, supply rejection and stability at every corner, and misses S11 at 5.2 GHz by 1.93 dB, S21 at 2.4 GHz by 0.43 dB and NF at 5.2 GHz by 0.09 dB at their worst corners. The point was searched with the earlier model and re-evaluated with this one, and T1 is redrawn for less loss next. `python3 -m russet.analysis.design_point` prints the figures, and *Design point of the dual-band LNA* in doc/ gives them with the bias, the supply network, the winding estimate and the predicted effect of each specification fault. No bench of the LNA has run yet, so every row of the specification stays in `signoff/pending`.
+The design point of the LNA is held in `designs/lna.toml`, which `russet/design.py` reads for the generators, schematics, models and hand analysis alike. The file holds the drawn inner diameter of every winding, and the hand analysis holds the model's inductance of each to its design value within 0.5 %. The spiral and transformer model (`russet.models`, described in *Spiral and transformer model* in doc/) takes each winding's inductance from a partial-inductance summation over the current path that the generator draws, and its resistance from the same path with every crossing, dive and via array. The subcircuits carry the summation through a fit to a grid of drawn windings, which `python3 -m russet.models.fit --grid` computes outside CI into tests/cases/spiral_grid.csv (about 3 minutes on seven cores) and `python3 -m russet.models.fit --fit` fits into russet/models/fit.json. In the hand model, with device values from ngspice operating points of the kit's transistors at every locked corner (`tests/fixtures/device_values.json`) and this model, the design point meets the supply current, S11 at 2.4 GHz, S21 at 5.2 GHz, NF at 2.4 GHz, supply rejection and stability at every corner, and misses S11 at 5.2 GHz by 1.93 dB, S21 at 2.4 GHz by 0.43 dB and NF at 5.2 GHz by 0.09 dB at their worst corners. The point was searched with the earlier model and re-evaluated with this one, and T1 is redrawn for less loss next. `python3 -m russet.analysis.design_point` prints the figures, and *Design point of the dual-band LNA* in doc/ gives them with the bias, the supply network, the winding estimate and the predicted effect of each specification fault. No bench of the LNA has run yet, so every row of the specification stays in `signoff/pending`.
 
-## 2 Set-up and commands
+## 3 Set-up and commands
 
-The project needs the tools of this machine kind on PATH: KLayout with its Python module, xschem, Magic, Netgen, ngspice and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The rest is installed by `make` where it is missing: poppler-utils from Debian (the technology module reads the kit's process specification with `pdftotext`) and the package itself with pytest from PyPI. On a fresh machine the two commands below do all the set-up.
+The project needs the tools of this machine kind on PATH: KLayout with its Python module, xschem, Magic, Netgen, ngspice and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `make` installs the rest where it is missing, and only then:
+
+| Missing | What `make` runs | Note |
+|---|---|---|
+| `pdftotext` | `apt-get update` and `apt-get install -y poppler-utils` | needs root; the technology module reads the kit's process specification with it |
+| klayout.db or pytest for `python3` | `python3 -m pip install -e '.[test]'` | an editable install, which points `russet` at this checkout and away from any other checkout that was installed before |
+
+Where neither is wanted, install poppler-utils and run `pip install -e '.[test]'` by hand first, or run the commands of this project with `PYTHONPATH` set to the checkout. Once both are in place, the two commands below do all the set-up.
 
 | Command | What it does |
 |---|---|
-| `make` | installs what is missing, then builds the GDS of every cell into `build/gds/` and the schematic netlists into `build/xschem/` |
+| `make` | installs what is missing, then builds the GDS and netlist of every test cell into `build/gds/`, the schematic netlists into `build/xschem/` and the model library into `build/models/` |
 | `make test` | runs the tests (pytest) and then `signoff run signoff/lna.toml` whole |
 | `bash .ci/run` | installs, builds, runs `make test`, prints `signoff/pending` and the time of each stage |
 
-## 3 Sign-off
+## 4 Sign-off
 
 `signoff` is the project's sign-off tool and is needed to run `make test`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of the project until the LNA is built and meets its specification. The specification is `signoff/lna.limits.toml`, an unchanged copy of the locked specification, included by `signoff/lna.toml`.
 
 `signoff/pending` is the one list of what is unmet or not built. Rows keyed `lna:...` are items that signoff judges. Rows keyed `unbuilt:...` are parts that signoff cannot see yet, such as a fault not yet planted, a cell not yet drawn or a hand-over view not yet written.
 
-## 4 Faults
+## 5 Faults
 
 Two faults of the specification are planted now, each as a patch in `tests/faults/` that signoff applies to a copy of the project before `make gds`.
 
@@ -63,15 +84,16 @@ Two faults of the specification are planted now, each as a patch in `tests/fault
 | cascode_gate_open | cascode_pair generator: the gate contacts of M2 are erased | lvs |
 | metal_spacing_cut | row generator: the Metal1 gate strap is drawn 0.1 um from a diffusion strip | drc (M1.b) |
 
-## 5 Layout
+## 6 Layout
 
 | Folder | Contents |
 |---|---|
-| russet/tech.py | layer numbers, rule values and metal stack of the kit, read from the kit's files |
-| russet/layout/ | klayout.db generators of the primitives, and the current path of each drawn winding |
-| russet/models/ | the own lumped model of the spirals and the transformer, written as a SPICE library; partial inductance, the drawn-path figures and the fit to the grid |
-| russet/analysis/ | hand analysis, load synthesis, swarm refinement and the design point |
-| designs/ | sizes of the cells |
+| russet/tech.py, russet/kit.py | layer numbers, rule values and metal stack of the kit, and device model values (rppd, cap_cmim corners) from its ngspice library |
+| russet/design.py | reads designs/*.toml for the generators, schematics, models and hand analysis |
+| russet/layout/ | the library's entry point, klayout.db generators of the primitives, the geometry of a winding, and the current path of each drawn winding |
+| russet/models/ | the own lumped model of the spirals and the transformer, written as a SPICE library; partial inductance, the drawn-path figures, the fit to the grid, and the current-sheet estimate |
+| russet/analysis/ | hand analysis, load synthesis, swarm refinement, the design point, and the readings and study of the spiral model |
+| designs/ | design point of the LNA and sizes of the test cells |
 | xschem/ | schematics of the cells |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, fault patches in tests/faults/ |

@@ -4,7 +4,7 @@
 
 # Design point of the dual-band LNA
 
-The element values of the LNA are held in designs/lna.toml, which the later generators, schematics and models read. They were chosen in the hand model before any layout of the LNA is drawn, with every spiral and the transformer taken from the project's own model (*Spiral and transformer model*). The point was searched with the first spiral model (section 1.1) and has been evaluated again, without a new search, since the model follows the drawn current path of every winding. In that model the design point meets the supply current, S11 at 2.4 GHz, S21 at 5.2 GHz, NF at 2.4 GHz, supply rejection and stability at every locked corner, and it misses S11 at 5.2 GHz by 1.93 dB, S21 at 2.4 GHz by 0.43 dB and NF at 5.2 GHz by 0.09 dB at their worst corners (section 2). No point within the searched ranges met every row. Every figure of sections 1 to 3, 5.1 and 7 is printed by `python3 -m russet.analysis.design_point`, which evaluates the hand model with the device values of tests/fixtures/device_values.json (written by `python3 -m russet.analysis.devices --write tests/fixtures/device_values.json`) and exits non-zero while a row is missed. The figures are hand-model predictions, and no bench of the specification has run on them yet.
+The element values of the LNA are held in designs/lna.toml, which the later generators, schematics and models read. They were chosen in the hand model before any layout of the LNA is drawn, with every spiral and the transformer taken from the project's own model (*Spiral and transformer model*). The point was searched with the first spiral model (section 1.1) and has been evaluated again, without a new search, since the model follows the drawn current path of every winding. In that model the design point meets the supply current, S11 at 2.4 GHz, S21 at 5.2 GHz, NF at 2.4 GHz, supply rejection and stability at every locked corner, and it misses S11 at 5.2 GHz by 1.93 dB, S21 at 2.4 GHz by 0.43 dB and NF at 5.2 GHz by 0.09 dB at their worst corners (section 2). No point within the searched ranges met every row. Every figure of sections 1 to 3, 5.1 and 7 is printed by `python3 -m russet.analysis.design_point`, which evaluates the hand model with the device values of tests/fixtures/device_values.json (written by `python3 -m russet.analysis.devices --write tests/fixtures/device_values.json`) and exits with status 1 while a row is missed, after a last line that names every missed row with its worst corners. The figures are hand-model predictions, and no bench of the specification has run on them yet.
 
 ## 1 Element values
 
@@ -20,7 +20,7 @@ The devices and the bias path are listed below. M1 and M2 are sg13_lv_nmos, and 
 | RB | 10 kOhm, rppd 1 x 38.65 um | VB to the gate of M1 |
 | RSUP, CDEC | 10 ohm, 20 pF | VDD pin to VDDI, VDDI to VSS |
 
-The RF elements are listed below. The capacitors are cap_cmim values at cap_typ. LSEC and k follow from the geometry of T1, and the design file holds them only as a record that `read_design` holds to the geometry within 0.5 %.
+The RF elements are listed below. The capacitors are cap_cmim values at cap_typ. LSEC and k follow from the geometry of T1, and the design file holds them only as a record that `read_design` holds to the geometry within 0.5 %. The file also holds the drawn inner diameter of every winding, and `read_design` holds the model's inductance of each drawn winding to its design value within 0.5 % as well.
 
 | Element | Value | Element | Value |
 |---|---|---|---|
@@ -337,7 +337,7 @@ mu_min lies just above 1 at 100 MHz because S12 S21 is negligible there, so mu t
 
 ## 6 Winding loss
 
-This section gives the first estimate of the series loss, from the current-sheet inductance and the winding's own metal alone. The design point takes the spiral model instead (*Spiral and transformer model*), whose inductance follows the summation over the drawn path and whose resistance holds the leads, crossings, dives and vias, and which reads 4.6 to 7.8 % less inductance and 12 to 35 % more resistance on the LNA's windings. The estimate stays as a second one, and its tables hold for sizing only. The figures are an estimate, because no field solver is installed. They come from `python3 -m russet.analysis.winding`, which prints the comparison and the tables of this section.
+This section gives the first estimate of the series loss, from the current-sheet inductance and the winding's own metal alone. The design point takes the spiral model instead (*Spiral and transformer model*), whose inductance follows the summation over the drawn path and whose resistance holds the leads, crossings, dives and vias, and which reads 4.6 to 7.8 % less inductance and 12 to 35 % more resistance on the LNA's windings. The estimate stays as a second one, and its tables hold for sizing only. The figures are an estimate, because no field solver is installed. They come from `python3 -m russet.analysis.winding`, which prints the comparison and the tables of this section from the current-sheet expressions of russet/models/winding.py.
 
 ### 6.1 Method
 

@@ -4,7 +4,7 @@
 
 # Spiral and transformer model
 
-Every spiral of the LNA is simulated with the project's own lumped model, written as SPICE subcircuits to build/models/inductors.lib by `python3 -m russet.models.spiral build/models/inductors.lib`. The series inductance and the coupling of T1 come from a partial-inductance summation over the current path that the layout generator draws, and the series resistance from the same path with every via array counted. The model is an estimate, because no field solver is installed. Its element values follow from the four instance parameters that the kit's LVS deck measures, from the kit's metal stack and from a fit to a grid of summations, and the same expressions are evaluated by the Python side in russet/models/spiral.py, which the tests hold equal to ngspice within 1e-5. Every table of sections 3 to 6 is printed by `python3 -m russet.models.spiral --study` from the design point in designs/lna.toml at the time of the run.
+Every spiral of the LNA is simulated with the project's own lumped model, written as SPICE subcircuits to build/models/inductors.lib by `python3 -m russet.models.spiral build/models/inductors.lib`. The series inductance and the coupling of T1 come from a partial-inductance summation over the current path that the layout generator draws, and the series resistance from the same path with every via array counted. The model is an estimate, because no field solver is installed. Its element values follow from the four instance parameters that the kit's LVS deck measures, from the kit's metal stack and from a fit to a grid of summations, and the same expressions are evaluated by the Python side in russet/models/spiral.py (`values()`), and russet/analysis/inductors.py evaluates the subcircuit as a network for its readings, which the tests hold equal to ngspice within 1e-5. Every table of sections 3 to 6 is printed by `python3 -m russet.analysis.inductors` from the windings drawn in designs/lna.toml at the time of the run.
 
 ## 1 Model
 
@@ -23,7 +23,7 @@ The series cells hold no element to SUB. The shunt branches are a separate cell,
 
 ### 1.2 Drawn geometry and current path
 
-The model rebuilds the drawn winding from the measured parameters with the rule of `russet.layout.spiral.drawn()`, which is the identity (d is the inner diameter across flats). The secondary of inductor3 is `winding.stacked_secondary()` of the primary, with twice the primary's turns at the same spacing and inner diameter and a width that fills the primary's annulus, rounded down onto the 5 nm grid.
+The model rebuilds the drawn winding from the measured parameters with the rule of `russet.layout.inductor.drawn()`, which is the identity (d is the inner diameter across flats). The secondary of inductor3 is `russet.layout.winding.stacked_secondary()` of the primary, with twice the primary's turns at the same spacing and inner diameter and a width that fills the primary's annulus, rounded down onto the 5 nm grid.
 
 The current path of each winding is taken from the generator's own plan of the cell by `russet.layout.paths`. It runs from the hot end at the marker edge to the cold end, with the sense of the current, and holds every ring piece, the 45 degree jogs, the crossings with their via pads, the secondary's Metal5 dives under the primary's bridges and its own Metal5 crossings, and the leads inside the marker. Each run of one layer and width is a leg of centre-line vertices, and each via array between two legs carries the number of cuts counted in the drawn cell. In T1 the secondary's cold lead from the join under the primary's cold lead to the marker edge carries both currents and is marked shared. `tests/test_paths.py` checks, for one to five turns of the spiral and one to three of the transformer, that every centre-line point lies on drawn metal of its layer, that every drawn piece inside the marker carries the path, that every cut belongs to exactly one via array of the path, that each path runs from pin to pin, and that it turns clockwise once a turn.
 
@@ -82,7 +82,7 @@ Each shunt branch is an oxide capacitor from the winding end to an inner node, a
 
 ### 1.9 Parameter checks
 
-The Python side refuses a missing parameter, a value that is no number, the geometries that `russet.layout.spiral.drawn()` and `winding.stacked_secondary()` refuse, and a geometry outside the fitted range. The subcircuits carry the same checks as parameters that must not be negative, and a failed check turns every later value into NaN, so that ngspice stops on the first element with a non-zero exit status. A line without one of the four parameters fails the same way, because its default of -1 is refused.
+The Python side refuses a missing parameter, a value that is no number, the geometries that `russet.layout.inductor.drawn()` and `russet.layout.winding.stacked_secondary()` refuse, and a geometry outside the fitted range. The subcircuits carry the same checks as parameters that must not be negative, and a failed check turns every later value into NaN, so that ngspice stops on the first element with a non-zero exit status. A line without one of the four parameters fails the same way, because its default of -1 is refused.
 
 ## 2 Skin-effect ladder
 

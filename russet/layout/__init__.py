@@ -238,6 +238,9 @@ def transformer(width=None, spacing=None, turns=None, inner_diameter=None, induc
                     primary)
 
 
+__all__ = ["Device", "LayoutError", "PRIMITIVES", "Primitive", "bias_mirror", "cascode_pair", "draw", "guard_ring",
+           "mim_array", "rppd_resistor", "spiral", "transformer"]
+
 PRIMITIVES = {
     "cascode_pair":  cascode_pair,
     "guard_ring":    guard_ring,

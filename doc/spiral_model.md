@@ -4,7 +4,7 @@
 
 # Spiral and transformer model
 
-Every spiral of the LNA is simulated with the project's own lumped model, written as SPICE subcircuits to build/models/inductors.lib by `python3 -m russet.models.spiral build/models/inductors.lib`. The series inductance and the coupling of T1 come from a partial-inductance summation over the current path that the layout generator draws, and the series resistance from the same path with every via array counted. The model is an estimate, because no field solver is installed. Its element values follow from the four instance parameters that the kit's LVS deck measures, from the kit's metal stack and from a fit to a grid of summations, and the same expressions are evaluated by the Python side in russet/models/spiral.py (`values()`), and russet/analysis/inductors.py evaluates the subcircuit as a network for its readings, which the tests hold equal to ngspice within 1e-5. Every table of sections 3 to 6 is printed by `python3 -m russet.analysis.inductors` from the windings drawn in designs/lna.toml at the time of the run.
+Every spiral of the LNA is simulated with the project's own lumped model, written as SPICE subcircuits to build/models/inductors.lib by `python3 -m russet.models.spiral build/models/inductors.lib`. The series inductance and the coupling of T1 come from a partial-inductance summation over the current path that the layout generator draws, and the series resistance from the same path with every via array counted. The model is an estimate, because no field solver is installed. Its element values follow from the four instance parameters that the kit's LVS deck measures, from the kit's metal stack and from a fit to a grid of summations, and the same expressions are evaluated by the Python side in russet/models/spiral.py (`values()`). russet/analysis/inductors.py evaluates the subcircuit as a network for its readings, which the tests hold equal to ngspice within 1e-5. Every table of sections 3 to 6 is printed by `python3 -m russet.analysis.inductors` from the windings drawn in designs/lna.toml at the time of the run.
 
 ## 1 Model
 

@@ -102,9 +102,7 @@ def check_windings(table):
 # LNA
 # ----------------------------------------------------------------------
 
-def tables(path=DESIGN_FILE, keys=ELEMENT_KEYS):
-    """Raw values of the given tables and keys, every one present."""
-    design = read_toml(path)
+def _pick(design, path, keys):
     found = {}
     for table, names in keys.items():
         if table not in design:
@@ -116,11 +114,16 @@ def tables(path=DESIGN_FILE, keys=ELEMENT_KEYS):
     return found
 
 
+def tables(path=DESIGN_FILE, keys=ELEMENT_KEYS):
+    """Raw values of the given tables and keys, every one present."""
+    return _pick(read_toml(path), path, keys)
+
+
 def lna(path=DESIGN_FILE):
     """Element values in SI units and winding geometry of the LNA, each checked."""
     design = read_toml(path)
     found = {}
-    for key, value in tables(path).items():
+    for key, value in _pick(design, path, ELEMENT_KEYS).items():
         if key in MAY_BE_ZERO:
             found[key] = _real(f"design {key}", value, at_least=0.0)
         else:

@@ -18,7 +18,7 @@ from russet.analysis.network import real
 from russet.layout import inductor
 from russet.layout import winding as geometry
 from russet.layout.canvas import LayoutError
-from russet.models import ModelError, fitted
+from russet.models import ModelError
 from russet.models import spiral as models
 from russet.models import winding
 
@@ -119,35 +119,32 @@ def limits(path=LIMITS_FILE):
 # Windings
 # ----------------------------------------------------------------------
 
+# model figure of each role: an inductor2, the primary of an inductor3, or the winding under it
+ROLES = {"spiral": ("spiral", "inductance"), "primary": ("transformer", "primary_inductance"),
+         "secondary": ("transformer", "secondary_inductance")}
+
+
 def estimate(item, role="spiral", technology=None):
     """Inductance (H) of a winding as the spiral model holds it, from the summation over its drawn path.
 
     role is spiral (an inductor2), primary (of an inductor3), or secondary (the winding
     under the given primary).
     """
-    technology = technology or tech.load()
-    keys = {"spiral": ("inductor2", "lsum"), "primary": ("inductor3", "plsum"), "secondary": ("inductor3", "slsum")}
-    if role not in keys:
-        raise AnalysisError(f"role {role!r} is not known; known: {', '.join(keys)}")
-    cell, key = keys[role]
+    if role not in ROLES:
+        raise AnalysisError(f"role {role!r} is not known; known: {', '.join(ROLES)}")
+    kind, key = ROLES[role]
     measured = inductor.measured(item)
     try:
-        return models.values(cell, technology, w=measured["w"] * 1e-6, s=measured["s"] * 1e-6,
-                             d=measured["d"] * 1e-6, nr_r=measured["nr_r"])[key]
+        return models.figures(kind, measured["w"], measured["s"], measured["d"], measured["nr_r"], technology)[key]
     except ModelError as error:
         raise winding.UnreachableError(str(error)) from None
-
-
-def _most_inner(entry):
-    # largest inner diameter of the model's fitted range for this annulus
-    annulus = 2 * entry["turns"] * entry["width_um"] + 2 * (entry["turns"] - 1) * entry["spacing_um"]
-    return min(fitted.INNER_HIGH, fitted.OUTER_HIGH - annulus)
 
 
 def spirals(design, technology=None):
     """Spiral of every winding, its inner diameter solved for the design's inductance in the spiral model.
 
-    A stacked winding follows from the winding above it (stacked_secondary).
+    The solve (russet.models.spiral.solve_inner_diameter) keeps the diameter between the
+    least the generator draws and the largest of the model's fitted range. A stacked winding follows from the winding above it (stacked_secondary).
 
     A winding whose inner diameter is given is drawn as given, and its inductance
     follows from the geometry instead of the design value.
@@ -170,11 +167,14 @@ def spirals(design, technology=None):
                 continue
         except LayoutError as error:
             raise winding.UnreachableError(f"{name}: {error}") from None
-        role = "primary" if name in stacked else "spiral"
-        found[name] = winding.solve(design[name], entry["layer"], entry["width_um"], entry["spacing_um"],
-                                    entry["turns"], technology=technology,
-                                    estimate=lambda item, role=role: estimate(item, role, technology),
-                                    most_um=_most_inner(entry)).spiral
+        kind = "transformer" if name in stacked else "spiral"
+        inner = models.solve_inner_diameter(kind, design[name], entry["width_um"], entry["spacing_um"],
+                                            entry["turns"], technology)
+        try:
+            found[name] = geometry.spiral(entry["layer"], entry["width_um"], entry["spacing_um"], inner,
+                                          entry["turns"], technology=technology)
+        except LayoutError as error:
+            raise winding.UnreachableError(f"{name}: {error}") from None
     return found
 
 

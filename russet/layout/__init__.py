@@ -2,6 +2,8 @@
 # __init__.py  Layout primitives of russet, one function each
 # ======================================================================
 
+import inspect
+
 from russet import tech as techmodule
 from russet.layout import cells, inductor, mim, mirror, rppd
 from russet.layout.canvas import LayoutError, new_layout
@@ -239,7 +241,7 @@ def transformer(width=None, spacing=None, turns=None, inner_diameter=None, induc
 
 
 __all__ = ["Device", "LayoutError", "PRIMITIVES", "Primitive", "bias_mirror", "cascode_pair", "draw", "guard_ring",
-           "mim_array", "rppd_resistor", "spiral", "transformer"]
+           "mim_array", "parameter_names", "rppd_resistor", "spiral", "transformer"]
 
 PRIMITIVES = {
     "cascode_pair":  cascode_pair,
@@ -252,11 +254,17 @@ PRIMITIVES = {
 }
 
 
+def parameter_names(primitive):
+    """Size parameters of a primitive, in the order of its function."""
+    return [key for key in inspect.signature(PRIMITIVES[primitive]).parameters if key not in ("name", "tech")]
+
+
 def draw(primitive, name=None, tech=None, **parameters):
     """Any primitive by its name in PRIMITIVES, drawn under the top-cell name given."""
     if primitive not in PRIMITIVES:
         raise LayoutError(f"no primitive {primitive!r}; the primitives are {', '.join(PRIMITIVES)}")
-    try:
-        return PRIMITIVES[primitive](name=name or primitive, tech=tech, **parameters)
-    except TypeError as error:
-        raise LayoutError(f"{primitive}: {error}") from None
+    known = parameter_names(primitive)
+    unknown = sorted(set(parameters) - set(known))
+    if unknown:
+        raise LayoutError(f"{primitive}: unknown parameter {unknown[0]!r}; known: {', '.join(known)}")
+    return PRIMITIVES[primitive](name=name or primitive, tech=tech, **parameters)

@@ -3,7 +3,6 @@
 # ======================================================================
 
 import argparse
-import inspect
 import sys
 
 from russet import design as designs
@@ -29,9 +28,8 @@ def read_cell(path, cell):
 
 def listing():
     lines = []
-    for name, function in library.PRIMITIVES.items():
-        names = [key for key in inspect.signature(function).parameters if key not in ("name", "tech")]
-        lines.append(f"{name:<14} {', '.join(names)}")
+    for name in library.PRIMITIVES:
+        lines.append(f"{name:<14} {', '.join(library.parameter_names(name))}")
     return "\n".join(lines)
 
 

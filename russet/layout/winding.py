@@ -6,6 +6,7 @@ import math
 from dataclasses import dataclass
 
 from russet import tech, values
+from russet.design import SECONDARY_RATIO
 from russet.layout.canvas import LayoutError
 
 RULE_PREFIX = {"TopMetal2": "TM2", "TopMetal1": "TM1"}
@@ -16,8 +17,6 @@ PERIMETER = {
     "square":  4.0,
 }
 
-# turns of a transformer's secondary for each turn of its primary
-SECONDARY_RATIO = 2
 KIT_GRID_UM     = 0.005
 DRAWN_STEP_UM   = 0.01
 

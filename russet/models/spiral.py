@@ -959,7 +959,8 @@ def solve_inner_diameter(kind, inductance, width, spacing, turns, technology=Non
     except layout.LayoutError as error:
         raise ModelError(str(error)) from None
     if least is None:
-        raise ModelError(f"no {kind} with w={width:g} um, s={spacing:g} um and {turns} turns can be drawn: {reason}")
+        raise winding.UnreachableError(f"no {kind} with w={width:g} um, s={spacing:g} um and {turns} turns can be "
+                                       f"drawn: {reason}")
     annulus = 2 * turns * width + 2 * (turns - 1) * spacing
     most = min(fitted.INNER_HIGH, fitted.OUTER_HIGH - annulus)
 

@@ -11,7 +11,7 @@ from russet import layout
 
 coil = layout.spiral(width=8.0, spacing=2.1, turns=3, inductance=3e-9, name="lo_coil")
 coil.write("build/gds")            # build/gds/lo_coil.gds and build/gds/lo_coil.spice
-coil.parameters["inner_diameter"]  # 164.05 um, solved in the model library
+coil.parameters["inner_diameter"]  # solved in the model library
 ```
 
 ## 1 Entry point
@@ -104,11 +104,11 @@ Three functions give an inductance for a winding, and they give different figure
 | `russet.layout.spiral()` and `transformer()`, `parameters`; `russet.models.spiral.figures()` and `values()` | series inductance and DC resistance at 27 C of the model library's subcircuit (lsum, plsum, slsum, rdc), the fit to the summation over the drawn path | the figure of the cell |
 | `russet.analysis.inductors.model(...).reading(f, temp_c)` | L, R and Q at one frequency and temperature of the whole subcircuit (series branch, skin-effect ladders and the capacitance between turns) as a network, against LB | band figures; the shunt cell is left out, so the capacitance to the substrate is not in it |
 | ngspice on `build/models/inductors.lib` with the `*_shunt` cell | the same subcircuit with the substrate branches | a bench; `tests/test_models.py` holds Python and ngspice equal within 1e-5 |
-| `russet.models.winding.solve()` and `winding()` | current-sheet inductance (Mohan et al.) and the resistance of the winding's own metal | the earlier estimate, kept as a second one; it reads 4.6 to 7.8 % high on the LNA's windings |
+| `russet.models.winding.solve()` and `winding()` | current-sheet inductance (Mohan et al.) and the resistance of the winding's own metal | the earlier estimate, kept as a second one; it reads 4.6 to 7.8 % high on the LNA's windings (`python3 -m russet.analysis.inductors`, *Spiral and transformer model*, section 3) |
 
 ## 4 Test cells
 
-The test cells are listed below. The first cell of each primitive is at the LNA's design point and has an xschem schematic, and the second is at a size that the band-select switch or the mixer will need and is checked against the netlist that `russet.layout` writes beside its GDS. The sizes are held in designs/primitives.toml, and `make` builds every GDS and netlist. Area and wiring capacitance are the figures of `signoff run signoff/lna.toml --only drawn` on the commit that added the second sizes. DRC and LVS of every cell passed, and extraction of all but the spirals and the transformers, which Magic can't extract.
+The test cells are listed below. The first cell of each primitive is at the LNA's design point and has an xschem schematic, and the second is at a size that the band-select switch or the mixer will need and is checked against the netlist that `russet.layout` writes beside its GDS. The sizes are held in designs/primitives.toml, and `make` builds every GDS and netlist. Area and wiring capacitance are the figures of `signoff run signoff/lna.toml --only drawn` on the work tree of commit 68c55b7, and the solved sizes are those that `python3 -m russet.layout.build` drew there. A whole `signoff run signoff/lna.toml` in the work tree at a128296 gave the same figures. In both runs, and in the `.ci/run` of a clean clone at a128296, DRC and LVS of every cell passed, and extraction of all but the spirals and the transformers, which Magic can't extract.
 
 | Cell | Primitive | Size | Ports | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|

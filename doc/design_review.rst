@@ -465,9 +465,11 @@ this project gives it.
        coupling are searched with it, before the schematic is closed.
      - The design point re-evaluated with the corrected model, then every
        binding row on the schematic at every corner
-     - re-evaluated without a new search (design point study, section 2);
-       the redrawn transformer is the next build step, and the rows stay
-       in signoff/pending with their figures
+     - T1 redrawn and the point searched again (design point study,
+       sections 1.1 and 1.2, and section 6 below); every row met in the
+       hand model, four of them by 0.01 to 0.04 dB where 0.3 dB is asked,
+       and two missed through the model library in ngspice, so the four
+       stay in signoff/pending with their figures
    * - R4-3
      - S
      - CDEC fed by a VDDI and a VSS strap of 100 x 10 um on TopMetal2, 25 um
@@ -495,7 +497,147 @@ this project gives it.
        tests/cases/spiral_grid.csv, and ``tests/test_drawn.py`` holds the
        fit to it and recomputes the LNA's windings and two grid rows
 
-6  Upkeep
+6  Review of the redrawn transformer
+------------------------------------
+
+The plan for T1's redraw (architecture, section 1.2) compared four
+arrangements by the loss of their drawn path and chose Metal4 tied under the
+secondary's Metal5 dives and crossings, with TopVia1 pads of one turn, to be
+searched with the primary's spacing and with one, two and three primary turns.
+One fresh reviewer was given the requirements and that plan before the
+arrangement was built. It had not reported after an hour, so a second fresh
+reviewer was given the same plan while the arrangement was being built in the
+work tree. Both reported, each worked its cases with the project's hand model
+and short scripts of its own, and both sets of findings are listed, Table 5
+for the first reviewer and Table 6 for the second. Where the two found the
+same fault, the second's row names the first's.
+
+.. list-table:: Table 5. Findings of the first reviewer on the redrawn transformer
+   :header-rows: 1
+   :widths: 6 5 30 27 22 10
+
+   * - ID
+     - Sev.
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R5-1
+     - S
+     - Less loss in the secondary damps the match less at the fast cold
+       corner. At the -0.055 dB point of the first search, the redrawn T1
+       alone takes S11 at 5.2 GHz at ff_bcs_m40 from +0.048 to -0.327 dB
+       while S21 at 2.4 GHz and NF at 5.2 GHz gain about 0.16 and 0.11 dB.
+       Searched again it reaches only +0.009 and +0.007 dB, four rows tied
+       within 0.02 dB.
+     - Rank the arrangements by their searched margin, try a control that
+       sets the 5.2 GHz match apart from the loss (the M1 and RREF steps
+       of earlier runs), and keep the four rows pending meanwhile.
+     - Runs 27 to 37 of the design point study, section 1.1, and
+       ``test_committed_point_holds_its_margin_at_the_worst_corner``
+     - open: the redrawn T1 gains about 0.06 dB of searched margin (run 28
+       against run 27) and reaches +0.006 dB at the committed point; the
+       estimated arrangements were not searched, and the M1 and RREF steps
+       were not repeated with the redrawn T1; the four rows are listed
+       misses of that test and stay in signoff/pending
+   * - R5-2
+     - C
+     - With the primary's spacing searched, a secondary narrower than TM1.a
+       (w = 6 um, s = 4 um gives 1.0 um turns) raises a LayoutError that the
+       search cost does not catch, and the search stops. A spacing off the
+       5 nm grid is refused the same way.
+     - Report the generator's refusal as out of reach, and round the
+       spacing in ``apply()``.
+     - ``test_secondary_that_does_not_fit_the_wider_spacing_is_out_of_reach``
+       and ``test_spacing_off_the_grid_is_rounded_and_drawn``
+     - fixed: ``solve_inner_diameter`` raises UnreachableError for a
+       geometry the generator refuses, and ``apply()`` rounds the spacing
+       to 0.01 um
+   * - R5-3
+     - C
+     - A 6.4 um dive holds a 13 x 13 Via4 array. The kit's full deck with
+       its extra rules asks for V4.b1 (0.29 um) in arrays of more than
+       three rows and columns, and for the V4.c1 and M5.c1 end caps.
+     - A Via4 tie at the array space V4.b1 and the end-cap enclosure.
+     - The kit's run_drc.py, extra rules included and density left out,
+       on transformer_t1 and transformer_balun, once outside CI
+     - fixed: the ties are drawn at 0.19 um cuts, 0.29 um space and
+       0.05 um enclosure; both cells passed with no violation (45.7 and
+       47.7 s on two cores)
+   * - R5-4
+     - C
+     - The model and the layout can drift apart unseen by LVS, which
+       measures TopMetal2 only. One pad ratio feeds every via stack and
+       the model, and a Metal4 leg added in series would double the
+       Metal5 resistance instead of halving it.
+     - One pad ratio for each via stack, read by the generator and the
+       model alike, and Metal4 as a tied layer of the Metal5 leg.
+     - ``test_via_arrays_follow_the_drawn_cuts`` and
+       ``test_model_holds_the_grid`` over the grid recomputed from the
+       redrawn cells, ``test_metal4_is_tied_under_every_metal5_piece`` and
+       ``test_metal4_tied_under_a_leg_halves_its_squares``
+     - fixed: ``Stack`` carries its pad ratio (TopVia2 half a turn,
+       TopVia1 one turn), and a Metal5 leg of the path names Metal4 as the
+       layer tied under it
+
+.. list-table:: Table 6. Findings of the second reviewer on the redrawn transformer
+   :header-rows: 1
+   :widths: 6 5 30 27 22 10
+
+   * - ID
+     - Sev.
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R6-1
+     - S
+     - The same as R5-1: at the -0.055 dB point the redrawn T1 takes S11 at
+       5.2 GHz at ff_bcs_m40 to -0.324 dB, and searched from the design
+       file it reaches +0.006 dB.
+     - As R5-1.
+     - As R5-1
+     - open, as R5-1
+   * - R6-2
+     - C
+     - Neither the turn ratio nor the coupling is searched. The secondary
+       keeps twice the primary's turns, and the spacing moves k only from
+       0.8726 to 0.8710 between 2.0 and 3.5 um, so what it changes is the
+       secondary's width.
+     - Search a second derivation rule, or record that the ratio stays
+       at 2.
+     - Runs 34 to 37 of the design point study, with the turn ratio and the
+       coupling of the drawn T1 searched as ideal scale factors
+       (``--free-t1``), and ``test_free_t1_scales_the_secondary_and_the_coupling``
+     - studied: the searches kept both factors at 1 (section 1.1), so no
+       second rule was drawn and the ratio stays at 2
+   * - R6-3
+     - C
+     - No acceptance rule. The search leaves out k_min, the current and
+       supply rejection at 100 MHz, and the point loses margin when it is
+       rounded and again in ngspice.
+     - Accept a point only after rounding and a full evaluation, every row
+       with 0.3 dB in the hand model and in ngspice at all five corners, or
+       keep the row pending.
+     - ``test_committed_point_holds_its_margin_at_the_worst_corner`` and
+       ``test_ngspice_row_holds_the_margin_at_its_worst_corner``, with the
+       design point study's section 2.1
+     - fixed as a rule: both tests judge the rounded point at every corner,
+       and the four rows short of the margin are their listed misses
+   * - R6-4
+     - C
+     - The same as R5-2 for a spacing off the 5 nm grid.
+     - As R5-2.
+     - As R5-2
+     - fixed, as R5-2
+   * - R6-5
+     - M
+     - The same as R5-3 for the Via4 space of V4.b1.
+     - As R5-3.
+     - As R5-3
+     - fixed, as R5-3
+
+7  Upkeep
 ---------
 
 This table is updated when a covering test or run lands, and the row's status

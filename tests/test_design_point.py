@@ -49,23 +49,30 @@ def test_fixtures_match_the_design(design, fixture):
     assert point.fault_stale(devices.load_fixture(point.FAULT_FIXTURE), design) == []
 
 
-# Rows that no searched point meets at every corner in the hand model once the
-# transformer's coupling, the capacitance between its windings and the substrate
-# branches of the spiral model are in (design point study, section 8). Each is a
-# listed miss with the committed point's worst figure.
-UNMET = {
-    "s11_5g2": "-9.92 dB at ff_bcs_m40 against -10 dB",
-    "s21_2g4": "5.97 dB at ss_wcs_125 against 6 dB",
-    "nf_5g2":  "5.06 dB at ss_wcs_125 against 5 dB",
+# The committed point meets every row in the hand model, and the rows below hold less than
+# the 0.3 dB margin that the design point asks at their worst corner (design point study,
+# section 2). Each is a listed miss with its margin.
+MARGIN_DB = 0.3
+SHORT = {
+    "s11_2g4": "0.01 dB at ff_bcs_125",
+    "s11_5g2": "0.04 dB at ff_bcs_m40",
+    "s21_2g4": "0.01 dB at ss_wcs_125",
+    "nf_5g2":  "0.02 dB at ss_wcs_125",
 }
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=f"listed miss: {UNMET[name]}"))
-    if name in UNMET else name for name in point.ROWS])
+@pytest.mark.parametrize("name", point.ROWS)
 def test_committed_point_meets_the_row_at_every_corner(results, rows, name):
     assert set(results) == set(devices.corners())
     assert [miss for miss in point.misses(results, rows) if miss[0] == name] == []
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=f"listed miss: margin {SHORT[name]}"))
+    if name in SHORT else name for name in point.ROWS if name != "k_min"])
+def test_committed_point_holds_its_margin_at_the_worst_corner(results, rows, name):
+    margin, corner = point.margins(results, {name: rows[name]})[name]
+    assert margin >= MARGIN_DB, f"{name}: {margin:.2f} dB at {corner}"
 
 
 @pytest.mark.parametrize("name", point.ROWS)
@@ -197,8 +204,8 @@ def _design_text():
     ('turns = 4, under = "lp"', 'width_um = 9.0, turns = 4, under = "lp"', "stacked"),
     ('turns = 4, under = "lp"', 'spacing_um = 2.1, turns = 4, under = "lp"', "stacked"),
     ('turns = 4, under = "lp"', 'turns = 3, under = "lp"', "times the turns"),
-    ("lsec = 8.326e-9", "lsec = 7.9e-9", "gives"),
-    ("k    = 0.8766", "k    = 0.80", "transformer model gives"),
+    ("lsec = 8.713e-9", "lsec = 8.2e-9", "gives"),
+    ("k    = 0.8696", "k    = 0.80", "transformer model gives"),
     ('under = "lp"', 'under = "lsec"', "itself"),
     ('under = "lp"', 'under = "lx"', "not a winding"),
     ("ct1  =", "ct3  =", "ct1"),
@@ -266,9 +273,6 @@ def predicted(design, fixture, results):
     return point.predict_faults(design, fixture, devices.load_fixture(point.FAULT_FIXTURE), results)[1]
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "with the windings of the drawn-path model half the input width lowers S21 at 2.4 GHz at ss_wcs_125 "
-    "by only 0.93 dB (5.57 to 4.64 dB), a weak bite, listed on the fault's pending row"))
 def test_half_input_width_lowers_s21_at_2g4_and_breaks_the_match(results, predicted):
     faulty = predicted["half_input_width"]
     assert faulty["ss_wcs_125"].figures["s21_2g4"] < results["ss_wcs_125"].figures["s21_2g4"] - 1
@@ -283,9 +287,6 @@ def test_short_degeneration_turn_shortens_ls(design):
     assert sheet.inductance(short) < 0.6 * sheet.inductance(whole)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "with the windings of the drawn-path model LS one turn short moves S11 by at most 2.5 dB at any corner "
-    "(S11 at 5.2 GHz from -8.07 to -6.03 dB at ss_wcs_m40), where 3 dB was asked"))
 def test_short_degeneration_turn_moves_s11(results, predicted):
     faulty = predicted["short_degeneration_turn"]
     change = max(abs(faulty[name].figures[key] - results[name].figures[key])
@@ -318,14 +319,20 @@ def test_last_line_names_each_missed_row_once():
     assert point.last_line([]) == "every binding row met at every corner"
 
 
-def test_command_prints_the_report_and_names_the_misses(capsys):
-    assert point.main([]) == 1
+def test_command_prints_the_report_and_its_last_line(capsys):
+    assert point.main([]) == 0
     text = capsys.readouterr().out
-    last = text.splitlines()[-1]
-    assert last.startswith(f"missed: {len(UNMET)} binding rows (")
-    assert set(last.split("(", 1)[1].split(")", 1)[0].split(", ")) == set(UNMET)
-    assert "so the command exits with status 1" in last
+    assert text.splitlines()[-1] == "every binding row met at every corner"
     assert "fault half_input_width" in text and "noise factor added" in text
+
+
+def test_command_exits_with_status_1_on_a_missed_row(tmp_path, capsys):
+    # CT2 twice as large detunes the tap, and S21 at 2.4 GHz falls below 6 dB at ss_wcs_125
+    path = tmp_path / "lna.toml"
+    path.write_text(_design_text().replace("ct2  = 0.477e-12", "ct2  = 0.954e-12", 1))
+    assert point.main(["--design", str(path)]) == 1
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert last.startswith("missed: ") and "so the command exits with status 1" in last
 
 
 def test_command_refuses_a_stale_fixture(tmp_path, capsys):
@@ -371,8 +378,111 @@ def test_drawn_inner_diameters_are_the_solved_ones(design):
 
 
 def test_drawn_winding_off_its_inductance_is_refused(tmp_path, root):
-    text = (root / "designs/lna.toml").read_text().replace("inner_um = 121.96", "inner_um = 118.00")
+    text = (root / "designs/lna.toml").read_text().replace("inner_um = 121.16", "inner_um = 124.00")
     changed = tmp_path / "lna.toml"
     changed.write_text(text)
-    with pytest.raises(AnalysisError, match="design ls = 0.946 nH, but the drawn winding gives"):
+    with pytest.raises(AnalysisError, match="design ls = 0.931 nH, but the drawn winding gives"):
         point.read_design(changed)
+
+
+# ----------------------------------------------------------------------
+# Search from a point, at other turns
+# ----------------------------------------------------------------------
+
+def test_spacing_of_the_primary_is_searched_and_solved_again(design):
+    changed = point.apply(design, {"lp_spacing_um": 3.004})
+    assert changed["windings"]["lp"]["spacing_um"] == 3.0
+    assert "inner_um" not in changed["windings"]["lp"]
+    assert design["windings"]["lp"]["spacing_um"] == 2.07
+    assert point.SEARCH["lp_spacing_um"][0] == pytest.approx(tech.load().rule("TM2.b"))
+
+
+def test_primary_turns_carry_the_secondary(design):
+    changed = point.with_turns(design, "lp", 3)
+    assert changed["windings"]["lp"]["turns"] == 3
+    assert changed["windings"]["lsec"]["turns"] == 6
+    assert "inner_um" not in changed["windings"]["lp"]
+    assert design["windings"]["lp"]["turns"] == 2
+    single = point.with_turns(design, "ls", 3)
+    assert single["windings"]["ls"]["turns"] == 3 and single["windings"]["lsec"]["turns"] == 4
+    for turns in (0, 1.5, "2"):
+        with pytest.raises(AnalysisError):
+            point.with_turns(design, "lp", turns)
+    for name in ("lsec", "lq"):
+        with pytest.raises(AnalysisError, match="not drawn on its own"):
+            point.with_turns(design, name, 2)
+
+
+@pytest.mark.parametrize("text, expected", [("lp=3", ("lp", 3)), ("ls = 2", ("ls", 2))])
+def test_turns_are_read_as_name_and_count(text, expected):
+    assert point.read_turns(text) == expected
+
+
+@pytest.mark.parametrize("text", ["lp3", "lp=three", "lp=2.5"])
+def test_garbled_turns_are_refused(text):
+    with pytest.raises(AnalysisError, match="turns"):
+        point.read_turns(text)
+
+
+def test_start_point_is_read_as_a_search_prints_it(tmp_path):
+    path = tmp_path / "start.txt"
+    path.write_text("# least margin -1.930 dB at the start\nlp           = 2.183e-09\nlp_spacing_um = 2.5\n")
+    assert point.read_point(path) == {"lp": 2.183e-09, "lp_spacing_um": 2.5}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("lp = 2e-9\nlq = 1e-9\n", "no searched value"),
+    ("lp 2e-9\n", "no searched value"),
+    ("lp = two\n", "not a number"),
+    ("lp = -2e-9\n", "not a positive number"),
+    ("lp = nan\n", "not a positive number"),
+    ("# nothing\n", "holds no searched value"),
+])
+def test_start_point_refuses_a_garbled_line(tmp_path, text, message):
+    path = tmp_path / "start.txt"
+    path.write_text(text)
+    with pytest.raises(AnalysisError, match=message):
+        point.read_point(path)
+
+
+def test_start_point_refuses_a_missing_file(tmp_path):
+    with pytest.raises(AnalysisError, match="start point"):
+        point.read_point(tmp_path / "absent.txt")
+
+
+def test_start_and_turns_go_only_with_a_search(tmp_path, capsys):
+    assert point.main(["--turns", "lp=3"]) == 1
+    assert "go with --search" in capsys.readouterr().err
+
+
+def test_secondary_that_does_not_fit_the_wider_spacing_is_out_of_reach(design, fixture, rows):
+    # four turns in a band of 2 x 6 + 4 um with three gaps of 4 um leave 1 um turns, below TM1.a
+    changed = point.apply(design, {"lp_width_um": 6.0, "lp_spacing_um": 4.0})
+    with pytest.raises(sheet.UnreachableError, match="TM1.a"):
+        point.Windings(changed)
+    assert point.search_cost(changed, fixture, rows) == point.UNREACHABLE_COST
+
+
+def test_spacing_off_the_grid_is_rounded_and_drawn(design, fixture, rows):
+    changed = point.apply(design, {"lp_spacing_um": 2.1234})
+    assert changed["windings"]["lp"]["spacing_um"] == 2.12
+    assert point.search_cost(changed, fixture, rows) < point.UNREACHABLE_COST
+
+
+def test_free_t1_scales_the_secondary_and_the_coupling(design, fixture):
+    plain = point.Model(design, fixture, "tt").elements(2.4e9)
+    scaled = point.Model(point.apply(design, {"t1_ratio": 1.1, "t1_coupling": 0.9}), fixture, "tt").elements(2.4e9)
+    assert scaled["lsec"] == pytest.approx(1.21 * plain["lsec"])
+    assert scaled["rlsec"] == pytest.approx(1.21 * plain["rlsec"])
+    assert scaled["k"] == pytest.approx(0.9 * plain["k"])
+    assert scaled["lp"] == plain["lp"]
+    # a coupling scaled past 1 stops at K_MOST
+    high = point.Model(point.apply(design, {"t1_coupling": 1.1 / plain["k"]}), fixture, "tt").elements(2.4e9)
+    assert high["k"] == point.K_MOST
+
+
+def test_free_t1_is_searched_only_when_asked(design, fixture):
+    best, _, _ = point.search(design, fixture, swarm_size=2, iterations=1, seed=1, free_t1=True)
+    assert set(best) == set(point.SEARCH) | set(point.SEARCH_T1)
+    best, _, _ = point.search(design, fixture, swarm_size=2, iterations=1, seed=1)
+    assert not set(best) & set(point.SEARCH_T1)

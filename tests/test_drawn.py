@@ -365,6 +365,23 @@ def test_resistance_refuses_what_is_no_path(technology):
         drawn.resistance([(0, 0), (1, 0)], technology)
 
 
+def _leg(layer, under=None):
+    return pathmodule.Leg(layer, ((0.0, 0.0), (30.0, 0.0)), 6.0, False, under)
+
+
+def test_metal4_tied_under_a_leg_halves_its_squares(technology):
+    single = drawn.resistance(pathmodule.Path("dive", (_leg("Metal5"),)), technology)
+    tied = drawn.resistance(pathmodule.Path("dive", (_leg("Metal5", "Metal4"),)), technology)
+    assert single.squares["Metal5"] == pytest.approx(5.0)
+    assert tied.squares["Metal5"] == pytest.approx(2.5)
+    assert tied.total == pytest.approx(0.088 * 2.5, rel=1e-9)
+
+
+def test_another_conductor_under_a_leg_is_refused(technology):
+    with pytest.raises(ModelError, match="another conductor"):
+        drawn.resistance(pathmodule.Path("dive", (_leg("Metal5", "TopMetal1"),)), technology)
+
+
 def test_unknown_layer_is_refused(technology):
     path = pathmodule.Path("winding", (pathmodule.Leg("Metal9", ((0.0, 0.0), (10.0, 0.0)), 2.0),))
     with pytest.raises(ModelError, match="Metal9"):

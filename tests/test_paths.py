@@ -121,6 +121,26 @@ def test_paths_turn_clockwise_once_a_turn(technology, kind, geometry):
         assert angle / (2 * math.pi) == pytest.approx(-turns[name], abs=0.25), name
 
 
+@pytest.mark.parametrize("geometry", TRANSFORMERS)
+def test_metal4_is_tied_under_every_metal5_piece(technology, geometry):
+    cell, _, found = _traced("transformer", geometry, technology)
+    metal5, metal4 = region(cell, technology, "Metal5").merged(), region(cell, technology, "Metal4").merged()
+    assert not metal5.is_empty()
+    assert (metal5 ^ metal4).is_empty()
+    ties = region(cell, technology, "Via4").merged()
+    assert ties.count() > 0
+    enclosure = round(max(technology.rule("V4.c1"), technology.rule("M5.c1")) * NM)
+    assert (ties - metal5.sized(-enclosure)).is_empty()
+    # every piece of Metal5 is tied along its length, not only at its ends
+    for piece in metal5.each():
+        inside = ties & db.Region(piece)
+        assert inside.bbox().width() > piece.bbox().width() - 2 * NM or \
+            inside.bbox().height() > piece.bbox().height() - 2 * NM, f"Metal5 at {piece.bbox()} is tied at its ends only"
+    legs = [leg for leg in found["secondary"].legs if leg.layer == "Metal5"]
+    assert legs and all(leg.under == "Metal4" for leg in legs)
+    assert all(leg.under is None for path in found.values() for leg in path.legs if leg.layer != "Metal5")
+
+
 def test_lna_windings_are_traced(technology):
     design = design_point.read_design()
     for name, item in design_point.spirals(design, technology).items():

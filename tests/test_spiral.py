@@ -296,7 +296,7 @@ def test_inner_diameter_just_below_the_least_is_refused(turns, width, spacing):
 
 @pytest.mark.parametrize("turns, width, reason", [
     (1, 11.4, "crossings and leads"),    # the secondary's hot end beside the primary's
-    (2, 26.7, "inductor_minD"),
+    (3, 12.0, "inductor_minD"),
 ])
 def test_transformer_least_takes_the_larger_of_kit_and_leads(turns, width, reason):
     least, found = spiral.transformer_least_inner_diameter(width, 2.1, turns)
@@ -317,10 +317,11 @@ def test_secondary_just_below_tm1_a_is_refused():
 @pytest.mark.parametrize("upper, width, pad", [
     ("TopMetal2", 2.0, 1.9),      # one TopVia2 with its enclosure
     ("TopMetal2", 12.0, 6.0),     # half the width
-    ("TopMetal1", 1.65, 1.26),    # one TopVia1 with its enclosure
-    ("TopMetal1", 12.3, 6.15),
+    ("TopMetal1", 1.2, 1.26),     # one TopVia1 with its enclosure
+    ("TopMetal1", 1.3, 1.3),      # the whole width, just past one via
+    ("TopMetal1", 12.3, 12.3),
 ])
-def test_crossing_pad_is_the_larger_of_half_the_width_and_one_via(technology, upper, width, pad):
+def test_crossing_pad_is_the_larger_of_its_share_of_the_width_and_one_via(technology, upper, width, pad):
     assert spiral.Stack.of(technology, upper).pad(round(width * NM)) == round(pad * NM)
 
 

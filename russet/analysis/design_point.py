@@ -21,6 +21,7 @@ from russet.layout.canvas import LayoutError
 from russet.models import ModelError
 from russet.models import spiral as models
 from russet.models import winding
+from russet.values import whole
 
 DESIGN_FILE = devices.DESIGN_FILE
 LIMITS_FILE = devices.LIMITS_FILE
@@ -297,6 +298,12 @@ class Model:
         values["k"] = matrix[0, 1].imag / math.sqrt(matrix[0, 0].imag * matrix[1, 1].imag)
         values["cx"] = self.windings.stack["chot"]
 
+        # a study may scale the drawn T1's turn ratio (LSEC and its loss by the square) and its coupling
+        ratio, coupling = design.get("t1_ratio", 1.0), design.get("t1_coupling", 1.0)
+        values["lsec"] *= ratio * ratio
+        values["rlsec"] *= ratio * ratio
+        values["k"] = min(values["k"] * coupling, K_MOST)
+
         # the capacitance between the turns of each winding of T1 lies across it, to VSS, and so
         # does each hot end's share of the capacitance between the windings
         transformer = self.windings.models["lp"].values
@@ -429,7 +436,17 @@ SEARCH = {
     "ls_width_um": (6.0, 29.5),
     "la_width_um": (6.0, 29.5),
     "ln_width_um": (6.0, 29.5),
+    # the primary's spacing sets T1's coupling and the split of its capacitance; 4 um is the fit's largest
+    "lp_spacing_um": (2.0, 4.0),
 }
+# ideal scale factors on the drawn T1, searched only in a study (--free-t1): a point with
+# either away from 1 can't be drawn by the present generator
+SEARCH_T1 = {
+    "t1_ratio":    (0.8, 1.25),
+    "t1_coupling": (0.85, 1.1),
+}
+K_MOST = 0.98
+
 SEARCH_ROWS = ("s11_2g4", "s11_5g2", "s21_2g4", "s21_5g2", "nf_2g4", "nf_5g2", "psr_2g4", "psr_5g2")
 UNREACHABLE_COST = 100.0
 
@@ -439,26 +456,79 @@ STEP    = 0.2
 
 
 def apply(design, point):
-    """Copy of the design with searched values set; widths go into the winding table.
+    """Copy of the design with searched values set; widths and spacings go into the winding table.
 
-    A winding whose inductance or width is set loses its inner diameter, which is then
-    solved again for the inductance.
+    A winding whose inductance, width or spacing is set loses its inner diameter, which
+    is then solved again for the inductance.
     """
     changed = dict(design)
     changed["windings"] = {name: dict(entry) for name, entry in design["windings"].items()}
     for key, value in point.items():
-        if key not in SEARCH:
+        if key not in SEARCH and key not in SEARCH_T1:
             raise AnalysisError(f"unknown search value {key!r}")
-        name = key.removesuffix("_width_um")
-        if key.endswith("_width_um"):
+        name, _, dimension = key.partition("_")
+        if dimension in ("width_um", "spacing_um"):
             if "under" in changed["windings"][name]:
-                raise AnalysisError(f"{name} is stacked, so its width is not searched")
-            changed["windings"][name]["width_um"] = round(float(value), 2)
+                raise AnalysisError(f"{name} is stacked, so its {dimension} is not searched")
+            changed["windings"][name][dimension] = round(float(value), 2)
         else:
             changed[key] = float(value)
         if name in changed["windings"]:
             changed["windings"][name].pop("inner_um", None)
     return changed
+
+
+def with_turns(design, name, turns):
+    """Copy of the design with one winding at this many turns, and a winding under it at its ratio."""
+    turns = whole("turns", turns, error=AnalysisError)
+    table = design["windings"]
+    if name not in table or "under" in table[name]:
+        drawn = [key for key, entry in table.items() if "under" not in entry]
+        raise AnalysisError(f"winding {name!r} is not drawn on its own; known: {', '.join(drawn)}")
+    changed = dict(design)
+    changed["windings"] = {key: dict(entry) for key, entry in table.items()}
+    changed["windings"][name]["turns"] = turns
+    changed["windings"][name].pop("inner_um", None)
+    for entry in changed["windings"].values():
+        if entry.get("under") == name:
+            entry["turns"] = designs.SECONDARY_RATIO * turns
+    return changed
+
+
+def read_turns(text):
+    """NAME=TURNS as the command takes it."""
+    name, equals, count = text.partition("=")
+    if not equals:
+        raise AnalysisError(f"turns {text!r} is not NAME=TURNS")
+    try:
+        return name.strip(), int(count)
+    except ValueError:
+        raise AnalysisError(f"turns {text!r}: {count!r} is not a whole number") from None
+
+
+def read_point(path):
+    """Searched values as a search prints them, one 'key = value' a line, '#' lines skipped."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise AnalysisError(f"start point {path}: {error.strerror}") from None
+    point = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, equals, text = (part.strip() for part in line.partition("="))
+        if not equals or (key not in SEARCH and key not in SEARCH_T1):
+            raise AnalysisError(f"start point {path}:{number}: {line.strip()!r} is no searched value")
+        try:
+            value = float(text)
+        except ValueError:
+            raise AnalysisError(f"start point {path}:{number}: {text!r} is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise AnalysisError(f"start point {path}:{number}: {key} = {text} is not a positive number")
+        point[key] = value
+    if not point:
+        raise AnalysisError(f"start point {path} holds no searched value")
+    return point
 
 
 def quick(design, fixture, limits_path=LIMITS_FILE, technology=None):
@@ -497,22 +567,28 @@ def _worker_cost(point):
                        _WORKER["limits_path"])
 
 
-def search(design, fixture, swarm_size, iterations, seed, jobs=1, limits_path=LIMITS_FILE):
+def search(design, fixture, swarm_size, iterations, seed, jobs=1, limits_path=LIMITS_FILE, free_t1=False):
     """Particle swarm over SEARCH in log space from the design, for exactly swarm_size * iterations evaluations.
 
-    Returns (best point, its cost, the start's cost). Particle 0 starts at the design.
+    With free_t1 the turn ratio and coupling of T1 are searched as well, as ideal scale
+    factors (SEARCH_T1). Returns (best point, its cost, the start's cost). Particle 0
+    starts at the design.
     """
     from concurrent.futures import ProcessPoolExecutor
 
     rows = limits(limits_path)
-    names = list(SEARCH)
-    lows = numpy.log([SEARCH[name][0] for name in names])
-    spans = numpy.log([SEARCH[name][1] for name in names]) - lows
+    ranges = dict(SEARCH, **SEARCH_T1) if free_t1 else SEARCH
+    names = list(ranges)
+    lows = numpy.log([ranges[name][0] for name in names])
+    spans = numpy.log([ranges[name][1] for name in names]) - lows
 
-    def start_value(name):
-        if name.endswith("_width_um"):
-            return design["windings"][name.removesuffix("_width_um")]["width_um"]
-        return design[name]
+    def start_value(key):
+        name, _, dimension = key.partition("_")
+        if dimension in ("width_um", "spacing_um"):
+            return design["windings"][name][dimension]
+        if key in SEARCH_T1:
+            return design.get(key, 1.0)
+        return design[key]
 
     start = (numpy.log([start_value(name) for name in names]) - lows) / spans
     if numpy.any(start < 0) or numpy.any(start > 1):
@@ -754,6 +830,12 @@ def main(argv=None):
     action.add_argument("--windings", action="store_true",
                         help="solve each inner diameter for its inductance and print it beside the file's")
     parser.add_argument("--jobs", type=int, default=1, help="worker processes of the search")
+    parser.add_argument("--turns", action="append", default=[], metavar="NAME=TURNS",
+                        help="search with a winding at this many turns, and a winding under it at its ratio")
+    parser.add_argument("--start", metavar="FILE", help="search from the values that an earlier search printed")
+    parser.add_argument("--free-t1", action="store_true",
+                        help="search T1's turn ratio and coupling as ideal scale factors as well; a study, whose "
+                             "point can't be drawn unless both come to 1")
     arguments = parser.parse_args(argv)
     try:
         design = read_design(arguments.design)
@@ -768,9 +850,16 @@ def main(argv=None):
         stale = devices.stale(fixture, arguments.design, arguments.limits)
         if stale:
             raise AnalysisError(f"device fixture is stale ({stale[0]}); regenerate with {devices.GENERATOR}")
+        if (arguments.turns or arguments.start or arguments.free_t1) and not arguments.search:
+            raise AnalysisError("--turns, --start and --free-t1 go with --search")
         if arguments.search:
+            if arguments.start:
+                design = apply(design, read_point(arguments.start))
+            for text in arguments.turns:
+                design = with_turns(design, *read_turns(text))
             swarm, iterations, seed = arguments.search
-            best, cost, start = search(design, fixture, swarm, iterations, seed, arguments.jobs, arguments.limits)
+            best, cost, start = search(design, fixture, swarm, iterations, seed, arguments.jobs, arguments.limits,
+                                       arguments.free_t1)
             print(f"# least margin {-start:.3f} dB at the start, {-cost:.3f} dB after {swarm * iterations} "
                   f"evaluations (seed {seed})")
             for key, value in best.items():

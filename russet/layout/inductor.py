@@ -29,6 +29,7 @@ STUB_UM    = 2.0     # leads beyond the marker, where the ports are labelled
 PIN_UM     = 1.0     # IND pin, each side of the marker edge
 JOIN_UM    = 5.0     # primary's cold lead over the secondary's, with TopVia2
 PAD_RATIO  = 0.5     # via pad of a crossing, in turns of its width
+LOWER_PAD_RATIO = 1.0   # via pad of the secondary's dives and crossings, in turns of its width
 TIE_CLEARANCE_UM = 1.0   # substrate tie to the marker
 TIE_WIDTH_UM     = 0.5
 TIE_OPENING_UM   = 2.0   # tie to the leads, where the ring is left open
@@ -195,19 +196,47 @@ class Stack:
     size:    int
     space:   int
     enclose: int
+    ratio:   float
 
     @classmethod
     def of(cls, technology, upper):
         rules = technology.rule
         if upper == "TopMetal2":
             return cls("TopVia2", round(rules("TV2.a") * NM), round(rules("TV2.b") * NM),
-                       round(max(rules("TV2.c"), rules("TV2.d")) * NM))
+                       round(max(rules("TV2.c"), rules("TV2.d")) * NM), PAD_RATIO)
         return cls("TopVia1", round(rules("TV1.a") * NM), round(rules("TV1.b") * NM),
-                   round(max(rules("TV1.c"), rules("TV1.d")) * NM))
+                   round(max(rules("TV1.c"), rules("TV1.d")) * NM), LOWER_PAD_RATIO)
 
     def pad(self, width):
         # least pad holds one via with its enclosure, for turns narrower than that
-        return _ceil(max(PAD_RATIO * width, self.size + 2 * self.enclose))
+        return _ceil(max(self.ratio * width, self.size + 2 * self.enclose))
+
+
+@dataclass
+class Tie:
+    """Via4 between the secondary's Metal5 and the Metal4 drawn under it, over their whole overlap."""
+    size:    int
+    space:   int
+    enclose: int
+
+    @classmethod
+    def of(cls, technology):
+        rules = technology.rule
+        # the array space V4.b1 is the larger of the two, so it holds for a tie of any size
+        return cls(round(rules("V4.a") * NM), round(rules("V4.b1") * NM),
+                   round(max(rules("V4.c1"), rules("M5.c1")) * NM))
+
+    def cuts(self, region):
+        """Cuts on a pitch grid from the origin, each inside the region by its enclosure."""
+        pitch = self.size + self.space
+        inner = region.merged().sized(-self.enclose)
+        candidates = db.Region()
+        for polygon in inner.each():
+            box = polygon.bbox()
+            for x in range(pitch * math.ceil(box.left / pitch), box.right - self.size + 1, pitch):
+                for y in range(pitch * math.ceil(box.bottom / pitch), box.top - self.size + 1, pitch):
+                    candidates.insert(db.Box(x, y, x + self.size, y + self.size))
+        return candidates.inside(inner)
 
 
 class Rings:
@@ -602,7 +631,8 @@ def transformer(layout=None, name="transformer", tech=None, width=None, spacing=
     Terminals from left to right: LA (secondary's hot end, TopMetal1), LC (primary's hot
     end, TopMetal2) and LB (joined cold ends, TopMetal1). Both windings turn clockwise
     from their hot ends. The secondary drops to Metal5 under the primary's bridges, and
-    its own crossings, on the left and right, bridge on Metal5.
+    its own crossings, on the left and right, bridge on Metal5. Metal4 lies under every
+    Metal5 piece, tied to it by Via4 over the whole overlap.
     """
     technology = tech or techmodule.load()
     item = _checked(technology, "transformer", _requested(
@@ -645,9 +675,12 @@ def transformer(layout=None, name="transformer", tech=None, width=None, spacing=
     lower += _box(-left, bottom, -hot, -lower_rings.inside[last])
     lower += _box(half, bottom, half + w, -lower_rings.inside[last])
 
+    # Metal4 under every Metal5 piece halves the resistance of the dives and crossings
     _insert(canvas, "TopMetal2", upper)
     _insert(canvas, "TopMetal1", lower + bridges)
     _insert(canvas, "Metal5", metal5)
+    _insert(canvas, "Metal4", metal5)
+    _insert(canvas, "Via4", Tie.of(technology).cuts(metal5))
     for pad in pads + [db.Box(half, join, half + w, -rings.outside[outer])]:
         _vias(canvas, plan.stack, pad)
     for pad in lower_pads:

@@ -28,6 +28,7 @@ class Leg:
     points: tuple
     width:  float
     shared: bool = False
+    under:  str = None      # layer drawn under the whole leg and tied to it, in parallel
 
     @property
     def length(self):
@@ -251,8 +252,12 @@ def _count(cell, technology, via, box):
     return shapes.merged().count()
 
 
-def _finish(name, parts, cell, technology):
-    """Merge touching legs of one layer and width, convert to um, and count the cuts of each via array."""
+def _finish(name, parts, cell, technology, under=None):
+    """Merge touching legs of one layer and width, convert to um, and count the cuts of each via array.
+
+    under maps a layer to the layer tied under every leg on it.
+    """
+    under = under or {}
     merged = []
     for part in parts:
         if part[0] == "leg":
@@ -280,7 +285,8 @@ def _finish(name, parts, cell, technology):
             for point in points[1:]:
                 if math.dist(point, cleaned[-1]) > TOLERANCE_NM:
                     cleaned.append(point)
-            result.append(Leg(layer, tuple((x / NM, y / NM) for x, y in cleaned), width / NM, shared))
+            result.append(Leg(layer, tuple((x / NM, y / NM) for x, y in cleaned), width / NM, shared,
+                              under.get(layer)))
         else:
             if item.cuts < 1:
                 raise LayoutError(f"{name}: the via array at {item.box} holds no {item.via} cut")
@@ -357,7 +363,7 @@ def transformer_paths(cell, record, technology):
     secondary_parts += [_lead("TopMetal1", cold, lower_centre, join_y, w), _lead("TopMetal1", cold, join_y, edge, w, True)]
 
     return {"primary": _finish("primary", primary_parts, cell, technology),
-            "secondary": _finish("secondary", secondary_parts, cell, technology)}
+            "secondary": _finish("secondary", secondary_parts, cell, technology, {"Metal5": "Metal4"})}
 
 
 def paths(kind, width, spacing, inner_diameter, turns, tech=None):

@@ -158,17 +158,29 @@ class Resistance:
         return sum(self.metals.values()) + sum(self.vias.values())
 
 
+def _parallel(leg, technology):
+    """Layers that carry a leg: a layer tied under it counts only when it is the same conductor."""
+    if leg.under is None:
+        return 1
+    first, second = _conductor(leg.layer, technology), _conductor(leg.under, technology)
+    if (first.thickness_um, first.sheet_ohm, first.tc1_per_k) != (second.thickness_um, second.sheet_ohm,
+                                                                  second.tc1_per_k):
+        raise ModelError(f"{leg.under} under {leg.layer} is another conductor, so the leg is no pair of equals")
+    return 2
+
+
 def resistance(path, technology, frequency=0.0, temp_c=27.0):
     """Resistance of a path: length over width times the sheet resistance of each leg's layer, with
     the layer's skin-effect factor and temperature coefficient, plus each via array's cuts in parallel.
 
     The kit gives no temperature coefficient for its vias, so they are held at their 27 C value.
+    A leg with an equal layer tied under it counts half its squares, and the ties are left out.
     """
     if not isinstance(path, pathmodule.Path):
         raise ModelError(f"{path!r} is not a drawn path")
     squares, metals = {}, {}
     for leg in path.legs:
-        squares[leg.layer] = squares.get(leg.layer, 0.0) + leg.length / leg.width
+        squares[leg.layer] = squares.get(leg.layer, 0.0) + leg.length / leg.width / _parallel(leg, technology)
     for layer, count in squares.items():
         conductor = _conductor(layer, technology)
         metals[layer] = conductor.sheet_at(temp_c) * count * skin_factor(layer, frequency, technology)

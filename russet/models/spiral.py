@@ -555,7 +555,7 @@ def _path(sheet, item, role, spacing, technology, primary=None):
     # via arrays: two pads a crossing, the primary's join, and two pads a dive of the secondary
     stack = layout.Stack.of(technology, metal.name)
     via = technology.stack.vias[stack.via]
-    pad = sheet.define(f"{prefix}pad", _pad(item.width, stack, layout.PAD_RATIO))
+    pad = sheet.define(f"{prefix}pad", _pad(item.width, stack, stack.ratio))
     pads = 2 * (item.turns - 1)
     if role == "secondary":
         pads = pads + 2 * DIVES_PER_CROSSING * (primary.turns - 1)
@@ -957,7 +957,7 @@ def solve_inner_diameter(kind, inductance, width, spacing, turns, technology=Non
     try:
         least, reason = least_of(width, spacing, turns, technology)
     except layout.LayoutError as error:
-        raise ModelError(str(error)) from None
+        raise winding.UnreachableError(f"{kind}: {error}") from None
     if least is None:
         raise winding.UnreachableError(f"no {kind} with w={width:g} um, s={spacing:g} um and {turns} turns can be "
                                        f"drawn: {reason}")

@@ -50,7 +50,7 @@ The sizes of the test cells are set in `designs/primitives.toml`, and *Layout pr
 
 The hand analysis (`russet.analysis`) computes the transformer-coupled input, the whole amplifier's S11, S21 and noise figure with a breakdown by source, the fourth-order load, its ideal and finite-Q synthesis and a particle-swarm refinement of the load with the tap. It is described, with its comparison against the source papers and ngspice, in the hand-analysis study in doc/.
 
-The design point of the LNA is held in `designs/lna.toml`, which `russet/design.py` reads for the generators, schematics, models and hand analysis alike. The file holds the drawn inner diameter of every winding, and the hand analysis holds the model's inductance of each to its design value within 0.5 %. The spiral and transformer model (`russet.models`, described in *Spiral and transformer model* in doc/) takes each winding's inductance from a partial-inductance summation over the current path that the generator draws, and its resistance from the same path with every crossing, dive and via array. The subcircuits carry the summation through a fit to a grid of drawn windings, which `python3 -m russet.models.fit --grid` computes outside CI into tests/cases/spiral_grid.csv (about 3 minutes on seven cores) and `python3 -m russet.models.fit --fit` fits into russet/models/fit.json. In the hand model, with device values from ngspice operating points of the kit's transistors at every locked corner (`tests/fixtures/device_values.json`) and this model, the design point meets the supply current, S11 at 2.4 GHz, S21 at 5.2 GHz, NF at 2.4 GHz, supply rejection and stability at every corner, and misses S11 at 5.2 GHz by 1.93 dB, S21 at 2.4 GHz by 0.43 dB and NF at 5.2 GHz by 0.09 dB at their worst corners. The point was searched with the earlier model and re-evaluated with this one, and T1 is redrawn for less loss next. `python3 -m russet.analysis.design_point` prints the figures, and *Design point of the dual-band LNA* in doc/ gives them with the bias, the supply network, the winding estimate and the predicted effect of each specification fault. No bench of the LNA has run yet, so every row of the specification stays in `signoff/pending`.
+The design point of the LNA is held in `designs/lna.toml`, which `russet/design.py` reads for the generators, schematics, models and hand analysis alike. The file holds the drawn inner diameter of every winding, and the hand analysis holds the model's inductance of each to its design value within 0.5 %. The spiral and transformer model (`russet.models`, described in *Spiral and transformer model* in doc/) takes each winding's inductance from a partial-inductance summation over the current path that the generator draws, and its resistance from the same path with every crossing, dive and via array. The subcircuits carry the summation through a fit to a grid of drawn windings, which `python3 -m russet.models.fit --grid` computes outside CI into tests/cases/spiral_grid.csv (about 3.5 minutes on six cores) and `python3 -m russet.models.fit --fit` fits into russet/models/fit.json. In the hand model, with device values from ngspice operating points of the kit's transistors at every locked corner (`tests/fixtures/device_values.json`) and this model, the design point meets every binding row at every corner, but S11 at both bands, S21 at 2.4 GHz and NF at 5.2 GHz by only 0.01 to 0.04 dB, short of the 0.3 dB margin it asks. It was searched again after T1's secondary was redrawn with Metal4 tied under its Metal5 dives (`python3 -m russet.analysis.transformer` compares the arrangements), and the searches are kept in designs/search/. `python3 -m russet.analysis.design_point` prints the figures, and *Design point of the dual-band LNA* in doc/ gives them with the bias, the supply network, the winding estimate and the predicted effect of each specification fault. No bench of the LNA has run yet, so every row of the specification stays in `signoff/pending`.
 
 ## 3 Set-up and commands
 

@@ -4,7 +4,7 @@
 
 # Design point of the dual-band LNA
 
-The element values of the LNA are held in designs/lna.toml, which the later generators, schematics and models read. They were chosen in the hand model before any layout of the LNA is drawn, with every spiral and the transformer taken from the project's own model (*Spiral and transformer model*). The point was searched with the first spiral model (section 1.1) and has been evaluated again, without a new search, since the model follows the drawn current path of every winding. In that model the design point meets the supply current, S11 at 2.4 GHz, S21 at 5.2 GHz, NF at 2.4 GHz, supply rejection and stability at every locked corner, and it misses S11 at 5.2 GHz by 1.93 dB, S21 at 2.4 GHz by 0.43 dB and NF at 5.2 GHz by 0.09 dB at their worst corners (section 2). No point within the searched ranges met every row. Every figure of sections 1 to 3, 5.1 and 7 is printed by `python3 -m russet.analysis.design_point`, which evaluates the hand model with the device values of tests/fixtures/device_values.json (written by `python3 -m russet.analysis.devices --write tests/fixtures/device_values.json`) and exits with status 1 while a row is missed, after a last line that names every missed row with its worst corners. The figures are hand-model predictions, and no bench of the specification has run on them yet.
+The element values of the LNA are held in designs/lna.toml, which the later generators, schematics and models read. They were chosen in the hand model before any layout of the LNA is drawn, with every spiral and the transformer taken from the project's own model (*Spiral and transformer model*). The point was searched again with the model that follows the drawn current path of every winding, after T1's secondary was redrawn for less loss (sections 1.1 and 1.2). It meets every binding row at every locked corner in the hand model, but S11 at both bands, S21 at 2.4 GHz and NF at 5.2 GHz hold only 0.01 to 0.04 dB of margin where 0.3 dB is asked, and through the model library in ngspice S11 at 5.2 GHz and S21 at 2.4 GHz miss by 0.20 and 0.02 dB (section 2). No run reached the margin. Every figure of sections 1 to 3, 5.1 and 7 is printed by `python3 -m russet.analysis.design_point`, which evaluates the hand model with the device values of tests/fixtures/device_values.json (written by `python3 -m russet.analysis.devices --write tests/fixtures/device_values.json`) and exits with status 1 while a row is missed, after a last line that names every missed row with its worst corners. At this point its last line reads "every binding row met at every corner". The figures are hand-model predictions, and no bench of the specification has run on them yet.
 
 ## 1 Element values
 
@@ -24,27 +24,27 @@ The RF elements are listed below. The capacitors are cap_cmim values at cap_typ.
 
 | Element | Value | Element | Value |
 |---|---|---|---|
-| LP (primary) | 2.066 nH | LA | 4.05 nH |
-| LSEC (secondary) | 8.33 nH | CA | 0.100 pF |
-| k (model, 3.53 GHz) | 0.877 | LN | 5.20 nH |
-| C1 | 0.553 pF | CN | 0.378 pF |
-| C2 | 0.010 pF | CT1 | 0.437 pF |
-| CG | 10 pF | CT2 | 0.316 pF |
-| CD | 0.010 pF | LS | 0.946 nH |
+| LP (primary) | 2.160 nH | LA | 3.70 nH |
+| LSEC (secondary) | 8.71 nH | CA | 0.100 pF |
+| k (model, 3.53 GHz) | 0.870 | LN | 5.05 nH |
+| C1 | 0.379 pF | CN | 0.386 pF |
+| C2 | 0.010 pF | CT1 | 0.455 pF |
+| CG | 10 pF | CT2 | 0.477 pF |
+| CD | 0.010 pF | LS | 0.931 nH |
 
 C2 and CD ended at the lower ends of their search ranges, and CA at the 0.1 pF that the architecture (section 1.1) asks to stay drawn. The substrate branch of the secondary at NS takes the place of C2, and Cgs of the wider M1 takes the place of most of CD.
 
-Every winding is an octagonal spiral with a spacing of 2.1 um. The inner diameter is solved for the inductance in the spiral model, which holds the partial-inductance summation over the drawn current path (*Spiral and transformer model*, section 1.3), and the secondary lies under the primary with twice its turns in the same annulus (same inner and outer diameter), so its geometry and LSEC follow from the primary and the transformer's model rebuilds both windings from the primary's parameters alone. The resistance is that of the model's series branch at 5.2 GHz, which follows the whole drawn path with its crossings and vias. L sheet is the current-sheet value of section 6, kept as a second estimate.
+Every winding is an octagonal spiral. The spirals have a spacing of 2.1 um, and T1 has the 2.07 um that the search chose for it. The inner diameter is solved for the inductance in the spiral model, which holds the partial-inductance summation over the drawn current path (*Spiral and transformer model*, section 1.3), and the secondary lies under the primary with twice its turns in the same annulus (same inner and outer diameter), so its geometry and LSEC follow from the primary and the transformer's model rebuilds both windings from the primary's parameters alone. The secondary's dives and crossings are drawn on Metal5 with Metal4 tied under them (section 1.2). The resistance is that of the model's series branch at 5.2 GHz, which follows the whole drawn path with its crossings and vias. L sheet is the current-sheet value of section 6, kept as a second estimate.
 
 | Winding | Layer | Turns | w (um) | d (um) | Outer (um) | L (nH) | R at 27 / 125 C (ohm) | Ohm per nH at 125 C | L sheet (nH) |
 |---|---|---|---|---|---|---|---|---|---|
-| LP   | TopMetal2 | 2 | 14.90 | 241.78 | 305.6 | 2.066 | 3.76 / 5.09   | 2.46 | 2.194 |
-| LSEC | TopMetal1 | 4 | 6.40  | 241.78 | 305.6 | 8.328 | 23.35 / 31.23 | 3.75 | 8.774 |
-| LS   | TopMetal2 | 2 | 12.30 | 121.96 | 175.4 | 0.946 | 2.51 / 3.40   | 3.60 | 1.020 |
-| LA   | TopMetal2 | 3 | 14.10 | 224.15 | 317.1 | 4.050 | 5.82 / 7.91   | 1.95 | 4.251 |
-| LN   | TopMetal2 | 3 | 15.20 | 280.13 | 379.7 | 5.200 | 6.53 / 8.88   | 1.71 | 5.437 |
+| LP   | TopMetal2 | 2 | 13.20 | 247.11 | 304.1 | 2.160 | 4.28 / 5.79   | 2.68 | 2.298 |
+| LSEC | TopMetal1 | 4 | 5.57  | 247.11 | 304.1 | 8.713 | 24.40 / 32.91 | 3.78 | 9.191 |
+| LS   | TopMetal2 | 2 | 13.40 | 121.16 | 179.0 | 0.931 | 2.34 / 3.17   | 3.40 | 1.002 |
+| LA   | TopMetal2 | 3 | 13.80 | 206.81 | 298.0 | 3.700 | 5.56 / 7.55   | 2.04 | 3.888 |
+| LN   | TopMetal2 | 3 | 16.10 | 274.87 | 379.9 | 5.050 | 6.06 / 8.26   | 1.64 | 5.276 |
 
-In the hand model LS, LA and LN are the series impedance of their model at each frequency and temperature, which includes the capacitance between turns, so that at 5.2 GHz and 27 C LA reads 4.31 nH and LN 5.77 nH. T1 is its model's two series windings at each frequency and temperature with their coupling (0.870 at 2.4 GHz, 0.883 at 5.2 GHz), the capacitance between the turns of each winding across it, and the model's capacitance between the stacked windings split by the drawn winding order (83.5 fF from RFIN to NS, 14.1 fF from RFIN to VSS and 20.1 fF from NS to VSS). Each winding end that is not on VSS or VDDI carries the model's substrate branch, oxide capacitance in series with the substrate resistance.
+In the hand model LS, LA and LN are the series impedance of their model at each frequency and temperature, which includes the capacitance between turns, so that at 5.2 GHz and 27 C LA reads 3.90 nH and LN 5.60 nH. T1 is its model's two series windings at each frequency and temperature with their coupling (0.862 at 2.4 GHz, 0.877 at 5.2 GHz), the capacitance between the turns of each winding across it, and the model's capacitance between the stacked windings split by the drawn winding order (72.9 fF from RFIN to NS, 12.4 fF from RFIN to VSS and 17.3 fF from NS to VSS). Each winding end that is not on VSS or VDDI carries the model's substrate branch, oxide capacitance in series with the substrate resistance.
 
 ### 1.1 How the point was found
 
@@ -80,10 +80,36 @@ The RF elements and the widths of LP, LS, LA and LN were then searched together 
 | 24 | model with the fixes of the third review | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 27 | run 17 | -0.13 dB | -0.047 dB, LN not drawable |
 | 25 | as run 24, windings the generator can't draw refused | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 28 | run 17 | -0.13 dB | -0.069 dB |
 | 26 | as run 25 | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 29 | run 24 | out of reach | -0.079 dB |
+| 27 | drawn-path model, T1 as drawn before the redraw | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 30 | run 25 rounded | -1.93 dB | -0.055 dB |
+| 28 | redrawn T1 (section 1.2), LP spacing searched | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 31 | run 27 | -0.31 dB | +0.008 dB |
+| 29 | as run 28 | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 32 | run 25 rounded | -2.15 dB | -0.032 dB |
+| 30 | as run 28 | 240 um, 3.0 kOhm | 3 / 6 | 48 x 80 | 33 | run 28 | out of reach | -0.485 dB |
+| 31 | as run 28, LS of 3 turns | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 34 | run 28 | out of reach | out of reach |
+| 32 | as run 28 | 240 um, 3.0 kOhm | 1 / 2 | 48 x 80 | 35 | run 28 | out of reach | out of reach |
+| 33 | as run 28 | 240 um, 3.0 kOhm | 2 / 4 | 64 x 120 | 36 | run 28 | +0.008 dB | +0.018 dB |
+| 34 | as run 28, turn ratio and coupling free | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 37 | run 33 | +0.018 dB | +0.018 dB |
+| 35 | as run 34 | 240 um, 3.0 kOhm | 2 / 4 | 64 x 120 | 38 | run 33 | +0.018 dB | +0.021 dB |
+| 36 | as run 34 | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 39 | run 29 | -0.031 dB | -0.007 dB |
+| 37 | as run 34 | 240 um, 3.0 kOhm | 2 / 4 | 48 x 80 | 40 | run 33 rounded | +0.006 dB | +0.018 dB |
 
 Out of reach means that a winding of the starting values, or of every particle, can't be drawn. LA and LN have 3 turns and LS 2 except where the table names other counts. Runs 12, 13, 24 and 25 were run with the command (for example `--search 48 80 28 --jobs 4`), the others with the same function from a short script that set the turns, M1, RREF and the start. The third review (design review table, section 4) found that the hand model left out the capacitance between the turns of T1's windings, that the model's mutual inductance moved with temperature, and that the search accepted windings the layout generator refuses. Runs 24 to 26 were made after those fixes, and run 24's best point had a marker too wide for GFil.i. Three runs that narrowed the secondary to part of its slot in the annulus (to 85, 70 and 50 %) gained nothing and were not kept. Run 25 was taken. Runs 18 and 19 gained a few hundredths of a dB for 0.15 to 0.4 mA more current at ff_bcs_125, where the current has the least margin. Run 25's values were rounded to three figures (LP to four, widths to 0.1 um) and written to designs/lna.toml, which moved the least margin from -0.069 to -0.08 dB. Other turn counts of LS were not tried.
 
-No run has been made with the present model, whose inductance follows the summation over the drawn path and whose resistance holds the crossings, dives and vias. Section 2 evaluates run 25's element values in it, with every inner diameter solved again for the same inductance and LSEC and k following the primary. LN's 5.2 nH can't be reached at 16.2 um within the marker (5.04 nH at the largest inner diameter whose marker fits GFil.i), so its turns were narrowed to 15.2 um, the widest three-turn winding that reaches it. The transformer is redrawn for less loss and the point searched again in the next build step.
+Runs 27 to 37 were made with the present model, whose inductance follows the summation over the drawn path and whose resistance holds the crossings, dives and vias. Run 27 still had T1 as drawn before the redraw of section 1.2, and runs 28 and later have the redrawn T1 and search the primary's spacing from 2.0 um (TM2.b) to 4.0 um (the largest of the fit) with the other values, because the spacing moves k and the split of the capacitance between the windings. The turn ratio was searched run by run, with the primary at one, two and three turns and the secondary at twice as many. A one-turn primary reaches at most 0.77 nH within the largest inner diameter (run 32), and a three-turn LS at least 2.2 nH at the kit's least inner diameter (run 31), so neither can be drawn at any point of the search ranges. A three-turn primary (run 30) stopped at -0.49 dB. Because the secondary always has twice the primary's turns, runs 34 to 37 searched T1's turn ratio and coupling as well, as ideal scale factors on the drawn T1 (`--free-t1`): LSEC and its loss scaled by the square of a ratio factor from 0.8 to 1.25, and k by a coupling factor from 0.85 to 1.1, with the capacitances as drawn. From three starts each run kept both factors within 0.4 % of 1 (run 35 at 0.9999 and 1, run 36 at 0.9986 and 0.9967) and gained at most 0.003 dB, so neither the ratio nor the coupling is a lever at this point, and no second rule for the winding under the primary was drawn. Each of these runs was made with the command, and its output, headed by the command line, is committed in designs/search/ (for example `python3 -m russet.analysis.design_point --search 64 120 36 --jobs 4 --start designs/search/run28.txt`). `--turns NAME=TURNS` sets a winding's turns, and `--start FILE` starts from the values a run printed. Run 33 was taken, and its values were rounded to three figures (LP to four, widths to 0.1 um, the spacing to 0.01 um) and written to designs/lna.toml, which moved the least margin from +0.018 to +0.006 dB. No run reached the 0.3 dB margin that the binding rows ask (section 2).
+
+### 1.2 Arrangement of the transformer
+
+T1's secondary sets most of the noise at 2.4 GHz and about a third of it at 5.2 GHz at ss_wcs_125 (section 3), so its loss was cut before the point was searched again. Four arrangements that the kit's LVS deck recognises as an inductor3 were compared on T1 as it was drawn before (w = 14.9 um, s = 2.1 um, d = 241.78 um, two primary turns), each by the loss of its drawn path at 5.2 GHz and 125 C over the summation's inductance (LP 2.066 nH, LSEC 8.327 nH). The referred loss is the loss of both windings referred to the secondary, (Rs + (LSEC / LP) Rp) / LSEC, because an ohm in the primary costs about four times as much as one in the secondary. The table is printed by `python3 -m russet.analysis.transformer`.
+
+| Arrangement | Rp (ohm) | Rp per nH | Rs (ohm) | Rs per nH | Referred per nH | k | Plate C between windings (fF) |
+|---|---|---|---|---|---|---|---|
+| Metal4 tied under the Metal5 dives and crossings, pads of one turn (drawn) | 5.09 | 2.46 | 28.39 | 3.41 | 5.87 | 0.876 | 307.0 |
+| Metal5 alone, pads of half a turn (as drawn before) | 5.09 | 2.46 | 31.24 | 3.75 | 6.22 | 0.876 | 307.0 |
+| Layers exchanged, four-turn winding on TopMetal2 | 6.87 | 3.33 | 24.69 | 2.97 | 6.29 | 0.876 | 307.0 |
+| Secondary at TM1.b, turns 6.745 um wide | 5.09 | 2.46 | 26.94 | 3.23 | 5.70 | 0.876 | 307.0 |
+
+Only the first row is drawn by the generator, and the others are derived from its drawn path. The second takes Metal4 off the dives and crossings and recounts the shorter pads, and it gives the 31.24 ohm of the earlier drawing exactly (`test_metal5_alone_rebuilds_the_earlier_drawing`). The third moves the secondary's rings onto TopMetal2 with TopMetal1 crossings, and the primary onto TopMetal1 with Metal5 crossings and two dives under each of the secondary's crossings. It gains nothing, because the primary then takes TopMetal1's higher loss, and its referred loss is the highest of the four. The fourth scales the secondary's path to the wider turns that TopMetal1's own least spacing leaves in the annulus, and it would change the rule by which the model derives the winding that the deck does not measure, for 3 % of the referred loss. k and the plate capacitance are those of the drawn path in every row, and the two estimated rows would move them by a few percent.
+
+The first arrangement was built. Metal4 is drawn under every Metal5 piece of the secondary and tied to it by Via4 (0.19 um cuts at the 0.29 um array space of V4.b1) over the whole overlap, and the TopVia1 pads of the secondary's dives and crossings are one turn wide instead of half, so a 6.4 um turn carries 49 cuts an array instead of 21. Metal4 and Metal5 have the same thickness, sheet resistance and temperature coefficient, so a tied Metal5 leg counts half its squares in the model. The secondary loses 9 % and the referred loss 6 % at the same geometry. The longer pads raise the least inner diameter of a two-turn transformer by about 2 % (134.95 um at w = 14.9 um), because the dives must fit on the flats. The design review of this arrangement is recorded in *Design review*, section 6.
 
 ## 2 Predicted performance
 
@@ -91,23 +117,23 @@ The table gives every binding row at every corner, and the margin at the worst c
 
 | Row | Limit | tt | ss_wcs_m40 | ss_wcs_125 | ff_bcs_m40 | ff_bcs_125 | Margin | Worst corner |
 |---|---|---|---|---|---|---|---|---|
-| S11 at 2.4 GHz (dB) | <= -10 | -11.33 | -12.31 | -11.32 | -11.38 | -10.74 | 0.74 | ff_bcs_125 |
-| S11 at 5.2 GHz (dB) | <= -10 | -8.95 | -8.07 | -9.14 | -8.48 | -10.22 | -1.93 | ss_wcs_m40 |
-| S21 at 2.4 GHz (dB) | >= 6 | 9.48 | 7.91 | 5.57 | 13.22 | 10.07 | -0.43 | ss_wcs_125 |
-| S21 at 5.2 GHz (dB) | >= 6 | 8.45 | 8.56 | 6.12 | 9.79 | 7.20 | 0.12 | ss_wcs_125 |
-| NF at 2.4 GHz (dB) | <= 5 | 2.47 | 1.70 | 3.76 | 1.68 | 3.71 | 1.24 | ss_wcs_125 |
-| NF at 5.2 GHz (dB) | <= 5 | 3.40 | 2.57 | 5.09 | 2.36 | 4.71 | -0.09 | ss_wcs_125 |
+| S11 at 2.4 GHz (dB) | <= -10 | -10.47 | -11.35 | -10.35 | -10.63 | -10.01 | 0.01 | ff_bcs_125 |
+| S11 at 5.2 GHz (dB) | <= -10 | -11.34 | -10.04 | -12.54 | -10.04 | -13.23 | 0.04 | ff_bcs_m40 |
+| S21 at 2.4 GHz (dB) | >= 6 | 10.25 | 8.63 | 6.01 | 14.04 | 10.42 | 0.01 | ss_wcs_125 |
+| S21 at 5.2 GHz (dB) | >= 6 | 8.97 | 9.30 | 6.66 | 9.88 | 7.17 | 0.66 | ss_wcs_125 |
+| NF at 2.4 GHz (dB) | <= 5 | 2.58 | 1.77 | 3.94 | 1.74 | 3.86 | 1.06 | ss_wcs_125 |
+| NF at 5.2 GHz (dB) | <= 5 | 3.37 | 2.52 | 4.98 | 2.37 | 4.71 | 0.02 | ss_wcs_125 |
 | Supply current (mA) | <= 8 | 5.57 | 4.41 | 5.02 | 6.35 | 7.21 | 0.79 | ff_bcs_125 |
-| psr at 2.4 GHz (dB) | >= 20 | 29.32 | 32.56 | 33.29 | 26.93 | 26.66 | 6.66 | ff_bcs_125 |
-| psr at 5.2 GHz (dB) | >= 20 | 26.06 | 26.99 | 25.76 | 25.76 | 24.68 | 4.68 | ff_bcs_125 |
-| psr at 100 MHz (dB) | >= 20 | 46.12 | 44.68 | 42.41 | 48.36 | 45.85 | 22.41 | ss_wcs_125 |
-| k_min | >= 1.001 | 8.34 | 7.33 | 11.17 | 5.07 | 8.95 | 4.07 | ff_bcs_m40 |
+| psr at 2.4 GHz (dB) | >= 20 | 27.97 | 30.87 | 31.08 | 25.91 | 25.47 | 5.47 | ff_bcs_125 |
+| psr at 5.2 GHz (dB) | >= 20 | 25.59 | 26.54 | 25.34 | 25.24 | 24.18 | 4.18 | ff_bcs_125 |
+| psr at 100 MHz (dB) | >= 20 | 46.29 | 45.05 | 42.50 | 48.10 | 45.47 | 22.50 | ss_wcs_125 |
+| k_min | >= 1.001 | 8.58 | 7.20 | 11.59 | 4.98 | 9.27 | 3.98 | ff_bcs_m40 |
 
-S21 is taken between 50 ohm ports, so it includes the capacitive tap CT1 and CT2 and the harness of 1 nH and 0.5 ohm at the VDD pin. S21 at 5.2 GHz at ss_wcs_125 is 6.12 dB.
+S21 is taken between 50 ohm ports, so it includes the capacitive tap CT1 and CT2 and the harness of 1 nH and 0.5 ohm at the VDD pin.
 
-Three rows are unmet in the hand model: S11 at 5.2 GHz (-8.07 dB at ss_wcs_m40), S21 at 2.4 GHz (5.57 dB at ss_wcs_125) and NF at 5.2 GHz (5.09 dB at ss_wcs_125). Through the model library in ngspice (section 2.1) they read -7.94, 5.54 and 5.05 dB. With the earlier model they read -9.92 dB at ff_bcs_m40, 5.97 dB and 5.06 dB, so all three moved the wrong way when the model took the drawn path. The secondary now has its crossings, dives and vias (31.2 ohm at 5.2 GHz and 125 C against 25.8), k rose from 0.853 to 0.877, and the capacitance from RFIN to NS rose from 72 fF (half the plate value) to 83.5 fF, with 34 fF more from the hot ends to VSS. S11 at 5.2 GHz lost the most, 1.8 dB at its worst corner, which is now a slow cold corner. The rows pull against each other through the spread of M1 over the corners, as before. gm rises by 42 % from ss_wcs_125 to ff_bcs_m40, and the real part of the input impedance follows it, so the match at the fast corners and the gain and noise at the slow hot corner can't all be held. Every one of these rows stays in signoff/pending until a bench measures it. The way on is a transformer whose secondary loses much less, searched with its turn ratio and coupling (architecture, section 1.2, and design review finding R4-2).
+Every binding row is met at every corner in the hand model, and the command's last line reads "every binding row met at every corner". Four rows hold less than the 0.3 dB margin that the design point asks: S11 at 2.4 GHz (0.01 dB at ff_bcs_125), S11 at 5.2 GHz (0.04 dB at ff_bcs_m40), S21 at 2.4 GHz (0.01 dB at ss_wcs_125) and NF at 5.2 GHz (0.02 dB at ss_wcs_125). The search balances exactly these four, and in runs 28 to 37 the best point's least margin never passed 0.021 dB. They pull against each other through the spread of M1 over the corners. gm rises by 42 % from ss_wcs_125 to ff_bcs_m40, and the real part of the input impedance follows it, so the match at the fast corners and the gain and noise at the slow hot corner meet at a common margin near zero. The redrawn T1 moved that margin by about 0.06 dB (run 28 against run 27), and the primary's spacing, the turn count, the turn ratio and the coupling by less (section 1.1). Through the model library in ngspice (section 2.1) two of the four are missed, S11 at 5.2 GHz by 0.20 dB at ff_bcs_m40 and S21 at 2.4 GHz by 0.02 dB at ss_wcs_125. The four rows stay in signoff/pending with these figures, as rows that the hand model closes without margin, until the schematic in ngspice with the kit's models judges them.
 
-The hand model has no mismatch, so the Monte Carlo twins of the binding rows are judged here only by the margin at tt, which is -1.05 dB on S11 (a miss at 5.2 GHz), 2.45 dB on S21, 1.60 dB on NF and 2.43 mA on the current. They stay open until the Monte Carlo bench runs.
+The hand model has no mismatch, so the Monte Carlo twins of the binding rows are judged here only by the margin at tt, which is 0.47 dB on S11, 2.97 dB on S21, 1.63 dB on NF and 2.43 mA on the current. They stay open until the Monte Carlo bench runs.
 
 ### 2.1 Hand model against ngspice at the design point
 
@@ -115,18 +141,34 @@ The design point was also simulated in ngspice at the five locked corners, with 
 
 | Corner | Band | S11 hand (dB) | S11 ngspice (dB) | S21 hand (dB) | S21 ngspice (dB) | NF hand (dB) | NF ngspice (dB) |
 |---|---|---|---|---|---|---|---|
-| tt         | 2.4 GHz | -11.33 | -11.42 | 9.48  | 9.46  | 2.47 | 2.50 |
-| tt         | 5.2 GHz | -8.95  | -8.83  | 8.45  | 8.36  | 3.40 | 3.37 |
-| ss_wcs_m40 | 2.4 GHz | -12.31 | -12.36 | 7.91  | 7.88  | 1.70 | 1.73 |
-| ss_wcs_m40 | 5.2 GHz | -8.07  | -7.94  | 8.56  | 8.48  | 2.57 | 2.54 |
-| ss_wcs_125 | 2.4 GHz | -11.32 | -11.39 | 5.57  | 5.54  | 3.76 | 3.78 |
-| ss_wcs_125 | 5.2 GHz | -9.14  | -9.05  | 6.12  | 6.04  | 5.09 | 5.05 |
-| ff_bcs_m40 | 2.4 GHz | -11.38 | -11.49 | 13.22 | 13.21 | 1.68 | 1.70 |
-| ff_bcs_m40 | 5.2 GHz | -8.48  | -8.31  | 9.79  | 9.67  | 2.36 | 2.33 |
-| ff_bcs_125 | 2.4 GHz | -10.74 | -10.83 | 10.07 | 10.05 | 3.71 | 3.73 |
-| ff_bcs_125 | 5.2 GHz | -10.22 | -10.10 | 7.20  | 7.09  | 4.71 | 4.68 |
+| tt         | 2.4 GHz | -10.47 | -10.56 | 10.25 | 10.23 | 2.58 | 2.61 |
+| tt         | 5.2 GHz | -11.34 | -11.11 | 8.97  | 8.88  | 3.37 | 3.33 |
+| ss_wcs_m40 | 2.4 GHz | -11.35 | -11.42 | 8.63  | 8.61  | 1.77 | 1.79 |
+| ss_wcs_m40 | 5.2 GHz | -10.04 | -9.82  | 9.30  | 9.23  | 2.52 | 2.48 |
+| ss_wcs_125 | 2.4 GHz | -10.35 | -10.43 | 6.01  | 5.98  | 3.94 | 3.96 |
+| ss_wcs_125 | 5.2 GHz | -12.54 | -12.36 | 6.66  | 6.59  | 4.98 | 4.94 |
+| ff_bcs_m40 | 2.4 GHz | -10.63 | -10.73 | 14.04 | 14.02 | 1.74 | 1.76 |
+| ff_bcs_m40 | 5.2 GHz | -10.04 | -9.80  | 9.88  | 9.75  | 2.37 | 2.33 |
+| ff_bcs_125 | 2.4 GHz | -10.01 | -10.10 | 10.42 | 10.40 | 3.86 | 3.89 |
+| ff_bcs_125 | 5.2 GHz | -13.23 | -13.00 | 7.17  | 7.05  | 4.71 | 4.67 |
 
-The supply current of the deck is within 0.5 % of the fixture at every corner. S11 agrees within 0.17 dB, S21 within 0.12 dB and NF within 0.04 dB. The difference of up to 0.8 dB in S11 that the earlier study listed without a cause came from the deck, which counted T1's capacitance between turns once in the library's inductor3 and again in C1 and C2. The agreement says nothing about what both leave out.
+S11 agrees within 0.24 dB, S21 within 0.13 dB and NF within 0.04 dB. S11 at 5.2 GHz reads 0.18 to 0.24 dB higher in ngspice at every corner, which is what takes that row below its limit there. The agreement says nothing about what both leave out.
+
+The same command runs a second deck at each corner for the other binding rows: the supply current at the operating point, Rollett K from two AC sweeps from 0.1 to 10 GHz at 40 points a decade (one driven at RFIN, one at RFOUT, each port in 50 ohm), and the supply rejection from S21 and from the gain v(RFOUT) / v(VDD pin) with the RF source off, as the hand model reads it. The table gives every binding row in ngspice and the margin at the worst corner. The current carries the hand model's 6 % mismatch allowance on the mirrored branch, taken as the hand model's ratio of worst-case to nominal current at each corner. `test_sweep_figure_follows_ngspice` holds K within 10 %, the supply rejection within 1.5 dB and the nominal current within 2 % of the hand model. `test_ngspice_row_holds_the_margin_at_its_worst_corner` holds every row to the 0.3 dB margin in ngspice, and `test_committed_point_holds_its_margin_at_the_worst_corner` in the hand model, each with the rows short of it as listed misses.
+
+| Row | Limit | tt | ss_wcs_m40 | ss_wcs_125 | ff_bcs_m40 | ff_bcs_125 | Margin | Worst corner |
+|---|---|---|---|---|---|---|---|---|
+| S11 at 2.4 GHz (dB) | <= -10 | -10.56 | -11.42 | -10.43 | -10.73 | -10.10 | 0.10 | ff_bcs_125 |
+| S11 at 5.2 GHz (dB) | <= -10 | -11.11 | -9.82 | -12.36 | -9.80 | -13.00 | -0.20 | ff_bcs_m40 |
+| S21 at 2.4 GHz (dB) | >= 6 | 10.23 | 8.61 | 5.98 | 14.02 | 10.40 | -0.02 | ss_wcs_125 |
+| S21 at 5.2 GHz (dB) | >= 6 | 8.88 | 9.23 | 6.59 | 9.75 | 7.05 | 0.59 | ss_wcs_125 |
+| NF at 2.4 GHz (dB) | <= 5 | 2.61 | 1.79 | 3.96 | 1.76 | 3.89 | 1.04 | ss_wcs_125 |
+| NF at 5.2 GHz (dB) | <= 5 | 3.33 | 2.48 | 4.94 | 2.33 | 4.67 | 0.06 | ss_wcs_125 |
+| Supply current (mA) | <= 8 | 5.52 | 4.35 | 4.98 | 6.30 | 7.17 | 0.83 | ff_bcs_125 |
+| psr at 2.4 GHz (dB) | >= 20 | 28.00 | 30.91 | 31.14 | 25.93 | 25.50 | 5.50 | ff_bcs_125 |
+| psr at 5.2 GHz (dB) | >= 20 | 25.60 | 26.56 | 25.35 | 25.26 | 24.18 | 4.18 | ff_bcs_125 |
+| psr at 100 MHz (dB) | >= 20 | 46.19 | 45.03 | 42.47 | 47.98 | 45.35 | 22.47 | ss_wcs_125 |
+| k_min | >= 1.001 | 8.75 | 7.25 | 11.79 | 5.02 | 9.47 | 4.02 | ff_bcs_m40 |
 
 ## 3 Noise at ss_wcs_125
 
@@ -134,10 +176,10 @@ The table gives the noise factor that each source adds at ss_wcs_125, so that th
 
 | Band | RB | LP | LSEC | LS | M1 | M2 | LA | LN | Substrate at NS | at D | at LN, CN | NF (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 2.4 GHz | 0.042 | 0.125 | 0.694 | 0.048 | 0.199 | 0.043 | 0.036 | 0.036 | 0.112 | 0.011 | 0.030 | 3.76 |
-| 5.2 GHz | 0.041 | 0.281 | 0.388 | 0.120 | 0.885 | 0.159 | 0.057 | 0.096 | 0.114 | 0.070 | 0.014 | 5.09 |
+| 2.4 GHz | 0.045 | 0.131 | 0.780 | 0.047 | 0.198 | 0.046 | 0.042 | 0.034 | 0.107 | 0.011 | 0.031 | 3.94 |
+| 5.2 GHz | 0.046 | 0.238 | 0.402 | 0.091 | 0.855 | 0.168 | 0.061 | 0.089 | 0.118 | 0.064 | 0.014 | 4.98 |
 
-At 5.2 GHz the channel noise of M1 adds the most, and the two input windings with the substrate under the secondary add about as much again. At 2.4 GHz the secondary dominates, because its 31 ohm at 125 C sits in series with the gate circuit where the input network has its voltage gain. RSUP, RREF, RM and the substrate branches at RFIN and S1 add less than 0.003 each.
+At 5.2 GHz the channel noise of M1 adds the most, and the two input windings with the substrate under the secondary add about as much again. At 2.4 GHz the secondary dominates, because its 27.6 ohm at 125 C sits in series with the gate circuit where the input network has its voltage gain. RSUP, RREF, RM and the substrate branches at RFIN and S1 add less than 0.003 each.
 
 ## 4 Supply current and bias
 
@@ -221,13 +263,13 @@ The block draws its supply from the VDD pin through RSUP into the internal rail 
 
 | Corner | Harness resonance (GHz) | With 0.9 CDEC (GHz) | Divider at 2.4 GHz, 0.9 CDEC | k_min at (GHz) | mu_min |
 |---|---|---|---|---|---|
-| tt         | 1.13 | 1.19 | 0.348 | 7.50 | 1.000 |
-| ss_wcs_m40 | 1.07 | 1.13 | 0.316 | 1.41 | 1.000 |
-| ss_wcs_125 | 1.07 | 1.13 | 0.315 | 7.50 | 1.000 |
-| ff_bcs_m40 | 1.19 | 1.25 | 0.388 | 1.58 | 1.000 |
-| ff_bcs_125 | 1.19 | 1.25 | 0.382 | 7.50 | 1.000 |
+| tt         | 1.13 | 1.19 | 0.349 | 7.50 | 1.000 |
+| ss_wcs_m40 | 1.07 | 1.13 | 0.318 | 1.50 | 1.000 |
+| ss_wcs_125 | 1.07 | 1.13 | 0.316 | 7.50 | 1.000 |
+| ff_bcs_m40 | 1.19 | 1.25 | 0.387 | 1.58 | 1.000 |
+| ff_bcs_125 | 1.19 | 1.25 | 0.380 | 7.50 | 1.000 |
 
-The resonance lies well below 2.4 GHz at every corner, and CDEC sets the divider at 2.4 GHz, about 0.31 to 0.39 with a MIM spread of 10 %. The least K falls at 1.4 to 1.6 GHz at the cold corners and at 7.5 GHz at tt and the hot ones, and stays above 5 at every corner. mu_min lies just above 1 at 100 MHz, because S12 S21 is negligible there and mu tends to 1 / |S22| with S22 close to 0 dB.
+The resonance lies well below 2.4 GHz at every corner, and CDEC sets the divider at 2.4 GHz, about 0.32 to 0.39 with a MIM spread of 10 %. The least K falls at 1.5 to 1.6 GHz at the cold corners and at 7.5 GHz at tt and the hot ones, and stays above 4.9 at every corner. mu_min lies just above 1 at 100 MHz, because S12 S21 is negligible there and mu tends to 1 / |S22| with S22 close to 0 dB.
 
 ### 5.2 Definitions
 
@@ -420,28 +462,29 @@ The first estimate took each winding's drawn area (length times width) over the 
 
 ## 7 Specification faults
 
-The three faults of the specification that are planted in the design values were run through the hand model at every corner. Half the width of M1 halves the finger width, and M3 follows because it shares it, so the mirror ratio and the current nearly hold. Its device values come from tests/fixtures/device_values_half_input_width.json, written by `python3 -m russet.analysis.design_point --write-fault-devices tests/fixtures/device_values_half_input_width.json`. LS one turn short keeps the width, spacing and inner diameter, which takes LS from 0.95 to 0.27 nH in the current sheet. CDEC removed sets it to zero. The table gives, for each fault, the rows it misses at the corner of least margin, against the design point at the same corner.
+The three faults of the specification that are planted in the design values were run through the hand model at every corner. Half the width of M1 halves the finger width, and M3 follows because it shares it, so the mirror ratio and the current nearly hold. Its device values come from tests/fixtures/device_values_half_input_width.json, written by `python3 -m russet.analysis.design_point --write-fault-devices tests/fixtures/device_values_half_input_width.json`. LS one turn short keeps the width, spacing and inner diameter, which takes LS from 1.00 to about 0.3 nH in the current sheet. CDEC removed sets it to zero. The table gives, for each fault, the rows it misses at the corner of least margin, against the design point at the same corner.
 
 | Fault | Row | Corner | Design point | With the fault | Change |
 |---|---|---|---|---|---|
-| half_input_width | S11 at 2.4 GHz | ff_bcs_m40 | -11.38 dB | -4.71 dB | +6.67 dB |
-| half_input_width | S11 at 5.2 GHz | ss_wcs_m40 | -8.07 dB | -6.36 dB | +1.71 dB |
-| half_input_width | S21 at 2.4 GHz | ss_wcs_125 | 5.57 dB | 4.64 dB | -0.93 dB |
-| short_degeneration_turn | S11 at 5.2 GHz | ss_wcs_m40 | -8.07 dB | -6.03 dB | +2.04 dB |
-| short_degeneration_turn | NF at 5.2 GHz | ss_wcs_125 | 5.09 dB | 5.38 dB | +0.29 dB |
-| decap_removed_psr | psr at 2.4 GHz | ff_bcs_m40 | 26.93 dB | 17.21 dB | -9.72 dB |
-| decap_removed_psr | psr at 5.2 GHz | ss_wcs_125 | 25.76 dB | 7.42 dB | -18.34 dB |
-| decap_removed_psr | S21 at 5.2 GHz | ss_wcs_125 | 6.12 dB | 3.57 dB | -2.55 dB |
-| decap_removed_psr | k_min | ss_wcs_m40 | 7.33 | -0.37 | -7.70 |
+| half_input_width | S11 at 2.4 GHz | ss_wcs_m40 | -11.35 dB | -4.25 dB | +7.10 dB |
+| half_input_width | S11 at 5.2 GHz | ss_wcs_m40 | -10.04 dB | -8.79 dB | +1.25 dB |
+| half_input_width | S21 at 2.4 GHz | ss_wcs_125 | 6.01 dB | 4.96 dB | -1.04 dB |
+| short_degeneration_turn | S11 at 5.2 GHz | ff_bcs_m40 | -10.04 dB | -6.41 dB | +3.62 dB |
+| short_degeneration_turn | NF at 5.2 GHz | ss_wcs_125 | 4.98 dB | 5.28 dB | +0.30 dB |
+| decap_removed_psr | psr at 2.4 GHz | ff_bcs_m40 | 25.91 dB | 16.18 dB | -9.73 dB |
+| decap_removed_psr | psr at 5.2 GHz | ss_wcs_125 | 25.34 dB | 6.66 dB | -18.68 dB |
+| decap_removed_psr | S21 at 2.4 GHz | ss_wcs_125 | 6.01 dB | 5.89 dB | -0.12 dB |
+| decap_removed_psr | S21 at 5.2 GHz | ss_wcs_125 | 6.66 dB | 3.31 dB | -3.35 dB |
+| decap_removed_psr | k_min | ss_wcs_m40 | 7.20 | -0.35 | -7.55 |
 
-Rows that the design point already misses (section 2) are left out of the table unless the fault moves them by more than 0.2 dB. Each fault should therefore be aimed as follows. half_input_width_s11 at S11 at 2.4 GHz, which it misses by 5.3 dB at ff_bcs_m40. half_input_width_s21 at S21 at 2.4 GHz, where it takes the figure 0.93 dB further below the limit at ss_wcs_125, so this fault bites weakly (`test_half_input_width_lowers_s21_at_2g4_and_breaks_the_match`, which asks for 1 dB, is a listed miss). short_degeneration_turn at S11 at 5.2 GHz, which it moves by 2.0 dB at ss_wcs_m40, and by at most 2.5 dB at any corner, where its test asks for 3 dB (a listed miss). decap_removed_psr at psr at 5.2 GHz (12.6 dB past the limit at ss_wcs_125). Without CDEC the amplifier becomes unstable in the hand model (K of -0.37 at ss_wcs_m40), so the bench of that fault may not settle to a clean figure. The full tables are printed by the command.
+Each fault should therefore be aimed as follows. half_input_width_s11 at S11 at 2.4 GHz, which it misses by 5.8 dB at ss_wcs_m40. half_input_width_s21 at S21 at 2.4 GHz, which it lowers by 1.04 dB at ss_wcs_125, where the design point holds only 0.01 dB of margin, so `test_half_input_width_lowers_s21_at_2g4_and_breaks_the_match`, which asks for 1 dB, now passes, by 0.04 dB. short_degeneration_turn at S11 at 5.2 GHz, which it moves by 3.6 dB at ff_bcs_m40, past the 3 dB its test asks. decap_removed_psr at psr at 5.2 GHz (13.3 dB past the limit at ss_wcs_125). Without CDEC the amplifier becomes unstable in the hand model (K of -0.35 at ss_wcs_m40), so the bench of that fault may not settle to a clean figure. The S21 row at 2.4 GHz, which the design point meets by 0.01 dB, is missed by 0.11 dB without CDEC. The full tables are printed by the command.
 
 ## 8 Open items and limits
 
 The items below are not met or not modelled, and each stays open until the part that settles it is built.
 
-- S11 at 5.2 GHz, S21 at 2.4 GHz and NF at 5.2 GHz miss by 1.93, 0.43 and 0.09 dB in the hand model at their worst corners (section 2), and by 2.06, 0.46 and 0.05 dB through the model library in ngspice. The point was not searched again with the drawn-path model. The best figures are those of section 2, and each row stays in signoff/pending until the redrawn transformer is searched.
-- The loss of the input windings exceeds the 1.2 ohm per nH at 5.2 GHz that the architecture (section 1.1) sets as a guideline for NF at ss_wcs_125. LP reaches 2.46 and LSEC 3.75 at 125 C in the spiral model (2.22 and 3.12 in the estimate of section 6), and no width within the slit limit reaches 1.2 at 125 C on either layer.
+- S11 at 2.4 GHz, S11 at 5.2 GHz, S21 at 2.4 GHz and NF at 5.2 GHz are met in the hand model by 0.01, 0.04, 0.01 and 0.02 dB at their worst corners, short of the 0.3 dB margin, and through the model library in ngspice by 0.10 dB, -0.20 dB, -0.02 dB and 0.06 dB (section 2). Runs 27 to 37 tried the redrawn transformer, the primary's spacing, primaries of one, two and three turns, and the turn ratio and coupling as free factors (section 1.1). The bias steps of earlier runs (M1 and RREF) were not repeated with the redrawn T1. Each row stays in signoff/pending with these figures.
+- The loss of the input windings exceeds the 1.2 ohm per nH at 5.2 GHz that the architecture (section 1.1) sets as a guideline for NF at ss_wcs_125, a listed miss. The new secondary reaches 3.78 ohm per nH at 125 C in the spiral model (32.9 ohm for 8.71 nH) and LP 2.68. At the geometry of section 1.2 the redraw takes the secondary from 3.75 to 3.41 ohm per nH, and no arrangement compared there comes below 2.97. No width within the slit limit reaches 1.2 at 125 C on either layer in the estimate of section 6 either.
 - The bias and the turn counts were not searched together with the RF elements, only run by run.
 - The Monte Carlo twins are judged only by the margin at tt (section 2).
 - The bias deck holds LS and LA as DC shorts, so the DC resistance of LS (1.05 ohm at 27 C, in the source of M1) and of LA (2.4 ohm) is left out of the operating point. It lowers the current by a few percent, which is the safe side for the current row and the other side for gain and noise.

@@ -93,7 +93,7 @@ The parameters of each primitive are listed below, with the limit the generator 
 | transformer | width, spacing, turns, inner_diameter, inductance | | as spiral, for the primary; the secondary at least 1.64 um wide | TM1.a for the secondary |
 | | primary | | lp, instead of the sizes | designs/lna.toml |
 
-The model library covers a narrower range than the generators: 1 to 5 turns for a spiral and 1 to 3 for a transformer, spacings of 2 to 4 um, an outer diameter up to 380 um, and the widths fitted for each turn count (*Spiral and transformer model*, section 2). A spiral or transformer drawn outside it still draws and passes DRC and LVS, and its `parameters` say that the model refuses it. Asked for by inductance, a winding must also reach the inductance between the generator's least inner diameter and the largest of the fitted range, and otherwise the call fails with the span it can reach.
+The model library covers a narrower range than the generators: 1 to 5 turns for a spiral and 1 to 3 for a transformer, spacings of 2 to 4 um, an outer diameter up to 380 um, and the widths fitted for each turn count (*Spiral and transformer model*, section 1.5). A spiral or transformer drawn outside it still draws and passes DRC and LVS, and its `parameters` say that the model refuses it. Asked for by inductance, a winding must also reach the inductance between the generator's least inner diameter and the largest of the fitted range, and otherwise the call fails with the span it can reach.
 
 ## 3 Inductance figures
 
@@ -108,7 +108,7 @@ Three functions give an inductance for a winding, and they give different figure
 
 ## 4 Test cells
 
-The test cells are listed below. The first cell of each primitive is at the LNA's design point and has an xschem schematic, and the second is at a size that the band-select switch or the mixer will need and is checked against the netlist that `russet.layout` writes beside its GDS. The sizes are held in designs/primitives.toml, and `make` builds every GDS and netlist. Area and wiring capacitance are the figures of `signoff run signoff/lna.toml --only drawn` on the work tree of commit 68c55b7, and the solved sizes are those that `python3 -m russet.layout.build` drew there. A whole `signoff run signoff/lna.toml` in the work tree at a128296 gave the same figures. In both runs, and in the `.ci/run` of a clean clone at a128296, DRC and LVS of every cell passed, and extraction of all but the spirals and the transformers, which Magic can't extract.
+The test cells are listed below. The first cell of each primitive is at the LNA's design point and has an xschem schematic, and the second is at a size that the band-select switch or the mixer will need and is checked against the netlist that `russet.layout` writes beside its GDS. The sizes are held in designs/primitives.toml, and `make` builds every GDS and netlist. Area and wiring capacitance are the figures of `signoff run signoff/lna.toml --only drawn` on the work tree of commit 68c55b7, and the solved sizes are those that `python3 -m russet.layout.build` drew there. A whole `signoff run signoff/lna.toml` in the work tree at a128296 gave the same figures. The areas of spiral_ls, spiral_la, spiral_ln and transformer_t1 are those of a whole `signoff run signoff/lna.toml` in the work tree after T1 was redrawn and the design point searched again (*Design point of the dual-band LNA*, section 1.2), in which DRC and LVS of every cell passed again. In both runs, and in the `.ci/run` of a clean clone at a128296, DRC and LVS of every cell passed, and extraction of all but the spirals and the transformers, which Magic can't extract.
 
 | Cell | Primitive | Size | Ports | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|
@@ -122,9 +122,9 @@ The test cells are listed below. The first cell of each primitive is at the LNA'
 | mim_array_switch | mim_array | 2 x 3 units solved for 2 pF, 14.855 um | PLUS MINUS | 1713 | 33.5 |
 | rppd_resistor | rppd_resistor | RM 20 kOhm folded in 4 (w = 1 um), RREF 3 kOhm straight (w = 2 um) | RM_A RM_B REF_A REF_B VSS | 295.0 | 22.5 |
 | rppd_resistor_switch | rppd_resistor | RG 10 kOhm folded in 2, RB 2 kOhm straight, both w = 0.5 um | RG_A RG_B RB_A RB_B VSS | 108.0 | 3.9 |
-| spiral_ls, spiral_la, spiral_ln | spiral | LS, LA and LN of designs/lna.toml (section 8) | LA LB VSS | 39464, 115900, 162430 | needs the own extractor |
+| spiral_ls, spiral_la, spiral_ln | spiral | LS, LA and LN of designs/lna.toml (section 8) | LA LB VSS | 40907, 103237, 162542 | needs the own extractor |
 | spiral_3n | spiral | 3 nH, w = 8 um, 3 turns, d = 164.05 um solved | LA LB VSS | 59412 | needs the own extractor |
-| transformer_t1 | transformer | T1 of designs/lna.toml (section 8) | LA LC LB VSS | 108160 | needs the own extractor |
+| transformer_t1 | transformer | T1 of designs/lna.toml (section 8) | LA LC LB VSS | 107155 | needs the own extractor |
 | transformer_balun | transformer | primary 0.75 nH, w = 10 um, s = 2.5 um, 1 turn, d = 281.21 um solved | LA LC LB VSS | 105300 | needs the own extractor |
 
 ## 5 Bias mirror
@@ -165,4 +165,4 @@ The schematic carries a folded resistor as one rppd with the total length. That 
 
 The spiral is an octagon on TopMetal2 in which every turn is a separate piece, joined to the next by a crossing on TopMetal1, inside the PDK's marker structure (IND shape, IND pins at the ends, labels LA and LB, the inductor2 text) and a ptap ring that stays open where the leads leave. The PDK's LVS deck measures w, s, d and nr_r on it, and because nothing reaches past the outer flats and every 45 degree part is at least as wide as the flats, the measured d is the drawn inner diameter. `russet.layout.inductor.measured()` and `drawn()` therefore map the drawing to the deck's parameters one to one, and the schematics of the LNA's windings carry exactly those values (generated by `python3 -m russet.layout.inductor --schematics xschem/`). The drawn inner diameters of the LNA's windings are held in designs/lna.toml, where `python3 -m russet.analysis.design_point --windings` prints them beside the ones solved again for each inductance.
 
-The transformer stacks the primary on TopMetal2 over a secondary on TopMetal1 with twice the turns in the same annulus, joined at the cold ends inside the marker, and the deck extracts it as an inductor3 with the primary's parameters. The pins lie LA (secondary), LC (primary), LB (cold ends) in x, the order of the PDK's symbol. The primary crosses over on TopMetal1, and the secondary drops to Metal5 under those bridges. The dives, the secondary's own Metal5 crossings and their TopVia1 are part of the secondary's drawn current path, which the model follows (*Spiral and transformer model*, section 2). The generators refuse a width below TM2.a, a spacing below TM2.b, a width of 30 um or more (Slt.c), an inner diameter below the PDK's least or what the crossings and leads need, a marker wider than 400 um (GFil.i), and a secondary narrower than TM1.a. `russet.layout.paths` returns the current path of each winding from the generator's own plan of the cell, with the cuts of every via array counted in the drawn cell, and the model of both cells is taken from it (*Spiral and transformer model*).
+The transformer stacks the primary on TopMetal2 over a secondary on TopMetal1 with twice the turns in the same annulus, joined at the cold ends inside the marker, and the deck extracts it as an inductor3 with the primary's parameters. The pins lie LA (secondary), LC (primary), LB (cold ends) in x, the order of the PDK's symbol. The primary crosses over on TopMetal1, and the secondary drops to Metal5 under those bridges. Metal4 lies under every Metal5 piece of the secondary, tied to it by Via4 over the whole overlap, and the secondary's TopVia1 pads are one turn width long (the primary's TopVia2 pads half a turn), which keeps the loss of the dives low (*Design point of the dual-band LNA*, section 1.2). The dives, the secondary's own crossings and their TopVia1 are part of the secondary's drawn current path, which the model follows (*Spiral and transformer model*, section 1.2). The generators refuse a width below TM2.a, a spacing below TM2.b, a width of 30 um or more (Slt.c), an inner diameter below the PDK's least or what the crossings and leads need, a marker wider than 400 um (GFil.i), and a secondary narrower than TM1.a. `russet.layout.paths` returns the current path of each winding from the generator's own plan of the cell, with the cuts of every via array counted in the drawn cell, and the model of both cells is taken from it (*Spiral and transformer model*).

@@ -25,7 +25,7 @@ The series cells hold no element to SUB. The shunt branches are a separate cell,
 
 The model rebuilds the drawn winding from the measured parameters with the rule of `russet.layout.inductor.drawn()`, which is the identity (d is the inner diameter across flats). The secondary of inductor3 is `russet.layout.winding.stacked_secondary()` of the primary, with twice the primary's turns at the same spacing and inner diameter and a width that fills the primary's annulus, rounded down onto the 5 nm grid.
 
-The current path of each winding is taken from the generator's own plan of the cell by `russet.layout.paths`. It runs from the hot end at the marker edge to the cold end, with the sense of the current, and holds every ring piece, the 45 degree jogs, the crossings with their via pads, the secondary's Metal5 dives under the primary's bridges and its own Metal5 crossings, and the leads inside the marker. Each run of one layer and width is a leg of centre-line vertices, and each via array between two legs carries the number of cuts counted in the drawn cell. In T1 the secondary's cold lead from the join under the primary's cold lead to the marker edge carries both currents and is marked shared. `tests/test_paths.py` checks, for one to five turns of the spiral and one to three of the transformer, that every centre-line point lies on drawn metal of its layer, that every drawn piece inside the marker carries the path, that every cut belongs to exactly one via array of the path, that each path runs from pin to pin, and that it turns clockwise once a turn.
+The current path of each winding is taken from the generator's own plan of the cell by `russet.layout.paths`. It runs from the hot end at the marker edge to the cold end, with the sense of the current, and holds every ring piece, the 45 degree jogs, the crossings with their via pads, the secondary's Metal5 dives under the primary's bridges and its own Metal5 crossings, and the leads inside the marker. The generator draws Metal4 under every Metal5 piece of the secondary and ties the two with Via4 over their whole overlap, so each Metal5 leg carries Metal4 as a layer tied under it. Each run of one layer and width is a leg of centre-line vertices, and each via array between two legs carries the number of cuts counted in the drawn cell. In T1 the secondary's cold lead from the join under the primary's cold lead to the marker edge carries both currents and is marked shared. `tests/test_paths.py` checks, for one to five turns of the spiral and one to three of the transformer, that every centre-line point lies on drawn metal of its layer, that every drawn piece inside the marker carries the path, that every cut belongs to exactly one via array of the path, that Metal4 covers exactly the Metal5 and every Via4 cut lies inside both with its enclosure, that each path runs from pin to pin, and that it turns clockwise once a turn.
 
 ### 1.3 Inductance from the drawn path
 
@@ -35,11 +35,11 @@ The inductance of a winding is the partial inductance of its whole path (`russet
 
 ### 1.4 Resistance of the drawn path
 
-The series resistance is the sum over the legs of length over width times the sheet resistance of the leg's layer, with that layer's single-face skin-effect factor (R_ac / R_dc = (t / delta) / (1 - exp(-t / delta)), Yue and Wong) and its temperature coefficient from the process specification, and the resistance of each via array, the kit's resistance of one cut (TopVia2 1.1 ohm, TopVia1 2.2 ohm) over the cuts drawn. The kit gives no temperature coefficient for its vias, so they keep their 27 C value. `test_path_resistance_follows_a_hand_calculation` compares the path of LS with centre-line octagons, leads, one TopMetal1 bridge and the cuts in parallel, within 2.5 %, a tolerance that a missing via array (6 % of the total) does not meet.
+The series resistance is the sum over the legs of length over width times the sheet resistance of the leg's layer, with that layer's single-face skin-effect factor (R_ac / R_dc = (t / delta) / (1 - exp(-t / delta)), Yue and Wong) and its temperature coefficient from the process specification, and the resistance of each via array, the kit's resistance of one cut (TopVia2 1.1 ohm, TopVia1 2.2 ohm) over the cuts drawn. The kit gives no temperature coefficient for its vias, so they keep their 27 C value. `test_path_resistance_follows_a_hand_calculation` compares the path of LS with centre-line octagons, leads, one TopMetal1 bridge and the cuts in parallel, within 2.5 %, a tolerance that a missing via array (6 % of the total) does not meet. A Metal5 leg with Metal4 tied under it counts half its squares, because the two layers have the same thickness (0.49 um), sheet resistance (0.088 ohm) and temperature coefficient, and the Via4 ties, hundreds of cuts along each leg, are left out. `test_metal4_tied_under_a_leg_halves_its_squares` holds the count, and a layer of another conductor tied under a leg is refused.
 
 ### 1.5 Fit in the library
 
-The SPICE subcircuits see only w, s, d and nr_r, so the summation is carried into them by a fit. A grid of 384 drawn geometries (240 spirals of one to five turns and 144 transformers of one to three primary turns, four widths, spacings of 2, 3 and 4 um, and four inner diameters from the generator's least to 300 um or the marker's limit) is computed once outside CI into tests/cases/spiral_grid.csv by `python3 -m russet.models.fit --grid --jobs 7`, which took 2 min 55 s on seven cores. `python3 -m russet.models.fit --fit` fits it into russet/models/fit.json. For each cell and turn count each quantity is a least-squares polynomial in ln w, ln s and ln d with 1/d and 1/w terms, and for inductor3 the log of the secondary's width as well. The quantities and the largest error of the fit over the grid are listed below, each error taken as the error it makes in the model (an inductance against itself, the squares of a metal as a share of the whole path resistance, a part of the capacitance between the windings as a share of the plate value).
+The SPICE subcircuits see only w, s, d and nr_r, so the summation is carried into them by a fit. A grid of 384 drawn geometries (240 spirals of one to five turns and 144 transformers of one to three primary turns, four widths, spacings of 2, 3 and 4 um, and four inner diameters from the generator's least to 300 um or the marker's limit) is computed once outside CI into tests/cases/spiral_grid.csv by `python3 -m russet.models.fit --grid --jobs 6`, which took 3 min 30 s on six cores after the secondary's dives took Metal4. `python3 -m russet.models.fit --fit` fits it into russet/models/fit.json. For each cell and turn count each quantity is a least-squares polynomial in ln w, ln s and ln d with 1/d and 1/w terms, and for inductor3 the log of the secondary's width as well. The quantities and the largest error of the fit over the grid are listed below, each error taken as the error it makes in the model (an inductance against itself, the squares of a metal as a share of the whole path resistance, a part of the capacitance between the windings as a share of the plate value).
 
 | Cell | Quantity | Fitted as | Largest error |
 |---|---|---|---|
@@ -48,10 +48,10 @@ The SPICE subcircuits see only w, s, d and nr_r, so the summation is carried int
 | inductor2 | squares on TopMetal1 (crossings) | squares | -0.09 % |
 | inductor3 | L of the primary, of the secondary, M | ratio to the current-sheet value | -0.05 %, -0.07 %, +0.09 % |
 | inductor3 | squares of the primary on TopMetal2, TopMetal1 | ratio, squares | +0.06 %, +0.00 % |
-| inductor3 | squares of the secondary on TopMetal1, Metal5 | ratio, squares | +0.14 %, -0.04 % |
-| inductor3 | split between the windings (hot, primary, secondary) | share of the plate value | +0.50 %, +0.17 %, +0.13 % |
+| inductor3 | squares of the secondary on TopMetal1, Metal5 | ratio, squares | +0.12 %, -0.03 % |
+| inductor3 | split between the windings (hot, primary, secondary) | share of the plate value | +0.40 %, +0.23 %, +0.13 % |
 
-The via arrays are not fitted. Their cuts follow from the generator's pad rule as expressions (two pads a crossing, the primary's join, and two pads a dive, four dives under each primary crossing), which `test_via_arrays_follow_the_drawn_cuts` holds to the counts drawn at every grid point. CI holds the fit to the committed grid, recomputes two grid rows and the LNA's windings, and holds the library within 1 % of the fresh summation (`tests/test_drawn.py`). A geometry outside the fitted range is refused by both the Python side and the subcircuits: more than five turns (three for inductor3), s above 4 um, w outside the fitted widths of its turn count (2 um up to 29.5, 28, 16.5, 14.5 and 13 um for one to five turns, and from 7.5 um for inductor3), and an outer diameter above 380 um. Between the kit's least inner diameter and the generator's, where the generator draws nothing, the fit is not checked.
+The via arrays are not fitted. Their cuts follow from the generator's pad rule as expressions (two pads a crossing, the primary's join, and two pads a dive, four dives under each primary crossing; pads of half a turn width for the primary and of one turn width for the secondary), which `test_via_arrays_follow_the_drawn_cuts` holds to the counts drawn at every grid point. CI holds the fit to the committed grid, recomputes two grid rows and the LNA's windings, and holds the library within 1 % of the fresh summation (`tests/test_drawn.py`). A geometry outside the fitted range is refused by both the Python side and the subcircuits: more than five turns (three for inductor3), s above 4 um, w outside the fitted widths of its turn count (2 um up to 29.5, 28, 16.5, 14.5 and 13 um for one to five turns, and from 7.5 um for inductor3), and an outer diameter above 380 um. Between the kit's least inner diameter and the generator's, where the generator draws nothing, the fit is not checked.
 
 The current-sheet expression of Mohan et al. stays in the library as a second estimate (lsheet, ksheet) and is the base of the inductance ratios.
 
@@ -100,34 +100,34 @@ The instance parameters and the element values at 27 C are listed below. T1 is o
 
 | Winding | Cell | w (um) | d (um) | Turns | L_sheet (nH) | L_sum (nH) | R sheet (ohm) | R path (ohm) | R metal | R below | R vias | Cturns (fF) | Cunder (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lp (T1) | inductor3 | 14.9 | 241.78 | 2 | 2.1936 | 2.0660 | 1.3390 | 1.5680 | 1.3280 | 0.0567 | 0.1833 | 11.76 | 2.88 |
-| lsec (T1) | inductor3 | 6.4 | 241.78 | 4 | 8.7743 | 8.3275 | 10.2026 | 13.7962 | 9.6898 | 2.6398 | 1.4667 | 5.88 | 5.25 |
-| ls | inductor2 | 12.3 | 121.96 | 2 | 1.0201 | 0.9460 | 0.8811 | 1.0507 | 0.8789 | 0.0495 | 0.1222 | 6.39 | 1.96 |
-| la | inductor2 | 14.1 | 224.15 | 3 | 4.2505 | 4.0499 | 2.0990 | 2.3823 | 2.0754 | 0.0973 | 0.2095 | 10.34 | 5.16 |
-| ln | inductor2 | 15.2 | 280.13 | 3 | 5.4374 | 5.2000 | 2.3736 | 2.6531 | 2.3478 | 0.0958 | 0.2095 | 12.60 | 5.99 |
+| lp (T1) | inductor3 | 13.2 | 247.11 | 2 | 2.2978 | 2.1600 | 1.5220 | 1.7841 | 1.5117 | 0.0585 | 0.2139 | 12.01 | 2.26 |
+| lsec (T1) | inductor3 | 5.565 | 247.11 | 4 | 9.1913 | 8.7132 | 11.8149 | 13.6033 | 11.2265 | 1.5213 | 0.8556 | 6.01 | 3.97 |
+| ls | inductor2 | 13.4 | 121.16 | 2 | 1.0019 | 0.9310 | 0.8164 | 0.9848 | 0.8133 | 0.0492 | 0.1222 | 6.45 | 2.33 |
+| la | inductor2 | 13.8 | 206.81 | 3 | 3.8882 | 3.7000 | 2.0001 | 2.2845 | 1.9772 | 0.0977 | 0.2095 | 9.64 | 4.94 |
+| ln | inductor2 | 16.1 | 274.87 | 3 | 5.2763 | 5.0499 | 2.2235 | 2.4298 | 2.1978 | 0.0945 | 0.1375 | 12.50 | 6.72 |
 
-All spacings are 2.1 um. T1 has a coupling of k = 0.8766 in the model (0.8554 by the current sheet) and, between its windings, 83.5 fF from LC to LA, 14.1 fF from LC to LB and 20.1 fF from LA to LB, out of a plate value of 301.0 fF for the secondary's area under the primary.
+T1 has a spacing of 2.07 um and the spirals 2.1 um. T1 has a coupling of k = 0.8696 in the model (0.8470 by the current sheet) and, between its windings, 72.9 fF from LC to LA, 12.4 fF from LC to LB and 17.3 fF from LA to LB, out of a plate value of 263.5 fF for the secondary's area under the primary.
 
 The same study recomputes the summation over each drawn path and compares it with the current sheet and with the model's series branch in both bands at 27 C.
 
 | Winding | L summation (nH) | L current sheet (nH) | Sheet over summation | L model 2.4 GHz (nH) | L model 5.2 GHz (nH) | R path (ohm) | R sheet (ohm) | Path over sheet |
 |---|---|---|---|---|---|---|---|---|
-| lp | 2.0660 | 2.1936 | 1.0617 | 2.0821 | 2.0513 | 1.5680 | 1.3390 | 1.171 |
-| lsec | 8.3272 | 8.7743 | 1.0537 | 8.3966 | 8.2651 | 13.7973 | 10.2026 | 1.352 |
-| ls | 0.9465 | 1.0201 | 1.0777 | 0.9567 | 0.9362 | 1.0490 | 0.8811 | 1.191 |
-| la | 4.0506 | 4.2505 | 1.0493 | 4.0751 | 4.0269 | 2.3808 | 2.0990 | 1.134 |
-| ln | 5.1986 | 5.4374 | 1.0459 | 5.2284 | 5.1741 | 2.6538 | 2.3736 | 1.118 |
+| lp | 2.1601 | 2.2978 | 1.0638 | 2.1783 | 2.1433 | 1.7841 | 1.5220 | 1.172 |
+| lsec | 8.7126 | 9.1913 | 1.0549 | 8.7912 | 8.6426 | 13.6034 | 11.8149 | 1.151 |
+| ls | 0.9317 | 1.0019 | 1.0754 | 0.9409 | 0.9219 | 0.9826 | 0.8164 | 1.204 |
+| la | 3.7011 | 3.8882 | 1.0506 | 3.7240 | 3.6780 | 2.2823 | 2.0001 | 1.141 |
+| ln | 5.0489 | 5.2763 | 1.0450 | 5.0765 | 5.0256 | 2.4305 | 2.2235 | 1.093 |
 
-The current-sheet expression reads 4.6 to 7.8 % above the summation on every winding, and the drawn path's resistance lies 12 to 35 % above the earlier R_dc. T1's k is 0.8767 by the summation and 0.8766 in the model at the band centre. The secondary's crossings, dives and vias add 3.59 ohm at DC, 2.64 ohm of it on Metal5 and 1.47 ohm in its 14 TopVia1 arrays of 21 cuts each.
+The current-sheet expression reads 4.5 to 7.5 % above the summation on every winding, and the drawn path's resistance lies 9 to 20 % above the earlier R_dc. T1's k is 0.8697 by the summation and 0.8696 in the model at the band centre. The secondary's crossings, dives and vias add 2.38 ohm at DC, 1.52 ohm of it on Metal5 with Metal4 tied under it and 0.86 ohm in its 14 TopVia1 arrays of 36 cuts each. Drawn with Metal5 alone and pads of half a turn, as before the redraw, the same secondary would carry 21 cuts an array (*Design point of the dual-band LNA*, section 1.2).
 
 The shunt cells at the same windings hold the branches below (oxide C, substrate R, silicon C).
 
 | Winding | LA branch | LC branch | LB branch |
 |---|---|---|---|
-| T1 | 63.7 fF, 1792 ohm, 29.4 fF | 6.1 fF, 18845 ohm, 2.8 fF | 69.8 fF, 1636 ohm, 32.2 fF |
-| ls | 19.3 fF, 2851 ohm, 18.5 fF | | 19.3 fF, 2851 ohm, 18.5 fF |
-| la | 60.3 fF, 1577 ohm, 33.4 fF | | 60.3 fF, 1577 ohm, 33.4 fF |
-| ln | 79.3 fF, 1317 ohm, 40.0 fF | | 79.3 fF, 1317 ohm, 40.0 fF |
+| T1 | 55.8 fF, 1822 ohm, 28.9 fF | 6.0 fF, 16902 ohm, 3.1 fF | 61.8 fF, 1644 ohm, 32.0 fF |
+| ls | 21.2 fF, 2794 ohm, 18.9 fF | | 21.2 fF, 2794 ohm, 18.9 fF |
+| la | 55.1 fF, 1678 ohm, 31.4 fF | | 55.1 fF, 1678 ohm, 31.4 fF |
+| ln | 83.3 fF, 1316 ohm, 40.0 fF | | 83.3 fF, 1316 ohm, 40.0 fF |
 
 ## 4 Inductance, resistance and Q against frequency
 
@@ -137,25 +137,25 @@ The spirals at 27 C and 125 C are listed below.
 
 | Winding | f (GHz) | L 27 C (nH) | R 27 C (ohm) | Q series 27 C | Q sheet 27 C | L 125 C (nH) | R 125 C (ohm) | Q series 125 C | Q sheet 125 C |
 |---|---|---|---|---|---|---|---|---|---|
-| ls | 2.4 | 0.9584 | 1.971 | 7.35 | 8.68 | 0.9624 | 2.659 | 5.47 | 6.33 |
-| ls | 5.2 | 0.9440 | 2.556 | 12.17 | 14.49 | 0.9403 | 3.461 | 8.95 | 10.56 |
-| la | 2.4 | 4.1341 | 4.660 | 13.57 | 15.19 | 4.1435 | 6.314 | 10.04 | 11.07 |
-| la | 5.2 | 4.3135 | 6.678 | 22.61 | 25.34 | 4.3032 | 9.070 | 16.61 | 18.46 |
-| ln | 2.4 | 5.3461 | 5.303 | 15.55 | 17.18 | 5.3567 | 7.195 | 11.48 | 12.52 |
-| ln | 5.2 | 5.7650 | 8.106 | 25.90 | 28.66 | 5.7521 | 11.020 | 19.01 | 20.89 |
+| ls | 2.4 | 0.9427 | 1.839 | 7.75 | 9.21 | 0.9464 | 2.477 | 5.77 | 6.71 |
+| ls | 5.2 | 0.9299 | 2.383 | 12.86 | 15.36 | 0.9264 | 3.222 | 9.48 | 11.19 |
+| la | 2.4 | 3.7703 | 4.440 | 12.97 | 14.58 | 3.7792 | 6.012 | 9.60 | 10.63 |
+| la | 5.2 | 3.9008 | 6.258 | 21.60 | 24.32 | 3.8911 | 8.497 | 15.87 | 17.72 |
+| ln | 2.4 | 5.1913 | 4.911 | 16.30 | 17.80 | 5.2012 | 6.686 | 12.00 | 12.97 |
+| ln | 5.2 | 5.6025 | 7.534 | 27.09 | 29.69 | 5.5904 | 10.269 | 19.83 | 21.63 |
 
-The series Q of every LNA spiral lies 9 to 16 % below the earlier estimate, from the lower inductance and the higher resistance of the drawn path together. At 5.2 GHz the capacitance between turns puts the two-terminal inductance of ln 10.9 % and that of la 6.5 % above L_sum. The study prints 0.5, 1 and 10 GHz as well, and -40 C is covered by the tests.
+The series Q of every LNA spiral lies 8 to 16 % below the earlier estimate, from the lower inductance and the higher resistance of the drawn path together. At 5.2 GHz the capacitance between turns puts the two-terminal inductance of ln 10.9 % and that of la 5.4 % above L_sum. The study prints 0.5, 1 and 10 GHz as well, and -40 C is covered by the tests.
 
 The series windings of T1 with the other winding open are listed below.
 
 | Winding | f (GHz) | L series 27 C (nH) | R series 27 C (ohm) | Q series 27 C | L series 125 C (nH) | R series 125 C (ohm) | Q series 125 C |
 |---|---|---|---|---|---|---|---|
-| lp | 2.4 | 2.0821 | 2.937 | 10.69 | 2.0881 | 3.962 | 7.95 |
-| lp | 5.2 | 2.0513 | 3.761 | 17.82 | 2.0459 | 5.093 | 13.13 |
-| lsec | 2.4 | 8.3966 | 19.886 | 6.37 | 8.4216 | 26.507 | 4.79 |
-| lsec | 5.2 | 8.2651 | 23.354 | 11.56 | 8.2425 | 31.229 | 8.62 |
+| lp | 2.4 | 2.1783 | 3.339 | 9.84 | 2.1851 | 4.502 | 7.32 |
+| lp | 5.2 | 2.1433 | 4.275 | 16.38 | 2.1371 | 5.786 | 12.07 |
+| lsec | 2.4 | 8.7912 | 20.476 | 6.47 | 8.8195 | 27.557 | 4.83 |
+| lsec | 5.2 | 8.6426 | 24.402 | 11.57 | 8.6170 | 32.905 | 8.56 |
 
-The coupling of the series windings is 0.8696, 0.8766 and 0.8831 at 2.4 GHz, f_c and 5.2 GHz at 27 C, and 0.8671, 0.8766 and 0.8854 at 125 C. With the capacitances included and the other winding open, T1 resonates at 7.05 GHz with the primary driven and 6.93 GHz with the secondary driven at 27 C (7.17 and 6.95 GHz at 125 C). None of the spirals resonates below 10 GHz.
+The coupling of the series windings is 0.8621, 0.8696 and 0.8765 at 2.4 GHz, f_c and 5.2 GHz at 27 C, and 0.8593, 0.8696 and 0.8791 at 125 C. With the capacitances included and the other winding open, T1 resonates at 7.35 GHz with the primary driven and 7.23 GHz with the secondary driven at 27 C (7.48 and 7.26 GHz at 125 C). None of the spirals resonates below 10 GHz.
 
 ## 5 Comparison with the kit's estimate
 
@@ -170,15 +170,15 @@ The inductance misses the 15 % at both geometries and both frequencies, by 15.5 
 
 ## 6 Consequences for the design point
 
-The design point was re-evaluated with this model without a new search (*Design point of the dual-band LNA*, section 2). The inner diameters were solved again so that every winding keeps its inductance in the summation, which takes LP from 229.78 to 241.78 um, LS from 114.11 to 121.96 um and LA from 214.86 to 224.15 um. LN of 5.2 nH can't be reached at 16.2 um within the marker (5.04 nH at the largest inner diameter whose marker fits GFil.i), so its turns were narrowed to 15.2 um at 280.13 um. LSEC follows the primary at 8.33 nH and k at 0.877. The changes that move the input match are listed below.
+The first evaluation of the design point with this model, without a new search, missed S11 at 5.2 GHz by 1.93 dB, S21 at 2.4 GHz by 0.43 dB and NF at 5.2 GHz by 0.09 dB, mainly because the secondary of T1 carried its crossings, dives and vias (31.2 ohm at 5.2 GHz and 125 C) and k rose from 0.853 to 0.877. T1 was then redrawn with Metal4 tied under the secondary's Metal5 and longer TopVia1 pads, and the point was searched again with this model (*Design point of the dual-band LNA*, sections 1.1 and 1.2). The changes between the first model's point and the present one are listed below.
 
-| Item | Before | Now |
+| Item | First model, first point | This model, present point |
 |---|---|---|
-| Coupling of T1 | 0.853, current sheet | 0.877, summation |
-| Secondary at 5.2 GHz and 125 C | 25.8 ohm, 3.12 ohm per nH | 31.2 ohm, 3.75 ohm per nH |
-| Capacitance between the windings | 144 fF plate value, half from RFIN to NS | 83.5 fF from RFIN to NS, 14.1 fF from RFIN and 20.1 fF from NS to VSS |
+| Coupling of T1 | 0.853, current sheet | 0.870, summation |
+| Secondary at 5.2 GHz and 125 C | 25.8 ohm, 3.12 ohm per nH | 32.9 ohm, 3.78 ohm per nH (5.565 um turns under a 13.2 um primary) |
+| Capacitance between the windings | 144 fF plate value, half from RFIN to NS | 72.9 fF from RFIN to NS, 12.4 fF from RFIN and 17.3 fF from NS to VSS |
 
-The three unmet rows moved the wrong way. S11 at 5.2 GHz fell from -9.92 dB at ff_bcs_m40 to -8.07 dB at ss_wcs_m40, S21 at 2.4 GHz from 5.97 to 5.57 dB and NF at 5.2 GHz from 5.06 to 5.09 dB at ss_wcs_125. The redrawn transformer of the next build step (design review, finding R4-2) is the way on.
+At the present point every binding row is met in the hand model, four of them by less than 0.05 dB.
 
 ## 7 Limits of the estimate
 

@@ -609,8 +609,9 @@ same fault, the second's row names the first's.
      - Runs 34 to 37 of the design point study, with the turn ratio and the
        coupling of the drawn T1 searched as ideal scale factors
        (``--free-t1``), and ``test_free_t1_scales_the_secondary_and_the_coupling``
-     - studied: the searches kept both factors at 1 (section 1.1), so no
-       second rule was drawn and the ratio stays at 2
+     - studied: the searches kept both factors within 0.4 % of 1 (design
+       point study, section 1.1), so no second rule was drawn and the ratio
+       stays at 2
    * - R6-3
      - C
      - No acceptance rule. The search leaves out k_min, the current and

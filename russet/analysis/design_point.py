@@ -436,7 +436,7 @@ SEARCH = {
     "ls_width_um": (6.0, 29.5),
     "la_width_um": (6.0, 29.5),
     "ln_width_um": (6.0, 29.5),
-    # the primary's spacing sets T1's coupling and the split of its capacitance; 4 um is the fit's largest
+    # the primary's spacing sets the secondary's width and the split of T1's capacitance; 4 um is the fit's largest
     "lp_spacing_um": (2.0, 4.0),
 }
 # ideal scale factors on the drawn T1, searched only in a study (--free-t1): a point with

@@ -3,6 +3,7 @@
 # ======================================================================
 
 import argparse
+import dataclasses
 import math
 import sys
 from dataclasses import dataclass
@@ -12,6 +13,7 @@ from russet.analysis import AnalysisError
 from russet.layout import inductor as generator
 from russet.layout.canvas import LayoutError
 from russet.models import ModelError, drawn
+from russet.models import spiral as library
 
 COMMAND = "python3 -m russet.analysis.transformer"
 
@@ -61,13 +63,11 @@ def _sheet(layer, technology):
 
 
 def _cuts(length_um, width_um, stack):
-    """Cuts of a via array in a pad, as Canvas.cuts places them."""
-    size, pitch, inset = stack.size / 1000, (stack.size + stack.space) / 1000, 2 * stack.enclose / 1000
-    columns = math.floor((length_um - inset - size) / pitch + 1e-9) + 1
-    rows = math.floor((width_um - inset - size) / pitch + 1e-9) + 1
-    if columns < 1 or rows < 1:
+    """Cuts of a via array in a pad, by the model library's count of what Canvas.cuts places."""
+    count = int(library.cuts(length_um, width_um, stack).evaluate({}))
+    if count < 1:
         raise AnalysisError(f"no cut fits in a pad of {length_um:g} x {width_um:g} um")
-    return columns * rows
+    return count
 
 
 def _drawn(geometry, technology):
@@ -86,7 +86,7 @@ def _single_metal5(figures, technology):
     path = figures.paths["secondary"]
     width = min(leg.width for leg in path.legs if leg.layer == "TopMetal1")
     stack = generator.Stack.of(technology, "TopMetal1")
-    short = generator._ceil(max(generator.PAD_RATIO * width * 1000, stack.size + 2 * stack.enclose)) / 1000
+    short = dataclasses.replace(stack, ratio=generator.PAD_RATIO).pad(round(width * 1000)) / 1000
     long = stack.pad(round(width * 1000)) / 1000
     total = 0.0
     moved = 0.0

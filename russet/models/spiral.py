@@ -518,7 +518,7 @@ def _ceil_grid(value):
     return 0 - floor(0 - value / step + 1e-9) * step
 
 
-def _cuts(length, width, stack):
+def cuts(length, width, stack):
     """Cuts of a via array in a pad of length x width (um), as the generator's cuts() places them."""
     size, pitch = stack.size / 1000, (stack.size + stack.space) / 1000
     inset = 2 * stack.enclose / 1000
@@ -559,9 +559,9 @@ def _path(sheet, item, role, spacing, technology, primary=None):
     pads = 2 * (item.turns - 1)
     if role == "secondary":
         pads = pads + 2 * DIVES_PER_CROSSING * (primary.turns - 1)
-    rvias = pads * via.ohm_each / _cuts(pad, item.width, stack)
+    rvias = pads * via.ohm_each / cuts(pad, item.width, stack)
     if role == "primary":
-        rvias = rvias + via.ohm_each / _cuts(item.width, layout.JOIN_UM, stack)
+        rvias = rvias + via.ohm_each / cuts(item.width, layout.JOIN_UM, stack)
     rvias = sheet.define(f"{prefix}rvias", _least_resistance(rvias))
     sheet.define(f"{prefix}rdc", rmain + rlower + rvias)
     return WindingTerms(prefix, metal, item.width, item.inner, item.turns, item.outer, item.mean, item.fill,

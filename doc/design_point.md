@@ -4,7 +4,7 @@
 
 # Design point of the dual-band LNA
 
-The element values of the LNA are held in designs/lna.toml, which the later generators, schematics and models read. They were chosen in the hand model before any layout of the LNA is drawn, with every spiral and the transformer taken from the project's own model (*Spiral and transformer model*). The point was searched again with the model that follows the drawn current path of every winding, after T1's secondary was redrawn for less loss (sections 1.1 and 1.2). It meets every binding row at every locked corner in the hand model, but S11 at both bands, S21 at 2.4 GHz and NF at 5.2 GHz hold only 0.01 to 0.04 dB of margin where 0.3 dB is asked, and through the model library in ngspice S11 at 5.2 GHz and S21 at 2.4 GHz miss by 0.20 and 0.02 dB (section 2). No run reached the margin. Every figure of sections 1 to 3, 5.1 and 7 is printed by `python3 -m russet.analysis.design_point`, which evaluates the hand model with the device values of tests/fixtures/device_values.json (written by `python3 -m russet.analysis.devices --write tests/fixtures/device_values.json`) and exits with status 1 while a row is missed, after a last line that names every missed row with its worst corners. At this point its last line reads "every binding row met at every corner". The figures are hand-model predictions, and no bench of the specification has run on them yet.
+The element values of the LNA are held in designs/lna.toml, which the later generators, schematics and models read. They were chosen in the hand model before any layout of the LNA is drawn, with every spiral and the transformer taken from the project's own model (*Spiral and transformer model*). The point was searched again with the model that follows the drawn current path of every winding, after T1's secondary was redrawn for less loss (sections 1.1 and 1.2). It meets every binding row at every locked corner in the hand model, but S11 at both bands, S21 at 2.4 GHz and NF at 5.2 GHz hold only 0.01 to 0.04 dB of margin where 0.3 dB is asked, and through the model library in ngspice S11 at 5.2 GHz and S21 at 2.4 GHz miss by 0.20 and 0.02 dB (section 2). No run reached the margin. Every figure of sections 1, 2, 3, 5.1 and 7 is printed by `python3 -m russet.analysis.design_point`, which evaluates the hand model with the device values of tests/fixtures/device_values.json (written by `python3 -m russet.analysis.devices --write tests/fixtures/device_values.json`) and exits with status 1 while a row is missed, after a last line that names every missed row with its worst corners. At this point its last line reads "every binding row met at every corner". Section 1.1 names the command of every search run, section 1.2 is printed by `python3 -m russet.analysis.transformer`, and section 2.1 by `python3 tests/test_design_point_spice.py`. The figures are hand-model predictions and ngspice runs of the model library, and no bench of the specification has run on them yet.
 
 ## 1 Element values
 
@@ -94,7 +94,7 @@ The RF elements and the widths of LP, LS, LA and LN were then searched together 
 
 Out of reach means that a winding of the starting values, or of every particle, can't be drawn. LA and LN have 3 turns and LS 2 except where the table names other counts. Runs 12, 13, 24 and 25 were run with the command (for example `--search 48 80 28 --jobs 4`), the others with the same function from a short script that set the turns, M1, RREF and the start. The third review (design review table, section 4) found that the hand model left out the capacitance between the turns of T1's windings, that the model's mutual inductance moved with temperature, and that the search accepted windings the layout generator refuses. Runs 24 to 26 were made after those fixes, and run 24's best point had a marker too wide for GFil.i. Three runs that narrowed the secondary to part of its slot in the annulus (to 85, 70 and 50 %) gained nothing and were not kept. Run 25 was taken. Runs 18 and 19 gained a few hundredths of a dB for 0.15 to 0.4 mA more current at ff_bcs_125, where the current has the least margin. Run 25's values were rounded to three figures (LP to four, widths to 0.1 um) and written to designs/lna.toml, which moved the least margin from -0.069 to -0.08 dB. Other turn counts of LS were not tried.
 
-Runs 27 to 37 were made with the present model, whose inductance follows the summation over the drawn path and whose resistance holds the crossings, dives and vias. Run 27 still had T1 as drawn before the redraw of section 1.2, and runs 28 and later have the redrawn T1 and search the primary's spacing from 2.0 um (TM2.b) to 4.0 um (the largest of the fit) with the other values, because the spacing moves k and the split of the capacitance between the windings. The turn ratio was searched run by run, with the primary at one, two and three turns and the secondary at twice as many. A one-turn primary reaches at most 0.77 nH within the largest inner diameter (run 32), and a three-turn LS at least 2.2 nH at the kit's least inner diameter (run 31), so neither can be drawn at any point of the search ranges. A three-turn primary (run 30) stopped at -0.49 dB. Because the secondary always has twice the primary's turns, runs 34 to 37 searched T1's turn ratio and coupling as well, as ideal scale factors on the drawn T1 (`--free-t1`): LSEC and its loss scaled by the square of a ratio factor from 0.8 to 1.25, and k by a coupling factor from 0.85 to 1.1, with the capacitances as drawn. From three starts each run kept both factors within 0.4 % of 1 (run 35 at 0.9999 and 1, run 36 at 0.9986 and 0.9967) and gained at most 0.003 dB, so neither the ratio nor the coupling is a lever at this point, and no second rule for the winding under the primary was drawn. Each of these runs was made with the command, and its output, headed by the command line, is committed in designs/search/ (for example `python3 -m russet.analysis.design_point --search 64 120 36 --jobs 4 --start designs/search/run28.txt`). `--turns NAME=TURNS` sets a winding's turns, and `--start FILE` starts from the values a run printed. Run 33 was taken, and its values were rounded to three figures (LP to four, widths to 0.1 um, the spacing to 0.01 um) and written to designs/lna.toml, which moved the least margin from +0.018 to +0.006 dB. No run reached the 0.3 dB margin that the binding rows ask (section 2).
+Runs 27 to 37 were made with the present model, whose inductance follows the summation over the drawn path and whose resistance holds the crossings, dives and vias. Run 27 still had T1 as drawn before the redraw of section 1.2, and runs 28 and later have the redrawn T1 and search the primary's spacing from 2.0 um (TM2.b) to 4.0 um (the largest of the fit) with the other values, because the spacing sets the width of the secondary's turns in the annulus and the split of the capacitance between the windings, while it moves k by little (0.8726 to 0.8710 from 2.0 to 3.5 um in the second reviewer's summation, *Design review*, section 6). The turn ratio was searched run by run, with the primary at one, two and three turns and the secondary at twice as many. A one-turn primary reaches at most 0.77 nH within the largest inner diameter (run 32), and a three-turn LS at least 2.2 nH at the kit's least inner diameter (run 31), so neither can be drawn at any point of the search ranges. A three-turn primary (run 30) stopped at -0.49 dB. Because the secondary always has twice the primary's turns, runs 34 to 37 searched T1's turn ratio and coupling as well, as ideal scale factors on the drawn T1 (`--free-t1`): LSEC and its loss scaled by the square of a ratio factor from 0.8 to 1.25, and k by a coupling factor from 0.85 to 1.1, with the capacitances as drawn. From three starts each run kept both factors within 0.4 % of 1 (run 35 at 0.9999 and 1, run 36 at 0.9986 and 0.9967) and none passed the best run with the ratio held by more than 0.003 dB (run 35, +0.021 against +0.018 dB), so neither the ratio nor the coupling is a lever at this point, and no second rule for the winding under the primary was drawn. Each of these runs was made with the command, and its output, headed by the command line, is committed in designs/search/ (for example `python3 -m russet.analysis.design_point --search 64 120 36 --jobs 4 --start designs/search/run28.txt`). `--turns NAME=TURNS` sets a winding's turns, and `--start FILE` starts from the values a run printed. Run 33 was taken, and its values were rounded to three figures (LP to four, widths to 0.1 um, the spacing to 0.01 um) and written to designs/lna.toml, which moved the least margin from +0.018 to +0.006 dB. No run reached the 0.3 dB margin that the binding rows ask (section 2).
 
 ### 1.2 Arrangement of the transformer
 
@@ -109,7 +109,7 @@ T1's secondary sets most of the noise at 2.4 GHz and about a third of it at 5.2 
 
 Only the first row is drawn by the generator, and the others are derived from its drawn path. The second takes Metal4 off the dives and crossings and recounts the shorter pads, and it gives the 31.24 ohm of the earlier drawing exactly (`test_metal5_alone_rebuilds_the_earlier_drawing`). The third moves the secondary's rings onto TopMetal2 with TopMetal1 crossings, and the primary onto TopMetal1 with Metal5 crossings and two dives under each of the secondary's crossings. It gains nothing, because the primary then takes TopMetal1's higher loss, and its referred loss is the highest of the four. The fourth scales the secondary's path to the wider turns that TopMetal1's own least spacing leaves in the annulus, and it would change the rule by which the model derives the winding that the deck does not measure, for 3 % of the referred loss. k and the plate capacitance are those of the drawn path in every row, and the two estimated rows would move them by a few percent.
 
-The first arrangement was built. Metal4 is drawn under every Metal5 piece of the secondary and tied to it by Via4 (0.19 um cuts at the 0.29 um array space of V4.b1) over the whole overlap, and the TopVia1 pads of the secondary's dives and crossings are one turn wide instead of half, so a 6.4 um turn carries 49 cuts an array instead of 21. Metal4 and Metal5 have the same thickness, sheet resistance and temperature coefficient, so a tied Metal5 leg counts half its squares in the model. The secondary loses 9 % and the referred loss 6 % at the same geometry. The longer pads raise the least inner diameter of a two-turn transformer by about 2 % (134.95 um at w = 14.9 um), because the dives must fit on the flats. The design review of this arrangement is recorded in *Design review*, section 6.
+The first arrangement was built. Metal4 is drawn under every Metal5 piece of the secondary and tied to it by Via4 (0.19 um cuts at the 0.29 um array space of V4.b1) over the whole overlap, and the TopVia1 pads of the secondary's dives and crossings are one turn wide instead of half, so a 6.4 um turn carries 49 cuts an array instead of 21. Metal4 and Metal5 have the same thickness, sheet resistance and temperature coefficient, so a tied Metal5 leg counts half its squares in the model. The secondary loses 9 % and the referred loss 6 % at the same geometry. The longer pads raise the least inner diameter of a two-turn transformer by about 2 %, because the dives must fit on the flats. `russet.layout.inductor.transformer_least_inner_diameter(14.9, 2.1, 2)` gives 134.95 um, where the model library held 132.185 um for the earlier drawing. The design review of this arrangement is recorded in *Design review*, section 6.
 
 ## 2 Predicted performance
 

@@ -2,9 +2,12 @@
 # Makefile  Build, test and sign-off of russet-lna
 # ======================================================================
 
-PYTHON   ?= python3
-XSCHEM   ?= xschem
-XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+# every project command runs in a virtual environment of the checkout's own
+BASE_PYTHON ?= python3
+VENV        := build/venv
+PYTHON      := $(VENV)/bin/python
+XSCHEM      ?= xschem
+XSCHEMRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 # cells at the LNA's design point, each with an xschem schematic
 CELLS    := cascode_pair guard_ring bias_mirror mim_array rppd_resistor \
@@ -12,7 +15,10 @@ CELLS    := cascode_pair guard_ring bias_mirror mim_array rppd_resistor \
 # second sizes, each with the netlist that the library writes beside its GDS
 SECONDS  := cascode_pair_mixer guard_ring_switch bias_mirror_mixer mim_array_switch \
             rppd_resistor_switch spiral_3n transformer_balun
-GDS      := $(CELLS:%=build/gds/%.gds) $(SECONDS:%=build/gds/%.gds)
+# least sizes, each with the netlist that the library writes beside its GDS
+LEASTS   := cascode_pair_least guard_ring_least bias_mirror_least mim_array_least \
+            rppd_resistor_least spiral_least transformer_least
+GDS      := $(CELLS:%=build/gds/%.gds) $(SECONDS:%=build/gds/%.gds) $(LEASTS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SOURCES  := $(wildcard russet/*.py russet/*/*.py) russet/models/fit.json designs/primitives.toml designs/lna.toml
 MODELS   := build/models/inductors.lib
@@ -27,10 +33,18 @@ all: setup gds netlists models
 
 setup: build/setup.done
 
-build/setup.done: pyproject.toml
+# A distribution's python3 refuses pip into itself, so the project gets a venv in build/.
+# Debian ships the venv module apart, as python3-venv.
+$(VENV)/ready: pyproject.toml
+	@mkdir -p build
+	@test -x $(PYTHON) || $(BASE_PYTHON) -m venv $(VENV) 2> /dev/null || { rm -rf $(VENV); \
+	    apt-get update -qq && apt-get install -y -qq python3-venv && $(BASE_PYTHON) -m venv $(VENV); }
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	@touch $@
+
+build/setup.done: $(VENV)/ready
 	@command -v pdftotext > /dev/null || { apt-get update -qq && apt-get install -y -qq poppler-utils; }
-	@$(PYTHON) -c "import klayout.db, pytest" 2> /dev/null || $(PYTHON) -m pip install -q -e '.[test]'
-	@mkdir -p build && touch $@
+	@touch $@
 
 # ----------------------------------------------------------------------
 # Layout
@@ -39,7 +53,7 @@ build/setup.done: pyproject.toml
 gds: $(GDS)
 
 # the netlist is written beside the GDS
-build/gds/%.gds: $(SOURCES)
+build/gds/%.gds: $(SOURCES) | $(VENV)/ready
 	$(PYTHON) -m russet.layout.build $* --parameters designs/primitives.toml --output build/gds
 
 # ----------------------------------------------------------------------
@@ -48,7 +62,7 @@ build/gds/%.gds: $(SOURCES)
 
 models: $(MODELS)
 
-$(MODELS): $(SOURCES)
+$(MODELS): $(SOURCES) | $(VENV)/ready
 	$(PYTHON) -m russet.models.spiral $@
 
 # ----------------------------------------------------------------------

@@ -15,7 +15,7 @@ FIGURES   = ("s11_db", "s21_db", "nf_db")
 LABELS    = {"s11_db": "S11", "s21_db": "S21", "nf_db": "NF"}
 TOLERANCE = {"s11_db": 1.5, "s21_db": 1.5, "nf_db": 0.5}
 # K relative, the rest in dB; the current is the nominal one, both sides without the mismatch allowance
-SWEEP_TOLERANCE = {"k_min": 0.1, "psr_2g4": 1.5, "psr_5g2": 1.5, "psr_100m": 1.5, "idd": 0.02}
+SWEEP_TOLERANCE = {"k_min": 0.1, "psr_2g4": 1.5, "psr_5g2": 1.5, "psr_100m": 1.5, "idd": 0.01}
 
 # op point of the deck against the fixture, relative
 BIAS_TOLERANCE = 0.01
@@ -27,12 +27,6 @@ PRINTED   = FIGURES + ("i(vsupply)", GM["m1"], GM["m2"])
 
 # rppd resistors are drawn to size, so their values do not appear in the deck
 SIZED = ("rb", "rref", "rm")
-
-# Each winding model has a 1 H inductor across it. The fixture's bias deck holds LS
-# and LA as DC shorts and the hand model takes its device values from there, so the
-# winding resistance must not move the op point (it would cut the current by 8 to 10 %).
-# At 2.4 GHz the 1 H shunt is above 15 Gohm and leaves the winding and its noise as they are.
-BYPASS = 1.0
 
 # winding, model cell, and its nodes in the model's pin order (LA LB or LA LC LB)
 WINDINGS = {
@@ -79,8 +73,7 @@ def _netlist(model, sizes, library, title, sources):
         measured = layout_spiral.measured(model.spirals[name])
         sizes = f"w={measured['w']:.6g}u s={measured['s']:.6g}u d={measured['d']:.6g}u nr_r={measured['nr_r']}"
         return [f"x{name} {' '.join(nodes)} 0 {cell} {sizes}",
-                f"x{name}_shunt {' '.join(nodes)} 0 {cell}_shunt {sizes}",
-                f"lbypass_{name} {nodes[0]} {nodes[-1]} {BYPASS:g}"]
+                f"x{name}_shunt {' '.join(nodes)} 0 {cell}_shunt {sizes}"]
 
     return [
         title,
@@ -168,7 +161,7 @@ def deck_values(path):
     values = {}
     for line in path.read_text().splitlines():
         fields = line.split()
-        if len(fields) == 4 and fields[0][0] in "rlck" and not fields[0].startswith("lbypass"):
+        if len(fields) == 4 and fields[0][0] in "rlck":
             values["k" if fields[0] == "k1" else fields[0]] = float(fields[3])
     return values
 
@@ -307,12 +300,28 @@ def test_deck_holds_the_element_values_of_the_model(models, fixture, library, tm
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_deck_bias_follows_the_fixture(models, run, corner):
-    # the harness drops 2.5 mV at DC, which the bias deck of the fixture leaves out
     entry = models[corner].entry
     _, spice = run(corner, "2g4")
     assert -spice["i(vsupply)"] == pytest.approx(entry["supply_current"], rel=BIAS_TOLERANCE)
     for name in ("m1", "m2"):
         assert spice[GM[name]] == pytest.approx(entry[name]["gm"], rel=BIAS_TOLERANCE), name
+
+
+def test_deck_holds_no_winding_bypass(models, fixture, library, tmp_path):
+    # every winding's resistance stays in the bias path of the deck
+    path = write_deck(models["tt"], fixture["resistors"], "2g4", tmp_path, library)
+    netlist = path.read_text().split(".control")[0].splitlines()
+    elements = [line.split()[0] for line in netlist if line and line[0] not in "*.+"]
+    assert [name for name in elements if name.startswith("l")] == ["lharness"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_bcs_125"])
+def test_hand_supply_current_follows_the_whole_lna(models, run, corner):
+    # the hand current of the mirror with LS degenerating M1, against the op point of the whole
+    # LNA with every winding of the model library and the harness
+    _, spice = run(corner, "2g4")
+    hand = models[corner].hand["supply_current"]
+    assert hand == pytest.approx(-spice["i(vsupply)"], rel=BIAS_TOLERANCE)
 
 
 # ----------------------------------------------------------------------
@@ -362,10 +371,10 @@ def test_sweep_figure_follows_ngspice(swept, corner, figure):
 # misses, at the committed point (design point study, section 2.1); each a listed miss
 MARGIN_DB = 0.3
 SHORT = {
-    "s11_2g4": "0.10 dB at ff_bcs_125",
-    "s11_5g2": "-0.20 dB at ff_bcs_m40, missed",
-    "s21_2g4": "-0.02 dB at ss_wcs_125, missed",
-    "nf_5g2":  "0.06 dB at ss_wcs_125",
+    "s11_2g4": "0.24 dB at ff_bcs_125",
+    "s11_5g2": "-0.19 dB at ff_bcs_m40, missed",
+    "s21_2g4": "-0.20 dB at ss_wcs_125, missed",
+    "nf_5g2":  "0.01 dB at ss_wcs_125",
 }
 
 

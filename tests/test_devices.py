@@ -351,9 +351,104 @@ def test_rppd_below_its_contact_resistance_is_refused():
     assert devices.rppd_size(200.0, 1.0) > 0
 
 
-def test_vds_correction_refuses_zero_current():
-    with pytest.raises(AnalysisError, match="current"):
-        devices.vds_correction(2e-4, 0.0, 0.6, 0.5)
+@pytest.mark.parametrize("reference, output", [((2e-4, 0.0, 0.5), (6e-3, 5e-3, 0.4)),
+                                               ((2e-4, 1e-4, 0.5), (6e-3, 0.0, 0.4)),
+                                               ((2e-4, 1e-4, "0.5"), (6e-3, 5e-3, 0.4)),
+                                               ((-2e-4, 1e-4, 0.5), (6e-3, 5e-3, 0.4))])
+def test_vds_correction_refuses_a_bad_device(reference, output):
+    with pytest.raises(AnalysisError):
+        devices.vds_correction(reference, output)
+
+
+def test_vds_correction_by_hand():
+    # slopes 2 and 1.2 per volt, mean 1.6, over a step of -0.25 V: exp(-0.4) = 0.67032
+    assert devices.vds_correction((2e-4, 1e-4, 0.65), (6e-3, 5e-3, 0.40)) == pytest.approx(0.670320, rel=1e-5)
+    # a rising step raises the ratio by the same rule
+    assert devices.vds_correction((2e-4, 1e-4, 0.40), (6e-3, 5e-3, 0.65)) == pytest.approx(1 / 0.670320, rel=1e-5)
+    assert devices.vds_correction((2e-4, 1e-4, 0.5), (6e-3, 5e-3, 0.5)) == 1.0
+
+
+# ----------------------------------------------------------------------
+# Windings in the bias path
+# ----------------------------------------------------------------------
+
+def test_degeneration_divides_the_mirrored_ratio():
+    # N = 30, no supply resistor: I_ref = 0.7 V / 3.5 kOhm = 0.2 mA, M1 = 30 / 1.1 of it
+    plain = devices.supply_current(1.2, 0.5, 3.5e3, 0.0, 30.0, mismatch=0.0)
+    degenerated = devices.supply_current(1.2, 0.5, 3.5e3, 0.0, 30.0, mismatch=0.0, degeneration=0.1)
+    assert plain["reference_current"] == pytest.approx(0.2e-3)
+    assert degenerated["reference_current"] == pytest.approx(0.2e-3)
+    assert degenerated["m1_current"] == pytest.approx(6e-3 / 1.1)
+    with pytest.raises(AnalysisError, match="degeneration"):
+        devices.supply_current(1.2, 0.5, 3.5e3, 0.0, 30.0, degeneration=-0.01)
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_wcs_m40", "ss_wcs_125", "ff_bcs_m40", "ff_bcs_125"])
+def test_fixture_winding_resistance_follows_the_model_library(fixture, name):
+    # the op point reads LS and LA from the library's cells; the network reading near DC is the second method
+    from russet.analysis import design_point
+    windings = design_point.Windings(design_point.read_design())
+    temperature = devices.locked_corner(name).temperature
+    for winding in devices.BIAS_WINDINGS:
+        reading = windings.models[winding].reading(1e3, temperature, capacitors=False)
+        assert fixture["values"][name][f"r{winding}"] == pytest.approx(reading.resistance, rel=1e-3), winding
+
+
+def test_winding_resistance_rises_with_temperature(fixture):
+    values = fixture["values"]
+    for winding in devices.BIAS_WINDINGS:
+        cold, room, hot = (values[name][f"r{winding}"] for name in ("ss_wcs_m40", "tt", "ss_wcs_125"))
+        assert cold < room < hot, winding
+        # aluminium and copper layers, 0.73 to 1.39 of the 27 C value
+        assert 0.7 < cold / room < 0.85 and 1.25 < hot / room < 1.45, winding
+
+
+def test_hand_current_follows_the_fixture_within_one_percent(fixture):
+    for name in devices.corners():
+        hand = devices.hand_corner(fixture, name)
+        spice = fixture["values"][name]
+        assert hand["supply_current"] == pytest.approx(spice["supply_current"], rel=0.01), name
+        assert hand["degeneration"] > 0.03, name
+
+
+def test_deck_holds_the_windings_in_the_path_of_m1(design, tmp_path):
+    deck = devices.write_deck(design, devices.locked_corner("tt"), tmp_path).read_text().splitlines()
+    assert (tmp_path / "inductors.lib").is_file()
+    assert any(line.startswith("xm1 x g1 s1 0 ") for line in deck)
+    for winding, nodes in devices.BIAS_WINDINGS.items():
+        measured = design["bias_windings"][winding]
+        assert f"x{winding} {' '.join(nodes)} 0 inductor2 w={measured['w']:.6g}u s={measured['s']:.6g}u " \
+               f"d={measured['d']:.6g}u nr_r={measured['nr_r']}" in deck
+    assert f"rharness supply vdd {devices.HARNESS_RESISTANCE:g}" in deck
+    assert not any(line.split()[0].startswith("l") for line in deck if line and line[0] not in "*.")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda windings: windings.pop("la"), "winding la"),
+    (lambda windings: windings["ls"].pop("d"), "winding ls"),
+    (lambda windings: windings["ls"].update(nr_r=True), "nr_r"),
+    (lambda windings: windings["ls"].update(nr_r=2.0), "nr_r"),
+    (lambda windings: windings["la"].update(w=0.0), "la w"),
+    (lambda windings: windings["la"].update(s="2.1"), "la s"),
+])
+def test_garbled_bias_winding_is_refused(design, change, message):
+    windings = json.loads(json.dumps(design["bias_windings"]))
+    change(windings)
+    with pytest.raises(AnalysisError, match=message):
+        devices.check_design(dict(design, bias_windings=windings))
+
+
+def test_design_without_bias_windings_is_refused(design):
+    values = dict(design)
+    del values["bias_windings"]
+    with pytest.raises(AnalysisError, match="windings"):
+        devices.check_design(values)
+
+
+def test_bias_winding_without_a_drawn_diameter_is_refused():
+    with pytest.raises(AnalysisError, match="inner_um"):
+        devices.bias_windings({"ls": {"layer": "TopMetal2", "width_um": 13.4, "spacing_um": 2.1, "turns": 2},
+                               "la": {}})
 
 
 # ----------------------------------------------------------------------

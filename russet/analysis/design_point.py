@@ -31,7 +31,7 @@ COMMAND     = "python3 -m russet.analysis.design_point"
 BANDS = {"2g4": 2.4e9, "5g2": 5.2e9}
 
 # bond wire and shared rail of every bench
-HARNESS = {"lharness": 1e-9, "rharness": 0.5}
+HARNESS = {"lharness": 1e-9, "rharness": devices.HARNESS_RESISTANCE}
 
 # DR9 asks for the supply divider with a MIM spread of 10 %
 CDEC_SPREAD = 0.9
@@ -651,6 +651,7 @@ def short_degeneration_turn(design, technology=None):
     changed["windings"] = dict(design["windings"])
     changed["windings"]["ls"] = dict(design["windings"]["ls"], width_um=item.width_um,
                                      inner_um=item.inner_um, turns=item.turns - 1)
+    changed["bias_windings"] = devices.bias_windings(changed["windings"], technology)
     return changed
 
 

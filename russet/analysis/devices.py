@@ -20,6 +20,11 @@ from russet.analysis import AnalysisError
 from russet.analysis.amplifier import BOLTZMANN, DEVICES
 from russet.analysis.network import real
 from russet.kit import cap_factor, kit_folder, rppd_model, rppd_resistance, rppd_size
+from russet.layout import inductor as layout_inductor
+from russet.layout import winding as geometry
+from russet.layout.canvas import LayoutError
+from russet.models import ModelError
+from russet.models import spiral as model_library
 from russet.tech import KitError
 
 ROOT         = designs.ROOT
@@ -50,7 +55,14 @@ DESIGN_KEYS = {
 }
 
 TRANSISTORS = {"m1": "xm1", "m2": "xm2", "m3": "xm3"}
-NODES       = ("vddi", "vb", "g3", "x")
+NODES       = ("vddi", "vb", "g3", "x", "s1", "d", "top")
+
+# M1's current flows through LS and LA, each as its model cell between these nodes (LA LB)
+BIAS_WINDINGS = {"ls": ("s1", "0"), "la": ("d", "top")}
+MEASURED      = ("w", "s", "d", "nr_r")
+
+# bond wire and shared rail of every bench, at DC
+HARNESS_RESISTANCE = 0.5
 
 
 # ----------------------------------------------------------------------
@@ -122,6 +134,7 @@ def check_design(values):
                 checked[key] = real(f"design {key}", values[key], at_least=0.0)
             else:
                 checked[key] = real(f"design {key}", values[key], above=0.0)
+    checked["bias_windings"] = check_windings(values.get("bias_windings"))
     ratio = checked["m1_fingers"] / checked["m3_fingers"]
     if ratio < 1:
         raise AnalysisError(f"design: mirror ratio N = m1_fingers / m3_fingers = {ratio:g} must be at least 1")
@@ -129,11 +142,49 @@ def check_design(values):
     return checked
 
 
+def check_windings(windings):
+    """LS and LA as the PDK's deck measures them (w, s, d in um and nr_r), by name."""
+    if not isinstance(windings, dict):
+        raise AnalysisError(f"design: windings must map {' and '.join(BIAS_WINDINGS)} to their measured sizes")
+    checked = {}
+    for name in BIAS_WINDINGS:
+        entry = windings.get(name)
+        if not isinstance(entry, dict) or set(entry) != set(MEASURED):
+            raise AnalysisError(f"design: winding {name} must give exactly {', '.join(MEASURED)}, not {entry!r}")
+        turns = entry["nr_r"]
+        if isinstance(turns, bool) or not isinstance(turns, int) or turns < 1:
+            raise AnalysisError(f"design: winding {name} nr_r={turns!r} must be a whole number of at least 1")
+        checked[name] = {key: real(f"design winding {name} {key}", entry[key], above=0.0)
+                         for key in MEASURED[:3]}
+        checked[name]["nr_r"] = turns
+    return checked
+
+
+def bias_windings(table, technology=None):
+    """Measured sizes of LS and LA from the design file's winding table (drawn inner diameters)."""
+    found = {}
+    for name in BIAS_WINDINGS:
+        entry = table.get(name, {})
+        if "inner_um" not in entry:
+            raise AnalysisError(f"design: winding {name} has no drawn inner diameter (inner_um)")
+        try:
+            item = geometry.spiral(entry["layer"], entry["width_um"], entry["spacing_um"], entry["inner_um"],
+                                   entry["turns"], technology=technology)
+        except (KeyError, LayoutError) as error:
+            raise AnalysisError(f"design: winding {name}: {error}") from None
+        measured = layout_inductor.measured(item)
+        found[name] = {key: round(float(measured[key]), 6) for key in MEASURED[:3]}
+        found[name]["nr_r"] = int(measured["nr_r"])
+    return found
+
+
 def read_design(path=DESIGN_FILE):
     try:
-        return check_design(designs.tables(path, DESIGN_KEYS))
+        values = designs.tables(path, DESIGN_KEYS)
+        values["bias_windings"] = bias_windings(designs.lna(path)["windings"])
     except designs.DesignError as error:
         raise AnalysisError(str(error)) from None
+    return check_design(values)
 
 
 # ----------------------------------------------------------------------
@@ -150,8 +201,12 @@ def resistor_sizes(design):
 # Bias deck
 # ----------------------------------------------------------------------
 
-def write_deck(design, corner, folder, sizes=None):
-    """Write the DC bias deck of one corner into folder and return its path."""
+def write_deck(design, corner, folder, sizes=None, library=None):
+    """Write the DC bias deck of one corner into folder and return its path.
+
+    LS and LA are the model library's inductor2 cells, so their resistance at the corner's
+    temperature sits in M1's path; the library is written beside the deck when none is given.
+    """
     design = check_design(design)
     if not isinstance(corner, Corner):
         raise AnalysisError(f"corner {corner!r} is not a Corner")
@@ -167,6 +222,14 @@ def write_deck(design, corner, folder, sizes=None):
     def rppd(instance, name, first, second):
         return f"{instance} {first} {second} 0 rppd w={sizes[name]['w_um']:.6g}u l={sizes[name]['l_um']:.6g}u"
 
+    def winding(name):
+        measured = design["bias_windings"][name]
+        sizes = " ".join(f"{key}={measured[key]:.6g}u" for key in MEASURED[:3]) + f" nr_r={measured['nr_r']}"
+        return f"x{name} {' '.join(BIAS_WINDINGS[name])} 0 inductor2 {sizes}"
+
+    folder = Path(folder)
+    library = library or write_library(folder)
+
     instances = [f"@n.{instance}.n{DEVICE}" for instance in TRANSISTORS.values()]
     keys = ("ids", "vgs", "vds", "vdss", "vth", "gm", "gmb", "gds", "sid", "cgs", "cgsol", "cgd", "cgdol",
             "cgb", "csb", "cjs", "cdb", "cjd")
@@ -176,10 +239,12 @@ def write_deck(design, corner, folder, sizes=None):
         f"* bias_{corner.name}.cir  DC bias path of the LNA at {corner.name}",
         f".lib cornerMOSlv.lib {corner.mos}",
         f".lib cornerRES.lib {corner.res}",
+        f".include {library}",
         f".temp {corner.temperature:g}",
         "",
-        "* supply and reference",
-        f"vdd vdd 0 {corner.vdd:g}",
+        "* supply through the harness, and reference",
+        f"vdd supply 0 {corner.vdd:g}",
+        f"rharness supply vdd {HARNESS_RESISTANCE:g}",
         f"rsup vdd vddi {design['rsup']:.6g}",
         "vref vddi ref 0",
         rppd("xrref", "rref", "ref", "g3"),
@@ -187,11 +252,13 @@ def write_deck(design, corner, folder, sizes=None):
         rppd("xrm", "rm", "g3", "vb"),
         f"cb vb 0 {design['cb']:.6g}",
         "",
-        "* cascode, LS and LA as DC shorts",
+        "* cascode with LS and LA in its path",
         rppd("xrb", "rb", "vb", "g1"),
-        transistor("m1", "x", "g1"),
+        transistor("m1", "x", "g1", "s1"),
         transistor("m2", "d", "vddi", "x"),
-        "vla vddi d 0",
+        winding("ls"),
+        "vla vddi top 0",
+        winding("la"),
         "",
         "* rppd probes at 0.1 V for the corner values of RM and RB",
         "vprobe_rm probe_rm 0 0.1",
@@ -208,7 +275,7 @@ def write_deck(design, corner, folder, sizes=None):
         ".endc",
         ".end",
     ]
-    path = Path(folder) / f"bias_{corner.name}.cir"
+    path = folder / f"bias_{corner.name}.cir"
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -295,6 +362,8 @@ def operating_point(text, corner):
     reference = printed["i(vref)"]
     if not reference > 0:
         raise AnalysisError(f"reference current {reference:g} A at {corner.name} is not positive")
+    if not printed["i(vla)"] > 0:
+        raise AnalysisError(f"M1 current {printed['i(vla)']:g} A at {corner.name} is not positive")
     values = {
         "supply_current":    -printed["i(vdd)"],
         "reference_current": reference,
@@ -305,16 +374,27 @@ def operating_point(text, corner):
         "rref":              (printed["v(vddi)"] - printed["v(g3)"]) / reference,
         "rm":                -0.1 / printed["i(vprobe_rm)"],
         "rb":                -0.1 / printed["i(vprobe_rb)"],
+        "rls":               printed["v(s1)"] / printed["i(vla)"],
+        "rla":               (printed["v(top)"] - printed["v(d)"]) / printed["i(vla)"],
     }
     for name in TRANSISTORS:
         values[name] = device(name)
     return values
 
 
-def run_corner(design, corner, folder, sizes=None):
+def write_library(folder):
+    path = Path(folder) / "inductors.lib"
+    try:
+        model_library.write_library(path)
+    except (ModelError, KitError) as error:
+        raise AnalysisError(f"model library: {error}") from None
+    return path
+
+
+def run_corner(design, corner, folder, sizes=None, library=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = write_deck(design, corner, folder, sizes)
+    deck = write_deck(design, corner, folder, sizes, library)
     return operating_point(run_deck(deck, folder), corner)
 
 
@@ -326,7 +406,8 @@ def header(design, table):
     return {
         "generator": GENERATOR,
         "units":     "SI units (A, V, ohm, S, F), resistor sizes in um",
-        "design":    {key: design[key] for keys in DESIGN_KEYS.values() for key in keys},
+        "design":    {**{key: design[key] for keys in DESIGN_KEYS.values() for key in keys},
+                      "bias_windings": design["bias_windings"]},
         "resistors": resistor_sizes(design),
         "corners":   {name: entry.record() for name, entry in table.items()},
     }
@@ -344,8 +425,9 @@ def generate_values(design, limits=LIMITS_FILE, generator=GENERATOR):
     fixture["generator"] = generator
     values = {}
     with tempfile.TemporaryDirectory(prefix="russet_devices_") as scratch:
+        library = write_library(Path(scratch))
         for name, entry in table.items():
-            values[name] = run_corner(design, entry, Path(scratch) / name, fixture["resistors"])
+            values[name] = run_corner(design, entry, Path(scratch) / name, fixture["resistors"], library)
     fixture["values"] = values
     return fixture
 
@@ -392,20 +474,28 @@ def small_signal(fixture, name):
 # Hand model of current and bias filter
 # ----------------------------------------------------------------------
 
-def vds_correction(gds, current, vds, vds_reference):
-    """Mirror ratio correction for the drain voltage difference, 1 + (gds / I) (VDS1 - VDS3)."""
-    gds = real("gds", gds, at_least=0.0)
-    current = real("current", current, above=0.0)
-    factor = 1 + gds / current * (real("vds", vds) - real("reference vds", vds_reference))
-    if not factor > 0:
-        raise AnalysisError(f"drain-voltage correction {factor:g} is not positive")
-    return factor
+def vds_correction(reference, output):
+    """Mirror ratio correction for the drain voltage step from M3 to M1.
+
+    Each device is (gds, current, vds). The step is near 0.25 V at the slow cold corner, where a
+    straight line from M3's gds / I alone reads the current 1 % high, so ln(I) is integrated with
+    the mean of both ends' gds / I: exp(mean (gds / I) (VDS1 - VDS3)).
+    """
+    slopes, drains = [], []
+    for label, (gds, current, vds) in (("reference", reference), ("output", output)):
+        gds = real(f"{label} gds", gds, at_least=0.0)
+        current = real(f"{label} current", current, above=0.0)
+        slopes.append(gds / current)
+        drains.append(real(f"{label} vds", vds))
+    return math.exp((slopes[0] + slopes[1]) / 2 * (drains[1] - drains[0]))
 
 
-def supply_current(vdd, vgs3, rref, rsup, ratio, correction=1.0, mismatch=MISMATCH):
+def supply_current(vdd, vgs3, rref, rsup, ratio, correction=1.0, mismatch=MISMATCH, degeneration=0.0):
     """Reference, mirrored and supply current (A) of the resistor-fed mirror.
 
-    VDDI sags by RSUP times the whole current, so I_ref = (VDD - VGS3) / (RREF + RSUP (1 + N c)).
+    M1 carries N c I_ref / (1 + degeneration), where degeneration is (gm1 + gmb1) times the DC
+    resistance of LS, which lifts M1's source. VDDI sags by RSUP (with the harness) times the
+    whole current, so I_ref = (VDD - VGS3) / (RREF + RSUP (1 + N')) with N' the mirrored ratio.
     The mismatch allowance raises the mirrored branch only.
     """
     vdd = real("vdd", vdd, above=0.0)
@@ -415,8 +505,10 @@ def supply_current(vdd, vgs3, rref, rsup, ratio, correction=1.0, mismatch=MISMAT
     ratio = real("mirror ratio", ratio, at_least=1.0)
     correction = real("correction", correction, above=0.0)
     mismatch = real("mismatch", mismatch, at_least=0.0, below=1.0)
-    reference = (vdd - vgs3) / (rref + rsup * (1 + ratio * correction))
-    mirrored = ratio * correction * reference
+    degeneration = real("degeneration", degeneration, at_least=0.0)
+    mirrored_ratio = ratio * correction / (1 + degeneration)
+    reference = (vdd - vgs3) / (rref + rsup * (1 + mirrored_ratio))
+    mirrored = mirrored_ratio * reference
     return {
         "reference_current": reference,
         "m1_current":        mirrored,
@@ -449,10 +541,12 @@ def hand_corner(fixture, name, limits=LIMITS_FILE):
     rref = rppd_resistance(sizes["rref"]["w_um"], sizes["rref"]["l_um"], corner, model)
     rm = rppd_resistance(sizes["rm"]["w_um"], sizes["rm"]["l_um"], corner, model)
     cb = design["cb"] * cap_factor(corner.cap)
-    m3 = spice["m3"]
-    correction = vds_correction(m3["gds"], m3["current"], spice["x"], m3["vgs"])
-    result = supply_current(corner.vdd, m3["vgs"], rref, design["rsup"], design["ratio"], correction)
-    result.update(rref=rref, rm=rm, cb=cb, correction=correction,
+    m1, m3 = spice["m1"], spice["m3"]
+    correction = vds_correction((m3["gds"], m3["current"], m3["vds"]), (m1["gds"], m1["current"], m1["vds"]))
+    degeneration = (m1["gm"] + m1["gmb"]) * spice["rls"]
+    result = supply_current(corner.vdd, m3["vgs"], rref, design["rsup"] + HARNESS_RESISTANCE, design["ratio"],
+                            correction, degeneration=degeneration)
+    result.update(rref=rref, rm=rm, cb=cb, correction=correction, degeneration=degeneration,
                   filter_corner=filter_corner(rm, cb, m3["gm"], rref, m3["gds"]))
     return result
 

@@ -37,3 +37,23 @@ def whole(name, value, least=1, error=ValueError):
     if value < least:
         raise error(f"{name}={int(value)} must be at least {least}")
     return int(value)
+
+
+def count(name, value, least=1, error=ValueError):
+    """value as an int of at least least. A bool, a float or a string is refused, even 4.0."""
+    if value is None:
+        raise error(f"{name} is missing")
+    if isinstance(value, (bool, numpy.bool_)) or not isinstance(value, numbers.Integral):
+        raise error(f"{name}={value!r} is not a whole number")
+    if value < least:
+        raise error(f"{name}={int(value)} must be at least {least}")
+    return int(value)
+
+
+def flag(name, value, error=ValueError):
+    """value as a bool. 0, 1 and strings such as "false" are refused."""
+    if value is None:
+        raise error(f"{name} is missing")
+    if not isinstance(value, (bool, numpy.bool_)):
+        raise error(f"{name}={value!r} is not true or false")
+    return bool(value)

@@ -3,6 +3,7 @@
 # ======================================================================
 
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -26,3 +27,13 @@ def technology():
 @pytest.fixture(scope="session")
 def kit_folder():
     return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+
+
+# the model library as the command writes it, once a session
+@pytest.fixture(scope="session")
+def inductor_library(tmp_path_factory):
+    path = tmp_path_factory.mktemp("models") / "inductors.lib"
+    result = subprocess.run([sys.executable, "-m", "russet.models.spiral", str(path)],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr[-400:]
+    return path

@@ -8,10 +8,11 @@ import klayout.db as db
 import pytest
 
 from geometry import build, cell_parameters, region
+from russet import layout as library
 from russet.layout import build as buildmodule
 from russet.layout import mos
 from russet.layout.canvas import Canvas, LayoutError, new_layout
-from russet.layout.ring import draw_guard_ring, least_clearance, least_width
+from russet.layout.ring import draw_guard_ring, least_clearance, least_strip_clearance, least_width
 
 
 
@@ -86,6 +87,56 @@ def test_guard_ring_strip_joins_the_ring(technology):
     assert next(region(cell, technology, "pSD").merged().each()).holes() == 2
 
 
+def test_least_strip_clearance_follows_psd_b(technology):
+    layout = new_layout()
+    canvas = Canvas(layout.create_cell("probe"), technology)
+    least = least_strip_clearance(canvas)
+    assert least == pytest.approx(technology.rule("pSD.b") + 2 * technology.rule("pSD.c1"))
+    assert least > least_clearance(canvas)
+
+
+class Rules:
+    """A canvas stand-in with the kit's rules, some of them changed."""
+
+    def __init__(self, technology, **changes):
+        self.values = {name.replace("_", "."): value for name, value in changes.items()}
+        self.technology = technology
+
+    def rule(self, name):
+        return self.values.get(name, self.technology.rule(name))
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ({}, 0.37),                            # pSD.b with pSD.c1 each side
+    ({"pSD_b": 0.1}, 0.33),                # the ring's own least, pSD.j with pSD.c1
+    ({"pSD_b": 0.5, "pSD_c1": 0.05}, 0.6),
+])
+def test_least_strip_clearance_takes_the_larger_rule(technology, changes, expected):
+    assert least_strip_clearance(Rules(technology, **changes)) == pytest.approx(expected)
+
+
+def test_strip_just_below_its_least_clearance_is_refused(technology):
+    layout = new_layout()
+    canvas = Canvas(layout.create_cell("probe"), technology)
+    least = least_strip_clearance(canvas)
+    drawn = library.guard_ring(clearance=least, ring_width=least_width(canvas), strip=True)
+    ring = drawn.record["ring"]
+    (strip,) = ring.strips
+    assert ring.inner[3] - strip[3] == pytest.approx(least)
+    assert strip[1] - drawn.record["rows"][0].extent[3] == pytest.approx(least)
+    for clearance in (round(least - 0.005, 3), least_clearance(canvas)):
+        with pytest.raises(LayoutError, match=r"pSD\.b"):
+            library.guard_ring(clearance=clearance, strip=True)
+
+
+def test_ring_without_strip_keeps_its_own_least_clearance(technology):
+    layout = new_layout()
+    canvas = Canvas(layout.create_cell("probe"), technology)
+    library.guard_ring(clearance=least_clearance(canvas), strip=False)
+    with pytest.raises(LayoutError, match="clearance"):
+        library.guard_ring(clearance=round(least_clearance(canvas) - 0.005, 3), strip=False)
+
+
 # limits of the generators
 
 def test_length_just_below_the_rule_is_refused():
@@ -103,7 +154,7 @@ def test_finger_width_just_below_the_least_is_refused(technology):
 
 
 def test_zero_fingers_are_refused():
-    with pytest.raises(LayoutError, match="finger count"):
+    with pytest.raises(LayoutError, match="m2_fingers=0 must be at least 1"):
         build("cascode_pair", {"m2_fingers": 0})
 
 
@@ -119,7 +170,7 @@ def test_ring_clearance_and_width_just_below_the_least_are_refused(technology):
 
 
 def test_off_grid_size_is_refused():
-    with pytest.raises(LayoutError, match="grid"):
+    with pytest.raises(LayoutError, match="m1_finger_width=4.002 um is off the 5 nm grid"):
         build("cascode_pair", {"m1_finger_width": 4.002})
 
 

@@ -115,6 +115,27 @@ def test_reference_and_output_share_a_centroid(technology, reference, output, le
     assert abs(centroid(REFERENCE) - centroid(OUTPUT)) <= GRID_UM
 
 
+@pytest.mark.parametrize("reference, output", [(2, 6), (2, 10), (4, 12), (1, 2), (3, 6)])
+def test_odd_and_even_ratios_draw_a_mirror_symmetric_row(technology, reference, output):
+    drawn = library.bias_mirror(reference, output, 1.0, dummies=1)
+    record = drawn.record
+    assert drawn.parameters["output_fingers"] == output
+    assert record.owners == record.owners[::-1]
+    middle = (record.activ[0][0] + record.activ[-1][2]) / 2
+    lefts = sorted(round(middle - centre(box).x, 4) for box in record.gates)
+    rights = sorted(round(centre(box).x - middle, 4) for box in record.gates)
+    assert lefts == rights
+    # an odd reference has its drain on one side only, so only the owners mirror then
+    nets = [net for net, _ in record.diffusions]
+    assert (nets == nets[::-1]) == (reference % 2 == 0)
+
+
+@pytest.mark.parametrize("reference, output", [(1, 3), (3, 9), (1, 5)])
+def test_odd_output_count_is_refused_through_the_library(reference, output):
+    with pytest.raises(LayoutError, match=f"output_fingers = {output} is odd.*common centroid"):
+        library.bias_mirror(reference, output, 1.0)
+
+
 # ----------------------------------------------------------------------
 # Wiring
 # ----------------------------------------------------------------------

@@ -7,7 +7,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 
 import numpy
 import pytest
@@ -75,12 +74,8 @@ def _complex(printed, name, tag):
 
 
 @pytest.fixture(scope="module")
-def library(tmp_path_factory):
-    path = tmp_path_factory.mktemp("models") / "inductors.lib"
-    result = subprocess.run([sys.executable, "-m", "russet.models.spiral", str(path)],
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stderr[-400:]
-    return path
+def library(inductor_library):
+    return inductor_library
 
 
 @pytest.fixture(scope="module")

@@ -3,6 +3,7 @@
 # ======================================================================
 
 import copy
+import itertools
 import re
 import tomllib
 
@@ -10,10 +11,15 @@ import klayout.db as db
 import pytest
 
 from geometry import cell_parameters, region
+from russet import kit
+from russet import layout as library
 from russet.analysis import devices
 from russet.layout import build as buildmodule
+from russet.layout import rppd as rppdmodule
 from russet.layout.canvas import GRID_UM, LayoutError, new_layout
 from russet.layout.rppd import MODEL, SEGMENTS_MAX, rppd_resistor
+
+TEST_CELLS = ("rppd_resistor", "rppd_resistor_switch", "rppd_resistor_least")
 
 
 def microns(box, dbu=0.001):
@@ -253,25 +259,214 @@ def test_ring_clears_every_resistor_in_either_order(technology, names):
 
 
 # ----------------------------------------------------------------------
-# Schematic against the drawn cell
+# Written netlist against the drawn cell
 # ----------------------------------------------------------------------
 
-def test_schematic_carries_the_drawn_sizes(root):
-    path = root / "build/xschem/rppd_resistor.spice"
-    assert path.is_file(), f"{path} is missing (make build/xschem/rppd_resistor.spice)"
+def instance_lines(text):
+    """X lines of a netlist as {name: (nodes, model, {key: text})}."""
     instances = {}
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         if line.startswith("X"):
             words = line.split()
             instances[words[0]] = (words[1:4], words[4], dict(word.split("=", 1) for word in words[5:]))
+    return instances
+
+
+@pytest.mark.parametrize("cell", TEST_CELLS)
+def test_netlist_holds_one_rppd_a_segment_in_series(root, cell):
+    primitive, parameters = buildmodule.read_cell(root / "designs/primitives.toml", cell)
+    drawn = library.draw(primitive, name=cell, **parameters)
+    instances = instance_lines(drawn.netlist())
+    assert len(instances) == sum(rppd.segments for rppd in drawn.record["resistors"])
+
+    for rppd in drawn.record["resistors"]:
+        base = rppd.name or "R1"
+        names = [base] if rppd.segments == 1 else [f"{base}_{index}" for index in range(1, rppd.segments + 1)]
+        first, last = sorted(rppd.terminals)
+
+        # walk from A to B, one segment a device
+        node, seen = first, set()
+        for name in names:
+            nodes, model, values = instances[f"X{name}"]
+            assert nodes[0] == node and nodes[2] == "VSS"
+            assert model == MODEL
+            assert values == {"w": f"{rppd.width:g}u", "l": f"{rppd.segment_length:g}u", "m": "1", "b": "0"}
+            seen.add(node)
+            node = nodes[1]
+        assert node == last
+        inner = seen - {first}
+        assert len(inner) == rppd.segments - 1 and not inner & set(drawn.ports)
+
+
+def test_schematic_carries_one_rppd_a_drawn_segment(root):
+    path = root / "build/xschem/rppd_resistor.spice"
+    assert path.is_file(), f"{path} is missing (make build/xschem/rppd_resistor.spice)"
+    instances = instance_lines(path.read_text())
 
     design = cell_parameters(root / "designs/primitives.toml", "rppd_resistor")
     _, record = rppd_resistor(new_layout(), **design)
-    assert set(instances) == {f"X{rppd.name}" for rppd in record["resistors"]}
+    assert len(instances) == sum(rppd.segments for rppd in record["resistors"])
     for rppd in record["resistors"]:
-        nodes, model, values = instances[f"X{rppd.name}"]
-        assert nodes == [*rppd.terminals, "VSS"]
-        assert model == MODEL
-        assert values["w"] == f"{rppd.width:g}u"
-        assert values["l"] == f"{rppd.length:g}u"
-        assert values["b"] == "0" and values["m"] == "1"
+        first, last = sorted(rppd.terminals)
+        names = [rppd.name] if rppd.segments == 1 else [f"{rppd.name}_{index}" for index in
+                                                        range(1, rppd.segments + 1)]
+
+        # walk from A to B, one segment a device
+        node = first
+        for name in names:
+            nodes, model, values = instances[f"X{name}"]
+            assert nodes[0] == node and nodes[2] == "VSS"
+            assert model == MODEL
+            assert values["w"] == f"{rppd.width:g}u"
+            assert values["l"] == f"{rppd.segment_length:g}u"
+            assert values["b"] == "0" and values["m"] == "1"
+            node = nodes[1]
+        assert node == last
+
+
+# ----------------------------------------------------------------------
+# Reported resistance against ngspice on the written netlist
+# ----------------------------------------------------------------------
+
+WIDTHS   = (0.5, 1.0, 2.0, 5.0, 10.0)
+LENGTHS  = (0.5, 0.505, 2.0, 20.0, 200.0)
+SEGMENTS = (1, 2, SEGMENTS_MAX)
+
+# each pair straddles one limit, accepted first and refused second
+EDGES = ((2.0, 0.505, 1),              (2.0, 0.5, 1),
+         (1.0, 194.34, 1),              (1.0, 194.345, 1),
+         (0.5, 5.875, SEGMENTS_MAX),    (0.5, 5.88, SEGMENTS_MAX),
+         (0.5, 0.5, SEGMENTS_MAX),      (0.5, 0.5, SEGMENTS_MAX + 1),
+         (10.0, 2.0, SEGMENTS_MAX),     (10.005, 2.0, SEGMENTS_MAX),
+         (0.5, 0.5, 1),                 (0.5, 0.495, 1),
+         (2.0, 200.0, 1),               (2.0, 200.005, 1))
+
+GRID = sorted(set(itertools.product(WIDTHS, LENGTHS, SEGMENTS)) | set(EDGES))
+
+PROBE_VOLTS = 0.1
+AGREEMENT   = 0.01
+
+
+def refusal(technology, width, length, segments):
+    """What the generator must refuse a geometry for, as a message pattern, or None."""
+    if segments > SEGMENTS_MAX:
+        return "segments"
+    if width < technology.rules["Rppd.a"] - 1e-9:
+        return "Rppd.a"
+    if width > rppdmodule.WIDTH_MAX + 1e-9:
+        return "generator's 10 um"
+    if length < technology.rules["Rppd.e"] - 1e-9:
+        return "Rppd.e"
+    if length > rppdmodule.LENGTH_MAX + 1e-9:
+        return "generator's 200 um"
+    drawn = segments * kit.rppd_resistance(width, length)
+    if not rppdmodule.RESISTANCE_MIN <= drawn <= rppdmodule.RESISTANCE_MAX:
+        return "100 to 50000 ohm"
+    return None
+
+
+def simulate(primitives, folder):
+    """ngspice resistance (ohm) of every resistor of the primitives' own netlists, by (cell, resistor)."""
+    lines = ["* rppd_written.cir  written rppd netlists, 0.1 V across each resistor",
+             ".lib cornerRES.lib res_typ", ".temp 27", ""]
+    lines += [primitive.netlist() for primitive in primitives]
+
+    # a source on A of each resistor, B and VSS grounded
+    probes = {}
+    for primitive in primitives:
+        sources = {}
+        for rppd in primitive.record["resistors"]:
+            number = len(probes)
+            probes[f"i(v{number})"] = (primitive.name, rppd.name)
+            sources[sorted(rppd.terminals)[0]] = f"p{number}"
+            lines.append(f"v{number} p{number} 0 {PROBE_VOLTS:g}")
+        nodes = [sources.get(port, "0") for port in primitive.ports]
+        lines.append(f"x{primitive.name} {' '.join(nodes)} {primitive.name}")
+
+    lines += [".control", "set num_threads=1", "op", *(f"print {name}" for name in probes), ".endc", ".end"]
+    deck = folder / "rppd_written.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    printed = devices.parse_printed(devices.run_deck(deck, folder), list(probes))
+    return {key: -PROBE_VOLTS / printed[name] for name, key in probes.items()}
+
+
+def test_reported_resistance_agrees_with_ngspice_on_the_written_netlist(root, technology, tmp_path):
+    drawn, refused, misses = [], {}, []
+    for number, (width, length, segments) in enumerate(GRID):
+        try:
+            drawn.append(library.rppd_resistor(width=width, length=length, segments=segments,
+                                               name=f"grid{number}", tech=technology))
+        except LayoutError as error:
+            refused[f"grid{number}"] = str(error)
+    for cell in TEST_CELLS:
+        primitive, parameters = buildmodule.read_cell(root / "designs/primitives.toml", cell)
+        drawn.append(library.draw(primitive, name=cell, tech=technology, **parameters))
+
+    # a refused geometry agrees only where the generator must refuse it
+    for accepted, past in zip(EDGES[0::2], EDGES[1::2]):
+        assert refusal(technology, *accepted) is None and refusal(technology, *past), (accepted, past)
+    for number, point in enumerate(GRID):
+        reason = refusal(technology, *point)
+        if reason is None:
+            assert f"grid{number}" not in refused, f"{point} refused: {refused.get(f'grid{number}')}"
+        else:
+            assert re.search(re.escape(reason), refused.get(f"grid{number}", "")), f"{point} not refused for {reason}"
+    assert len(drawn) - len(TEST_CELLS) >= 50
+
+    simulated = simulate(drawn, tmp_path)
+    for primitive in drawn:
+        for rppd in primitive.record["resistors"]:
+            spice = simulated[(primitive.name, rppd.name)]
+            if abs(rppd.resistance / spice - 1) > AGREEMENT:
+                misses.append(f"{primitive.name} w={rppd.width:g} l={rppd.segment_length:g} x {rppd.segments}: "
+                              f"reported {rppd.resistance:.1f} ohm, ngspice {spice:.1f} ohm")
+    assert not misses, "\n".join(misses)
+
+    # the case that started it, 16 segments of 0.5 by 0.5 um
+    index = GRID.index((0.5, 0.5, SEGMENTS_MAX))
+    case = next(primitive for primitive in drawn if primitive.name == f"grid{index}")
+    assert simulated[(case.name, "")] == pytest.approx(case.record["resistors"][0].resistance, rel=AGREEMENT)
+    assert simulated[(case.name, "")] == pytest.approx(6302.5, rel=AGREEMENT)
+
+
+@pytest.mark.parametrize("parameters, match", [
+    ({"width": 0.5, "length": 0.5, "segments": "16"}, "segments"),
+    ({"width": 0.5, "length": 0.5, "segments": 16.0}, "segments"),
+    ({"width": 0.5, "length": 0.5, "segments": True}, "segments"),
+    ({"width": 0.5, "length": float("nan"), "segments": 16}, "length"),
+    ({"resistors": [{"name": "RM", "width": 0.5, "length": 0.5, "segments": "16"}]}, "RM: segments"),
+])
+def test_garbled_sizes_write_no_netlist(technology, parameters, match):
+    with pytest.raises(LayoutError, match=match):
+        library.rppd_resistor(tech=technology, **parameters)
+
+
+def test_schematic_simulates_the_drawn_resistance(root, tmp_path):
+    path = root / "build/xschem/rppd_resistor.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing (make build/xschem/rppd_resistor.spice)")
+    instances = instance_lines(path.read_text())
+    # the ports only, so the joins between segments float
+    nodes = sorted({node.lower() for item in instances.values() for node in item[0]
+                    if node.endswith(("_A", "_B")) or node == "VSS"})
+    lines = ["* rppd_schematic.cir  schematic of rppd_resistor, 0.1 V across each resistor",
+             ".lib cornerRES.lib res_typ", ".temp 27", ""]
+    lines += [line for line in path.read_text().splitlines() if line.startswith("X")]
+
+    # a source on every node, A at 0.1 V
+    lines += [f"v_{node} {node} 0 {PROBE_VOLTS if node.endswith('_a') else 0:g}" for node in nodes]
+    names = [f"i(v_{node})" for node in nodes if node.endswith("_a")]
+    lines += [".control", "set num_threads=1", "op", *(f"print {name}" for name in names), ".endc", ".end"]
+    deck = tmp_path / "rppd_schematic.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    printed = devices.parse_printed(devices.run_deck(deck, tmp_path), names)
+
+    design = cell_parameters(root / "designs/primitives.toml", "rppd_resistor")
+    _, record = rppd_resistor(new_layout(), **design)
+    assert {f"i(v_{rppd.name.lower()}_a)" for rppd in record["resistors"]} == set(names)
+    misses = []
+    for rppd in record["resistors"]:
+        spice = -PROBE_VOLTS / printed[f"i(v_{rppd.name.lower()}_a)"]
+        if abs(spice / rppd.resistance - 1) > AGREEMENT:
+            misses.append(f"{rppd.name}: schematic {spice:.1f} ohm, drawn {rppd.resistance:.1f} ohm")
+    assert not misses, "\n".join(misses)

@@ -3,124 +3,25 @@
 # ======================================================================
 
 import argparse
-import math
 import sys
-from dataclasses import dataclass
 
 import numpy
 
 from russet import tech
 from russet.analysis import AnalysisError, winding
-from russet.analysis.network import Network
-from russet.layout import inductor as layout
-from russet.layout import winding as geometry
 from russet.layout.canvas import LayoutError
 from russet.models import ModelError, drawn
 from russet.models import winding as sheet_model
-from russet.models.spiral import (BANDS_HZ, CENTRE_HZ, LOWER, PRIMARY, SECONDARY, Sheet, _parameters, _term,
-                                  fit_error, ladder, lna_windings, sheet, shunt, values)
+from russet.models.reading import model
+from russet.models.spiral import BANDS_HZ, CENTRE_HZ, LOWER, PRIMARY, SECONDARY, fit_error, ladder, lna_windings, shunt
 
 COMMAND = "python3 -m russet.analysis.inductors"
 
-STUDY_HZ          = (0.5e9, 1e9, 2.4e9, 5.2e9, 10e9)
+STUDY_HZ          = (0.5e9, 1e9, 2.4e9, 5.2e9, 8e9, 10e9)
 RESONANCE_SPAN_HZ = (0.5e9, 10e9)
 RESONANCE_STEP_HZ = 10e6
 STUDY_TEMPS_C     = (27.0, 125.0)
 KIT_MISS          = 0.15
-
-
-# ----------------------------------------------------------------------
-# Model of one instance
-# ----------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Reading:
-    """Inductance, resistance and Q of one port at one frequency and temperature."""
-    inductance: float
-    resistance: float
-    quality:    float
-
-
-def _reading(impedance, frequency):
-    omega = 2 * math.pi * frequency
-    return Reading(impedance.imag / omega, impedance.real, impedance.imag / impedance.real)
-
-
-@dataclass(frozen=True)
-class Model:
-    cell:       str
-    parameters: dict
-    values:     dict
-    spirals:    dict
-    source:     Sheet
-
-    @property
-    def ports(self):
-        return ("LA",) if self.cell == "inductor2" else ("LC", "LA")
-
-    def network(self, temp_c=27.0, capacitors=True):
-        """The subcircuit as a Network at temp_c, LB as ground; tc1 as ngspice applies it (TNOM 27 C)."""
-        network = Network()
-        change = float(temp_c) - tech.TC_REFERENCE_C
-
-        def node(name):
-            return "0" if name == "LB" else name
-
-        for element in self.source.elements:
-            value = element.value.evaluate(self.values)
-            scale = 1.0 if element.tc1 is None else 1 + _term(element.tc1).evaluate(self.values) * change
-            kind = element.name[0]
-            first, second = (node(name) for name in element.nodes)
-            if kind == "R":
-                network.resistor(element.name, first, second, value * scale)
-            elif kind == "L":
-                network.inductor(element.name, first, second, value * scale)
-            elif kind == "C" and capacitors:
-                network.capacitor(element.name, first, second, value)
-            elif kind == "K":
-                network.coupling(element.name, *element.nodes, value)
-        return network
-
-    def impedance(self, frequency, temp_c=27.0, capacitors=True):
-        """Open-circuit impedance matrix of the ports (LA, or LC then LA) against LB."""
-        network = self.network(temp_c, capacitors)
-        excitations = numpy.column_stack([network.excitation(currents={port: 1.0}) for port in self.ports])
-        solution = network.solve(frequency, excitations)
-        rows = [network.node_index(port) for port in self.ports]
-        return solution[rows, :]
-
-    def reading(self, frequency, temp_c=27.0, capacitors=True, port=0):
-        return _reading(complex(self.impedance(frequency, temp_c, capacitors)[port, port]), frequency)
-
-    def coupling(self, frequency, temp_c=27.0):
-        """Coupling of the series windings, Im Z12 / sqrt(Im Z11 Im Z22)."""
-        if self.cell != "inductor3":
-            raise ModelError(f"{self.cell} has one winding")
-        matrix = self.impedance(frequency, temp_c, capacitors=False)
-        return float(matrix[0, 1].imag / math.sqrt(matrix[0, 0].imag * matrix[1, 1].imag))
-
-
-def model(cell, technology=None, **parameters):
-    """Model of one instance: w, s, d in metres and nr_r as the netlist gives them.
-
-    The drawn windings come from russet.layout.inductor.drawn() and, for inductor3,
-    stacked_secondary(); either refuses a geometry the generator can't draw.
-    """
-
-    technology = technology or tech.load()
-    if cell not in ("inductor2", "inductor3"):
-        raise ModelError(f"cell {cell!r} has no series model; known: inductor2, inductor3")
-    checked = _parameters(parameters)
-    computed = values(cell, technology, **checked)
-    try:
-        primary = layout.drawn(computed["wdrawn"], computed["sdrawn"], computed["ddrawn"], int(computed["ndrawn"]),
-                               PRIMARY)
-        spirals = {"primary": primary}
-        if cell == "inductor3":
-            spirals["secondary"] = geometry.stacked_secondary(primary, SECONDARY, technology=technology)
-    except LayoutError as error:
-        raise ModelError(f"{cell}: {error}") from None
-    return Model(cell, checked, computed, spirals, sheet(cell, technology))
 
 
 # ----------------------------------------------------------------------
@@ -163,10 +64,13 @@ def _study_models(technology):
             for name, instance in instances.items()}
 
 
-def resonance(item, port=0, temp_c=27.0):
-    """Lowest frequency in RESONANCE_SPAN_HZ where a port's reactance falls through zero, or None."""
+def resonance(item, port=0, temp_c=27.0, shunt=True):
+    """Lowest frequency in RESONANCE_SPAN_HZ where a port's reactance falls through zero, or None.
+
+    With shunt the winding is read in place (single_ended()), otherwise as the series cell alone.
+    """
     points = numpy.arange(*RESONANCE_SPAN_HZ, RESONANCE_STEP_HZ)
-    reactance = [complex(item.impedance(point, temp_c)[port, port]).imag for point in points]
+    reactance = [complex(item.impedance(point, temp_c, True, shunt)[port, port]).imag for point in points]
     for index in range(1, len(points)):
         if reactance[index - 1] > 0 >= reactance[index]:
             low, high = points[index - 1], points[index]
@@ -257,28 +161,33 @@ def study(technology=None):
 
     for temp_c in STUDY_TEMPS_C:
         lines.append("")
-        lines.append(f"L, R and Q of the model at {temp_c:g} C against LB, no shunt cell; the other winding of T1 open")
-        lines.append(f"{'name':<5} {'f GHz':>6} {'L nH':>8} {'R ohm':>8} {'Q':>7} {'L series':>9} {'R series':>9} "
-                     f"{'Q series':>9} {'Q sheet':>7}")
+        lines.append(f"L, R and Q of the model at {temp_c:g} C: in place (series and shunt cell, LB and SUB grounded), "
+                     f"the series cell alone against LB, and its series branch; the other winding of T1 open")
+        lines.append(f"{'name':<5} {'f GHz':>6} {'L place':>8} {'R place':>8} {'Q place':>7} {'L cell':>8} "
+                     f"{'R cell':>8} {'Q cell':>7} {'L series':>9} {'R series':>9} {'Q series':>9} {'Q sheet':>7}")
         for name, (instance, item) in models.items():
             ports = [(name, 0, item.spirals["primary"])]
             if instance.cell == "inductor3":
                 ports.append((instance.secondary, 1, item.spirals["secondary"]))
             for label, port, spiral in ports:
                 for frequency in STUDY_HZ:
+                    place = item.single_ended(frequency, temp_c, port)
                     full = item.reading(frequency, temp_c, True, port)
                     series = item.reading(frequency, temp_c, False, port)
                     hand = sheet_model.quality(spiral, frequency, temp_c)
-                    lines.append(f"{label:<5} {frequency / 1e9:>6.1f} {full.inductance * 1e9:>8.4f} "
+                    lines.append(f"{label:<5} {frequency / 1e9:>6.1f} {place.inductance * 1e9:>8.4f} "
+                                 f"{place.resistance:>8.3f} {place.quality:>7.2f} {full.inductance * 1e9:>8.4f} "
                                  f"{full.resistance:>8.3f} {full.quality:>7.2f} {series.inductance * 1e9:>9.4f} "
                                  f"{series.resistance:>9.3f} {series.quality:>9.2f} {hand:>7.2f}")
             if instance.cell == "inductor3":
                 lines.append(f"{name:<5} coupling of the series windings at "
                              + ", ".join(f"{frequency / 1e9:g} GHz {item.coupling(frequency, temp_c):.4f}"
                                          for frequency in (BANDS_HZ[0], CENTRE_HZ, BANDS_HZ[1])))
-            resonances = [resonance(item, port, temp_c) for port in range(len(item.ports))]
-            lines.append(f"{name:<5} first resonance below {RESONANCE_SPAN_HZ[1] / 1e9:g} GHz, other winding open: "
-                         + ", ".join("none" if found is None else f"{found / 1e9:.2f} GHz" for found in resonances))
+            for shunted, label in ((True, "in place"), (False, "series cell alone")):
+                resonances = [resonance(item, port, temp_c, shunted) for port in range(len(item.ports))]
+                lines.append(f"{name:<5} first resonance below {RESONANCE_SPAN_HZ[1] / 1e9:g} GHz, {label}, "
+                             f"other winding open: "
+                             + ", ".join("none" if found is None else f"{found / 1e9:.2f} GHz" for found in resonances))
 
     lines.append("")
     lines.append("Kit's estimate against the model (inductor2 network of the same winding, 27 C)")

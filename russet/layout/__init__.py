@@ -7,6 +7,7 @@ import inspect
 from russet import tech as techmodule
 from russet.layout import cells, inductor, mim, mirror, rppd
 from russet.layout.canvas import LayoutError, new_layout
+from russet.layout.parameters import checked
 from russet.layout.primitive import Device, Primitive, check_name
 
 MOS = "sg13_lv_nmos"
@@ -31,6 +32,7 @@ def _mos(name, drain, gate, source, fingers, finger_width, length):
 # Transistors
 # ----------------------------------------------------------------------
 
+@checked
 def cascode_pair(m1_fingers=50, m1_finger_width=4.0, m2_fingers=40, m2_finger_width=4.0, length=0.13,
                  clearance=1.0, ring_width=0.5, name="cascode_pair", tech=None):
     """Common-source M1 below cascode M2, two sg13_lv_nmos inside a ptap ring.
@@ -56,6 +58,7 @@ def cascode_pair(m1_fingers=50, m1_finger_width=4.0, m2_fingers=40, m2_finger_wi
     return Primitive("cascode_pair", layout, cell, ("D", "VC", "G1", "S1", "VSS"), parameters, devices, record)
 
 
+@checked
 def guard_ring(fingers=1, finger_width=1.0, length=0.13, clearance=1.0, ring_width=0.5, strip=True,
                name="guard_ring", tech=None):
     """One sg13_lv_nmos inside a closed ptap ring, with a substrate tie strip above it when strip is true.
@@ -72,12 +75,14 @@ def guard_ring(fingers=1, finger_width=1.0, length=0.13, clearance=1.0, ring_wid
     return Primitive("guard_ring", layout, cell, ("D", "G", "S", "VSS"), parameters, devices, record)
 
 
+@checked
 def bias_mirror(reference_fingers, output_fingers, finger_width, length=0.13, dummies=2, clearance=1.0,
                 ring_width=0.5, name="bias_mirror", tech=None):
     """1:N sg13_lv_nmos current mirror on one row, reference at the centre, inside a ptap ring.
 
     reference_fingers  fingers of the diode-connected reference (REF)
-    output_fingers     fingers of the output device (OUT), a whole even multiple N of the reference
+    output_fingers     fingers of the output device (OUT), a whole multiple N of the reference,
+                       even so that half of it stands on either side
     finger_width       width of every finger, um
     length             gate length, um
     dummies            shorted dummy fingers at each end
@@ -103,6 +108,7 @@ def bias_mirror(reference_fingers, output_fingers, finger_width, length=0.13, du
 # Passives
 # ----------------------------------------------------------------------
 
+@checked
 def mim_array(rows=4, columns=4, unit_width=None, unit_length=None, capacitance=None,
               terminal_width=mim.TERMINAL_WIDTH_UM, name="mim_array", tech=None):
     """cap_cmim units in rows and columns with shared top and bottom plates.
@@ -127,6 +133,7 @@ def mim_array(rows=4, columns=4, unit_width=None, unit_length=None, capacitance=
     return Primitive("mim_array", layout, cell, ("PLUS", "MINUS"), parameters, devices, record)
 
 
+@checked
 def rppd_resistor(width=None, length=None, resistance=None, segments=1, spacing=None, resistors=None,
                   clearance=1.0, ring_width=0.5, name="rppd_resistor", tech=None):
     """rppd resistors side by side inside a ptap ring, straight or folded on Metal1.
@@ -138,8 +145,11 @@ def rppd_resistor(width=None, length=None, resistance=None, segments=1, spacing=
     segments, um (the least by default).
 
     parameters gives each resistor's drawn segment length and total length (um) and its
-    resistance by the kit model (ohm). The netlist gives each resistor as one rppd of the
-    total length, which LVS compares with the segments merged in series.
+    resistance by the kit model (ohm). The netlist gives a folded resistor as one rppd a
+    segment (NAME_1, NAME_2 and so on), in series from A to B through the nodes of the Metal1
+    joins (NAME_J1 and on, or J1 and on for a single resistor), so that it simulates the two
+    end contacts of every segment. The kit's LVS deck extracts the same devices, and with its
+    default series merge it also matches a schematic of one rppd of the total length.
     """
     layout, cell, record = _draw(rppd.rppd_resistor, name, tech, width=width, length=length,
                                  resistance=resistance, segments=segments, spacing=spacing, resistors=resistors,
@@ -150,8 +160,15 @@ def rppd_resistor(width=None, length=None, resistance=None, segments=1, spacing=
         found.append({"name": item.name, "width": item.width, "segment_length": item.segment_length,
                       "segments": item.segments, "spacing": item.spacing, "length": item.length,
                       "resistance": item.resistance})
-        devices.append(Device(item.name or "R1", rppd.MODEL, (*ends, "VSS"),
-                              {"w": item.width, "l": item.length, "m": 1, "b": 0}))
+
+        # one rppd a segment, A to B through the Metal1 joins
+        base = item.name or "R1"
+        names = [base] if item.segments == 1 else [f"{base}_{index}" for index in range(1, item.segments + 1)]
+        prefix = f"{item.name}_" if item.name else ""
+        nodes = [ends[0], *(f"{prefix}J{index}" for index in range(1, item.segments)), ends[1]]
+        for index, instance in enumerate(names):
+            devices.append(Device(instance, rppd.MODEL, (nodes[index], nodes[index + 1], "VSS"),
+                                  {"w": item.width, "l": item.segment_length, "m": 1, "b": 0}))
         ports += ends
     parameters = {"resistors": found, "clearance": _um(clearance), "ring_width": _um(ring_width)}
     return Primitive("rppd_resistor", layout, cell, (*ports, "VSS"), parameters, devices, record)
@@ -181,7 +198,7 @@ def _inner(kind, inner_diameter, inductance, width, spacing, turns, technology, 
 
 def _figures(kind, record, technology):
     from russet.models import ModelError
-    from russet.models import spiral as library
+    from russet.models import reading as library
     drawn = record.measured
     try:
         return library.figures(kind, drawn["w"], drawn["s"], drawn["d"], drawn["nr_r"], technology)
@@ -203,6 +220,7 @@ def _winding(kind, generator, device, model, ports, name, tech, sizes, inner_dia
     return Primitive(kind, layout, cell, ports, parameters, devices, record)
 
 
+@checked
 def spiral(width=None, spacing=None, turns=None, inner_diameter=None, inductance=None, winding=None, name="spiral",
            tech=None):
     """Symmetric octagonal spiral on TopMetal2 with TopMetal1 crossings, in the kit's inductor2 marker.
@@ -214,14 +232,17 @@ def spiral(width=None, spacing=None, turns=None, inner_diameter=None, inductance
                      project's model library (the fitted summation over the drawn path)
     winding          a winding of the LNA's design point by name (ls, la, ln), instead of the sizes
 
-    Ports LA, LB and VSS (substrate tie). parameters gives the drawn sizes, and the model
-    library's series inductance (H) and DC resistance (ohm) at 27 C.
+    Ports LA, LB and VSS (substrate tie). parameters gives the drawn sizes, the model
+    library's series inductance (H, at the ladders' compensation frequency) and DC resistance
+    (ohm) at 27 C, and single_ended, the L and Q of the winding in place with its substrate
+    branches at 1, 2.4, 5.2 and 8 GHz.
     """
     return _winding("spiral", inductor.spiral, "L1", "inductor2", ("LA", "LB", "VSS"), name, tech,
                     dict(width=width, spacing=spacing, turns=turns, winding=winding), inner_diameter, inductance,
                     winding)
 
 
+@checked
 def transformer(width=None, spacing=None, turns=None, inner_diameter=None, inductance=None, primary=None,
                 name="transformer", tech=None):
     """Primary on TopMetal2 over a secondary on TopMetal1 with twice its turns, cold ends joined,
@@ -232,8 +253,9 @@ def transformer(width=None, spacing=None, turns=None, inner_diameter=None, induc
     design point (lp) instead of the sizes. The secondary fills the same annulus.
 
     Ports from left to right LA (secondary's hot end), LC (primary's hot end), LB (joined
-    cold ends) and VSS. parameters gives the secondary's width and turns, and the model
-    library's inductance and DC resistance of each winding and their coupling k.
+    cold ends) and VSS. parameters gives the secondary's width and turns, the model library's
+    series inductance and DC resistance of each winding and their coupling k, and the L and Q
+    of each winding in place (primary_single_ended, secondary_single_ended).
     """
     return _winding("transformer", inductor.transformer, "T1", "inductor3", ("LA", "LC", "LB", "VSS"), name, tech,
                     dict(width=width, spacing=spacing, turns=turns, primary=primary), inner_diameter, inductance,

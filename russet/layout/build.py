@@ -7,6 +7,7 @@ import sys
 
 from russet import design as designs
 from russet import layout as library
+from russet.layout import parameters
 from russet.layout.canvas import LayoutError
 from russet.tech import KitError
 
@@ -27,10 +28,7 @@ def read_cell(path, cell):
 
 
 def listing():
-    lines = []
-    for name in library.PRIMITIVES:
-        lines.append(f"{name:<14} {', '.join(library.parameter_names(name))}")
-    return "\n".join(lines)
+    return parameters.listing(library.PRIMITIVES)
 
 
 def main(argv=None):
@@ -42,7 +40,8 @@ def main(argv=None):
     parser.add_argument("--parameters", default=str(DEFAULT_FILE), help="parameter file (TOML)")
     parser.add_argument("--output", default="build/gds", help="folder for NAME.gds and NAME.spice")
     parser.add_argument("--name", help="top-cell name, the table's name when left out")
-    parser.add_argument("--list", action="store_true", help="list the primitives and their parameters")
+    parser.add_argument("--list", action="store_true",
+                        help="list every parameter of every primitive with its unit and default")
     arguments = parser.parse_args(argv)
     if arguments.list:
         print(listing())

@@ -65,7 +65,7 @@ def least_bussed_width(canvas):
 
 def check_size(canvas, fingers, finger_width, length):
     size = dimensions(canvas)
-    if not isinstance(fingers, int) or fingers < 1:
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise LayoutError(f"finger count {fingers!r} must be a whole number of at least 1")
     if length < size["length_min"] - 1e-9:
         raise LayoutError(f"length {length} um is below the least gate length "

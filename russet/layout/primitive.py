@@ -36,10 +36,10 @@ def _number(value):
 class Primitive:
     """A drawn primitive: the live layout, its top cell and what LVS of the cell needs.
 
-    parameters holds the sizes as drawn, after rounding onto the grid, in um, F, ohm
-    and H as named. devices holds every kit device with the parameters that the kit's
-    LVS deck measures on the drawn cell, and netlist() writes them as the cell's
-    subcircuit.
+    parameters holds the sizes as drawn, in um, F, ohm and H as named. A size the
+    user gives must lie on the grid already, and one the library computes is rounded
+    onto it. devices holds every kit device with the parameters that the kit's LVS
+    deck measures on the drawn cell, and netlist() writes them as the cell's subcircuit.
     """
     kind:       str
     layout:     object

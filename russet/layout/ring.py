@@ -20,6 +20,12 @@ def least_clearance(canvas):
     return snap(max(canvas.rule("pSD.j"), canvas.rule("pSD.d"), canvas.rule("M1.e")) + canvas.rule("pSD.c1"))
 
 
+def least_strip_clearance(canvas):
+    # The strip's pSD and the ring's each reach pSD.c1 past their Activ, and the gap
+    # between them is a pSD notch of the clearance less both, which pSD.b holds.
+    return snap(max(least_clearance(canvas), canvas.rule("pSD.b") + 2 * canvas.rule("pSD.c1")))
+
+
 def least_width(canvas):
     return snap(canvas.rule("Cnt.a") + 2 * canvas.rule("Cnt.c"))
 

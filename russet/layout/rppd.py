@@ -253,9 +253,11 @@ def rppd_resistor(layout=None, name="rppd_resistor", width=None, length=None, re
 
     Returns the cell and {"resistors": [Rppd, ...], "ring": GuardRing}. Each Rppd gives the width,
     the segment length, the total length, the squares, the drawn resistance from the kit's model
-    and the Metal1 terminal boxes. The schematic carries one rppd with the total length, which
-    LVS compares with the segments merged in series. Note that this one rppd simulates
-    2 (segments - 1) rzspec / w below the drawn resistance, because it has only two end contacts.
+    and the Metal1 terminal boxes. Every segment is a separate PolyRes body with its own two
+    contacted heads, so the kit's LVS deck extracts one rppd a segment and the drawn resistance
+    is segments times that of one segment. A netlist must therefore carry one rppd a segment in
+    series to simulate it. One rppd of the total length still passes LVS when the deck merges
+    series resistors, but it simulates 2 (segments - 1) rzspec / w below the drawing.
     """
     layout = layout_for(layout, "rppd_resistor")
     cell = layout.create_cell(name)

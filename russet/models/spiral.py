@@ -59,6 +59,9 @@ FIT_LIMIT   = 0.015
 BANDS_HZ    = (winding.BAND_LOW_HZ, winding.BAND_HIGH_HZ)
 CENTRE_HZ   = math.sqrt(BANDS_HZ[0] * BANDS_HZ[1])
 
+# readings of a winding in place
+READING_HZ  = (1e9, 2.4e9, 5.2e9, 8e9)
+
 # the checks give this much (um) to the conversion from metres
 SLACK_UM = 1e-9
 # nr_r counts as whole within this
@@ -929,10 +932,13 @@ def _kind(kind):
 
 
 def figures(kind, width, spacing, inner_diameter, turns, technology=None):
-    """Series figures of a drawn spiral or transformer at 27 C and DC, as the model library holds them.
+    """Series figures of a drawn spiral or transformer at 27 C, from the model library's subcircuits.
 
-    Sizes in um. A spiral gives inductance (H) and resistance (ohm); a transformer gives the
-    primary and secondary inductance and resistance, and the coupling k.
+    Sizes in um. inductance is the series branch's inductance at CENTRE_HZ, where the
+    skin-effect ladders are compensated (the summation over the drawn path, lsum), and
+    resistance the series branch's at DC. A transformer gives both for each winding and
+    the coupling k of the series windings at CENTRE_HZ. russet.models.reading.figures adds
+    the readings in place.
     """
     cell = _kind(kind)
     found = values(cell, technology, w=width * 1e-6, s=spacing * 1e-6, d=inner_diameter * 1e-6, nr_r=turns)

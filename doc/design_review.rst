@@ -110,9 +110,11 @@ blocks sign-off or CI, and M degrades margin. Step is the build step of
      - Hand analysis prints the current at ff_bcs_125 before sizing. op
        testbench at both fast corners.
      - 2, 3, 6
-     - met in the hand model: 5.26 mA at tt and 7.21 mA at ff_bcs_125 with
-       6 % mismatch, against 6.81 mA nominal in ngspice there
-       (``test_hand_current_follows_ngspice_at_ff_bcs_125``); the op
+     - met in the hand model with the windings' resistance in the bias
+       path: 5.26 mA at tt and 6.73 mA at ff_bcs_125 with 6 % mismatch,
+       against 6.35 mA nominal in ngspice there
+       (``test_hand_current_follows_the_fixture_within_one_percent``,
+       ``test_hand_supply_current_follows_the_whole_lna``); the op
        testbench is open
    * - DR6
      - S
@@ -466,10 +468,12 @@ this project gives it.
      - The design point re-evaluated with the corrected model, then every
        binding row on the schematic at every corner
      - T1 redrawn and the point searched again (design point study,
-       sections 1.1 and 1.2, and section 6 below); every row met in the
-       hand model, four of them by 0.01 to 0.04 dB where 0.3 dB is asked,
-       and two missed through the model library in ngspice, so the four
-       stay in signoff/pending with their figures
+       sections 1.1 and 1.2, and section 6 below). With the windings'
+       resistance in the bias path (section 7 below) S21 at 2.4 GHz and NF
+       at 5.2 GHz are missed in the hand model, S11 at 5.2 GHz and S21 at
+       2.4 GHz through the model library in ngspice, and S11 at both bands
+       is short of 0.3 dB, so the four stay in signoff/pending with their
+       figures
    * - R4-3
      - S
      - CDEC fed by a VDDI and a VSS strap of 100 x 10 um on TopMetal2, 25 um
@@ -638,7 +642,152 @@ same fault, the second's row names the first's.
      - As R5-3
      - fixed, as R5-3
 
-7  Upkeep
+7  Repairs from a new user and a mutation probe
+----------------------------------------------
+
+A chip team that adopted the library reported cases that it accepted and
+got wrong, and a mutation probe of the test suite found changes to the
+product code that left every test passing. The hand model's bias path was
+also found to leave the windings out of M1's current (*Dual-band LNA on
+SG13G2: architecture*, section 1.2). Table 7 lists each case with its fix and
+the test that covers it. Each test of a mutant was run on a copy of the
+project with the mutant applied and failed there, and passes on the
+project.
+
+.. list-table:: Table 7. Repairs and their cover
+   :header-rows: 1
+   :widths: 6 30 30 28 6
+
+   * - ID
+     - Case
+     - Fix
+     - Covered by
+     - Status
+   * - U-1
+     - The bias deck of the device values held LS and LA as DC shorts, and
+       the ngspice comparison bypassed every winding with 1 H. With the
+       model library's windings in the bias path the current is 5 to 6 %
+       lower (6.73 against 7.21 mA worst case at ff_bcs_125).
+     - LS and LA are the model library's inductor2 in the bias deck, with
+       the harness resistance. The hand current divides the mirrored ratio
+       by 1 + (gm1 + gmb1) R_LS and corrects the drain-voltage step with the
+       mean gds / I of M3 and M1. No deck bypasses a winding.
+     - ``test_hand_supply_current_follows_the_whole_lna`` (1 % at tt and
+       ff_bcs_125), ``test_hand_current_follows_the_fixture_within_one_percent``,
+       ``test_fixture_winding_resistance_follows_the_model_library``,
+       ``test_deck_holds_no_winding_bypass``
+     - fixed; the design point now misses S21 at 2.4 GHz and NF at 5.2 GHz
+       in the hand model (design point study, section 2)
+   * - U-2
+     - ``guard_ring`` with a strip at a clearance of 0.33 to 0.36 um fails
+       pSD.b in the PDK's DRC.
+     - The least clearance with a strip is pSD.b + 2 pSD.c1 (0.37 um), and
+       a smaller one is refused with the rules named.
+     - ``test_strip_just_below_its_least_clearance_is_refused``,
+       ``test_least_strip_clearance_takes_the_larger_rule``, and
+       guard_ring_least in signoff DRC
+     - fixed
+   * - U-3
+     - No cell judged the least sizes that each generator accepts.
+     - Seven cells at the least sizes, options on (cascode_pair_least,
+       guard_ring_least, bias_mirror_least, mim_array_least,
+       rppd_resistor_least, spiral_least, transformer_least), in
+       signoff/lna.toml.
+     - signoff DRC and LVS of each,
+       ``test_least_cells_sit_at_the_limits_the_library_states``
+     - met in DRC and LVS; pex of the two inductor cells waits for the own
+       extractor
+   * - U-4
+     - ``m1_fingers = true`` wrote ``ng=True`` into the netlist, and
+       ``strip = "false"`` drew a strip.
+     - One table of parameter kinds and units. A bool for a whole number,
+       or anything but a bool for a bool, is refused with the parameter's
+       name, also from the command line.
+     - ``test_bool_for_a_whole_number_is_refused``,
+       ``test_other_kinds_for_a_bool_are_refused``,
+       ``test_command_refuses_a_wrong_kind_by_its_name``
+     - fixed
+   * - U-5
+     - ``rppd_resistor(width=0.5, length=0.5, segments=16)`` reported
+       6302 ohm, and its netlist simulated 4203 ohm.
+     - The netlist carries one rppd for each drawn segment in series, which
+       simulates every segment's end contacts, and the schematic of the
+       rppd_resistor cell does the same for RM.
+     - ``test_reported_resistance_agrees_with_ngspice_on_the_written_netlist``
+       (1 % over a grid of 83 sizes),
+       ``test_schematic_simulates_the_drawn_resistance``
+     - fixed
+   * - U-6
+     - The spiral's reading gave Q = 11.5 at 5.2 GHz where ngspice on the
+       same subcircuit gave 8.1, because it left out the substrate branch.
+     - The readings in place (winding and shunt cell, LB and SUB grounded)
+       are reported at 1, 2.4, 5.2 and 8 GHz, and the series figures are
+       named as such. The nodal solver moved to ``russet.network`` and the
+       readings to ``russet.models.reading``, so the model package needs
+       nothing from the hand analysis.
+     - ``test_single_ended_readings_follow_ngspice`` (2 %),
+       ``test_series_figures_follow_ngspice``
+     - fixed; the model's frequency range is stated in *Layout primitives*,
+       section 8.1
+   * - U-7
+     - The primitives datasheet called a mirror's output an even multiple
+       of its reference and said sizes are rounded to the grid, but a 2:6
+       mirror was accepted and an off-grid size refused.
+     - The text says an odd ratio with an even output count is drawn
+       mirror-symmetric, a size given off the grid is refused by name, and
+       a size the library solves is rounded and returned as drawn.
+       ``--list`` prints every parameter with its unit and default.
+     - ``test_odd_and_even_ratios_draw_a_mirror_symmetric_row``,
+       ``test_off_grid_size_is_refused_by_its_name``,
+       ``test_command_lists_every_parameter_with_its_unit_and_default``,
+       ``test_every_parameter_has_a_unit_entry``
+     - fixed
+   * - M-1
+     - The drawn-diameter tolerance of the design point doubled from 0.5 to
+       1 %.
+     - A test with LS at 122.0 um (0.8 % high) and 120.3 um.
+     - ``test_drawn_inner_diameter_just_past_the_tolerance_is_refused``
+     - caught
+   * - M-2
+     - The arguments of the ladder call in the spiral model study swapped.
+     - A test that calls the study and rebuilds each ladder row.
+     - ``test_study_ladder_rows_follow_the_skin_factor_of_their_layer``
+     - caught
+   * - M-3
+     - The turn widths of the winding-loss table changed.
+     - A test that pins the widths and the loss at each.
+     - ``test_loss_table_holds_the_loss_at_its_five_widths``
+     - caught
+   * - M-4
+     - guard_ring's default ring width changed from 0.5 um.
+     - A test that measures the drawn ring.
+     - ``test_guard_ring_is_drawn_half_a_micron_wide_by_default``
+     - caught
+   * - M-5
+     - The check of a VIA entry's FROM and TO layers dropped from the
+       technology module.
+     - A stack file without FROM or TO must raise KitError.
+     - ``test_via_without_its_layers_is_a_kit_error``
+     - caught
+   * - M-6
+     - The shape check of ``filament_self`` dropped.
+     - Widths and thicknesses of unequal length must raise ModelError.
+     - ``test_filament_self_refuses_sizes_of_unequal_length``
+     - caught
+   * - M-7
+     - ``--write`` of the device values into a folder whose parent is
+       missing.
+     - A test writes into two missing folders.
+     - ``test_write_makes_the_missing_folders_of_the_fixture``
+     - caught
+   * - M-8
+     - The loop guard of a winding's links dropped.
+     - A winding whose links loop must raise LayoutError, with the walk
+       bounded by a count of steps.
+     - ``test_winding_whose_links_loop_is_refused``
+     - caught
+
+8  Upkeep
 ---------
 
 This table is updated when a covering test or run lands, and the row's status

@@ -17,11 +17,11 @@ coil = layout.spiral(width=8.0, spacing=2.1, turns=3, inductance=3e-9, name="lo_
 coil.write("build/gds")    # lo_coil.gds and lo_coil.spice
 ```
 
-`python3 -m russet.layout.build CELL --parameters FILE --output FOLDER` draws the table CELL of a TOML file of one's own, and `--list` lists the primitives with their parameters. *Layout primitives* (in doc/) gives every parameter with its unit, range and rule, and says which function gives which inductance figure.
+`python3 -m russet.layout.build CELL --parameters FILE --output FOLDER` draws the table CELL of a TOML file of one's own, and `--list` prints every parameter of every primitive with its unit and default. *Layout primitives* (in doc/) gives every parameter with its unit, range and rule, and says which function gives which inductance figure.
 
 ## 2 Status
 
-Every primitive has two test cells, listed below, which are drawn and signed off in DRC and LVS, and in extraction all but the spirals and transformers, which wait for the own extractor. The first is at the LNA's design point and has an xschem schematic. The second is at a size that the band-select switch or the mixer will need and is checked against the netlist that the library writes beside its GDS. Everything else of the specification, the LNA itself included, is listed in `signoff/pending` with its reason.
+Every primitive has three test cells, listed below, which are drawn and signed off in DRC and LVS, and in extraction all but the spirals and transformers, which wait for the own extractor. The first is at the LNA's design point and has an xschem schematic. The second is at a size that the band-select switch or the mixer will need and is checked against the netlist that the library writes beside its GDS. The third is at the least sizes that its generator accepts and is checked in the same way. Everything else of the specification, the LNA itself included, is listed in `signoff/pending` with its reason.
 
 | Cell | Contents | Schematic |
 |---|---|---|
@@ -33,6 +33,7 @@ Every primitive has two test cells, listed below, which are drawn and signed off
 | spiral_ls, spiral_la, spiral_ln | the LNA's LS, LA and LN as the PDK's inductor2: every turn a separate TopMetal2 piece, TopMetal1 crossings, IND marker, inside a ptap ring | xschem/spiral_*.sch (generated) |
 | transformer_t1 | T1 as the PDK's inductor3: primary on TopMetal2 over a secondary with twice its turns on TopMetal1, cold ends joined | xschem/transformer_t1.sch (generated) |
 | cascode_pair_mixer, guard_ring_switch, bias_mirror_mixer, mim_array_switch, rppd_resistor_switch, spiral_3n, transformer_balun | the second sizes | build/gds/CELL.spice, written by the library |
+| cascode_pair_least, guard_ring_least, bias_mirror_least, mim_array_least, rppd_resistor_least, spiral_least, transformer_least | the least sizes, options on | build/gds/CELL.spice, written by the library |
 
 The ports of the cells are listed in the table below. A second size has the ports of its first cell, except rppd_resistor_switch, whose resistors are RG and RB.
 
@@ -50,22 +51,23 @@ The sizes of the test cells are set in `designs/primitives.toml`, and *Layout pr
 
 The hand analysis (`russet.analysis`) computes the transformer-coupled input, the whole amplifier's S11, S21 and noise figure with a breakdown by source, the fourth-order load, its ideal and finite-Q synthesis and a particle-swarm refinement of the load with the tap. It is described, with its comparison against the source papers and ngspice, in the hand-analysis study in doc/.
 
-The design point of the LNA is held in `designs/lna.toml`, which `russet/design.py` reads for the generators, schematics, models and hand analysis alike. The file holds the drawn inner diameter of every winding, and the hand analysis holds the model's inductance of each to its design value within 0.5 %. The spiral and transformer model (`russet.models`, described in *Spiral and transformer model* in doc/) takes each winding's inductance from a partial-inductance summation over the current path that the generator draws, and its resistance from the same path with every crossing, dive and via array. The subcircuits carry the summation through a fit to a grid of drawn windings, which `python3 -m russet.models.fit --grid` computes outside CI into tests/cases/spiral_grid.csv (about 3.5 minutes on six cores) and `python3 -m russet.models.fit --fit` fits into russet/models/fit.json. In the hand model, with device values from ngspice operating points of the kit's transistors at every locked corner (`tests/fixtures/device_values.json`) and this model, the design point meets every binding row at every corner, but S11 at both bands, S21 at 2.4 GHz and NF at 5.2 GHz by only 0.01 to 0.04 dB, short of the 0.3 dB margin it asks. It was searched again after T1's secondary was redrawn with Metal4 tied under its Metal5 dives (`python3 -m russet.analysis.transformer` compares the arrangements), and the searches are kept in designs/search/. `python3 -m russet.analysis.design_point` prints the figures, and *Design point of the dual-band LNA* in doc/ gives them with the bias, the supply network, the winding estimate and the predicted effect of each specification fault. No bench of the LNA has run yet, so every row of the specification stays in `signoff/pending`.
+The design point of the LNA is held in `designs/lna.toml`, which `russet/design.py` reads for the generators, schematics, models and hand analysis alike. The file holds the drawn inner diameter of every winding, and the hand analysis holds the model's inductance of each to its design value within 0.5 %. The spiral and transformer model (`russet.models`, described in *Spiral and transformer model* in doc/) takes each winding's inductance from a partial-inductance summation over the current path that the generator draws, and its resistance from the same path with every crossing, dive and via array. The subcircuits carry the summation through a fit to a grid of drawn windings, which `python3 -m russet.models.fit --grid` computes outside CI into tests/cases/spiral_grid.csv (about 3.5 minutes on six cores) and `python3 -m russet.models.fit --fit` fits into russet/models/fit.json. In the hand model, with device values from ngspice operating points of the kit's transistors at every locked corner (`tests/fixtures/device_values.json`, taken with the windings' resistance in the bias path) and this model, the design point misses two binding rows at ss_wcs_125, S21 at 2.4 GHz (5.81 dB) and NF at 5.2 GHz (5.05 dB), and meets S11 at 2.4 and 5.2 GHz by only 0.16 and 0.03 dB, short of the 0.3 dB margin it asks. It was searched again after T1's secondary was redrawn with Metal4 tied under its Metal5 dives (`python3 -m russet.analysis.transformer` compares the arrangements), and the searches are kept in designs/search/. It has not been searched since the windings' resistance entered the bias path, and the issue of the LNA schematic will search it on the schematic. `python3 -m russet.analysis.design_point` prints the figures, and *Design point of the dual-band LNA* in doc/ gives them with the bias, the supply network, the winding estimate and the predicted effect of each specification fault. No bench of the LNA has run yet, so every row of the specification stays in `signoff/pending`.
 
 ## 3 Set-up and commands
 
-The project needs the tools of this machine kind on PATH: KLayout with its Python module, xschem, Magic, Netgen, ngspice and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `make` installs the rest where it is missing, and only then:
+The project needs the tools of this machine kind on PATH: xschem, Magic, Netgen, ngspice, KLayout and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and a `python3` of version 3.11 or later. Every Python command of the project runs in a virtual environment of the checkout's own, `build/venv`, so the project never installs into a shared interpreter and one checkout never re-points another. A distribution's own Python (Debian's 3.13 in /usr/bin) refuses `pip install` into itself, and the venv works with it as well as with any other `python3` first on PATH. `make` sets up what is missing, and only then:
 
 | Missing | What `make` runs | Note |
 |---|---|---|
+| `build/venv` | `python3 -m venv build/venv`, with `apt-get install -y python3-venv` first where the venv module is missing | `BASE_PYTHON=...` selects another interpreter |
+| klayout, numpy or pytest in the venv | `build/venv/bin/python -m pip install -e '.[test]'` | from PyPI, again whenever pyproject.toml changes; an editable install of this checkout into its own venv |
 | `pdftotext` | `apt-get update` and `apt-get install -y poppler-utils` | needs root; the technology module reads the kit's process specification with it |
-| klayout.db or pytest for `python3` | `python3 -m pip install -e '.[test]'` | an editable install, which points `russet` at this checkout and away from any other checkout that was installed before |
 
-Where neither is wanted, install poppler-utils and run `pip install -e '.[test]'` by hand first, or run the commands of this project with `PYTHONPATH` set to the checkout. Once both are in place, the two commands below do all the set-up.
+To use the library or run a command of the documents, activate the venv with `. build/venv/bin/activate`, after which `python3 -m russet.layout.build --list` and every other `python3 -m russet...` command runs in it, or call `build/venv/bin/python` directly. `make` and `make test` use the venv themselves.
 
 | Command | What it does |
 |---|---|
-| `make` | installs what is missing, then builds the GDS and netlist of every test cell into `build/gds/`, the schematic netlists into `build/xschem/` and the model library into `build/models/` |
+| `make` | sets up the venv and what else is missing, then builds the GDS and netlist of every test cell into `build/gds/`, the schematic netlists into `build/xschem/` and the model library into `build/models/` |
 | `make test` | runs the tests (pytest) and then `signoff run signoff/lna.toml` whole |
 | `bash .ci/run` | installs, builds, runs `make test`, prints `signoff/pending` and the time of each stage |
 

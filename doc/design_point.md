@@ -4,7 +4,7 @@
 
 # Design point of the dual-band LNA
 
-The element values of the LNA are held in designs/lna.toml, which the later generators, schematics and models read. They were chosen in the hand model before any layout of the LNA is drawn, with every spiral and the transformer taken from the project's own model (*Spiral and transformer model*). The point was searched again with the model that follows the drawn current path of every winding, after T1's secondary was redrawn for less loss (sections 1.1 and 1.2). It meets every binding row at every locked corner in the hand model, but S11 at both bands, S21 at 2.4 GHz and NF at 5.2 GHz hold only 0.01 to 0.04 dB of margin where 0.3 dB is asked, and through the model library in ngspice S11 at 5.2 GHz and S21 at 2.4 GHz miss by 0.20 and 0.02 dB (section 2). No run reached the margin. Every figure of sections 1, 2, 3, 5.1 and 7 is printed by `python3 -m russet.analysis.design_point`, which evaluates the hand model with the device values of tests/fixtures/device_values.json (written by `python3 -m russet.analysis.devices --write tests/fixtures/device_values.json`) and exits with status 1 while a row is missed, after a last line that names every missed row with its worst corners. At this point its last line reads "every binding row met at every corner". Section 1.1 names the command of every search run, section 1.2 is printed by `python3 -m russet.analysis.transformer`, and section 2.1 by `python3 tests/test_design_point_spice.py`. The figures are hand-model predictions and ngspice runs of the model library, and no bench of the specification has run on them yet.
+The element values of the LNA are held in designs/lna.toml, which the later generators, schematics and models read. They were chosen in the hand model before any layout of the LNA is drawn, with every spiral and the transformer taken from the project's own model (*Spiral and transformer model*). The point was searched again with the model that follows the drawn current path of every winding, after T1's secondary was redrawn for less loss (sections 1.1 and 1.2). The figures are taken with the resistance of the windings in the bias path (section 4.1), and the point has not been searched again since. In the hand model it misses two binding rows at ss_wcs_125, S21 at 2.4 GHz (5.81 dB) and NF at 5.2 GHz (5.05 dB). Through the model library in ngspice it misses S11 at 5.2 GHz at ff_bcs_m40 (-9.81 dB) and S21 at 2.4 GHz at ss_wcs_125 (5.80 dB), and it meets NF at 5.2 GHz by 0.01 dB (4.99 dB, sections 2 and 2.1). No run reached the margin of 0.3 dB. Every figure of sections 1, 2, 3, 5.1 and 7 is printed by `python3 -m russet.analysis.design_point`, which evaluates the hand model with the device values of tests/fixtures/device_values.json (written by `python3 -m russet.analysis.devices --write tests/fixtures/device_values.json`) and exits with status 1 while a row is missed, after a last line that names every missed row with its worst corners. At this point its last line reads "missed: 2 binding rows (s21_2g4, nf_5g2), so the command exits with status 1: s21_2g4 at ss_wcs_125 (5.81), nf_5g2 at ss_wcs_125 (5.05)". Section 1.1 names the command of every search run, section 1.2 is printed by `python3 -m russet.analysis.transformer`, and section 2.1 by `python3 tests/test_design_point_spice.py`. The figures are hand-model predictions and ngspice runs of the model library, and no bench of the specification has run on them yet.
 
 ## 1 Element values
 
@@ -94,11 +94,11 @@ The RF elements and the widths of LP, LS, LA and LN were then searched together 
 
 Out of reach means that a winding of the starting values, or of every particle, can't be drawn. LA and LN have 3 turns and LS 2 except where the table names other counts. Runs 12, 13, 24 and 25 were run with the command (for example `--search 48 80 28 --jobs 4`), the others with the same function from a short script that set the turns, M1, RREF and the start. The third review (design review table, section 4) found that the hand model left out the capacitance between the turns of T1's windings, that the model's mutual inductance moved with temperature, and that the search accepted windings the layout generator refuses. Runs 24 to 26 were made after those fixes, and run 24's best point had a marker too wide for GFil.i. Three runs that narrowed the secondary to part of its slot in the annulus (to 85, 70 and 50 %) gained nothing and were not kept. Run 25 was taken. Runs 18 and 19 gained a few hundredths of a dB for 0.15 to 0.4 mA more current at ff_bcs_125, where the current has the least margin. Run 25's values were rounded to three figures (LP to four, widths to 0.1 um) and written to designs/lna.toml, which moved the least margin from -0.069 to -0.08 dB. Other turn counts of LS were not tried.
 
-Runs 27 to 37 were made with the present model, whose inductance follows the summation over the drawn path and whose resistance holds the crossings, dives and vias. Run 27 still had T1 as drawn before the redraw of section 1.2, and runs 28 and later have the redrawn T1 and search the primary's spacing from 2.0 um (TM2.b) to 4.0 um (the largest of the fit) with the other values, because the spacing sets the width of the secondary's turns in the annulus and the split of the capacitance between the windings, while it moves k by little (0.8726 to 0.8710 from 2.0 to 3.5 um in the second reviewer's summation, *Design review*, section 6). The turn ratio was searched run by run, with the primary at one, two and three turns and the secondary at twice as many. A one-turn primary reaches at most 0.77 nH within the largest inner diameter (run 32), and a three-turn LS at least 2.2 nH at the kit's least inner diameter (run 31), so neither can be drawn at any point of the search ranges. A three-turn primary (run 30) stopped at -0.49 dB. Because the secondary always has twice the primary's turns, runs 34 to 37 searched T1's turn ratio and coupling as well, as ideal scale factors on the drawn T1 (`--free-t1`): LSEC and its loss scaled by the square of a ratio factor from 0.8 to 1.25, and k by a coupling factor from 0.85 to 1.1, with the capacitances as drawn. From three starts each run kept both factors within 0.4 % of 1 (run 35 at 0.9999 and 1, run 36 at 0.9986 and 0.9967) and none passed the best run with the ratio held by more than 0.003 dB (run 35, +0.021 against +0.018 dB), so neither the ratio nor the coupling is a lever at this point, and no second rule for the winding under the primary was drawn. Each of these runs was made with the command, and its output, headed by the command line, is committed in designs/search/ (for example `python3 -m russet.analysis.design_point --search 64 120 36 --jobs 4 --start designs/search/run28.txt`). `--turns NAME=TURNS` sets a winding's turns, and `--start FILE` starts from the values a run printed. Run 33 was taken, and its values were rounded to three figures (LP to four, widths to 0.1 um, the spacing to 0.01 um) and written to designs/lna.toml, which moved the least margin from +0.018 to +0.006 dB. No run reached the 0.3 dB margin that the binding rows ask (section 2).
+Runs 27 to 37 were made with the present model, whose inductance follows the summation over the drawn path and whose resistance holds the crossings, dives and vias. Run 27 still had T1 as drawn before the redraw of section 1.2, and runs 28 and later have the redrawn T1 and search the primary's spacing from 2.0 um (TM2.b) to 4.0 um (the largest of the fit) with the other values, because the spacing sets the width of the secondary's turns in the annulus and the split of the capacitance between the windings, while it moves k by little (0.8726 to 0.8710 from 2.0 to 3.5 um in the second reviewer's summation, *Design review*, section 6). The turn ratio was searched run by run, with the primary at one, two and three turns and the secondary at twice as many. A one-turn primary reaches at most 0.77 nH within the largest inner diameter (run 32), and a three-turn LS at least 2.2 nH at the kit's least inner diameter (run 31), so neither can be drawn at any point of the search ranges. A three-turn primary (run 30) stopped at -0.49 dB. Because the secondary always has twice the primary's turns, runs 34 to 37 searched T1's turn ratio and coupling as well, as ideal scale factors on the drawn T1 (`--free-t1`): LSEC and its loss scaled by the square of a ratio factor from 0.8 to 1.25, and k by a coupling factor from 0.85 to 1.1, with the capacitances as drawn. From three starts each run kept both factors within 0.4 % of 1 (run 35 at 0.9999 and 1, run 36 at 0.9986 and 0.9967) and none passed the best run with the ratio held by more than 0.003 dB (run 35, +0.021 against +0.018 dB), so neither the ratio nor the coupling is a lever at this point, and no second rule for the winding under the primary was drawn. Each of these runs was made with the command, and its output, headed by the command line, is committed in designs/search/ (for example `python3 -m russet.analysis.design_point --search 64 120 36 --jobs 4 --start designs/search/run28.txt`). `--turns NAME=TURNS` sets a winding's turns, and `--start FILE` starts from the values a run printed. Run 33 was taken, and its values were rounded to three figures (LP to four, widths to 0.1 um, the spacing to 0.01 um) and written to designs/lna.toml, which moved the least margin from +0.018 to +0.006 dB. No run reached the 0.3 dB margin that the binding rows ask (section 2). Every run was made with LS and LA as DC shorts in the bias deck. The committed point (run 33, rounded) was evaluated again with the resistance of the windings in the bias path, without a new search, and its least margin is now -0.19 dB (S21 at 2.4 GHz at ss_wcs_125).
 
 ### 1.2 Arrangement of the transformer
 
-T1's secondary sets most of the noise at 2.4 GHz and about a third of it at 5.2 GHz at ss_wcs_125 (section 3), so its loss was cut before the point was searched again. Four arrangements that the kit's LVS deck recognises as an inductor3 were compared on T1 as it was drawn before (w = 14.9 um, s = 2.1 um, d = 241.78 um, two primary turns), each by the loss of its drawn path at 5.2 GHz and 125 C over the summation's inductance (LP 2.066 nH, LSEC 8.327 nH). The referred loss is the loss of both windings referred to the secondary, (Rs + (LSEC / LP) Rp) / LSEC, because an ohm in the primary costs about four times as much as one in the secondary. The table is printed by `python3 -m russet.analysis.transformer`.
+T1's secondary adds most of the noise at 2.4 GHz and about a fifth of it at 5.2 GHz at ss_wcs_125 (section 3), so its loss was cut before the point was searched again. Four arrangements that the kit's LVS deck recognises as an inductor3 were compared on T1 as it was drawn before (w = 14.9 um, s = 2.1 um, d = 241.78 um, two primary turns), each by the loss of its drawn path at 5.2 GHz and 125 C over the summation's inductance (LP 2.066 nH, LSEC 8.327 nH). The referred loss is the loss of both windings referred to the secondary, (Rs + (LSEC / LP) Rp) / LSEC, because an ohm in the primary costs about four times as much as one in the secondary. The table is printed by `python3 -m russet.analysis.transformer`.
 
 | Arrangement | Rp (ohm) | Rp per nH | Rs (ohm) | Rs per nH | Referred per nH | k | Plate C between windings (fF) |
 |---|---|---|---|---|---|---|---|
@@ -117,58 +117,62 @@ The table gives every binding row at every corner, and the margin at the worst c
 
 | Row | Limit | tt | ss_wcs_m40 | ss_wcs_125 | ff_bcs_m40 | ff_bcs_125 | Margin | Worst corner |
 |---|---|---|---|---|---|---|---|---|
-| S11 at 2.4 GHz (dB) | <= -10 | -10.47 | -11.35 | -10.35 | -10.63 | -10.01 | 0.01 | ff_bcs_125 |
-| S11 at 5.2 GHz (dB) | <= -10 | -11.34 | -10.04 | -12.54 | -10.04 | -13.23 | 0.04 | ff_bcs_m40 |
-| S21 at 2.4 GHz (dB) | >= 6 | 10.25 | 8.63 | 6.01 | 14.04 | 10.42 | 0.01 | ss_wcs_125 |
-| S21 at 5.2 GHz (dB) | >= 6 | 8.97 | 9.30 | 6.66 | 9.88 | 7.17 | 0.66 | ss_wcs_125 |
-| NF at 2.4 GHz (dB) | <= 5 | 2.58 | 1.77 | 3.94 | 1.74 | 3.86 | 1.06 | ss_wcs_125 |
-| NF at 5.2 GHz (dB) | <= 5 | 3.37 | 2.52 | 4.98 | 2.37 | 4.71 | 0.02 | ss_wcs_125 |
-| Supply current (mA) | <= 8 | 5.57 | 4.41 | 5.02 | 6.35 | 7.21 | 0.79 | ff_bcs_125 |
-| psr at 2.4 GHz (dB) | >= 20 | 27.97 | 30.87 | 31.08 | 25.91 | 25.47 | 5.47 | ff_bcs_125 |
-| psr at 5.2 GHz (dB) | >= 20 | 25.59 | 26.54 | 25.34 | 25.24 | 24.18 | 4.18 | ff_bcs_125 |
-| psr at 100 MHz (dB) | >= 20 | 46.29 | 45.05 | 42.50 | 48.10 | 45.47 | 22.50 | ss_wcs_125 |
-| k_min | >= 1.001 | 8.58 | 7.20 | 11.59 | 4.98 | 9.27 | 3.98 | ff_bcs_m40 |
+| S11 at 2.4 GHz (dB) | <= -10 | -10.60 | -11.44 | -10.41 | -10.81 | -10.16 | 0.16 | ff_bcs_125 |
+| S11 at 5.2 GHz (dB) | <= -10 | -11.35 | -10.03 | -12.56 | -10.04 | -13.28 | 0.03 | ss_wcs_m40 |
+| S21 at 2.4 GHz (dB) | >= 6 | 10.08 | 8.50 | 5.81 | 13.90 | 10.21 | -0.19 | ss_wcs_125 |
+| S21 at 5.2 GHz (dB) | >= 6 | 8.81 | 9.18 | 6.48 | 9.74 | 6.97 | 0.48 | ss_wcs_125 |
+| NF at 2.4 GHz (dB) | <= 5 | 2.60 | 1.78 | 3.96 | 1.75 | 3.89 | 1.04 | ss_wcs_125 |
+| NF at 5.2 GHz (dB) | <= 5 | 3.42 | 2.55 | 5.05 | 2.40 | 4.78 | -0.05 | ss_wcs_125 |
+| Supply current (mA) | <= 8 | 5.26 | 4.19 | 4.72 | 6.03 | 6.73 | 1.27 | ff_bcs_125 |
+| psr at 2.4 GHz (dB) | >= 20 | 27.90 | 30.85 | 31.03 | 25.85 | 25.37 | 5.37 | ff_bcs_125 |
+| psr at 5.2 GHz (dB) | >= 20 | 25.42 | 26.41 | 25.15 | 25.10 | 23.96 | 3.96 | ff_bcs_125 |
+| psr at 100 MHz (dB) | >= 20 | 46.11 | 44.92 | 42.29 | 47.96 | 45.25 | 22.29 | ss_wcs_125 |
+| k_min | >= 1.001 | 8.68 | 7.34 | 11.74 | 5.11 | 9.34 | 4.11 | ff_bcs_m40 |
 
 S21 is taken between 50 ohm ports, so it includes the capacitive tap CT1 and CT2 and the harness of 1 nH and 0.5 ohm at the VDD pin.
 
-Every binding row is met at every corner in the hand model, and the command's last line reads "every binding row met at every corner". Four rows hold less than the 0.3 dB margin that the design point asks: S11 at 2.4 GHz (0.01 dB at ff_bcs_125), S11 at 5.2 GHz (0.04 dB at ff_bcs_m40), S21 at 2.4 GHz (0.01 dB at ss_wcs_125) and NF at 5.2 GHz (0.02 dB at ss_wcs_125). The search balances exactly these four, and in runs 28 to 37 the best point's least margin never passed 0.021 dB. They pull against each other through the spread of M1 over the corners. gm rises by 42 % from ss_wcs_125 to ff_bcs_m40, and the real part of the input impedance follows it, so the match at the fast corners and the gain and noise at the slow hot corner meet at a common margin near zero. The redrawn T1 moved that margin by about 0.06 dB (run 28 against run 27), and the primary's spacing, the turn count, the turn ratio and the coupling by less (section 1.1). Through the model library in ngspice (section 2.1) two of the four are missed, S11 at 5.2 GHz by 0.20 dB at ff_bcs_m40 and S21 at 2.4 GHz by 0.02 dB at ss_wcs_125. The four rows stay in signoff/pending with these figures, as rows that the hand model closes without margin, until the schematic in ngspice with the kit's models judges them.
+Two binding rows are missed in the hand model, both at ss_wcs_125: S21 at 2.4 GHz by 0.19 dB (5.81 dB) and NF at 5.2 GHz by 0.05 dB (5.05 dB). Two more are met with less than the 0.3 dB margin that the design point asks, S11 at 2.4 GHz (0.16 dB at ff_bcs_125) and S11 at 5.2 GHz (0.03 dB at ss_wcs_m40). The command therefore exits with status 1, and its last line names the two missed rows.
 
-The hand model has no mismatch, so the Monte Carlo twins of the binding rows are judged here only by the margin at tt, which is 0.47 dB on S11, 2.97 dB on S21, 1.63 dB on NF and 2.43 mA on the current. They stay open until the Monte Carlo bench runs.
+The search balances exactly these four rows, S11 at both bands, S21 at 2.4 GHz and NF at 5.2 GHz, and in runs 28 to 37 the best point's least margin never passed 0.021 dB. They pull against each other through the spread of M1 over the corners. gm rises by 42 % from ss_wcs_125 to ff_bcs_m40, and the real part of the input impedance follows it, so the match at the fast corners and the gain and noise at the slow hot corner meet at a common margin near zero. The redrawn T1 moved that margin by about 0.06 dB (run 28 against run 27), and the primary's spacing, the turn count, the turn ratio and the coupling by less (section 1.1). Through the model library in ngspice (section 2.1) S11 at 5.2 GHz is missed by 0.19 dB at ff_bcs_m40 and S21 at 2.4 GHz by 0.20 dB at ss_wcs_125, and NF at 5.2 GHz is met by 0.01 dB. The four rows stay in signoff/pending with these figures until the schematic in ngspice with the kit's models judges them.
+
+The misses are the cost of the bias path as it is now modelled. With LS and LA as the model library's windings and the harness's 0.5 ohm in the bias deck, the current fell by about 5 % at every corner (3.8 to 6.8 % in ngspice, from 5.24 to 4.97 mA at tt). This moved S21 at 2.4 GHz at ss_wcs_125 from 6.01 to 5.81 dB and NF at 5.2 GHz from 4.98 to 5.05 dB in the hand model, from margins of 0.01 and 0.02 dB with the windings as DC shorts. The point was not searched again.
+
+The hand model has no mismatch, so the Monte Carlo twins of the binding rows are judged here only by the margin at tt, which is 0.60 dB on S11, 2.81 dB on S21, 1.58 dB on NF and 2.74 mA on the current. They stay open until the Monte Carlo bench runs.
 
 ### 2.1 Hand model against ngspice at the design point
 
-The design point was also simulated in ngspice at the five locked corners, with the PDK's sg13_lv_nmos for M1, M2 and M3, the PDK's rppd for RREF, RM and RB, the harness, and each spiral and T1 as an instance of the project's model library (inductor2, inductor3 and their substrate subcircuits, written by `python3 -m russet.models.spiral`). A 1 H inductor across each winding keeps the windings DC shorts, as in the bias deck, without changing them in band. The figures below are printed by `python3 tests/test_design_point_spice.py` (with PYTHONPATH holding the project and tests/), whose tests hold S11 and S21 within 1.5 dB and NF within 0.5 dB of the hand model. The deck places C1 and C2 at their MIM values, because the library's inductor3 holds T1's own capacitances, which the hand model adds to C1 and C2.
+The design point was also simulated in ngspice at the five locked corners, with the PDK's sg13_lv_nmos for M1, M2 and M3, the PDK's rppd for RREF, RM and RB, the harness, and each spiral and T1 as an instance of the project's model library (inductor2, inductor3 and their substrate subcircuits, written by `python3 -m russet.models.spiral`). Every winding of the model library sits in the deck with its resistance in the bias path, as in the bias deck of section 4.1, and none is bypassed. The figures below are printed by `python3 tests/test_design_point_spice.py` (with PYTHONPATH holding the project and tests/), whose tests hold S11 and S21 within 1.5 dB and NF within 0.5 dB of the hand model. The deck places C1 and C2 at their MIM values, because the library's inductor3 holds T1's own capacitances, which the hand model adds to C1 and C2.
 
 | Corner | Band | S11 hand (dB) | S11 ngspice (dB) | S21 hand (dB) | S21 ngspice (dB) | NF hand (dB) | NF ngspice (dB) |
 |---|---|---|---|---|---|---|---|
-| tt         | 2.4 GHz | -10.47 | -10.56 | 10.25 | 10.23 | 2.58 | 2.61 |
-| tt         | 5.2 GHz | -11.34 | -11.11 | 8.97  | 8.88  | 3.37 | 3.33 |
-| ss_wcs_m40 | 2.4 GHz | -11.35 | -11.42 | 8.63  | 8.61  | 1.77 | 1.79 |
-| ss_wcs_m40 | 5.2 GHz | -10.04 | -9.82  | 9.30  | 9.23  | 2.52 | 2.48 |
-| ss_wcs_125 | 2.4 GHz | -10.35 | -10.43 | 6.01  | 5.98  | 3.94 | 3.96 |
-| ss_wcs_125 | 5.2 GHz | -12.54 | -12.36 | 6.66  | 6.59  | 4.98 | 4.94 |
-| ff_bcs_m40 | 2.4 GHz | -10.63 | -10.73 | 14.04 | 14.02 | 1.74 | 1.76 |
-| ff_bcs_m40 | 5.2 GHz | -10.04 | -9.80  | 9.88  | 9.75  | 2.37 | 2.33 |
-| ff_bcs_125 | 2.4 GHz | -10.01 | -10.10 | 10.42 | 10.40 | 3.86 | 3.89 |
-| ff_bcs_125 | 5.2 GHz | -13.23 | -13.00 | 7.17  | 7.05  | 4.71 | 4.67 |
+| tt         | 2.4 GHz | -10.60 | -10.67 | 10.08 | 10.07 | 2.60 | 2.62 |
+| tt         | 5.2 GHz | -11.35 | -11.13 | 8.81  | 8.73  | 3.42 | 3.37 |
+| ss_wcs_m40 | 2.4 GHz | -11.44 | -11.50 | 8.50  | 8.49  | 1.78 | 1.80 |
+| ss_wcs_m40 | 5.2 GHz | -10.03 | -9.82  | 9.18  | 9.12  | 2.55 | 2.51 |
+| ss_wcs_125 | 2.4 GHz | -10.41 | -10.48 | 5.81  | 5.80  | 3.96 | 3.98 |
+| ss_wcs_125 | 5.2 GHz | -12.56 | -12.38 | 6.48  | 6.42  | 5.05 | 4.99 |
+| ff_bcs_m40 | 2.4 GHz | -10.81 | -10.89 | 13.90 | 13.90 | 1.75 | 1.77 |
+| ff_bcs_m40 | 5.2 GHz | -10.04 | -9.81  | 9.74  | 9.63  | 2.40 | 2.36 |
+| ff_bcs_125 | 2.4 GHz | -10.16 | -10.24 | 10.21 | 10.20 | 3.89 | 3.91 |
+| ff_bcs_125 | 5.2 GHz | -13.28 | -13.04 | 6.97  | 6.87  | 4.78 | 4.73 |
 
-S11 agrees within 0.24 dB, S21 within 0.13 dB and NF within 0.04 dB. S11 at 5.2 GHz reads 0.18 to 0.24 dB higher in ngspice at every corner, which is what takes that row below its limit there. The agreement says nothing about what both leave out.
+S11 agrees within 0.24 dB, S21 within 0.11 dB and NF within 0.06 dB. S11 at 5.2 GHz reads 0.18 to 0.24 dB higher in ngspice at every corner, which takes that row below its limit at both cold corners (-9.82 dB at ss_wcs_m40 and -9.81 dB at ff_bcs_m40). NF at 5.2 GHz reads lower in ngspice at ss_wcs_125 (4.99 against 5.05 dB), which brings it back within its limit there. The agreement says nothing about what both leave out.
 
-The same command runs a second deck at each corner for the other binding rows: the supply current at the operating point, Rollett K from two AC sweeps from 0.1 to 10 GHz at 40 points a decade (one driven at RFIN, one at RFOUT, each port in 50 ohm), and the supply rejection from S21 and from the gain v(RFOUT) / v(VDD pin) with the RF source off, as the hand model reads it. The table gives every binding row in ngspice and the margin at the worst corner. The current carries the hand model's 6 % mismatch allowance on the mirrored branch, taken as the hand model's ratio of worst-case to nominal current at each corner. `test_sweep_figure_follows_ngspice` holds K within 10 %, the supply rejection within 1.5 dB and the nominal current within 2 % of the hand model. `test_ngspice_row_holds_the_margin_at_its_worst_corner` holds every row to the 0.3 dB margin in ngspice, and `test_committed_point_holds_its_margin_at_the_worst_corner` in the hand model, each with the rows short of it as listed misses.
+The same command runs a second deck at each corner for the other binding rows: the supply current at the operating point, Rollett K from two AC sweeps from 0.1 to 10 GHz at 40 points a decade (one driven at RFIN, one at RFOUT, each port in 50 ohm), and the supply rejection from S21 and from the gain v(RFOUT) / v(VDD pin) with the RF source off, as the hand model reads it. The table gives every binding row in ngspice and the margin at the worst corner. The current carries the hand model's 6 % mismatch allowance on the mirrored branch, taken as the hand model's ratio of worst-case to nominal current at each corner. `test_sweep_figure_follows_ngspice` holds K within 10 %, the supply rejection within 1.5 dB and the nominal current within 1 % of the hand model at every corner, and `test_hand_supply_current_follows_the_whole_lna` holds the hand supply current within 1 % of the whole LNA's operating point at tt and ff_bcs_125. K agrees within 2 %, the supply rejection within 0.12 dB, and the nominal current within 0.3 % (0.26 % low in the hand model at ss_wcs_m40, 0.06 % low at tt and 0.14 % high at ff_bcs_125). `test_ngspice_row_holds_the_margin_at_its_worst_corner` holds every row to the 0.3 dB margin in ngspice, and `test_committed_point_holds_its_margin_at_the_worst_corner` in the hand model, each with the rows short of it as listed misses.
 
 | Row | Limit | tt | ss_wcs_m40 | ss_wcs_125 | ff_bcs_m40 | ff_bcs_125 | Margin | Worst corner |
 |---|---|---|---|---|---|---|---|---|
-| S11 at 2.4 GHz (dB) | <= -10 | -10.56 | -11.42 | -10.43 | -10.73 | -10.10 | 0.10 | ff_bcs_125 |
-| S11 at 5.2 GHz (dB) | <= -10 | -11.11 | -9.82 | -12.36 | -9.80 | -13.00 | -0.20 | ff_bcs_m40 |
-| S21 at 2.4 GHz (dB) | >= 6 | 10.23 | 8.61 | 5.98 | 14.02 | 10.40 | -0.02 | ss_wcs_125 |
-| S21 at 5.2 GHz (dB) | >= 6 | 8.88 | 9.23 | 6.59 | 9.75 | 7.05 | 0.59 | ss_wcs_125 |
-| NF at 2.4 GHz (dB) | <= 5 | 2.61 | 1.79 | 3.96 | 1.76 | 3.89 | 1.04 | ss_wcs_125 |
-| NF at 5.2 GHz (dB) | <= 5 | 3.33 | 2.48 | 4.94 | 2.33 | 4.67 | 0.06 | ss_wcs_125 |
-| Supply current (mA) | <= 8 | 5.52 | 4.35 | 4.98 | 6.30 | 7.17 | 0.83 | ff_bcs_125 |
-| psr at 2.4 GHz (dB) | >= 20 | 28.00 | 30.91 | 31.14 | 25.93 | 25.50 | 5.50 | ff_bcs_125 |
-| psr at 5.2 GHz (dB) | >= 20 | 25.60 | 26.56 | 25.35 | 25.26 | 24.18 | 4.18 | ff_bcs_125 |
-| psr at 100 MHz (dB) | >= 20 | 46.19 | 45.03 | 42.47 | 47.98 | 45.35 | 22.47 | ss_wcs_125 |
-| k_min | >= 1.001 | 8.75 | 7.25 | 11.79 | 5.02 | 9.47 | 4.02 | ff_bcs_m40 |
+| S11 at 2.4 GHz (dB) | <= -10 | -10.67 | -11.50 | -10.48 | -10.89 | -10.24 | 0.24 | ff_bcs_125 |
+| S11 at 5.2 GHz (dB) | <= -10 | -11.13 | -9.82 | -12.38 | -9.81 | -13.04 | -0.19 | ff_bcs_m40 |
+| S21 at 2.4 GHz (dB) | >= 6 | 10.07 | 8.49 | 5.80 | 13.90 | 10.20 | -0.20 | ss_wcs_125 |
+| S21 at 5.2 GHz (dB) | >= 6 | 8.73 | 9.12 | 6.42 | 9.63 | 6.87 | 0.42 | ss_wcs_125 |
+| NF at 2.4 GHz (dB) | <= 5 | 2.62 | 1.80 | 3.98 | 1.77 | 3.91 | 1.02 | ss_wcs_125 |
+| NF at 5.2 GHz (dB) | <= 5 | 3.37 | 2.51 | 4.99 | 2.36 | 4.73 | 0.01 | ss_wcs_125 |
+| Supply current (mA) | <= 8 | 5.26 | 4.20 | 4.72 | 6.03 | 6.72 | 1.28 | ff_bcs_125 |
+| psr at 2.4 GHz (dB) | >= 20 | 27.94 | 30.89 | 31.09 | 25.88 | 25.41 | 5.41 | ff_bcs_125 |
+| psr at 5.2 GHz (dB) | >= 20 | 25.45 | 26.45 | 25.18 | 25.13 | 23.98 | 3.98 | ff_bcs_125 |
+| psr at 100 MHz (dB) | >= 20 | 46.03 | 44.91 | 42.28 | 47.85 | 45.15 | 22.28 | ss_wcs_125 |
+| k_min | >= 1.001 | 8.83 | 7.38 | 11.91 | 5.14 | 9.52 | 4.14 | ff_bcs_m40 |
 
 ## 3 Noise at ss_wcs_125
 
@@ -176,40 +180,51 @@ The table gives the noise factor that each source adds at ss_wcs_125, so that th
 
 | Band | RB | LP | LSEC | LS | M1 | M2 | LA | LN | Substrate at NS | at D | at LN, CN | NF (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 2.4 GHz | 0.045 | 0.131 | 0.780 | 0.047 | 0.198 | 0.046 | 0.042 | 0.034 | 0.107 | 0.011 | 0.031 | 3.94 |
-| 5.2 GHz | 0.046 | 0.238 | 0.402 | 0.091 | 0.855 | 0.168 | 0.061 | 0.089 | 0.118 | 0.064 | 0.014 | 4.98 |
+| 2.4 GHz | 0.045 | 0.131 | 0.780 | 0.047 | 0.206 | 0.047 | 0.044 | 0.036 | 0.107 | 0.011 | 0.032 | 3.96 |
+| 5.2 GHz | 0.046 | 0.238 | 0.402 | 0.091 | 0.881 | 0.177 | 0.064 | 0.093 | 0.118 | 0.067 | 0.014 | 5.05 |
 
 At 5.2 GHz the channel noise of M1 adds the most, and the two input windings with the substrate under the secondary add about as much again. At 2.4 GHz the secondary dominates, because its 27.6 ohm at 125 C sits in series with the gate circuit where the input network has its voltage gain. RSUP, RREF, RM and the substrate branches at RFIN and S1 add less than 0.003 each.
 
 ## 4 Supply current and bias
 
-The cascode is biased by a resistor-fed mirror. RREF feeds the diode M3 from VDDI, the gate voltage of M3 reaches VB through RM, CB filters it to VSS, and RB carries it to the gate of M1. The gate of M2 is tied to VDDI, and RSUP drops the whole supply current between VDD and VDDI. LS and LA are DC shorts, so the source of M1 is at VSS and the drain of M2 at VDDI.
+The cascode is biased by a resistor-fed mirror. RREF feeds the diode M3 from VDDI, the gate voltage of M3 reaches VB through RM, CB filters it to VSS, and RB carries it to the gate of M1. The gate of M2 is tied to VDDI, and RSUP drops the whole supply current between VDD and VDDI. M1's current flows through LS from its source (S1) to VSS and through LA from VDDI to the drain of M2, so S1 sits 3 to 8 mV above VSS and the drain of M2 7 to 19 mV below VDDI over the corners.
 
 ### 4.1 Bias testbench
 
-Each corner is simulated with one ngspice deck of the DC bias path (kit sg13_lv_nmos for M1, M2 and M3, kit rppd for RREF, RM and RB, one thread). RSUP is an ideal resistor, and the dummy fingers of M3 are left out because they carry no current. RM and RB carry no DC current, so their corner values are read from copies of each resistor biased at 0.1 V in the same deck. The rppd lengths give the design value at res_typ and 27 C with both end contacts included, and the fixture header records them, so they must be taken from there whenever designs/lna.toml changes.
+Each corner is simulated with one ngspice deck of the DC bias path (kit sg13_lv_nmos for M1, M2 and M3, kit rppd for RREF, RM and RB, one thread). LS and LA are the model library's inductor2 cells at their drawn sizes, so their DC resistance, with the temperature coefficient of each layer at the corner's temperature, lies in the path of M1, whose source is at S1. The supply reaches the VDD pin through the harness's 0.5 ohm. RSUP is still an ideal resistor in this deck, and the dummy fingers of M3 are left out because they carry no current. The fixture records the resistance of LS and LA at each corner (rls and rla), read from the operating point as the voltage across each winding over the current of M1. RM and RB carry no DC current, so their corner values are read from copies of each resistor biased at 0.1 V in the same deck. The rppd lengths give the design value at res_typ and 27 C with both end contacts included, and the fixture header records them, so they must be taken from there whenever designs/lna.toml changes.
 
 ### 4.2 Supply current
 
-The hand model solves the mirror with the sag of VDDI across RSUP included:
+The hand model solves the mirror with the degeneration of M1 by LS and the sag of VDDI across RSUP and the harness included:
 
-    I_ref = (VDD - VGS3) / (RREF + RSUP (1 + N c))
-    I_M1  = N c I_ref
-    c     = 1 + (gds3 / I_D3) (V_X - VGS3)
+    N'    = N c / (1 + (gm1 + gmb1) R_LS)
+    I_ref = (VDD - VGS3) / (RREF + (RSUP + R_H) (1 + N'))
+    I_M1  = N' I_ref
+    c     = exp((gds3 / I_D3 + gds1 / I_D1) (VDS1 - VGS3) / 2)
 
-VGS3, gds3 and I_D3 come from the M3 operating point in the fixture, and c corrects the mirror ratio for the drain voltage of M1 (node X) against that of the diode. RREF is taken at its corner from the kit's rppd sheet resistance and temperature coefficients. The worst-case current adds a mismatch allowance of 6 % to the mirrored branch only, because the reference branch is set by RREF alone.
+VDD is the supply ahead of the harness, and R_H is the harness's 0.5 ohm. VGS3, gds3 and I_D3 come from the M3 operating point in the fixture, gm1, gmb1, gds1, I_D1 and VDS1 from that of M1, and R_LS is the fixture's rls at the corner. The term (gm1 + gmb1) R_LS lies between 0.040 and 0.077 over the corners. c corrects the mirror ratio for the step in drain voltage from the diode (VDS3 = VGS3) to M1, taking the mean of gds / I of M3 and M1 over the step. The step is largest at ss_wcs_m40 (0.25 V), where a straight line from gds3 / I_D3 alone reads the current 1 % high. RREF is taken at its corner from the kit's rppd sheet resistance and temperature coefficients. The worst-case current adds a mismatch allowance of 6 % to the mirrored branch only, because the reference branch is set by RREF alone.
 
 The currents below are printed by `python3 -m russet.analysis.devices --report`, and the ngspice columns are the fixture values.
 
 | Corner | I_ref hand (mA) | I_ref ngspice (mA) | I_M1 hand (mA) | I_M1 ngspice (mA) | I_DD hand (mA) | I_DD worst case (mA) | I_DD ngspice (mA) |
 |---|---|---|---|---|---|---|---|
-| tt         | 0.184 | 0.184 | 5.077 | 5.056 | 5.261 | 5.566 | 5.240 |
-| ss_wcs_m40 | 0.153 | 0.153 | 4.021 | 3.980 | 4.174 | 4.415 | 4.132 |
-| ss_wcs_125 | 0.167 | 0.167 | 4.579 | 4.560 | 4.746 | 5.021 | 4.727 |
-| ff_bcs_m40 | 0.207 | 0.207 | 5.796 | 5.777 | 6.004 | 6.352 | 5.984 |
-| ff_bcs_125 | 0.224 | 0.224 | 6.591 | 6.589 | 6.815 | 7.211 | 6.813 |
+| tt         | 0.184 | 0.184 | 4.787 | 4.789 | 4.971 | 5.258 | 4.974 |
+| ss_wcs_m40 | 0.153 | 0.153 | 3.813 | 3.823 | 3.965 | 4.194 | 3.976 |
+| ss_wcs_125 | 0.167 | 0.167 | 4.297 | 4.300 | 4.464 | 4.722 | 4.467 |
+| ff_bcs_m40 | 0.207 | 0.207 | 5.496 | 5.497 | 5.703 | 6.033 | 5.704 |
+| ff_bcs_125 | 0.225 | 0.225 | 6.135 | 6.126 | 6.359 | 6.727 | 6.350 |
 
-The greatest current is at ff_bcs_125, where the worst case is 7.21 mA against the limit of 8 mA, and the spread from tt to ff_bcs_125 is 30 %. The test `tests/test_devices.py::test_hand_current_follows_ngspice_at_ff_bcs_125` runs a fresh bias deck at ff_bcs_125 and requires the nominal hand current within 25 % of ngspice, with the worst-case figure above it. The hand current reads 0.03 % above ngspice there.
+The greatest current is at ff_bcs_125, where the worst case is 6.73 mA against the limit of 8 mA, and the spread from tt to ff_bcs_125 is 28 %. The nominal hand current lies within 0.3 % of ngspice at every corner, 0.26 % low at ss_wcs_m40 and 0.14 % high at ff_bcs_125. `tests/test_devices.py::test_hand_current_follows_the_fixture_within_one_percent` holds it within 1 % of the fixture at every corner. The test `tests/test_devices.py::test_hand_current_follows_ngspice_at_ff_bcs_125` runs a fresh bias deck at ff_bcs_125 and requires the nominal hand current within 25 % of ngspice, with the worst-case figure above it.
+
+The resistance of LS and LA that the fixture records at each corner is listed below. `tests/test_devices.py::test_fixture_winding_resistance_follows_the_model_library` holds each within 0.1 % of the model's network reading near DC (1 kHz, without capacitances).
+
+| Corner | Temperature (C) | LS, rls (ohm) | LA, rla (ohm) |
+|---|---|---|---|
+| tt         | 27  | 0.985 | 2.285 |
+| ss_wcs_m40 | -40 | 0.765 | 1.757 |
+| ss_wcs_125 | 125 | 1.305 | 3.056 |
+| ff_bcs_m40 | -40 | 0.765 | 1.757 |
+| ff_bcs_125 | 125 | 1.305 | 3.056 |
 
 ### 4.3 Bias nodes and filter
 
@@ -221,11 +236,11 @@ because the filter is driven from the diode node of M3. `tests/test_devices.py::
 
 | Corner | VDDI (V) | VB (V) | X (V) | RREF (kOhm) | RM (kOhm) | CB (pF) | gm3 (mS) | Filter corner (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt         | 1.148 | 0.594 | 0.444 | 3.000 | 20.00 | 5.00 | 1.84 | 1.56 |
-| ss_wcs_m40 | 1.159 | 0.660 | 0.408 | 3.268 | 21.79 | 5.50 | 1.75 | 1.30 |
-| ss_wcs_125 | 1.153 | 0.592 | 0.446 | 3.360 | 22.44 | 5.50 | 1.52 | 1.26 |
-| ff_bcs_m40 | 1.140 | 0.584 | 0.445 | 2.680 | 17.84 | 4.50 | 2.13 | 1.94 |
-| ff_bcs_125 | 1.132 | 0.514 | 0.480 | 2.755 | 18.37 | 4.50 | 1.85 | 1.88 |
+| tt         | 1.148 | 0.594 | 0.450 | 3.000 | 20.00 | 5.00 | 1.84 | 1.56 |
+| ss_wcs_m40 | 1.158 | 0.660 | 0.411 | 3.268 | 21.79 | 5.50 | 1.75 | 1.30 |
+| ss_wcs_125 | 1.153 | 0.592 | 0.452 | 3.360 | 22.44 | 5.50 | 1.52 | 1.26 |
+| ff_bcs_m40 | 1.140 | 0.584 | 0.450 | 2.680 | 17.84 | 4.50 | 2.13 | 1.94 |
+| ff_bcs_125 | 1.133 | 0.514 | 0.490 | 2.755 | 18.37 | 4.50 | 1.85 | 1.88 |
 
 The highest filter corner is 1.94 MHz at ff_bcs_m40.
 
@@ -237,23 +252,23 @@ The values of M1 are listed below.
 
 | Corner | gm (mS) | Cgs (fF) | Cgd (fF) | gds (mS) | gamma | VGS (V) | VDS (V) | VDSAT (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt         | 52.2 | 186.2 | 101.2 | 3.35 | 0.793 | 0.594 | 0.444 | 0.189 |
-| ss_wcs_m40 | 48.2 | 189.4 | 100.1 | 2.60 | 0.762 | 0.660 | 0.408 | 0.159 |
-| ss_wcs_125 | 43.0 | 172.1 | 95.9  | 3.19 | 0.827 | 0.592 | 0.446 | 0.204 |
-| ff_bcs_m40 | 60.9 | 202.6 | 106.6 | 3.39 | 0.766 | 0.584 | 0.445 | 0.184 |
-| ff_bcs_125 | 54.8 | 185.6 | 101.7 | 4.07 | 0.835 | 0.514 | 0.480 | 0.230 |
+| tt         | 50.3 | 185.1 | 101.0 | 3.23 | 0.793 | 0.590 | 0.445 | 0.186 |
+| ss_wcs_m40 | 46.9 | 188.7 | 100.0 | 2.54 | 0.762 | 0.657 | 0.409 | 0.157 |
+| ss_wcs_125 | 41.4 | 170.7 | 95.8  | 3.08 | 0.826 | 0.587 | 0.447 | 0.202 |
+| ff_bcs_m40 | 58.9 | 201.7 | 106.5 | 3.28 | 0.766 | 0.580 | 0.446 | 0.181 |
+| ff_bcs_125 | 52.2 | 183.9 | 101.4 | 3.88 | 0.834 | 0.506 | 0.482 | 0.226 |
 
 The values of M2 are listed below.
 
 | Corner | gm (mS) | Cgs (fF) | Cgd (fF) | gds (mS) | gamma | VGS (V) | VDS (V) | VDSAT (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt         | 39.7 | 98.6  | 49.9 | 2.13 | 0.819 | 0.704 | 0.704 | 0.224 |
-| ss_wcs_m40 | 36.5 | 98.5  | 48.8 | 1.53 | 0.787 | 0.750 | 0.750 | 0.191 |
-| ss_wcs_125 | 32.3 | 92.4  | 47.4 | 2.03 | 0.873 | 0.707 | 0.707 | 0.237 |
-| ff_bcs_m40 | 46.4 | 105.9 | 52.6 | 2.20 | 0.776 | 0.695 | 0.695 | 0.225 |
-| ff_bcs_125 | 41.6 | 100.1 | 51.1 | 2.90 | 0.859 | 0.652 | 0.652 | 0.275 |
+| tt         | 38.3 | 98.2  | 50.0 | 2.10 | 0.819 | 0.698 | 0.687 | 0.220 |
+| ss_wcs_m40 | 35.6 | 98.2  | 48.8 | 1.51 | 0.787 | 0.747 | 0.740 | 0.188 |
+| ss_wcs_125 | 31.2 | 91.9  | 47.5 | 2.00 | 0.872 | 0.701 | 0.688 | 0.233 |
+| ff_bcs_m40 | 44.9 | 105.6 | 52.6 | 2.16 | 0.776 | 0.690 | 0.680 | 0.222 |
+| ff_bcs_125 | 39.7 | 99.5  | 51.2 | 2.86 | 0.858 | 0.643 | 0.625 | 0.270 |
 
-Note that Cgd is more than half of Cgs at every corner, because it is almost all overlap capacitance. M1 stays at least 0.24 V above VDSAT and M2 at least 0.37 V, at every corner.
+Note that Cgd is more than half of Cgs for M1 and about half for M2 at every corner, because it is almost all overlap capacitance. VDS of M2 lies below its VGS by the drop across LA. M1 stays at least 0.24 V above VDSAT and M2 at least 0.35 V, at every corner.
 
 ## 5 Supply network and stability
 
@@ -269,7 +284,7 @@ The block draws its supply from the VDD pin through RSUP into the internal rail 
 | ff_bcs_m40 | 1.19 | 1.25 | 0.387 | 1.58 | 1.000 |
 | ff_bcs_125 | 1.19 | 1.25 | 0.380 | 7.50 | 1.000 |
 
-The resonance lies well below 2.4 GHz at every corner, and CDEC sets the divider at 2.4 GHz, about 0.32 to 0.39 with a MIM spread of 10 %. The least K falls at 1.5 to 1.6 GHz at the cold corners and at 7.5 GHz at tt and the hot ones, and stays above 4.9 at every corner. mu_min lies just above 1 at 100 MHz, because S12 S21 is negligible there and mu tends to 1 / |S22| with S22 close to 0 dB.
+The resonance lies well below 2.4 GHz at every corner, and CDEC sets the divider at 2.4 GHz, about 0.32 to 0.39 with a MIM spread of 10 %. The least K falls at 1.5 to 1.6 GHz at the cold corners and at 7.5 GHz at tt and the hot ones, and stays above 5.1 at every corner. mu_min lies just above 1 at 100 MHz, because S12 S21 is negligible there and mu tends to 1 / |S22| with S22 close to 0 dB.
 
 ### 5.2 Definitions
 
@@ -328,7 +343,7 @@ The S-parameters, K and mu were swept from 0.1 to 10 GHz at 40 points a decade. 
 |---|---|---|---|---|
 | 0.100 GHz | -0.00 / -0.00 | -128.75 / -128.75 | 85623 / 85620 | 1.00005 / 1.00005 |
 | 1.000 GHz | -0.03 / -0.03 | -68.59 / -68.58 | 49.30 / 49.17 | 1.0035 / 1.0035 |
-| 2.371 GHz | -6.28 / -6.28 | -41.12 / -41.11 | 14.08 / 14.07 | 1.956 / 1.958 |
+| 2.371 GHz | -6.28 / -6.28 | -41.12 / -41.11 | 14.07 / 14.07 | 1.956 / 1.958 |
 | 3.758 GHz | -0.15 / -0.15 | -57.27 / -57.17 | 101.8 / 101.0 | 1.0176 / 1.0176 |
 | 5.309 GHz | -8.75 / -8.78 | -33.43 / -33.45 | 9.10 / 9.18 | 2.428 / 2.438 |
 | 7.079 GHz | -0.24 / -0.24 | -40.27 / -40.33 | 4.46 / 4.54 | 1.0208 / 1.0209 |
@@ -462,32 +477,34 @@ The first estimate took each winding's drawn area (length times width) over the 
 
 ## 7 Specification faults
 
-The three faults of the specification that are planted in the design values were run through the hand model at every corner. Half the width of M1 halves the finger width, and M3 follows because it shares it, so the mirror ratio and the current nearly hold. Its device values come from tests/fixtures/device_values_half_input_width.json, written by `python3 -m russet.analysis.design_point --write-fault-devices tests/fixtures/device_values_half_input_width.json`. LS one turn short keeps the width, spacing and inner diameter, which takes LS from 1.00 to about 0.3 nH in the current sheet. CDEC removed sets it to zero. The table gives, for each fault, the rows it misses at the corner of least margin, against the design point at the same corner.
+The three faults of the specification that are planted in the design values were run through the hand model at every corner. Half the width of M1 halves the finger width, and M3 follows because it shares it, so the mirror ratio holds, but the current falls (5.88 against 6.73 mA worst case at ff_bcs_125). Its device values come from tests/fixtures/device_values_half_input_width.json, written by `python3 -m russet.analysis.design_point --write-fault-devices tests/fixtures/device_values_half_input_width.json`. LS one turn short keeps the width, spacing and inner diameter, which takes LS from 1.00 to about 0.3 nH in the current sheet. Its prediction takes the nominal device values (section 8). CDEC removed sets it to zero. The table gives, for each fault, the rows that the command marks as missed at the corner of least margin, against the design point at the same corner. The design point itself misses S21 at 2.4 GHz and NF at 5.2 GHz at ss_wcs_125, so these rows are listed for every fault that does not lift them back within the limit.
 
 | Fault | Row | Corner | Design point | With the fault | Change |
 |---|---|---|---|---|---|
-| half_input_width | S11 at 2.4 GHz | ss_wcs_m40 | -11.35 dB | -4.25 dB | +7.10 dB |
-| half_input_width | S11 at 5.2 GHz | ss_wcs_m40 | -10.04 dB | -8.79 dB | +1.25 dB |
-| half_input_width | S21 at 2.4 GHz | ss_wcs_125 | 6.01 dB | 4.96 dB | -1.04 dB |
-| short_degeneration_turn | S11 at 5.2 GHz | ff_bcs_m40 | -10.04 dB | -6.41 dB | +3.62 dB |
-| short_degeneration_turn | NF at 5.2 GHz | ss_wcs_125 | 4.98 dB | 5.28 dB | +0.30 dB |
-| decap_removed_psr | psr at 2.4 GHz | ff_bcs_m40 | 25.91 dB | 16.18 dB | -9.73 dB |
-| decap_removed_psr | psr at 5.2 GHz | ss_wcs_125 | 25.34 dB | 6.66 dB | -18.68 dB |
-| decap_removed_psr | S21 at 2.4 GHz | ss_wcs_125 | 6.01 dB | 5.89 dB | -0.12 dB |
-| decap_removed_psr | S21 at 5.2 GHz | ss_wcs_125 | 6.66 dB | 3.31 dB | -3.35 dB |
-| decap_removed_psr | k_min | ss_wcs_m40 | 7.20 | -0.35 | -7.55 |
+| half_input_width | S11 at 2.4 GHz | ss_wcs_m40 | -11.44 dB | -4.24 dB | +7.20 dB |
+| half_input_width | S11 at 5.2 GHz | ss_wcs_m40 | -10.03 dB | -8.79 dB | +1.25 dB |
+| half_input_width | S21 at 2.4 GHz | ss_wcs_125 | 5.81 dB | 4.81 dB | -1.00 dB |
+| short_degeneration_turn | S11 at 5.2 GHz | ff_bcs_m40 | -10.04 dB | -6.37 dB | +3.67 dB |
+| short_degeneration_turn | NF at 5.2 GHz | ss_wcs_125 | 5.05 dB | 5.35 dB | +0.31 dB |
+| decap_removed_psr | psr at 2.4 GHz | ff_bcs_m40 | 25.85 dB | 16.14 dB | -9.71 dB |
+| decap_removed_psr | psr at 5.2 GHz | ss_wcs_125 | 25.15 dB | 6.49 dB | -18.67 dB |
+| decap_removed_psr | S21 at 2.4 GHz | ss_wcs_125 | 5.81 dB | 5.70 dB | -0.11 dB |
+| decap_removed_psr | S21 at 5.2 GHz | ss_wcs_125 | 6.48 dB | 3.14 dB | -3.34 dB |
+| decap_removed_psr | NF at 5.2 GHz | ss_wcs_125 | 5.05 dB | 5.04 dB | -0.00 dB |
+| decap_removed_psr | k_min | ss_wcs_m40 | 7.34 | -0.35 | -7.69 |
 
-Each fault should therefore be aimed as follows. half_input_width_s11 at S11 at 2.4 GHz, which it misses by 5.8 dB at ss_wcs_m40. half_input_width_s21 at S21 at 2.4 GHz, which it lowers by 1.04 dB at ss_wcs_125, where the design point holds only 0.01 dB of margin, so `test_half_input_width_lowers_s21_at_2g4_and_breaks_the_match`, which asks for 1 dB, now passes, by 0.04 dB. short_degeneration_turn at S11 at 5.2 GHz, which it moves by 3.6 dB at ff_bcs_m40, past the 3 dB its test asks. decap_removed_psr at psr at 5.2 GHz (13.3 dB past the limit at ss_wcs_125). Without CDEC the amplifier becomes unstable in the hand model (K of -0.35 at ss_wcs_m40), so the bench of that fault may not settle to a clean figure. The S21 row at 2.4 GHz, which the design point meets by 0.01 dB, is missed by 0.11 dB without CDEC. The full tables are printed by the command.
+Each fault should therefore be aimed as follows. half_input_width_s11 at S11 at 2.4 GHz, which it misses by 5.8 dB at ss_wcs_m40. half_input_width_s21 at S21 at 2.4 GHz, which it lowers by 1.00 dB at ss_wcs_125, where the design point already misses by 0.19 dB, so `test_half_input_width_lowers_s21_at_2g4_and_breaks_the_match`, which asks for 1 dB, passes by less than 0.01 dB. short_degeneration_turn at S11 at 5.2 GHz, which it moves by 3.7 dB at ff_bcs_m40, past the 3 dB its test asks. decap_removed_psr at psr at 5.2 GHz (13.5 dB past the limit at ss_wcs_125). Without CDEC the amplifier becomes unstable in the hand model (K of -0.35 at ss_wcs_m40), so the bench of that fault may not settle to a clean figure. S21 at 2.4 GHz falls a further 0.11 dB without CDEC, to 5.70 dB, and NF at 5.2 GHz stays at the design point's own miss. The full tables are printed by the command.
 
 ## 8 Open items and limits
 
 The items below are not met or not modelled, and each stays open until the part that settles it is built.
 
-- S11 at 2.4 GHz, S11 at 5.2 GHz, S21 at 2.4 GHz and NF at 5.2 GHz are met in the hand model by 0.01, 0.04, 0.01 and 0.02 dB at their worst corners, short of the 0.3 dB margin, and through the model library in ngspice by 0.10 dB, -0.20 dB, -0.02 dB and 0.06 dB (section 2). Runs 27 to 37 tried the redrawn transformer, the primary's spacing, primaries of one, two and three turns, and the turn ratio and coupling as free factors (section 1.1). The bias steps of earlier runs (M1 and RREF) were not repeated with the redrawn T1. Each row stays in signoff/pending with these figures.
+- S21 at 2.4 GHz and NF at 5.2 GHz are missed in the hand model by 0.19 and 0.05 dB at ss_wcs_125, and S11 at 2.4 GHz and S11 at 5.2 GHz are met by 0.16 and 0.03 dB at their worst corners, short of the 0.3 dB margin. Through the model library in ngspice S11 at 2.4 GHz holds 0.24 dB, S11 at 5.2 GHz and S21 at 2.4 GHz are missed by 0.19 and 0.20 dB, and NF at 5.2 GHz holds 0.01 dB (section 2.1). Runs 27 to 37 tried the redrawn transformer, the primary's spacing, primaries of one, two and three turns, and the turn ratio and coupling as free factors (section 1.1), all with LS and LA as DC shorts in the bias. The point has not been searched with the resistance of the windings in the bias path. The bias steps of earlier runs (M1 and RREF) were not repeated with the redrawn T1. Each row stays in signoff/pending with these figures.
 - The loss of the input windings exceeds the 1.2 ohm per nH at 5.2 GHz that the architecture (section 1.1) sets as a guideline for NF at ss_wcs_125, a listed miss. The new secondary reaches 3.78 ohm per nH at 125 C in the spiral model (32.9 ohm for 8.71 nH) and LP 2.68. At the geometry of section 1.2 the redraw takes the secondary from 3.75 to 3.41 ohm per nH, and no arrangement compared there comes below 2.97. No width within the slit limit reaches 1.2 at 125 C on either layer in the estimate of section 6 either.
 - The bias and the turn counts were not searched together with the RF elements, only run by run.
 - The Monte Carlo twins are judged only by the margin at tt (section 2).
-- The bias deck holds LS and LA as DC shorts, so the DC resistance of LS (1.05 ohm at 27 C, in the source of M1) and of LA (2.4 ohm) is left out of the operating point. It lowers the current by a few percent, which is the safe side for the current row and the other side for gain and noise.
+- The prediction of the short_degeneration_turn fault uses the nominal device values, although LS one turn short has less DC resistance (0.38 against 0.98 ohm at 27 C in the spiral model, 0.52 against 1.31 ohm at 125 C). With the shorter LS's resistance the hand current formula gives 2.2 to 3.9 % more current over the corners, which the prediction leaves out.
+- RSUP is an ideal resistor in the bias deck and the hand model, with no corner spread.
 - The winding estimate of section 6 counts no leads or vias. The spiral model does.
 
 The hand model also leaves out the items below, each of which can move the figures on the schematic and the extracted netlist.

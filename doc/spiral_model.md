@@ -131,31 +131,31 @@ The shunt cells at the same windings hold the branches below (oxide C, substrate
 
 ## 4 Inductance, resistance and Q against frequency
 
-The readings are taken between LA and LB of the series cell, without the shunt cell. L, R and Q include the capacitance between turns, and the series values are those of the series branch alone. Q sheet is the current-sheet inductance over the earlier resistance estimate of the design point study (section 6), kept as a second estimate.
+L and R are read between LA and LB of the series cell alone, without the shunt cell, and include the capacitance between turns. Q series is that of the series branch alone. Q in place is the single-ended reading with the shunt cell on the same nodes and LB and SUB grounded, which is the Q that `russet.layout.spiral()` and `transformer()` report (*Layout primitives*, section 3). Q sheet is the current-sheet inductance over the earlier resistance estimate of the design point study (section 6), kept as a second estimate.
 
 The spirals at 27 C and 125 C are listed below.
 
-| Winding | f (GHz) | L 27 C (nH) | R 27 C (ohm) | Q series 27 C | Q sheet 27 C | L 125 C (nH) | R 125 C (ohm) | Q series 125 C | Q sheet 125 C |
-|---|---|---|---|---|---|---|---|---|---|
-| ls | 2.4 | 0.9427 | 1.839 | 7.75 | 9.21 | 0.9464 | 2.477 | 5.77 | 6.71 |
-| ls | 5.2 | 0.9299 | 2.383 | 12.86 | 15.36 | 0.9264 | 3.222 | 9.48 | 11.19 |
-| la | 2.4 | 3.7703 | 4.440 | 12.97 | 14.58 | 3.7792 | 6.012 | 9.60 | 10.63 |
-| la | 5.2 | 3.9008 | 6.258 | 21.60 | 24.32 | 3.8911 | 8.497 | 15.87 | 17.72 |
-| ln | 2.4 | 5.1913 | 4.911 | 16.30 | 17.80 | 5.2012 | 6.686 | 12.00 | 12.97 |
-| ln | 5.2 | 5.6025 | 7.534 | 27.09 | 29.69 | 5.5904 | 10.269 | 19.83 | 21.63 |
+| Winding | f (GHz) | L 27 C (nH) | R 27 C (ohm) | Q series 27 C | Q in place 27 C | Q sheet 27 C | L 125 C (nH) | R 125 C (ohm) | Q series 125 C | Q in place 125 C | Q sheet 125 C |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ls | 2.4 | 0.9427 | 1.839 | 7.75 | 7.65 | 9.21 | 0.9464 | 2.477 | 5.77 | 5.71 | 6.71 |
+| ls | 5.2 | 0.9299 | 2.383 | 12.86 | 12.17 | 15.36 | 0.9264 | 3.222 | 9.48 | 9.05 | 11.19 |
+| la | 2.4 | 3.7703 | 4.440 | 12.97 | 10.92 | 14.58 | 3.7792 | 6.012 | 9.60 | 8.35 | 10.63 |
+| la | 5.2 | 3.9008 | 6.258 | 21.60 | 11.57 | 24.32 | 3.8911 | 8.497 | 15.87 | 9.44 | 17.72 |
+| ln | 2.4 | 5.1913 | 4.911 | 16.30 | 11.13 | 17.80 | 5.2012 | 6.686 | 12.00 | 8.81 | 12.97 |
+| ln | 5.2 | 5.6025 | 7.534 | 27.09 | 8.06 | 29.69 | 5.5904 | 10.269 | 19.83 | 7.03 | 21.63 |
 
-The series Q of every LNA spiral lies 8 to 16 % below the earlier estimate, from the lower inductance and the higher resistance of the drawn path together. At 5.2 GHz the capacitance between turns puts the two-terminal inductance of ln 10.9 % and that of la 5.4 % above L_sum. The study prints 0.5, 1 and 10 GHz as well, and -40 C is covered by the tests.
+The series Q of every LNA spiral lies 8 to 16 % below the earlier estimate, from the lower inductance and the higher resistance of the drawn path together. At 5.2 GHz the capacitance between turns puts the two-terminal inductance of ln 10.9 % and that of la 5.4 % above L_sum. In place, the substrate branch at LA and the approach to resonance lower the Q at 5.2 GHz and 27 C against the series cell alone by 5 % on ls, 43 % on la and 67 % on ln. The study prints 0.5, 1, 8 and 10 GHz as well, and -40 C is covered by the tests.
 
 The series windings of T1 with the other winding open are listed below.
 
-| Winding | f (GHz) | L series 27 C (nH) | R series 27 C (ohm) | Q series 27 C | L series 125 C (nH) | R series 125 C (ohm) | Q series 125 C |
-|---|---|---|---|---|---|---|---|
-| lp | 2.4 | 2.1783 | 3.339 | 9.84 | 2.1851 | 4.502 | 7.32 |
-| lp | 5.2 | 2.1433 | 4.275 | 16.38 | 2.1371 | 5.786 | 12.07 |
-| lsec | 2.4 | 8.7912 | 20.476 | 6.47 | 8.8195 | 27.557 | 4.83 |
-| lsec | 5.2 | 8.6426 | 24.402 | 11.57 | 8.6170 | 32.905 | 8.56 |
+| Winding | f (GHz) | L series 27 C (nH) | R series 27 C (ohm) | Q series 27 C | Q in place 27 C | L series 125 C (nH) | R series 125 C (ohm) | Q series 125 C | Q in place 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| lp | 2.4 | 2.1783 | 3.339 | 9.84 | 8.60 | 2.1851 | 4.502 | 7.32 | 6.77 |
+| lp | 5.2 | 2.1433 | 4.275 | 16.38 | 2.79 | 2.1371 | 5.786 | 12.07 | 2.51 |
+| lsec | 2.4 | 8.7912 | 20.476 | 6.47 | 4.37 | 8.8195 | 27.557 | 4.83 | 3.36 |
+| lsec | 5.2 | 8.6426 | 24.402 | 11.57 | 1.62 | 8.6170 | 32.905 | 8.56 | 1.32 |
 
-The coupling of the series windings is 0.8621, 0.8696 and 0.8765 at 2.4 GHz, f_c and 5.2 GHz at 27 C, and 0.8593, 0.8696 and 0.8791 at 125 C. With the capacitances included and the other winding open, T1 resonates at 7.35 GHz with the primary driven and 7.23 GHz with the secondary driven at 27 C (7.48 and 7.26 GHz at 125 C). None of the spirals resonates below 10 GHz.
+The coupling of the series windings is 0.8621, 0.8696 and 0.8765 at 2.4 GHz, f_c and 5.2 GHz at 27 C, and 0.8593, 0.8696 and 0.8791 at 125 C. As the series cell alone, with the capacitances included and the other winding open, T1 resonates at 7.35 GHz with the primary driven and 7.23 GHz with the secondary driven at 27 C (7.48 and 7.26 GHz at 125 C). In place it resonates at 6.37 and 6.19 GHz at 27 C (6.49 and 6.19 GHz at 125 C), which keeps its Q in place at 5.2 GHz below 3. In the LNA neither winding is open, so these readings do not describe T1 in the circuit. None of the spirals resonates below 10 GHz in either reading.
 
 ## 5 Comparison with the kit's estimate
 

@@ -423,6 +423,13 @@ def test_deck_holds_the_windings_in_the_path_of_m1(design, tmp_path):
     assert not any(line.split()[0].startswith("l") for line in deck if line and line[0] not in "*.")
 
 
+def test_corner_runs_in_a_relative_folder(design, fixture, tmp_path, monkeypatch):
+    # ngspice runs in the deck's folder, so the deck and the library it includes are named absolutely
+    monkeypatch.chdir(tmp_path)
+    values = devices.run_corner(design, devices.locked_corner("tt"), "relative")
+    assert values["supply_current"] == pytest.approx(fixture["values"]["tt"]["supply_current"], rel=1e-3)
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda windings: windings.pop("la"), "winding la"),
     (lambda windings: windings["ls"].pop("d"), "winding ls"),

@@ -129,6 +129,27 @@ def test_strip_just_below_its_least_clearance_is_refused(technology):
             library.guard_ring(clearance=clearance, strip=True)
 
 
+@pytest.mark.parametrize("side", ["bottom", "top"])
+def test_strip_near_either_edge_of_any_ring_is_refused(technology, side):
+    # the ring function itself holds the notch, whichever cell places the strip
+    layout = new_layout()
+    canvas = Canvas(layout.create_cell("probe"), technology)
+    notch = least_strip_clearance(canvas)
+    width = least_width(canvas)
+    box, clearance = (0.0, 0.0, 10.0, 10.0), 1.0
+    edge = -clearance if side == "bottom" else 10.0 + clearance
+    sense = 1 if side == "bottom" else -1
+
+    def centre(gap):
+        return round(edge + sense * (gap + width / 2), 3)
+
+    ring = draw_guard_ring(canvas, box, clearance, width, (centre(notch),))
+    assert len(ring.strips) == 1
+    with pytest.raises(LayoutError, match=r"pSD\.b"):
+        draw_guard_ring(Canvas(layout.create_cell("short"), technology), box, clearance, width,
+                        (centre(round(notch - 0.005, 3)),))
+
+
 def test_ring_without_strip_keeps_its_own_least_clearance(technology):
     layout = new_layout()
     canvas = Canvas(layout.create_cell("probe"), technology)

@@ -289,7 +289,7 @@ def run_deck(deck, folder):
     shutil.copy(kit_folder() / SPICEINIT, folder / ".spiceinit")
     environment = dict(os.environ, PDK=KIT)
     try:
-        result = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, env=environment,
+        result = subprocess.run([ngspice, "-b", str(Path(deck).resolve())], cwd=folder, env=environment,
                                 capture_output=True, text=True, timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
         raise AnalysisError(f"ngspice on {deck} ran past {TIMEOUT} s") from None
@@ -383,7 +383,8 @@ def operating_point(text, corner):
 
 
 def write_library(folder):
-    path = Path(folder) / "inductors.lib"
+    # absolute, because ngspice runs in the deck's folder
+    path = Path(folder).resolve() / "inductors.lib"
     try:
         model_library.write_library(path)
     except (ModelError, KitError) as error:

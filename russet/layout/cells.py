@@ -3,8 +3,8 @@
 # ======================================================================
 
 from russet.layout import mos
-from russet.layout.canvas import Canvas, LayoutError, layout_for, snap
-from russet.layout.ring import draw_guard_ring, least_strip_clearance
+from russet.layout.canvas import Canvas, layout_for, snap
+from russet.layout.ring import draw_guard_ring
 
 BAR_GAP = 0.4
 
@@ -71,12 +71,6 @@ def guard_ring(layout=None, name="guard_ring", fingers=1, finger_width=1.0, leng
     layout = layout_for(layout, "guard_ring")
     cell = layout.create_cell(name)
     canvas = Canvas(cell, tech)
-    if strip:
-        least = least_strip_clearance(canvas)
-        if clearance < least - 1e-9:
-            raise LayoutError(f"clearance {clearance} um with a tie strip is below {least} um, where the pSD of "
-                              f"the strip and of the ring, each pSD.c1 past its Activ, keep pSD.b "
-                              f"({canvas.rule('pSD.b')} um) apart")
     device = mos.draw_row(canvas, fingers, finger_width, length)
     mos.join_gate_bars(canvas, device)
     box = device.extent

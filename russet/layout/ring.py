@@ -67,11 +67,17 @@ def draw_guard_ring(canvas, box, clearance=1.0, width=0.5, strips=()):
         _contacts(canvas, side + edge, bottom + width + space, side + width - edge, top - width - space)
 
     # tie strips across the inside, merged with the ring
+    notch = snap(canvas.rule("pSD.b") + 2 * implant)
     for centre in strips:
         low = snap(centre - width / 2)
         high = snap(low + width)
         if not (inner[1] < low and high < inner[3]):
             raise LayoutError(f"tie strip at y = {centre} um lies outside the ring")
+        gap = min(low - inner[1], inner[3] - high)
+        if gap < notch - 1e-9:
+            raise LayoutError(f"tie strip at y = {centre} um lies {gap:.3f} um from the ring, below {notch} um, "
+                              f"where the pSD of the strip and of the ring, each pSD.c1 past its Activ, keep "
+                              f"pSD.b ({canvas.rule('pSD.b')} um) apart")
         canvas.box("Activ", inner[0], low, inner[2], high)
         canvas.box("Metal1", inner[0], low, inner[2], high)
         canvas.box("pSD", inner[0] - implant, low - implant, inner[2] + implant, high + implant)

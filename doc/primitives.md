@@ -129,7 +129,7 @@ The model is meant for use from 1 to 10 GHz, and for each winding below its firs
 
 ## 4 Test cells
 
-The test cells are listed below. The first cell of each primitive is at the LNA's design point and has an xschem schematic, and the second is at a size that the band-select switch or the mixer will need and is checked against the netlist that `russet.layout` writes beside its GDS. The third, named with _least, is drawn at the least sizes that its generator accepts, with the options on, so that the PDK's DRC judges every lower limit of section 2, and it is checked against the library's netlist as the second is. The sizes are held in designs/primitives.toml, and `make` builds every GDS and netlist. Area and wiring capacitance are the figures of `signoff run signoff/lna.toml --only drawn` on the work tree of commit 68c55b7, and the solved sizes are those that `python3 -m russet.layout.build` drew there. A whole `signoff run signoff/lna.toml` in the work tree at a128296 gave the same figures. The areas of spiral_ls, spiral_la, spiral_ln and transformer_t1 are those of a whole `signoff run signoff/lna.toml` in the work tree after T1 was redrawn and the design point searched again (*Design point of the dual-band LNA*, section 1.2), in which DRC and LVS of every cell passed again. In both runs, and in the `.ci/run` of a clean clone at a128296, DRC and LVS of every cell passed, and extraction of all but the spirals and the transformers, which Magic can't extract. The figures of the least cells are those of `signoff run signoff/lna.toml --only drc,lvs` and `--only pex` in the work tree in which they were added, where DRC and LVS of all 23 cells passed and extraction of every least cell but spiral_least and transformer_least.
+The test cells are listed below. The first cell of each primitive is at the LNA's design point and has an xschem schematic, and the second is at a size that the band-select switch or the mixer will need and is checked against the netlist that `russet.layout` writes beside its GDS. The third, named with _least, is drawn at the least sizes that its generator accepts, with the options on, so that the PDK's DRC judges every lower limit of section 2, and it is checked against the library's netlist as the second is. The sizes are held in designs/primitives.toml, and `make` builds every GDS and netlist. Area and wiring capacitance are the figures of `signoff run signoff/lna.toml --only drawn` on the work tree of commit 68c55b7, and the solved sizes are those that `python3 -m russet.layout.build` drew there. A whole `signoff run signoff/lna.toml` in the work tree at a128296 gave the same figures. The areas of spiral_ls, spiral_la, spiral_ln and transformer_t1 are those of a whole `signoff run signoff/lna.toml` in the work tree after T1 was redrawn and the design point searched again (*Design point of the dual-band LNA*, section 1.2), in which DRC and LVS of every cell passed again. In both runs, and in the `.ci/run` of a clean clone at a128296, DRC and LVS of every cell passed, and extraction of all but the spirals and the transformers, which Magic can't extract. The figures of the least cells are those of `signoff run signoff/lna.toml --only drc,lvs` and `--only pex` in the work tree before commit f26fbf2, which added them, where DRC and LVS of all 23 cells passed and extraction of every least cell but spiral_least and transformer_least. The `.ci/run` of a clean clone at 42f2b7e gave the same areas and the same verdicts.
 
 | Cell | Primitive | Size | Ports | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|

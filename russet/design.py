@@ -23,6 +23,9 @@ MAY_BE_ZERO = ("cd", "c2", "rsup")
 WINDINGS = ("lp", "lsec", "ls", "la", "ln")
 GEOMETRY = {"layer", "width_um", "spacing_um", "turns", "under", "inner_um"}
 
+# where G1 and VC are fed on their gate bars, as the cascode pair reports it
+GATE_FEEDS = ("one_end", "both_ends")
+
 # turns of a stacked secondary for each turn of the winding above
 SECONDARY_RATIO = 2
 
@@ -133,6 +136,10 @@ def lna(path=DESIGN_FILE):
     if "windings" not in design:
         raise DesignError(f"design file {path} has no [windings] table")
     found["windings"] = check_windings(design["windings"])
+    feed = design.get("devices", {}).get("gate_feed")
+    if not isinstance(feed, str) or feed not in GATE_FEEDS:
+        raise DesignError(f"design file {path}: [devices] gate_feed = {feed!r} must be one of {', '.join(GATE_FEEDS)}")
+    found["gate_feed"] = feed
     return found
 
 

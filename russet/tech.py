@@ -8,7 +8,7 @@ import re
 import shutil
 import subprocess
 import xml.etree.ElementTree as ElementTree
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 KITS = ("ihp-sg13g2",)
@@ -28,8 +28,17 @@ TC_NAMES = {
     "Metal5":    "TC1RSMET5",
     "TopMetal1": "TC1RSTM1",
     "TopMetal2": "TC1RSTM2",
+    "GatPoly":   "TC1NRSIL",
 }
 TC_REFERENCE_C = 27.0
+
+# The gate poly is salicided n+ poly, the material of rsil (section 2.7), so it takes the
+# second-order coefficient and the line width delta of rsil.
+TC2_NAMES = {"GatPoly": "TC2NRSIL"}
+WIDTH_DELTA_NAMES = {"Metal1": "DWMET1", "GatPoly": "DWRSIL"}
+
+# contact on GatPoly, section 2.14; the process specification gives it no temperature coefficient
+CONTACT_NAME = "RCM1NPLY"
 
 
 class KitError(Exception):
@@ -53,11 +62,21 @@ class Conductor:
     thickness_um:  float
     width_min_um:  float
     space_min_um:  float
-    sheet_ohm:     float
-    tc1_per_k:     float = 0.0
+    sheet_ohm:      float
+    tc1_per_k:      float = 0.0
+    tc2_per_k2:     float = 0.0
+    width_delta_um: float = 0.0
 
     def sheet_at(self, temp_c):
-        return self.sheet_ohm * (1.0 + self.tc1_per_k * (temp_c - TC_REFERENCE_C))
+        step = temp_c - TC_REFERENCE_C
+        return self.sheet_ohm * (1.0 + self.tc1_per_k * step + self.tc2_per_k2 * step * step)
+
+    def resistance(self, length_um, width_um, temp_c=TC_REFERENCE_C):
+        """Resistance of a drawn line, its width corrected by the layer's line width delta."""
+        width = width_um + self.width_delta_um
+        if not length_um >= 0 or not width > 0:
+            raise KitError(f"{self.name} line of {length_um} x {width_um} um has no resistance")
+        return self.sheet_at(temp_c) * length_um / width
 
 
 @dataclass(frozen=True)
@@ -192,14 +211,39 @@ def parse_stack(text, source="stack file"):
     return stack
 
 
-def parse_temperature_coefficients(text, source="process specification"):
+def parse_temperature_coefficients(text, source="process specification", names=TC_NAMES, unit="ppm/K"):
     coefficients = {}
-    for layer, name in TC_NAMES.items():
-        match = re.search(rf"\b{name}\s+ppm/K\s+(-?\d+(?:\.\d+)?)\b", text)
+    for layer, name in names.items():
+        match = re.search(rf"\b{name}\s+{re.escape(unit)}\s+(-?\d+(?:\.\d+)?)(?![\d.])", text)
         if not match:
             raise KitError(f"{source}: {name} (temperature coefficient of {layer}) not found")
         coefficients[layer] = float(match.group(1)) * 1e-6
     return coefficients
+
+
+def parse_width_deltas(text, source="process specification"):
+    """Target line width delta of each layer in WIDTH_DELTA_NAMES, um; the row holds min, target and max in nm."""
+    deltas = {}
+    for layer, name in WIDTH_DELTA_NAMES.items():
+        match = re.search(rf"\b{name}\s+nm\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\b", text)
+        if not match:
+            raise KitError(f"{source}: {name} (line width delta of {layer}) not found")
+        least, target, most = (float(value) for value in match.groups())
+        if not least <= target <= most:
+            raise KitError(f"{source}: {name} target {target:g} nm lies outside {least:g} to {most:g} nm")
+        deltas[layer] = target * 1e-3
+    return deltas
+
+
+def parse_contact(text, source="process specification"):
+    """Target resistance of one contact on GatPoly, ohm; the row holds min, target and max."""
+    match = re.search(rf"\b{CONTACT_NAME}\s+\S*/CNT\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\b", text)
+    if not match:
+        raise KitError(f"{source}: {CONTACT_NAME} (contact on GatPoly) not found")
+    least, target, most = (float(value) for value in match.groups())
+    if not least <= target <= most:
+        raise KitError(f"{source}: {CONTACT_NAME} target {target:g} ohm lies outside {least:g} to {most:g} ohm")
+    return target
 
 
 # ----------------------------------------------------------------------
@@ -251,6 +295,7 @@ class Technology:
         for name in RULE_FILES:
             self.rules.update(parse_rules(_read(self.root, name), name))
         self._stack = None
+        self._process = None
 
     def layer(self, name):
         if "." not in name:
@@ -271,15 +316,35 @@ class Technology:
     def stack(self):
         if self._stack is None:
             stack = parse_stack(_read(self.root, STACK_FILE), STACK_FILE)
-            coefficients = parse_temperature_coefficients(pdf_text(self.root / PROCESS_FILE), PROCESS_FILE)
-            for layer, tc1 in coefficients.items():
+            text = self.process_text
+            first = parse_temperature_coefficients(text, PROCESS_FILE)
+            second = parse_temperature_coefficients(text, PROCESS_FILE, TC2_NAMES, "ppm/K2")
+            deltas = parse_width_deltas(text, PROCESS_FILE)
+            for layer, tc1 in first.items():
                 if layer not in stack.conductors:
                     raise KitError(f"{STACK_FILE}: conductor {layer} missing")
-                old = stack.conductors[layer]
-                stack.conductors[layer] = Conductor(old.name, old.thickness_um, old.width_min_um,
-                                                    old.space_min_um, old.sheet_ohm, tc1)
+                stack.conductors[layer] = replace(stack.conductors[layer], tc1_per_k=tc1,
+                                                  tc2_per_k2=second.get(layer, 0.0),
+                                                  width_delta_um=deltas.get(layer, 0.0))
             self._stack = stack
         return self._stack
+
+    @property
+    def process_text(self):
+        if self._process is None:
+            self._process = pdf_text(self.root / PROCESS_FILE)
+        return self._process
+
+    def contact_ohm(self):
+        """One contact on GatPoly, ohm: the stack's value, which must agree with the process specification."""
+        via = self.stack.vias.get("Cont")
+        if via is None or via.lower != "GatPoly":
+            raise KitError(f"{STACK_FILE}: no Cont from GatPoly to Metal1")
+        specified = parse_contact(self.process_text, PROCESS_FILE)
+        if abs(via.ohm_each - specified) > 1e-9 * specified:
+            raise KitError(f"contact on GatPoly: {via.ohm_each:g} ohm in {STACK_FILE}, {specified:g} ohm "
+                           f"in {PROCESS_FILE}")
+        return via.ohm_each
 
     def conductor(self, name):
         if name not in self.stack.conductors:

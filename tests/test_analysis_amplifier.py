@@ -210,6 +210,22 @@ def test_noise_scales_with_temperature_and_gamma():
     assert numpy.allclose(double.noise["lsec"], room.noise["lsec"], rtol=1e-9)
 
 
+def test_gate_resistance_lies_in_series_with_each_gate():
+    frequency = numpy.array([2.4e9, 5.2e9])
+    plain = amplifier.analyse(frequency, ELEMENTS, DEVICES)
+    zero = amplifier.analyse(frequency, {**ELEMENTS, "rg1": 0.0, "rg2": 0.0}, DEVICES)
+    drawn = amplifier.analyse(frequency, {**ELEMENTS, "rg1": 3.0, "rg2": 2.0}, DEVICES)
+    assert numpy.allclose(zero.s21, plain.s21, rtol=1e-12)
+    assert set(drawn.noise) == set(plain.noise) | {"rg1", "rg2"}
+    assert numpy.all(drawn.nf_db > plain.nf_db)
+    assert numpy.all(numpy.abs(drawn.s21) < numpy.abs(plain.s21))
+
+    # M2's gate is AC ground through VDDI, so its resistance costs far less than M1's
+    assert numpy.all(drawn.noise["rg2"] < drawn.noise["rg1"])
+    with pytest.raises(AnalysisError, match="rg1"):
+        amplifier.analyse(frequency, {**ELEMENTS, "rg1": -1.0}, DEVICES)
+
+
 def test_scalar_frequency_gives_scalars():
     result = amplifier.analyse(2.4e9, ELEMENTS, DEVICES)
     assert numpy.ndim(result.s21_db) == 0 and numpy.ndim(result.nf_db) == 0

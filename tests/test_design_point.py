@@ -49,19 +49,19 @@ def test_fixtures_match_the_design(design, fixture):
     assert point.fault_stale(devices.load_fixture(point.FAULT_FIXTURE), design) == []
 
 
-# With the windings' resistance in the bias path the committed point misses two rows in the
-# hand model, and the others below hold less than the 0.3 dB margin that the design point
+# With the windings' resistance in the bias path and the drawn gate resistance of M1 and M2
+# the committed point misses two rows in the hand model, and the others below hold less than the 0.3 dB margin that the design point
 # asks at their worst corner (design point study, section 2). Each is a listed miss.
 MARGIN_DB = 0.3
 SHORT = {
-    "s11_2g4": "0.16 dB at ff_bcs_125",
-    "s11_5g2": "0.03 dB at ss_wcs_m40",
-    "s21_2g4": "-0.19 dB at ss_wcs_125, missed",
-    "nf_5g2":  "-0.05 dB at ss_wcs_125, missed",
+    "s11_2g4": "0.13 dB at ff_bcs_125",
+    "s11_5g2": "0.06 dB at ff_bcs_m40",
+    "s21_2g4": "-0.25 dB at ss_wcs_125, missed",
+    "nf_5g2":  "-0.10 dB at ss_wcs_125, missed",
 }
 MISSED = {
-    "s21_2g4": "5.81 dB at ss_wcs_125",
-    "nf_5g2":  "5.05 dB at ss_wcs_125",
+    "s21_2g4": "5.75 dB at ss_wcs_125",
+    "nf_5g2":  "5.10 dB at ss_wcs_125",
 }
 
 
@@ -216,6 +216,9 @@ def _design_text():
     ('under = "lp"', 'under = "lx"', "not a winding"),
     ("ct1  =", "ct3  =", "ct1"),
     ("k    = ", "k    = 1.0 #", "below 1"),
+    ('gate_feed          = "both_ends"', 'gate_feed          = "centre"', "gate_feed"),
+    ('gate_feed          = "both_ends"', 'gate_feed          = 2', "gate_feed"),
+    ('gate_feed          = "both_ends"', '', "gate_feed"),
 ])
 def test_design_refuses_missing_and_garbled_values(tmp_path, old, new, message):
     text = _design_text()
@@ -279,9 +282,16 @@ def predicted(design, fixture, results):
     return point.predict_faults(design, fixture, devices.load_fixture(point.FAULT_FIXTURE), results)[1]
 
 
-def test_half_input_width_lowers_s21_at_2g4_and_breaks_the_match(results, predicted):
+@pytest.mark.xfail(strict=True, reason="listed miss: the drawn gate resistance costs the design point more "
+                                        "S21 than the half-width M1, so the fault takes 0.97 dB off S21 at "
+                                        "2.4 GHz at ss_wcs_125")
+def test_half_input_width_lowers_s21_at_2g4_by_a_decibel(results, predicted):
     faulty = predicted["half_input_width"]
     assert faulty["ss_wcs_125"].figures["s21_2g4"] < results["ss_wcs_125"].figures["s21_2g4"] - 1
+
+
+def test_half_input_width_breaks_the_match(results, predicted):
+    faulty = predicted["half_input_width"]
     assert faulty["ff_bcs_m40"].figures["s11_2g4"] > results["ff_bcs_m40"].figures["s11_2g4"] + 5
 
 

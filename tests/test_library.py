@@ -311,8 +311,9 @@ def test_command_on_a_table_without_primitive_fails(tmp_path, capsys):
     assert "names no primitive" in capsys.readouterr().err
 
 
-def listed(capsys):
-    """The output of --list as {primitive: [(parameter, unit, default), ...]}."""
+def listed(capsys, reported=None):
+    """The output of --list as {primitive: [(parameter, unit, default), ...]}; the reported
+    figures go into reported as {primitive: {name: (unit, text)}} when it is given."""
     assert buildmodule.main(["--list"]) == 0
     found = {}
     for line in capsys.readouterr().out.splitlines():
@@ -320,9 +321,26 @@ def listed(capsys):
             found[line.strip()] = []
             continue
         words = line.split()
+        if len(words) > 3 and words[2] == "reported:":
+            if reported is not None:
+                reported.setdefault(list(found)[-1], {})[words[0]] = (words[1], " ".join(words[3:]))
+            continue
         assert len(words) == 3, line
         found[list(found)[-1]].append(tuple(words))
     return found
+
+
+def test_command_lists_the_gate_resistance_of_every_transistor_cell(capsys):
+    reported = {}
+    listed(capsys, reported)
+    assert set(reported) == {"cascode_pair", "guard_ring", "bias_mirror"}
+    unit, text = reported["cascode_pair"]["gate_resistance"]
+    figures = library.cascode_pair().parameters["gate_resistance"]
+    assert unit == "ohm"
+    for device in ("M1", "M2"):
+        assert f"{device} {figures[device]['one_end']:.3g} at one end, {figures[device]['both_ends']:.3g} at both ends" \
+            in text
+    assert "from the sizes given" in reported["bias_mirror"]["gate_resistance"][1]
 
 
 def test_command_lists_every_parameter_with_its_unit_and_default(capsys):
@@ -640,3 +658,24 @@ def test_winding_sized_for_an_inductance_returns_its_drawn_diameter(technology, 
     assert reading["d"] == pytest.approx(inner, abs=0.002)
     if kind == "transformer":
         assert on_grid(drawn.parameters["secondary_width"])
+
+
+def test_command_prints_the_gate_resistance_of_every_transistor_cell(capsys):
+    assert buildmodule.main(["--gate-resistance"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    cells = {line.split()[0] for line in lines[1:]}
+    table = tomllib.loads(buildmodule.DEFAULT_FILE.read_text())
+    assert cells == {name for name, entry in table.items() if entry["primitive"] in parameters.REPORTED}
+    row = next(line for line in lines if line.startswith("cascode_pair ") and " M1 " in line and "both ends" in line)
+    figures = library.cascode_pair(**{key: value for key, value in table["cascode_pair"].items()
+                                      if key != "primitive"})
+    assert float(row.split()[-2]) == pytest.approx(figures.parameters["gate_resistance"]["M1"]["both_ends"], abs=1e-3)
+    assert float(row.split()[-1]) == pytest.approx(figures.gate_resistance(125.0)["M1"]["both_ends"], abs=1e-3)
+
+
+def test_gate_table_of_a_missing_or_garbled_file_fails(tmp_path, capsys):
+    assert buildmodule.main(["--gate-resistance", "--parameters", str(tmp_path / "none.toml")]) == 1
+    garbled = tmp_path / "mine.toml"
+    garbled.write_text('[pair]\nprimitive = "cascode_pair"\nm1_fingers = 2.5\n')
+    assert buildmodule.main(["--gate-resistance", "--parameters", str(garbled)]) == 1
+    assert "m1_fingers" in capsys.readouterr().err

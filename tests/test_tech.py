@@ -141,3 +141,66 @@ def test_oxide_below_refuses_an_unknown_layer_and_a_bottom_conductor():
         stack.below("Metal1")
     with pytest.raises(tech.KitError):
         stack.below("Metal9")
+
+
+# gate poly, line width deltas and the contact on GatPoly
+
+def test_gate_poly_takes_the_coefficients_of_rsil(technology):
+    poly = technology.conductor("GatPoly")
+    assert poly.sheet_ohm == pytest.approx(7.0)
+    assert poly.tc1_per_k == pytest.approx(3100e-6)
+    assert poly.tc2_per_k2 == pytest.approx(0.3e-6)
+    assert poly.sheet_at(125) == pytest.approx(7.0 * (1 + 3100e-6 * 98 + 0.3e-6 * 98 ** 2))
+
+
+def test_gate_poly_values_agree_with_the_kit_rsil_model(technology, kit_folder):
+    text = (kit_folder / "libs.tech/ngspice/models/resistors_mod.lib").read_text()
+    block = text[text.index(".subckt rsil"):text.index(".ends rsil")]
+    assert float(re.search(r"\+tc1=(\S+)", block).group(1)) == pytest.approx(technology.conductor("GatPoly").tc1_per_k)
+    assert float(re.search(r"\+tc2=(\S+)", block).group(1)) == pytest.approx(technology.conductor("GatPoly").tc2_per_k2)
+    offset = float(re.search(r"weff=w\+(\S+)", block).group(1)) * 1e6
+    assert offset == pytest.approx(technology.conductor("GatPoly").width_delta_um)
+
+
+def test_line_width_deltas_are_the_targets(technology):
+    assert technology.conductor("Metal1").width_delta_um == pytest.approx(-0.024)
+    assert technology.conductor("GatPoly").width_delta_um == pytest.approx(0.010)
+    assert technology.conductor("Metal2").width_delta_um == 0.0
+    # a 0.26 um bar is drawn 24 nm narrower than it prints
+    assert technology.conductor("Metal1").resistance(10.0, 0.26) == pytest.approx(0.11 * 10.0 / 0.236)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("DWMET1 nm -64 -24 16\n", "DWRSIL"),
+    ("DWMET1 nm -64 -24\nDWRSIL nm -20 10 40\n", "DWMET1"),
+    ("DWMET1 nm -64 -24 16\nDWRSIL nm -20 50 40\n", "outside"),
+    ("DWMET1 nm -64 -70 16\nDWRSIL nm -20 10 40\n", "outside"),
+])
+def test_missing_or_garbled_width_delta_is_an_error(text, message):
+    with pytest.raises(KitError, match=message):
+        tech.parse_width_deltas(text, "spec")
+
+
+def test_contact_on_gate_poly_agrees_in_both_documents(technology):
+    assert technology.contact_ohm() == pytest.approx(15.0)
+    assert tech.parse_contact("RCM1NPLY \u03a9/CNT 8 15 20 V = 1 V\n") == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("text", ["RCM1NPLY /CNT 8 15\n", "RCM1NSD /CNT 8 17 22\n", "RCM1NPLY /CNT 8 25 20\n"])
+def test_missing_or_garbled_contact_is_an_error(text):
+    with pytest.raises(KitError, match="RCM1NPLY"):
+        tech.parse_contact(text, "spec")
+
+
+def test_second_order_coefficient_needs_its_own_unit():
+    assert tech.parse_temperature_coefficients("TC2NRSIL ppm/K2 0.3\n", "spec", tech.TC2_NAMES, "ppm/K2") \
+        == {"GatPoly": pytest.approx(0.3e-6)}
+    with pytest.raises(KitError, match="TC2NRSIL"):
+        tech.parse_temperature_coefficients("TC2NRSIL ppm/K 0.3\n", "spec", tech.TC2_NAMES, "ppm/K2")
+
+
+def test_line_without_width_has_no_resistance(technology):
+    with pytest.raises(KitError, match="no resistance"):
+        technology.conductor("Metal1").resistance(1.0, 0.024)
+    with pytest.raises(KitError, match="no resistance"):
+        technology.conductor("Metal1").resistance(-1.0, 1.0)

@@ -45,6 +45,10 @@ ELEMENTS = {
     "rla":   (0.0, False, 0.0),
     "rln":   (0.0, False, 0.0),
 
+    # drawn gate resistance of M1 and M2, in series with each gate; zero leaves it out
+    "rg1":   (0.0, False, 0.0),
+    "rg2":   (0.0, False, 0.0),
+
     # supply path and harness; zero is a short, so the defaults put VDDI on AC ground
     "rsup":     (0.0, False, 0.0),
     "cdec":     (0.0, False, 0.0),
@@ -244,6 +248,12 @@ def build(elements, devices, driven_pin=False):
 
     # cascode, and the diode of the mirror
     terminals = {"m1": ("g1", "x", "s1"), "m2": (vddi, "d", "x"), "m3": ("ref", "ref", "0")}
+    for name, key, inner in (("m1", "rg1", "gate1"), ("m2", "rg2", "gate2")):
+        if values[key] > 0:
+            outer = terminals[name][0]
+            network.resistor(key, outer, inner, values[key])
+            noise.append((key, "current", (outer, inner), lambda frequency, r=values[key]: 1.0 / r))
+            terminals[name] = (inner, *terminals[name][1:])
     for name, small in device.items():
         gate, drain, source = terminals[name]
         network.capacitor(f"cgs_{name}", gate, source, small["cgs"])

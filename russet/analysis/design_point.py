@@ -3,6 +3,7 @@
 # ======================================================================
 
 import argparse
+import functools
 import json
 import math
 import sys
@@ -12,10 +13,11 @@ from pathlib import Path
 import numpy
 
 from russet import design as designs
+from russet import layout as library
 from russet import tech
 from russet.analysis import AnalysisError, amplifier, devices, inductors
 from russet.analysis.network import real
-from russet.layout import inductor
+from russet.layout import gate, inductor
 from russet.layout import winding as geometry
 from russet.layout.canvas import LayoutError
 from russet.models import ModelError
@@ -245,6 +247,25 @@ class Windings:
         return impedance
 
 
+@functools.lru_cache(maxsize=64)
+def _drawn_gates(m1_fingers, m1_finger_width, m2_fingers, m2_finger_width, length):
+    pair = library.cascode_pair(m1_fingers=m1_fingers, m1_finger_width=m1_finger_width, m2_fingers=m2_fingers,
+                                m2_finger_width=m2_finger_width, length=length)
+    return pair.gates
+
+
+def gate_resistance(design, temp_c, technology=None):
+    """Drawn gate resistance of M1 and M2 (rg1, rg2), ohm at temp_c, fed as the design's gate_feed says."""
+    technology = technology or tech.load()
+    try:
+        gates = _drawn_gates(design["m1_fingers"], design["m1_finger_width_um"], design["m2_fingers"],
+                             design["m2_finger_width_um"], design["length_um"])
+        return {key: gate.resistance(gates[device], design["gate_feed"], technology, temp_c)
+                for key, device in (("rg1", "M1"), ("rg2", "M2"))}
+    except LayoutError as error:
+        raise AnalysisError(f"drawn gate of the cascode pair: {error}") from None
+
+
 def _parallel(*branches):
     def impedance(frequency):
         return 1 / sum(1 / branch(frequency) for branch in branches)
@@ -254,7 +275,8 @@ def _parallel(*branches):
 class Model:
     """The LNA's hand model at one locked corner, with the windings of the project's spiral model."""
 
-    def __init__(self, design, fixture, corner_name, limits_path=LIMITS_FILE, technology=None, windings=None):
+    def __init__(self, design, fixture, corner_name, limits_path=LIMITS_FILE, technology=None, windings=None,
+                 drawn_gate=True):
         self.technology = technology or tech.load()
         self.design = design
         self.corner = devices.locked_corner(corner_name, limits_path)
@@ -267,6 +289,7 @@ class Model:
         self.spirals = self.windings.spirals
         self.gamma = {name: self.entry[name]["gamma"] for name in ("m1", "m2", "m3")}
         self.devices = _device_values(self.entry)
+        self.gate = gate_resistance(design, self.corner.temperature, self.technology) if drawn_gate else {}
 
         # the ends at VSS and VDDI fall away
         branch = self.windings.branch
@@ -311,7 +334,7 @@ class Model:
         values["c2"] += transformer["scturns"] + transformer["scunder"] + self.windings.stack["cscold"]
         values.update(self.shunts)
         values.update(rb=self.entry["rb"], rref=self.entry["rref"], rm=self.entry["rm"], cb=self.hand["cb"],
-                      rsup=design["rsup"], **HARNESS)
+                      rsup=design["rsup"], **HARNESS, **self.gate)
         return values
 
     def band(self, frequency):

@@ -5,7 +5,7 @@
 import inspect
 
 from russet import tech as techmodule
-from russet.layout import cells, inductor, mim, mirror, rppd
+from russet.layout import cells, gate, inductor, mim, mirror, rppd
 from russet.layout.canvas import LayoutError, new_layout
 from russet.layout.parameters import checked
 from russet.layout.primitive import Device, Primitive, check_name
@@ -28,6 +28,21 @@ def _mos(name, drain, gate, source, fingers, finger_width, length):
                   {"w": _um(fingers * finger_width), "l": _um(length), "ng": fingers, "m": 1})
 
 
+FEED_TEXT = {gate.ONE_END: "fed at one end", gate.BOTH_ENDS: "at both ends", gate.DRAINS: "fed at the reference drains"}
+
+
+def _transistors(kind, layout, cell, ports, parameters, devices, record, gates, tech):
+    """Primitive of a transistor cell, with the gate resistance of each device at 27 C among its parameters."""
+    technology = tech or techmodule.load()
+    drawn = Primitive(kind, layout, cell, ports, parameters, devices, record, gates=gates, technology=technology)
+    figures = drawn.gate_resistance(27.0)
+    parameters["gate_resistance"] = figures
+    for name, feeds in figures.items():
+        text = ", ".join(f"{value:.3g} ohm {FEED_TEXT[feed]}" for feed, value in feeds.items())
+        drawn.notes.append(f"gate resistance of {name} at 27 C from the drawn poly, contacts and Metal1: {text}")
+    return drawn
+
+
 # ----------------------------------------------------------------------
 # Transistors
 # ----------------------------------------------------------------------
@@ -43,7 +58,9 @@ def cascode_pair(m1_fingers=50, m1_finger_width=4.0, m2_fingers=40, m2_finger_wi
     clearance, ring_width             row to the ring's inner edge and ring width, um
 
     Ports D (M2 drain), VC (M2 gate), G1 (M1 gate), S1 (M1 source), VSS (ring and body);
-    the node X between the devices is strapped on Metal2.
+    the node X between the devices is strapped on Metal2. parameters gives the gate
+    resistance of M1 and M2 in ohm at 27 C (gate_resistance), with G1 and VC fed at one end
+    of their bar and at both ends; gate_resistance(temp_c) gives it at another temperature.
     """
     layout, cell, record = _draw(cells.cascode_pair, name, tech, m1_fingers=m1_fingers,
                                  m1_finger_width=m1_finger_width, m2_fingers=m2_fingers,
@@ -55,7 +72,10 @@ def cascode_pair(m1_fingers=50, m1_finger_width=4.0, m2_fingers=40, m2_finger_wi
                   "clearance": _um(clearance), "ring_width": _um(ring_width)}
     devices = [_mos("M1", "X", "G1", "S1", lower.fingers, lower.finger_width, lower.length),
                _mos("M2", "D", "VC", "X", upper.fingers, upper.finger_width, upper.length)]
-    return Primitive("cascode_pair", layout, cell, ("D", "VC", "G1", "S1", "VSS"), parameters, devices, record)
+    technology = tech or techmodule.load()
+    gates = {"M1": gate.from_row(lower, technology), "M2": gate.from_row(upper, technology)}
+    return _transistors("cascode_pair", layout, cell, ("D", "VC", "G1", "S1", "VSS"), parameters, devices, record,
+                        gates, technology)
 
 
 @checked
@@ -64,7 +84,8 @@ def guard_ring(fingers=1, finger_width=1.0, length=0.13, clearance=1.0, ring_wid
     """One sg13_lv_nmos inside a closed ptap ring, with a substrate tie strip above it when strip is true.
 
     fingers, finger_width (um) and length (um) size the device; clearance and ring_width (um)
-    size the ring. Ports D, G, S and VSS.
+    size the ring. Ports D, G, S and VSS. parameters gives the gate resistance of M1 in ohm
+    at 27 C, as for cascode_pair.
     """
     layout, cell, record = _draw(cells.guard_ring, name, tech, fingers=fingers, finger_width=finger_width,
                                  length=length, clearance=clearance, ring_width=ring_width, strip=strip)
@@ -72,7 +93,9 @@ def guard_ring(fingers=1, finger_width=1.0, length=0.13, clearance=1.0, ring_wid
     parameters = {"fingers": row.fingers, "finger_width": row.finger_width, "length": row.length,
                   "clearance": _um(clearance), "ring_width": _um(ring_width), "strip": bool(strip)}
     devices = [_mos("M1", "D", "G", "S", row.fingers, row.finger_width, row.length)]
-    return Primitive("guard_ring", layout, cell, ("D", "G", "S", "VSS"), parameters, devices, record)
+    technology = tech or techmodule.load()
+    return _transistors("guard_ring", layout, cell, ("D", "G", "S", "VSS"), parameters, devices, record,
+                        {"M1": gate.from_row(row, technology)}, technology)
 
 
 @checked
@@ -89,7 +112,9 @@ def bias_mirror(reference_fingers, output_fingers, finger_width, length=0.13, du
     clearance, ring_width  row to the ring and ring width, um
 
     Ports REF, OUT and VSS. The dummies have gate, source and drain at VSS, and the netlist
-    leaves them out, as LVS drops shorted devices.
+    leaves them out, as LVS drops shorted devices. parameters gives the gate resistance of
+    MREF and MOUT in ohm at 27 C, with the gate fed at the reference's drain strips, which
+    join the two gate bars.
     """
     layout, cell, record = _draw(mirror.bias_mirror, name, tech, reference_fingers=reference_fingers,
                                  output_fingers=output_fingers, finger_width=finger_width, length=length,
@@ -101,7 +126,10 @@ def bias_mirror(reference_fingers, output_fingers, finger_width, length=0.13, du
                   "clearance": _um(clearance), "ring_width": _um(ring_width)}
     devices = [_mos("MREF", "REF", "REF", "VSS", parameters["reference_fingers"], finger_width, length),
                _mos("MOUT", "OUT", "REF", "VSS", parameters["output_fingers"], finger_width, length)]
-    return Primitive("bias_mirror", layout, cell, ("REF", "OUT", "VSS"), parameters, devices, record)
+    technology = tech or techmodule.load()
+    gates = gate.from_mirror(record, technology, {mirror.REFERENCE: "MREF", mirror.OUTPUT: "MOUT"})
+    return _transistors("bias_mirror", layout, cell, ("REF", "OUT", "VSS"), parameters, devices, record, gates,
+                        technology)
 
 
 # ----------------------------------------------------------------------

@@ -36,6 +36,7 @@ class Mirror:
     terminals:  dict
     ring:       GuardRing
     extent:     tuple
+    gate_bars:  tuple = ()
 
     def fingers_of(self, owner):
         return [index for index, name in enumerate(self.owners) if name == owner]
@@ -279,10 +280,11 @@ def bias_mirror(layout=None, name="bias_mirror", reference_fingers=None, output_
         elif not active:
             left = min([left] + [box[0] for box in tied if box[0] > middle])
             right = ring.outer[2]
-        canvas.box("Metal1", left, metal_low[0], right, metal_low[1])
+        lower = canvas.box("Metal1", left, metal_low[0], right, metal_low[1])
         upper = canvas.box("Metal1", left, metal_high[0], right, metal_high[1])
         if active:
             terminals["REF"] = upper
+            gate_bars = (lower, upper)
     terminals["OUT"] = buses["OUT"]
     terminals["VSS"] = (ring.outer[0], ring.outer[1], ring.outer[2], snap(ring.outer[1] + ring_width))
 
@@ -292,5 +294,5 @@ def bias_mirror(layout=None, name="bias_mirror", reference_fingers=None, output_
     canvas.label("Metal1", "VSS", *_centre(terminals["VSS"]), pin_box=terminals["VSS"])
 
     record = Mirror(owners, gates, [(net, centre) for net, centre, _ in diffusions], islands, activ,
-                    strips, terminals, ring, extent)
+                    strips, terminals, ring, extent, gate_bars)
     return cell, record

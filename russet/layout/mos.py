@@ -23,6 +23,7 @@ class Row:
     upper_bus:      tuple = ()
     lower_gate_bar: tuple = ()
     upper_gate_bar: tuple = ()
+    straps:         list = field(default_factory=list)
     extent:         tuple = ()
 
     @property
@@ -172,7 +173,7 @@ def join_gate_bars(canvas, row, width=0.3):
     left_inner = row.strips[0][0] - gap
     right_inner = row.strips[-1][2] + gap
     for inner, outer in ((left_inner, left_inner - width), (right_inner, right_inner + width)):
-        canvas.box("Metal1", outer, lower[1], inner, upper[3])
+        row.straps.append(canvas.box("Metal1", outer, lower[1], inner, upper[3]))
         for bar in (lower, upper):
             canvas.box("Metal1", min(outer, bar[0]), bar[1], max(outer, bar[2]), bar[3])
     row.extent = (snap(left_inner - width), row.extent[1], snap(right_inner + width), row.extent[3])

@@ -86,6 +86,14 @@ PARAMETERS = {
 # every entry function also takes these, checked by the generators
 COMMON = ("name", "tech")
 
+# figures that a primitive reports with its drawn parameters, with their unit
+REPORTED = {
+    "cascode_pair": {"gate_resistance": "ohm"},
+    "guard_ring":   {"gate_resistance": "ohm"},
+    "bias_mirror":  {"gate_resistance": "ohm"},
+}
+FEEDS = {"one_end": "at one end", "both_ends": "at both ends", "reference_drains": "at the reference drains"}
+
 
 # ----------------------------------------------------------------------
 # Checks
@@ -146,14 +154,28 @@ def default_text(default):
     return repr(default)
 
 
+def gate_text(figures):
+    """Gate resistance of every device and feed as one line, ohm."""
+    return "; ".join(f"{device} " + ", ".join(f"{value:.3g} {FEEDS[feed]}" for feed, value in feeds.items())
+                     for device, feeds in figures.items())
+
+
 def listing(primitives):
-    """Every parameter of every primitive with its unit and default, a primitive a block."""
+    """Every parameter of every primitive with its unit and default, a primitive a block, and the
+    figures that it reports, with their values at the defaults where every parameter has one."""
     lines = []
     for primitive, function in primitives.items():
         lines.append(primitive)
-        for name, parameter in inspect.signature(function).parameters.items():
+        signature = inspect.signature(function).parameters
+        for name, parameter in signature.items():
             if name in COMMON:
                 continue
             unit = PARAMETERS[primitive][name][0] or "-"
             lines.append(f"  {name:<18} {unit:<4} {default_text(parameter.default)}")
+        for name, unit in REPORTED.get(primitive, {}).items():
+            if any(parameter.default is inspect.Parameter.empty for parameter in signature.values()):
+                text = "each device at 27 C, from the sizes given"
+            else:
+                text = f"{gate_text(function().parameters[name])} (27 C, at the defaults)"
+            lines.append(f"  {name:<18} {unit:<4} reported: {text}")
     return "\n".join(lines)

@@ -5,6 +5,8 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from russet import tech as techmodule
+from russet.layout import gate
 from russet.layout.canvas import LayoutError
 
 # device parameters written in um, every other one as a plain number
@@ -40,6 +42,7 @@ class Primitive:
     user gives must lie on the grid already, and one the library computes is rounded
     onto it. devices holds every kit device with the parameters that the kit's LVS
     deck measures on the drawn cell, and netlist() writes them as the cell's subcircuit.
+    gates holds the drawn gate of every transistor, for gate_resistance().
     """
     kind:       str
     layout:     object
@@ -49,10 +52,18 @@ class Primitive:
     devices:    list
     record:     object = None
     notes:      list = field(default_factory=list)
+    gates:      dict = field(default_factory=dict)
+    technology: object = None
 
     @property
     def name(self):
         return self.cell.name
+
+    def gate_resistance(self, temp_c=27.0):
+        """Gate resistance of every transistor at every feed of its pin bar, ohm at temp_c, by device name."""
+        if not self.gates:
+            raise LayoutError(f"{self.kind} {self.name} holds no transistor")
+        return gate.table(self.gates, self.technology or techmodule.load(), temp_c)
 
     def netlist(self):
         lines = [f"* {self.name}  {self.kind} written by russet.layout, at the sizes the kit's LVS deck measures"]

@@ -17,7 +17,7 @@ coil = layout.spiral(width=8.0, spacing=2.1, turns=3, inductance=3e-9, name="lo_
 coil.write("build/gds")    # lo_coil.gds and lo_coil.spice
 ```
 
-`python3 -m russet.layout.build CELL --parameters FILE --output FOLDER` draws the table CELL of a TOML file of one's own, and `--list` prints every parameter of every primitive with its unit and default. *Layout primitives* (in doc/) gives every parameter with its unit, range and rule, and says which function gives which inductance figure.
+`python3 -m russet.layout.build CELL --parameters FILE --output FOLDER` draws the table CELL of a TOML file of one's own, and `--list` prints every parameter of every primitive with its unit and default. The transistor cells (cascode_pair, guard_ring, bias_mirror) report the gate resistance of each device from their drawn poly, contacts and Metal1, which `--list` shows at the defaults and `--gate-resistance` prints for every transistor cell of a parameter file. *Layout primitives* (in doc/) gives every parameter with its unit, range and rule, and says which function gives which inductance figure.
 
 ## 2 Status
 
@@ -51,7 +51,7 @@ The sizes of the test cells are set in `designs/primitives.toml`, and *Layout pr
 
 The hand analysis (`russet.analysis`) computes the transformer-coupled input, the whole amplifier's S11, S21 and noise figure with a breakdown by source, the fourth-order load, its ideal and finite-Q synthesis and a particle-swarm refinement of the load with the tap. It is described, with its comparison against the source papers and ngspice, in the hand-analysis study in doc/.
 
-The design point of the LNA is held in `designs/lna.toml`, which `russet/design.py` reads for the generators, schematics, models and hand analysis alike. The file holds the drawn inner diameter of every winding, and the hand analysis holds the model's inductance of each to its design value within 0.5 %. The spiral and transformer model (`russet.models`, described in *Spiral and transformer model* in doc/) takes each winding's inductance from a partial-inductance summation over the current path that the generator draws, and its resistance from the same path with every crossing, dive and via array. The subcircuits carry the summation through a fit to a grid of drawn windings, which `python3 -m russet.models.fit --grid` computes outside CI into tests/cases/spiral_grid.csv (about 3.5 minutes on six cores) and `python3 -m russet.models.fit --fit` fits into russet/models/fit.json. In the hand model, with device values from ngspice operating points of the kit's transistors at every locked corner (`tests/fixtures/device_values.json`, taken with the windings' resistance in the bias path) and this model, the design point misses two binding rows at ss_wcs_125, S21 at 2.4 GHz (5.81 dB) and NF at 5.2 GHz (5.05 dB), and meets S11 at 2.4 and 5.2 GHz by only 0.16 and 0.03 dB, short of the 0.3 dB margin it asks. It was searched again after T1's secondary was redrawn with Metal4 tied under its Metal5 dives (`python3 -m russet.analysis.transformer` compares the arrangements), and the searches are kept in designs/search/. It has not been searched since the windings' resistance entered the bias path, and the issue of the LNA schematic will search it on the schematic. `python3 -m russet.analysis.design_point` prints the figures, and *Design point of the dual-band LNA* in doc/ gives them with the bias, the supply network, the winding estimate and the predicted effect of each specification fault. No bench of the LNA has run yet, so every row of the specification stays in `signoff/pending`.
+The design point of the LNA is held in `designs/lna.toml`, which `russet/design.py` reads for the generators, schematics, models and hand analysis alike. The file holds the drawn inner diameter of every winding, and the hand analysis holds the model's inductance of each to its design value within 0.5 %. The spiral and transformer model (`russet.models`, described in *Spiral and transformer model* in doc/) takes each winding's inductance from a partial-inductance summation over the current path that the generator draws, and its resistance from the same path with every crossing, dive and via array. The subcircuits carry the summation through a fit to a grid of drawn windings, which `python3 -m russet.models.fit --grid` computes outside CI into tests/cases/spiral_grid.csv (about 3.5 minutes on six cores) and `python3 -m russet.models.fit --fit` fits into russet/models/fit.json. In the hand model, with device values from ngspice operating points of the kit's transistors at every locked corner (`tests/fixtures/device_values.json`, taken with the windings' resistance in the bias path) and this model, the design point misses two binding rows at ss_wcs_125, S21 at 2.4 GHz (5.75 dB) and NF at 5.2 GHz (5.10 dB), and meets S11 at 2.4 and 5.2 GHz by only 0.13 and 0.06 dB, short of the 0.3 dB margin it asks. These figures carry the drawn gate resistance of M1 and M2 in series with their gates, with the transistors in the kit's default mode. *Transistor model modes* in doc/ compares that mode with the kit's RF mode (`python3 -m russet.analysis.model_modes`). It was searched again after T1's secondary was redrawn with Metal4 tied under its Metal5 dives (`python3 -m russet.analysis.transformer` compares the arrangements), and the searches are kept in designs/search/. It has not been searched since the windings' resistance entered the bias path, and the issue of the LNA schematic will search it on the schematic. `python3 -m russet.analysis.design_point` prints the figures, `python3 -m russet.analysis.lna_deck` compares them with ngspice on the whole LNA with the model library's windings, and *Design point of the dual-band LNA* in doc/ gives them with the bias, the supply network, the winding estimate and the predicted effect of each specification fault. No bench of the LNA has run yet, so every row of the specification stays in `signoff/pending`.
 
 ## 3 Set-up and commands
 

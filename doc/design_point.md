@@ -4,7 +4,7 @@
 
 # Design point of the dual-band LNA
 
-The element values of the LNA are held in designs/lna.toml, which the later generators, schematics and models read. They were chosen in the hand model before any layout of the LNA is drawn, with every spiral and the transformer taken from the project's own model (*Spiral and transformer model*). The point was searched again with the model that follows the drawn current path of every winding, after T1's secondary was redrawn for less loss (sections 1.1 and 1.2). The figures are taken with the resistance of the windings in the bias path (section 4.1), and the point has not been searched again since. In the hand model it misses two binding rows at ss_wcs_125, S21 at 2.4 GHz (5.81 dB) and NF at 5.2 GHz (5.05 dB). Through the model library in ngspice it misses S11 at 5.2 GHz at ff_bcs_m40 (-9.81 dB) and S21 at 2.4 GHz at ss_wcs_125 (5.80 dB), and it meets NF at 5.2 GHz by 0.01 dB (4.99 dB, sections 2 and 2.1). No run reached the margin of 0.3 dB. Every figure of sections 1, 2, 3, 5.1 and 7 is printed by `python3 -m russet.analysis.design_point`, which evaluates the hand model with the device values of tests/fixtures/device_values.json (written by `python3 -m russet.analysis.devices --write tests/fixtures/device_values.json`) and exits with status 1 while a row is missed, after a last line that names every missed row with its worst corners. At this point its last line reads "missed: 2 binding rows (s21_2g4, nf_5g2), so the command exits with status 1: s21_2g4 at ss_wcs_125 (5.81), nf_5g2 at ss_wcs_125 (5.05)". Section 1.1 names the command of every search run, section 1.2 is printed by `python3 -m russet.analysis.transformer`, and section 2.1 by `python3 tests/test_design_point_spice.py`. The figures are hand-model predictions and ngspice runs of the model library, and no bench of the specification has run on them yet.
+The element values of the LNA are held in designs/lna.toml, which the later generators, schematics and models read. They were chosen in the hand model before any layout of the LNA is drawn, with every spiral and the transformer taken from the project's own model (*Spiral and transformer model*). The point was searched again with the model that follows the drawn current path of every winding, after T1's secondary was redrawn for less loss (sections 1.1 and 1.2). The figures are taken with the resistance of the windings in the bias path (section 4.1) and with the gate resistance of the drawn M1 and M2 in series with their gates (section 1.3), and the point has not been searched again since. In the hand model it misses two binding rows at ss_wcs_125, S21 at 2.4 GHz (5.75 dB) and NF at 5.2 GHz (5.10 dB). Through the model library in ngspice it misses three, S11 at 5.2 GHz at ff_bcs_m40 (-9.82 dB), and S21 at 2.4 GHz (5.74 dB) and NF at 5.2 GHz (5.05 dB) at ss_wcs_125 (sections 2 and 2.1). No run reached the margin of 0.3 dB. The transistors are the kit's sg13_lv_nmos in its default mode, the mode in which the kit's LVS deck extracts them. The kit's RF mode reads NF at 5.2 GHz about 1.9 dB higher at ss_wcs_125, and which mode stands for the drawn pair is studied in *Transistor model modes*. Until that is settled the RF mode's penalty is a caveat of every figure here. Every figure of sections 1, 2, 3, 5.1 and 7 is printed by `python3 -m russet.analysis.design_point`, which evaluates the hand model with the device values of tests/fixtures/device_values.json (written by `python3 -m russet.analysis.devices --write tests/fixtures/device_values.json`) and exits with status 1 while a row is missed, after a last line that names every missed row with its worst corners. At this point its last line reads "missed: 2 binding rows (s21_2g4, nf_5g2), so the command exits with status 1: s21_2g4 at ss_wcs_125 (5.75), nf_5g2 at ss_wcs_125 (5.10)". Section 1.1 names the command of every search run, section 1.2 is printed by `python3 -m russet.analysis.transformer`, and section 2.1 by `python3 -m russet.analysis.lna_deck`. Each command takes about 4 s. The figures are hand-model predictions and ngspice runs of the model library, and no bench of the specification has run on them yet.
 
 ## 1 Element values
 
@@ -14,6 +14,7 @@ The devices and the bias path are listed below. M1 and M2 are sg13_lv_nmos, and 
 |---|---|---|
 | M1 | 60 fingers of 4 um, L = 0.13 um (240 um) | input device |
 | M2 | 30 fingers of 4 um, L = 0.13 um (120 um) | cascode, gate at VDDI |
+| RG1, RG2 | 1.38 and 1.59 ohm at 27 C | drawn gate resistance of M1 and M2, G1 and VC fed at both ends (section 1.3) |
 | M3 | 2 fingers of 4 um, L = 0.13 um, 2 dummies | diode of the 1:30 mirror |
 | RREF | 3.0 kOhm, rppd 2 x 22.945 um | sets the reference current |
 | RM, CB | 20 kOhm (rppd 1 x 77.575 um), 5 pF | bias filter |
@@ -94,7 +95,7 @@ The RF elements and the widths of LP, LS, LA and LN were then searched together 
 
 Out of reach means that a winding of the starting values, or of every particle, can't be drawn. LA and LN have 3 turns and LS 2 except where the table names other counts. Runs 12, 13, 24 and 25 were run with the command (for example `--search 48 80 28 --jobs 4`), the others with the same function from a short script that set the turns, M1, RREF and the start. The third review (design review table, section 4) found that the hand model left out the capacitance between the turns of T1's windings, that the model's mutual inductance moved with temperature, and that the search accepted windings the layout generator refuses. Runs 24 to 26 were made after those fixes, and run 24's best point had a marker too wide for GFil.i. Three runs that narrowed the secondary to part of its slot in the annulus (to 85, 70 and 50 %) gained nothing and were not kept. Run 25 was taken. Runs 18 and 19 gained a few hundredths of a dB for 0.15 to 0.4 mA more current at ff_bcs_125, where the current has the least margin. Run 25's values were rounded to three figures (LP to four, widths to 0.1 um) and written to designs/lna.toml, which moved the least margin from -0.069 to -0.08 dB. Other turn counts of LS were not tried.
 
-Runs 27 to 37 were made with the present model, whose inductance follows the summation over the drawn path and whose resistance holds the crossings, dives and vias. Run 27 still had T1 as drawn before the redraw of section 1.2, and runs 28 and later have the redrawn T1 and search the primary's spacing from 2.0 um (TM2.b) to 4.0 um (the largest of the fit) with the other values, because the spacing sets the width of the secondary's turns in the annulus and the split of the capacitance between the windings, while it moves k by little (0.8726 to 0.8710 from 2.0 to 3.5 um in the second reviewer's summation, *Design review*, section 6). The turn ratio was searched run by run, with the primary at one, two and three turns and the secondary at twice as many. A one-turn primary reaches at most 0.77 nH within the largest inner diameter (run 32), and a three-turn LS at least 2.2 nH at the kit's least inner diameter (run 31), so neither can be drawn at any point of the search ranges. A three-turn primary (run 30) stopped at -0.49 dB. Because the secondary always has twice the primary's turns, runs 34 to 37 searched T1's turn ratio and coupling as well, as ideal scale factors on the drawn T1 (`--free-t1`): LSEC and its loss scaled by the square of a ratio factor from 0.8 to 1.25, and k by a coupling factor from 0.85 to 1.1, with the capacitances as drawn. From three starts each run kept both factors within 0.4 % of 1 (run 35 at 0.9999 and 1, run 36 at 0.9986 and 0.9967) and none passed the best run with the ratio held by more than 0.003 dB (run 35, +0.021 against +0.018 dB), so neither the ratio nor the coupling is a lever at this point, and no second rule for the winding under the primary was drawn. Each of these runs was made with the command, and its output, headed by the command line, is committed in designs/search/ (for example `python3 -m russet.analysis.design_point --search 64 120 36 --jobs 4 --start designs/search/run28.txt`). `--turns NAME=TURNS` sets a winding's turns, and `--start FILE` starts from the values a run printed. Run 33 was taken, and its values were rounded to three figures (LP to four, widths to 0.1 um, the spacing to 0.01 um) and written to designs/lna.toml, which moved the least margin from +0.018 to +0.006 dB. No run reached the 0.3 dB margin that the binding rows ask (section 2). Every run was made with LS and LA as DC shorts in the bias deck. The committed point (run 33, rounded) was evaluated again with the resistance of the windings in the bias path, without a new search, and its least margin is now -0.19 dB (S21 at 2.4 GHz at ss_wcs_125).
+Runs 27 to 37 were made with the present model, whose inductance follows the summation over the drawn path and whose resistance holds the crossings, dives and vias. Run 27 still had T1 as drawn before the redraw of section 1.2, and runs 28 and later have the redrawn T1 and search the primary's spacing from 2.0 um (TM2.b) to 4.0 um (the largest of the fit) with the other values, because the spacing sets the width of the secondary's turns in the annulus and the split of the capacitance between the windings, while it moves k by little (0.8726 to 0.8710 from 2.0 to 3.5 um in the second reviewer's summation, *Design review*, section 6). The turn ratio was searched run by run, with the primary at one, two and three turns and the secondary at twice as many. A one-turn primary reaches at most 0.77 nH within the largest inner diameter (run 32), and a three-turn LS at least 2.2 nH at the kit's least inner diameter (run 31), so neither can be drawn at any point of the search ranges. A three-turn primary (run 30) stopped at -0.49 dB. Because the secondary always has twice the primary's turns, runs 34 to 37 searched T1's turn ratio and coupling as well, as ideal scale factors on the drawn T1 (`--free-t1`): LSEC and its loss scaled by the square of a ratio factor from 0.8 to 1.25, and k by a coupling factor from 0.85 to 1.1, with the capacitances as drawn. From three starts each run kept both factors within 0.4 % of 1 (run 35 at 0.9999 and 1, run 36 at 0.9986 and 0.9967) and none passed the best run with the ratio held by more than 0.003 dB (run 35, +0.021 against +0.018 dB), so neither the ratio nor the coupling is a lever at this point, and no second rule for the winding under the primary was drawn. Each of these runs was made with the command, and its output, headed by the command line, is committed in designs/search/ (for example `python3 -m russet.analysis.design_point --search 64 120 36 --jobs 4 --start designs/search/run28.txt`). `--turns NAME=TURNS` sets a winding's turns, and `--start FILE` starts from the values a run printed. Run 33 was taken, and its values were rounded to three figures (LP to four, widths to 0.1 um, the spacing to 0.01 um) and written to designs/lna.toml, which moved the least margin from +0.018 to +0.006 dB. No run reached the 0.3 dB margin that the binding rows ask (section 2). Every run was made with LS and LA as DC shorts in the bias deck. The committed point (run 33, rounded) was evaluated again with the resistance of the windings in the bias path, without a new search, and its least margin was then -0.19 dB (S21 at 2.4 GHz at ss_wcs_125). With the drawn gate resistance of M1 and M2 (section 1.3) it is -0.25 dB on the same row.
 
 ### 1.2 Arrangement of the transformer
 
@@ -111,79 +112,91 @@ Only the first row is drawn by the generator, and the others are derived from it
 
 The first arrangement was built. Metal4 is drawn under every Metal5 piece of the secondary and tied to it by Via4 (0.19 um cuts at the 0.29 um array space of V4.b1) over the whole overlap, and the TopVia1 pads of the secondary's dives and crossings are one turn wide instead of half, so a 6.4 um turn carries 49 cuts an array instead of 21. Metal4 and Metal5 have the same thickness, sheet resistance and temperature coefficient, so a tied Metal5 leg counts half its squares in the model. The secondary loses 9 % and the referred loss 6 % at the same geometry. The longer pads raise the least inner diameter of a two-turn transformer by about 2 %, because the dives must fit on the flats. `russet.layout.inductor.transformer_least_inner_diameter(14.9, 2.1, 2)` gives 134.95 um, where the model library held 132.185 um for the earlier drawing. The design review of this arrangement is recorded in *Design review*, section 6.
 
+### 1.3 Gate resistance of the drawn pair
+
+The kit's transistor model has no gate resistance in its default mode, so the drawn gate of M1 and M2 is carried as a resistor in series with each gate, RG1 between G1 and M1's gate and RG2 between VDDI and M2's gate. Its value is the one that the cascode pair generator reports from its drawn poly, gate contacts, Metal1 bars and straps at each corner's temperature (*Layout primitives*, section 9), for the cascode pair at the design's sizes. The design file places the feed of G1 and VC at the straps of both ends of their gate bars (`gate_feed = "both_ends"`), which the LNA layout must route. RG1 and RG2 carry their thermal noise at the corner's temperature in the hand model and in the ngspice deck of section 2.1, while the schematic that LVS compares holds the devices only. The resistance is given below.
+
+| Corner temperature | RG1, both ends (ohm) | RG2, both ends (ohm) | RG1, one end (ohm) | RG2, one end (ohm) |
+|---|---|---|---|---|
+| -40 C | 1.11 | 1.30 | 2.70 | 2.21 |
+| 27 C  | 1.38 | 1.59 | 3.45 | 2.77 |
+| 125 C | 1.79 | 2.02 | 4.55 | 3.59 |
+
+At ss_wcs_125 the gate resistance fed at both ends takes 0.06 dB off S21 at 2.4 GHz and adds 0.05 dB to NF at 5.2 GHz in the hand model. Fed at one end it would take 0.15 dB and add 0.13 dB, and the least margin would fall from -0.25 to -0.34 dB (S21 at 2.4 GHz). `test_drawn_gate_costs_the_same_in_hand_and_ngspice` holds the cost of the one-end figure in the hand model within 0.02 dB of its cost in ngspice at ss_wcs_125 for S21 at 2.4 GHz and NF at 5.2 GHz.
+
 ## 2 Predicted performance
 
 The table gives every binding row at every corner, and the margin at the worst corner. The current is the worst case with the 6 % mismatch allowance of section 4.
 
 | Row | Limit | tt | ss_wcs_m40 | ss_wcs_125 | ff_bcs_m40 | ff_bcs_125 | Margin | Worst corner |
 |---|---|---|---|---|---|---|---|---|
-| S11 at 2.4 GHz (dB) | <= -10 | -10.60 | -11.44 | -10.41 | -10.81 | -10.16 | 0.16 | ff_bcs_125 |
-| S11 at 5.2 GHz (dB) | <= -10 | -11.35 | -10.03 | -12.56 | -10.04 | -13.28 | 0.03 | ss_wcs_m40 |
-| S21 at 2.4 GHz (dB) | >= 6 | 10.08 | 8.50 | 5.81 | 13.90 | 10.21 | -0.19 | ss_wcs_125 |
-| S21 at 5.2 GHz (dB) | >= 6 | 8.81 | 9.18 | 6.48 | 9.74 | 6.97 | 0.48 | ss_wcs_125 |
-| NF at 2.4 GHz (dB) | <= 5 | 2.60 | 1.78 | 3.96 | 1.75 | 3.89 | 1.04 | ss_wcs_125 |
-| NF at 5.2 GHz (dB) | <= 5 | 3.42 | 2.55 | 5.05 | 2.40 | 4.78 | -0.05 | ss_wcs_125 |
+| S11 at 2.4 GHz (dB) | <= -10 | -10.58 | -11.43 | -10.40 | -10.79 | -10.13 | 0.13 | ff_bcs_125 |
+| S11 at 5.2 GHz (dB) | <= -10 | -11.39 | -10.07 | -12.64 | -10.06 | -13.34 | 0.06 | ff_bcs_m40 |
+| S21 at 2.4 GHz (dB) | >= 6 | 10.03 | 8.46 | 5.75 | 13.87 | 10.15 | -0.25 | ss_wcs_125 |
+| S21 at 5.2 GHz (dB) | >= 6 | 8.77 | 9.14 | 6.42 | 9.72 | 6.93 | 0.42 | ss_wcs_125 |
+| NF at 2.4 GHz (dB) | <= 5 | 2.65 | 1.82 | 4.04 | 1.79 | 3.97 | 0.96 | ss_wcs_125 |
+| NF at 5.2 GHz (dB) | <= 5 | 3.46 | 2.58 | 5.10 | 2.43 | 4.83 | -0.10 | ss_wcs_125 |
 | Supply current (mA) | <= 8 | 5.26 | 4.19 | 4.72 | 6.03 | 6.73 | 1.27 | ff_bcs_125 |
-| psr at 2.4 GHz (dB) | >= 20 | 27.90 | 30.85 | 31.03 | 25.85 | 25.37 | 5.37 | ff_bcs_125 |
-| psr at 5.2 GHz (dB) | >= 20 | 25.42 | 26.41 | 25.15 | 25.10 | 23.96 | 3.96 | ff_bcs_125 |
-| psr at 100 MHz (dB) | >= 20 | 46.11 | 44.92 | 42.29 | 47.96 | 45.25 | 22.29 | ss_wcs_125 |
-| k_min | >= 1.001 | 8.68 | 7.34 | 11.74 | 5.11 | 9.34 | 4.11 | ff_bcs_m40 |
+| psr at 2.4 GHz (dB) | >= 20 | 27.87 | 30.82 | 31.01 | 25.82 | 25.33 | 5.33 | ff_bcs_125 |
+| psr at 5.2 GHz (dB) | >= 20 | 25.41 | 26.41 | 25.14 | 25.09 | 23.95 | 3.95 | ff_bcs_125 |
+| psr at 100 MHz (dB) | >= 20 | 46.07 | 44.88 | 42.23 | 47.93 | 45.21 | 22.23 | ss_wcs_125 |
+| k_min | >= 1.001 | 8.87 | 7.40 | 12.02 | 5.15 | 9.59 | 4.15 | ff_bcs_m40 |
 
 S21 is taken between 50 ohm ports, so it includes the capacitive tap CT1 and CT2 and the harness of 1 nH and 0.5 ohm at the VDD pin.
 
-Two binding rows are missed in the hand model, both at ss_wcs_125: S21 at 2.4 GHz by 0.19 dB (5.81 dB) and NF at 5.2 GHz by 0.05 dB (5.05 dB). Two more are met with less than the 0.3 dB margin that the design point asks, S11 at 2.4 GHz (0.16 dB at ff_bcs_125) and S11 at 5.2 GHz (0.03 dB at ss_wcs_m40). The command therefore exits with status 1, and its last line names the two missed rows.
+Two binding rows are missed in the hand model, both at ss_wcs_125: S21 at 2.4 GHz by 0.25 dB (5.75 dB) and NF at 5.2 GHz by 0.10 dB (5.10 dB). Two more are met with less than the 0.3 dB margin that the design point asks, S11 at 2.4 GHz (0.13 dB at ff_bcs_125) and S11 at 5.2 GHz (0.06 dB at ff_bcs_m40). The command therefore exits with status 1, and its last line names the two missed rows.
 
-The search balances exactly these four rows, S11 at both bands, S21 at 2.4 GHz and NF at 5.2 GHz, and in runs 28 to 37 the best point's least margin never passed 0.021 dB. They pull against each other through the spread of M1 over the corners. gm rises by 42 % from ss_wcs_125 to ff_bcs_m40, and the real part of the input impedance follows it, so the match at the fast corners and the gain and noise at the slow hot corner meet at a common margin near zero. The redrawn T1 moved that margin by about 0.06 dB (run 28 against run 27), and the primary's spacing, the turn count, the turn ratio and the coupling by less (section 1.1). Through the model library in ngspice (section 2.1) S11 at 5.2 GHz is missed by 0.19 dB at ff_bcs_m40 and S21 at 2.4 GHz by 0.20 dB at ss_wcs_125, and NF at 5.2 GHz is met by 0.01 dB. The four rows stay in signoff/pending with these figures until the schematic in ngspice with the kit's models judges them.
+The search balances exactly these four rows, S11 at both bands, S21 at 2.4 GHz and NF at 5.2 GHz, and in runs 28 to 37 the best point's least margin never passed 0.021 dB. They pull against each other through the spread of M1 over the corners. gm rises by 42 % from ss_wcs_125 to ff_bcs_m40, and the real part of the input impedance follows it, so the match at the fast corners and the gain and noise at the slow hot corner meet at a common margin near zero. The redrawn T1 moved that margin by about 0.06 dB (run 28 against run 27), and the primary's spacing, the turn count, the turn ratio and the coupling by less (section 1.1). Through the model library in ngspice (section 2.1) S11 at 5.2 GHz is missed by 0.18 dB at ff_bcs_m40, S21 at 2.4 GHz by 0.26 dB and NF at 5.2 GHz by 0.05 dB at ss_wcs_125. The four rows stay in signoff/pending with these figures until the schematic in ngspice with the kit's models judges them.
 
-The misses are the cost of the bias path as it is now modelled. With LS and LA as the model library's windings and the harness's 0.5 ohm in the bias deck, the current fell by about 5 % at every corner (3.8 to 6.8 % in ngspice, from 5.24 to 4.97 mA at tt). This moved S21 at 2.4 GHz at ss_wcs_125 from 6.01 to 5.81 dB and NF at 5.2 GHz from 4.98 to 5.05 dB in the hand model, from margins of 0.01 and 0.02 dB with the windings as DC shorts. The point was not searched again.
+The misses are the cost of the bias path and the drawn gate as they are now modelled. With LS and LA as the model library's windings and the harness's 0.5 ohm in the bias deck, the current fell by about 5 % at every corner (3.8 to 6.8 % in ngspice, from 5.24 to 4.97 mA at tt). This moved S21 at 2.4 GHz at ss_wcs_125 from 6.01 to 5.81 dB and NF at 5.2 GHz from 4.98 to 5.05 dB in the hand model, from margins of 0.01 and 0.02 dB with the windings as DC shorts. The drawn gate resistance then took S21 at 2.4 GHz to 5.75 dB and NF at 5.2 GHz to 5.10 dB (section 1.3). The point was not searched again.
 
-The hand model has no mismatch, so the Monte Carlo twins of the binding rows are judged here only by the margin at tt, which is 0.60 dB on S11, 2.81 dB on S21, 1.58 dB on NF and 2.74 mA on the current. They stay open until the Monte Carlo bench runs.
+The hand model has no mismatch, so the Monte Carlo twins of the binding rows are judged here only by the margin at tt, which is 0.58 dB on S11, 2.77 dB on S21, 1.54 dB on NF and 2.74 mA on the current. They stay open until the Monte Carlo bench runs.
 
 ### 2.1 Hand model against ngspice at the design point
 
-The design point was also simulated in ngspice at the five locked corners, with the PDK's sg13_lv_nmos for M1, M2 and M3, the PDK's rppd for RREF, RM and RB, the harness, and each spiral and T1 as an instance of the project's model library (inductor2, inductor3 and their substrate subcircuits, written by `python3 -m russet.models.spiral`). Every winding of the model library sits in the deck with its resistance in the bias path, as in the bias deck of section 4.1, and none is bypassed. The figures below are printed by `python3 tests/test_design_point_spice.py` (with PYTHONPATH holding the project and tests/), whose tests hold S11 and S21 within 1.5 dB and NF within 0.5 dB of the hand model. The deck places C1 and C2 at their MIM values, because the library's inductor3 holds T1's own capacitances, which the hand model adds to C1 and C2.
+The design point was also simulated in ngspice at the five locked corners, with the PDK's sg13_lv_nmos for M1, M2 and M3, the PDK's rppd for RREF, RM and RB, the harness, and each spiral and T1 as an instance of the project's model library (inductor2, inductor3 and their substrate subcircuits, written by `python3 -m russet.models.spiral`). Every winding of the model library sits in the deck with its resistance in the bias path, as in the bias deck of section 4.1, and none is bypassed. RG1 and RG2 of section 1.3 are resistors in series with the gates of M1 and M2 at their value at the corner's temperature. The figures below are printed by `python3 -m russet.analysis.lna_deck`, and the tests of tests/test_design_point_spice.py hold S11 and S21 within 1.5 dB and NF within 0.5 dB of the hand model. The deck places C1 and C2 at their MIM values, because the library's inductor3 holds T1's own capacitances, which the hand model adds to C1 and C2.
 
 | Corner | Band | S11 hand (dB) | S11 ngspice (dB) | S21 hand (dB) | S21 ngspice (dB) | NF hand (dB) | NF ngspice (dB) |
 |---|---|---|---|---|---|---|---|
-| tt         | 2.4 GHz | -10.60 | -10.67 | 10.08 | 10.07 | 2.60 | 2.62 |
-| tt         | 5.2 GHz | -11.35 | -11.13 | 8.81  | 8.73  | 3.42 | 3.37 |
-| ss_wcs_m40 | 2.4 GHz | -11.44 | -11.50 | 8.50  | 8.49  | 1.78 | 1.80 |
-| ss_wcs_m40 | 5.2 GHz | -10.03 | -9.82  | 9.18  | 9.12  | 2.55 | 2.51 |
-| ss_wcs_125 | 2.4 GHz | -10.41 | -10.48 | 5.81  | 5.80  | 3.96 | 3.98 |
-| ss_wcs_125 | 5.2 GHz | -12.56 | -12.38 | 6.48  | 6.42  | 5.05 | 4.99 |
-| ff_bcs_m40 | 2.4 GHz | -10.81 | -10.89 | 13.90 | 13.90 | 1.75 | 1.77 |
-| ff_bcs_m40 | 5.2 GHz | -10.04 | -9.81  | 9.74  | 9.63  | 2.40 | 2.36 |
-| ff_bcs_125 | 2.4 GHz | -10.16 | -10.24 | 10.21 | 10.20 | 3.89 | 3.91 |
-| ff_bcs_125 | 5.2 GHz | -13.28 | -13.04 | 6.97  | 6.87  | 4.78 | 4.73 |
+| tt         | 2.4 GHz | -10.58 | -10.66 | 10.03 | 10.03 | 2.65 | 2.68 |
+| tt         | 5.2 GHz | -11.39 | -11.17 | 8.77  | 8.69  | 3.46 | 3.41 |
+| ss_wcs_m40 | 2.4 GHz | -11.43 | -11.49 | 8.46  | 8.45  | 1.82 | 1.84 |
+| ss_wcs_m40 | 5.2 GHz | -10.07 | -9.86  | 9.14  | 9.08  | 2.58 | 2.54 |
+| ss_wcs_125 | 2.4 GHz | -10.40 | -10.47 | 5.75  | 5.74  | 4.04 | 4.06 |
+| ss_wcs_125 | 5.2 GHz | -12.64 | -12.46 | 6.42  | 6.36  | 5.10 | 5.05 |
+| ff_bcs_m40 | 2.4 GHz | -10.79 | -10.88 | 13.87 | 13.87 | 1.79 | 1.81 |
+| ff_bcs_m40 | 5.2 GHz | -10.06 | -9.82  | 9.72  | 9.61  | 2.43 | 2.39 |
+| ff_bcs_125 | 2.4 GHz | -10.13 | -10.21 | 10.15 | 10.14 | 3.97 | 3.99 |
+| ff_bcs_125 | 5.2 GHz | -13.34 | -13.10 | 6.93  | 6.83  | 4.83 | 4.79 |
 
-S11 agrees within 0.24 dB, S21 within 0.11 dB and NF within 0.06 dB. S11 at 5.2 GHz reads 0.18 to 0.24 dB higher in ngspice at every corner, which takes that row below its limit at both cold corners (-9.82 dB at ss_wcs_m40 and -9.81 dB at ff_bcs_m40). NF at 5.2 GHz reads lower in ngspice at ss_wcs_125 (4.99 against 5.05 dB), which brings it back within its limit there. The agreement says nothing about what both leave out.
+S11 agrees within 0.24 dB, S21 within 0.11 dB and NF within 0.05 dB. S11 at 5.2 GHz reads 0.18 to 0.24 dB higher in ngspice at every corner, which takes that row below its limit at both cold corners (-9.86 dB at ss_wcs_m40 and -9.82 dB at ff_bcs_m40). NF at 5.2 GHz reads 0.05 dB lower in ngspice at ss_wcs_125, and with the drawn gate resistance it is missed there in both (5.05 against 5.10 dB). The agreement says nothing about what both leave out.
 
 The same command runs a second deck at each corner for the other binding rows: the supply current at the operating point, Rollett K from two AC sweeps from 0.1 to 10 GHz at 40 points a decade (one driven at RFIN, one at RFOUT, each port in 50 ohm), and the supply rejection from S21 and from the gain v(RFOUT) / v(VDD pin) with the RF source off, as the hand model reads it. The table gives every binding row in ngspice and the margin at the worst corner. The current carries the hand model's 6 % mismatch allowance on the mirrored branch, taken as the hand model's ratio of worst-case to nominal current at each corner. `test_sweep_figure_follows_ngspice` holds K within 10 %, the supply rejection within 1.5 dB and the nominal current within 1 % of the hand model at every corner, and `test_hand_supply_current_follows_the_whole_lna` holds the hand supply current within 1 % of the whole LNA's operating point at tt and ff_bcs_125. K agrees within 2 %, the supply rejection within 0.12 dB, and the nominal current within 0.3 % (0.26 % low in the hand model at ss_wcs_m40, 0.06 % low at tt and 0.14 % high at ff_bcs_125). `test_ngspice_row_holds_the_margin_at_its_worst_corner` holds every row to the 0.3 dB margin in ngspice, and `test_committed_point_holds_its_margin_at_the_worst_corner` in the hand model, each with the rows short of it as listed misses.
 
 | Row | Limit | tt | ss_wcs_m40 | ss_wcs_125 | ff_bcs_m40 | ff_bcs_125 | Margin | Worst corner |
 |---|---|---|---|---|---|---|---|---|
-| S11 at 2.4 GHz (dB) | <= -10 | -10.67 | -11.50 | -10.48 | -10.89 | -10.24 | 0.24 | ff_bcs_125 |
-| S11 at 5.2 GHz (dB) | <= -10 | -11.13 | -9.82 | -12.38 | -9.81 | -13.04 | -0.19 | ff_bcs_m40 |
-| S21 at 2.4 GHz (dB) | >= 6 | 10.07 | 8.49 | 5.80 | 13.90 | 10.20 | -0.20 | ss_wcs_125 |
-| S21 at 5.2 GHz (dB) | >= 6 | 8.73 | 9.12 | 6.42 | 9.63 | 6.87 | 0.42 | ss_wcs_125 |
-| NF at 2.4 GHz (dB) | <= 5 | 2.62 | 1.80 | 3.98 | 1.77 | 3.91 | 1.02 | ss_wcs_125 |
-| NF at 5.2 GHz (dB) | <= 5 | 3.37 | 2.51 | 4.99 | 2.36 | 4.73 | 0.01 | ss_wcs_125 |
+| S11 at 2.4 GHz (dB) | <= -10 | -10.66 | -11.49 | -10.47 | -10.88 | -10.21 | 0.21 | ff_bcs_125 |
+| S11 at 5.2 GHz (dB) | <= -10 | -11.17 | -9.86 | -12.46 | -9.82 | -13.10 | -0.18 | ff_bcs_m40 |
+| S21 at 2.4 GHz (dB) | >= 6 | 10.03 | 8.45 | 5.74 | 13.87 | 10.14 | -0.26 | ss_wcs_125 |
+| S21 at 5.2 GHz (dB) | >= 6 | 8.69 | 9.08 | 6.36 | 9.61 | 6.83 | 0.36 | ss_wcs_125 |
+| NF at 2.4 GHz (dB) | <= 5 | 2.68 | 1.84 | 4.06 | 1.81 | 3.99 | 0.94 | ss_wcs_125 |
+| NF at 5.2 GHz (dB) | <= 5 | 3.41 | 2.54 | 5.05 | 2.39 | 4.79 | -0.05 | ss_wcs_125 |
 | Supply current (mA) | <= 8 | 5.26 | 4.20 | 4.72 | 6.03 | 6.72 | 1.28 | ff_bcs_125 |
-| psr at 2.4 GHz (dB) | >= 20 | 27.94 | 30.89 | 31.09 | 25.88 | 25.41 | 5.41 | ff_bcs_125 |
-| psr at 5.2 GHz (dB) | >= 20 | 25.45 | 26.45 | 25.18 | 25.13 | 23.98 | 3.98 | ff_bcs_125 |
-| psr at 100 MHz (dB) | >= 20 | 46.03 | 44.91 | 42.28 | 47.85 | 45.15 | 22.28 | ss_wcs_125 |
-| k_min | >= 1.001 | 8.83 | 7.38 | 11.91 | 5.14 | 9.52 | 4.14 | ff_bcs_m40 |
+| psr at 2.4 GHz (dB) | >= 20 | 27.91 | 30.86 | 31.07 | 25.85 | 25.37 | 5.37 | ff_bcs_125 |
+| psr at 5.2 GHz (dB) | >= 20 | 25.44 | 26.44 | 25.16 | 25.13 | 23.97 | 3.97 | ff_bcs_125 |
+| psr at 100 MHz (dB) | >= 20 | 45.99 | 44.87 | 42.22 | 47.82 | 45.11 | 22.22 | ss_wcs_125 |
+| k_min | >= 1.001 | 8.98 | 7.45 | 12.13 | 5.18 | 9.73 | 4.18 | ff_bcs_m40 |
 
 ## 3 Noise at ss_wcs_125
 
 The table gives the noise factor that each source adds at ss_wcs_125, so that the noise factor is one plus the sum of a row. The channel noise of each transistor is sid from the PDK model's operating point, which gives gamma = 0.83 for M1 and 0.87 for M2 at this corner. The substrate branches are those of the spiral model at NS, at D and at the node between LN and CN. Induced gate noise is not in the hand model.
 
-| Band | RB | LP | LSEC | LS | M1 | M2 | LA | LN | Substrate at NS | at D | at LN, CN | NF (dB) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 2.4 GHz | 0.045 | 0.131 | 0.780 | 0.047 | 0.206 | 0.047 | 0.044 | 0.036 | 0.107 | 0.011 | 0.032 | 3.96 |
-| 5.2 GHz | 0.046 | 0.238 | 0.402 | 0.091 | 0.881 | 0.177 | 0.064 | 0.093 | 0.118 | 0.067 | 0.014 | 5.05 |
+| Band | RB | LP | LSEC | LS | RG1 | RG2 | M1 | M2 | LA | LN | Substrate at NS | at D | at LN, CN | NF (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 2.4 GHz | 0.045 | 0.131 | 0.780 | 0.048 | 0.036 | 0.002 | 0.209 | 0.048 | 0.045 | 0.036 | 0.107 | 0.012 | 0.033 | 4.04 |
+| 5.2 GHz | 0.046 | 0.238 | 0.402 | 0.091 | 0.018 | 0.010 | 0.891 | 0.180 | 0.064 | 0.094 | 0.118 | 0.067 | 0.015 | 5.10 |
 
-At 5.2 GHz the channel noise of M1 adds the most, and the two input windings with the substrate under the secondary add about as much again. At 2.4 GHz the secondary dominates, because its 27.6 ohm at 125 C sits in series with the gate circuit where the input network has its voltage gain. RSUP, RREF, RM and the substrate branches at RFIN and S1 add less than 0.003 each.
+At 5.2 GHz the channel noise of M1 adds the most, and the two input windings with the substrate under the secondary add about as much again. At 2.4 GHz the secondary dominates, because its 27.6 ohm at 125 C sits in series with the gate circuit where the input network has its voltage gain. The drawn gate resistance of M1 adds 0.036 at 2.4 GHz and 0.018 at 5.2 GHz, and that of M2, whose gate is AC ground through VDDI, 0.002 and 0.010. RSUP, RREF, RM and the substrate branches at RFIN and S1 add less than 0.003 each.
 
 ## 4 Supply current and bias
 
@@ -477,39 +490,41 @@ The first estimate took each winding's drawn area (length times width) over the 
 
 ## 7 Specification faults
 
-The three faults of the specification that are planted in the design values were run through the hand model at every corner. Half the width of M1 halves the finger width, and M3 follows because it shares it, so the mirror ratio holds, but the current falls (5.88 against 6.73 mA worst case at ff_bcs_125). Its device values come from tests/fixtures/device_values_half_input_width.json, written by `python3 -m russet.analysis.design_point --write-fault-devices tests/fixtures/device_values_half_input_width.json`. LS one turn short keeps the width, spacing and inner diameter, which takes LS from 1.00 to about 0.3 nH in the current sheet. Its prediction takes the nominal device values (section 8). CDEC removed sets it to zero. The table gives, for each fault, the rows that the command marks as missed at the corner of least margin, against the design point at the same corner. The design point itself misses S21 at 2.4 GHz and NF at 5.2 GHz at ss_wcs_125, so these rows are listed for every fault that does not lift them back within the limit.
+The three faults of the specification that are planted in the design values were run through the hand model at every corner. Half the width of M1 halves the finger width, and M3 follows because it shares it, so the mirror ratio holds, but the current falls (5.88 against 6.73 mA worst case at ff_bcs_125). The halved fingers also lower M1's drawn gate resistance (1.48 against 1.79 ohm at 125 C), which the prediction carries, so the fault's S21 loses less to the gate than the design point's does. Its device values come from tests/fixtures/device_values_half_input_width.json, written by `python3 -m russet.analysis.design_point --write-fault-devices tests/fixtures/device_values_half_input_width.json`. LS one turn short keeps the width, spacing and inner diameter, which takes LS from 1.00 to about 0.3 nH in the current sheet. Its prediction takes the nominal device values (section 8). CDEC removed sets it to zero. The table gives, for each fault, the rows that the command marks as missed at the corner of least margin, against the design point at the same corner. The design point itself misses S21 at 2.4 GHz and NF at 5.2 GHz at ss_wcs_125, so these rows are listed for every fault that does not lift them back within the limit.
 
 | Fault | Row | Corner | Design point | With the fault | Change |
 |---|---|---|---|---|---|
-| half_input_width | S11 at 2.4 GHz | ss_wcs_m40 | -11.44 dB | -4.24 dB | +7.20 dB |
-| half_input_width | S11 at 5.2 GHz | ss_wcs_m40 | -10.03 dB | -8.79 dB | +1.25 dB |
-| half_input_width | S21 at 2.4 GHz | ss_wcs_125 | 5.81 dB | 4.81 dB | -1.00 dB |
-| short_degeneration_turn | S11 at 5.2 GHz | ff_bcs_m40 | -10.04 dB | -6.37 dB | +3.67 dB |
-| short_degeneration_turn | NF at 5.2 GHz | ss_wcs_125 | 5.05 dB | 5.35 dB | +0.31 dB |
-| decap_removed_psr | psr at 2.4 GHz | ff_bcs_m40 | 25.85 dB | 16.14 dB | -9.71 dB |
-| decap_removed_psr | psr at 5.2 GHz | ss_wcs_125 | 25.15 dB | 6.49 dB | -18.67 dB |
-| decap_removed_psr | S21 at 2.4 GHz | ss_wcs_125 | 5.81 dB | 5.70 dB | -0.11 dB |
-| decap_removed_psr | S21 at 5.2 GHz | ss_wcs_125 | 6.48 dB | 3.14 dB | -3.34 dB |
-| decap_removed_psr | NF at 5.2 GHz | ss_wcs_125 | 5.05 dB | 5.04 dB | -0.00 dB |
-| decap_removed_psr | k_min | ss_wcs_m40 | 7.34 | -0.35 | -7.69 |
+| half_input_width | S11 at 2.4 GHz | ss_wcs_m40 | -11.43 dB | -4.25 dB | +7.18 dB |
+| half_input_width | S11 at 5.2 GHz | ss_wcs_m40 | -10.07 dB | -8.79 dB | +1.28 dB |
+| half_input_width | S21 at 2.4 GHz | ss_wcs_125 | 5.75 dB | 4.79 dB | -0.97 dB |
+| short_degeneration_turn | S11 at 5.2 GHz | ff_bcs_m40 | -10.06 dB | -6.42 dB | +3.64 dB |
+| short_degeneration_turn | NF at 5.2 GHz | ss_wcs_125 | 5.10 dB | 5.41 dB | +0.31 dB |
+| decap_removed_psr | psr at 2.4 GHz | ff_bcs_m40 | 25.82 dB | 16.10 dB | -9.72 dB |
+| decap_removed_psr | psr at 5.2 GHz | ss_wcs_125 | 25.14 dB | 6.47 dB | -18.67 dB |
+| decap_removed_psr | S21 at 2.4 GHz | ss_wcs_125 | 5.75 dB | 5.64 dB | -0.11 dB |
+| decap_removed_psr | S21 at 5.2 GHz | ss_wcs_125 | 6.42 dB | 3.09 dB | -3.33 dB |
+| decap_removed_psr | NF at 5.2 GHz | ss_wcs_125 | 5.10 dB | 5.10 dB | -0.00 dB |
+| decap_removed_psr | k_min | ss_wcs_m40 | 7.40 | -0.32 | -7.72 |
 
-Each fault should therefore be aimed as follows. half_input_width_s11 at S11 at 2.4 GHz, which it misses by 5.8 dB at ss_wcs_m40. half_input_width_s21 at S21 at 2.4 GHz, which it lowers by 1.00 dB at ss_wcs_125, where the design point already misses by 0.19 dB, so `test_half_input_width_lowers_s21_at_2g4_and_breaks_the_match`, which asks for 1 dB, passes by less than 0.01 dB. short_degeneration_turn at S11 at 5.2 GHz, which it moves by 3.7 dB at ff_bcs_m40, past the 3 dB its test asks. decap_removed_psr at psr at 5.2 GHz (13.5 dB past the limit at ss_wcs_125). Without CDEC the amplifier becomes unstable in the hand model (K of -0.35 at ss_wcs_m40), so the bench of that fault may not settle to a clean figure. S21 at 2.4 GHz falls a further 0.11 dB without CDEC, to 5.70 dB, and NF at 5.2 GHz stays at the design point's own miss. The full tables are printed by the command.
+Each fault should therefore be aimed as follows. half_input_width_s11 at S11 at 2.4 GHz, which it misses by 5.75 dB at ss_wcs_m40. half_input_width_s21 at S21 at 2.4 GHz, which it lowers by 0.97 dB at ss_wcs_125, where the design point already misses by 0.25 dB. `test_half_input_width_lowers_s21_at_2g4_by_a_decibel`, which asks for 1 dB, fails by 0.03 dB with the drawn gate resistance in the model and is a listed miss. short_degeneration_turn at S11 at 5.2 GHz, which it moves by 3.6 dB at ff_bcs_m40, past the 3 dB its test asks. decap_removed_psr at psr at 5.2 GHz (13.5 dB past the limit at ss_wcs_125). Without CDEC the amplifier becomes unstable in the hand model (K of -0.32 at ss_wcs_m40), so the bench of that fault may not settle to a clean figure. S21 at 2.4 GHz falls a further 0.11 dB without CDEC, to 5.64 dB, and NF at 5.2 GHz stays at the design point's own miss. The full tables are printed by the command.
 
 ## 8 Open items and limits
 
 The items below are not met or not modelled, and each stays open until the part that settles it is built.
 
-- S21 at 2.4 GHz and NF at 5.2 GHz are missed in the hand model by 0.19 and 0.05 dB at ss_wcs_125, and S11 at 2.4 GHz and S11 at 5.2 GHz are met by 0.16 and 0.03 dB at their worst corners, short of the 0.3 dB margin. Through the model library in ngspice S11 at 2.4 GHz holds 0.24 dB, S11 at 5.2 GHz and S21 at 2.4 GHz are missed by 0.19 and 0.20 dB, and NF at 5.2 GHz holds 0.01 dB (section 2.1). Runs 27 to 37 tried the redrawn transformer, the primary's spacing, primaries of one, two and three turns, and the turn ratio and coupling as free factors (section 1.1), all with LS and LA as DC shorts in the bias. The point has not been searched with the resistance of the windings in the bias path. The bias steps of earlier runs (M1 and RREF) were not repeated with the redrawn T1. Each row stays in signoff/pending with these figures.
+- S21 at 2.4 GHz and NF at 5.2 GHz are missed in the hand model by 0.25 and 0.10 dB at ss_wcs_125, and S11 at 2.4 GHz and S11 at 5.2 GHz are met by 0.13 and 0.06 dB at their worst corners, short of the 0.3 dB margin. Through the model library in ngspice S11 at 2.4 GHz holds 0.21 dB, and S11 at 5.2 GHz, S21 at 2.4 GHz and NF at 5.2 GHz are missed by 0.18, 0.26 and 0.05 dB (section 2.1). Every figure carries the drawn gate resistance fed at both ends (section 1.3). Runs 27 to 37 tried the redrawn transformer, the primary's spacing, primaries of one, two and three turns, and the turn ratio and coupling as free factors (section 1.1), all with LS and LA as DC shorts in the bias. The point has not been searched with the resistance of the windings in the bias path. The bias steps of earlier runs (M1 and RREF) were not repeated with the redrawn T1. Each row stays in signoff/pending with these figures.
 - The loss of the input windings exceeds the 1.2 ohm per nH at 5.2 GHz that the architecture (section 1.1) sets as a guideline for NF at ss_wcs_125, a listed miss. The new secondary reaches 3.78 ohm per nH at 125 C in the spiral model (32.9 ohm for 8.71 nH) and LP 2.68. At the geometry of section 1.2 the redraw takes the secondary from 3.75 to 3.41 ohm per nH, and no arrangement compared there comes below 2.97. No width within the slit limit reaches 1.2 at 125 C on either layer in the estimate of section 6 either.
 - The bias and the turn counts were not searched together with the RF elements, only run by run.
 - The Monte Carlo twins are judged only by the margin at tt (section 2).
 - The prediction of the short_degeneration_turn fault uses the nominal device values, although LS one turn short has less DC resistance (0.38 against 0.98 ohm at 27 C in the spiral model, 0.52 against 1.31 ohm at 125 C). With the shorter LS's resistance the hand current formula gives 2.2 to 3.9 % more current over the corners, which the prediction leaves out.
 - RSUP is an ideal resistor in the bias deck and the hand model, with no corner spread.
+- The drawn gate resistance assumes G1 and VC fed at both ends of their gate bars, which the LNA layout must route (section 1.3). Its sheet and contact values are the kit's typical ones, with no process spread.
+- The transistors are the kit's default mode, and the kit's RF mode reads NF at 5.2 GHz about 1.9 dB higher at ss_wcs_125 on the same deck. Which mode stands for the drawn pair is studied in *Transistor model modes*, and the penalty stays an open risk of *Design review*, Table 8, until it is settled.
 - The winding estimate of section 6 counts no leads or vias. The spiral model does.
 
 The hand model also leaves out the items below, each of which can move the figures on the schematic and the extracted netlist.
 
-- The transcapacitances, gate resistance and non-quasi-static behaviour of the kit's transistor model.
+- The transcapacitances and non-quasi-static behaviour of the kit's transistor model. The drawn gate resistance is carried (section 1.3).
 - The substrate branches at the VDDI ends of LA and LN, and the capacitance of the rppd resistors to the substrate, which add paths from VDDI and VB.
 - The series resistance and inductance of CDEC and of its wiring. The review case in `tests/test_review_cases.py` shows that 0.2 nH in series with 20 pF triples the gain from VDD to VDDI at 5.2 GHz.
 - Coupling through the substrate and between the bond wire of VDD and the RF pins.

@@ -38,6 +38,7 @@ The returned `Primitive` holds the items below.
 | `netlist()` | the subcircuit, ports in the order of the table above |
 | `write(folder)` | writes NAME.gds and NAME.spice side by side |
 | `record` | the generator's own record (rows, units, turns, terminal boxes) |
+| `gate_resistance(temp_c)` | for cascode_pair, guard_ring and bias_mirror, the gate resistance of each transistor in ohm at temp_c (C) at each feed of its pin bar (section 9), also given at 27 C in `parameters` as `gate_resistance` |
 
 Every parameter has one kind, held with its unit in a table of `russet.layout.parameters`. A count (fingers, dummies, rows, columns, segments, turns) must be a whole number given as an integer, and a bool, a float such as 4.0 or a string is refused with the parameter's name. `strip` must be true or false, and a string such as "false" or a number is refused in the same way. A size given by the user must lie on the 5 nm grid (an inner diameter on the 10 nm grid), and one off the grid is refused with the parameter's name, never rounded. The sizes that the library computes itself are rounded to the grid and returned in `parameters` as drawn. These are the unit side of a MIM array asked for by capacitance, the segment length of an rppd asked for by resistance, the inner diameter of a winding asked for by inductance (10 nm grid) and the width of a transformer's secondary (rounded down). A TOML file's true and false reach the function as bools, so the command line refuses the same values as a call.
 
@@ -54,7 +55,7 @@ turns      = 3
 inductance = 3e-9
 ```
 
-`python3 -m russet.layout.build lo_coil --parameters mine.toml --output build/gds` writes build/gds/lo_coil.gds and build/gds/lo_coil.spice, and `--name` gives another top-cell name. An unknown primitive fails with the list of valid ones, an unknown table with the list of the file's tables, and `--list` prints every parameter of every primitive with its unit and its default, "(required)" where the function has none and "(none)" where leaving it out selects another way of sizing.
+`python3 -m russet.layout.build lo_coil --parameters mine.toml --output build/gds` writes build/gds/lo_coil.gds and build/gds/lo_coil.spice, and `--name` gives another top-cell name. An unknown primitive fails with the list of valid ones, an unknown table with the list of the file's tables, and `--list` prints every parameter of every primitive with its unit and its default, "(required)" where the function has none and "(none)" where leaving it out selects another way of sizing. For a transistor cell it also prints the gate resistance that the cell reports, with its value at the defaults. `--gate-resistance` prints the gate resistance of every transistor cell of the parameter file at -40, 27 and 125 C.
 
 ## 2 Parameters
 
@@ -221,3 +222,53 @@ The model is meant for use from 1 to 10 GHz, and for each winding below its firs
 - Each subcircuit is one lumped pi section, with the capacitance between turns and the branches to the substrate placed at the two ends of a distributed winding. Such a section gives the first self-resonance only approximately and nothing above it. Near the resonance the reading follows mostly the lumped capacitances, which rest on the plainest assumptions of the model (an even fall of potential, plates without fringe, a disc on a half space), and above it the reading is capacitive (L below zero) and no inductance.
 
 With its other winding open, T1 resonates in place at 6.37 GHz driven at the primary and 6.19 GHz driven at the secondary, so its readings at 8 GHz lie past the resonance, and at 5.2 GHz its L in place is 2.3 and 2.5 times its series inductance. In the LNA neither winding of T1 is open, and the hand model and the benches take the whole subcircuit pair rather than these readings. No spiral of the table resonates in place below 10 GHz, but LN reads 2.3 times its series inductance at 8 GHz.
+
+## 9 Gate resistance
+
+The kit's transistor model carries no gate resistance in the mode in which the kit's LVS deck extracts a drawn sg13_lv_nmos, so cascode_pair, guard_ring and bias_mirror report it from the drawing. Every finger is contacted on a GatPoly bar at both ends, under a Metal1 gate bar that runs along the row. In cascode_pair and guard_ring a Metal1 strap at each end of the row joins the two bars, and the pin (G1, VC or G) lies on one bar. In bias_mirror the reference's drain strips join the two bars, and the gate is fed there. The figure is the real part of the impedance from the pin to the gate far below the fingers' RC corner, in which every finger draws an equal share of the gate current:
+
+    R_G       = R_finger / n + R_bars + sum over the feeds of R_strap (I_feed / 2)^2
+    R_finger  = R_end / 2 + R_channel / 12          finger contacted at both ends
+              = R_end + R_channel / 3               finger contacted at one end
+    R_end     = R_contact + R_poly (Gat.c / (L + dW_poly) + Cnt.d / (Cnt.a + dW_poly))
+    R_channel = R_poly W_finger / (L + dW_poly)
+    R_bars    = sum over the bar segments of R_M1 l / (2 (h + dW_M1)) I^2
+
+n is the device's finger count, l the length of a bar segment between two contacts, h the drawn height of a bar (Cnt.a with M1.c1 on either side, 0.26 um) and I the share of the device's gate current that passes the segment. The two bars are taken at one potential at every x, so they act as one bar of half the resistance, and each strap carries half of its feed's current to the other bar. Where the gate is fed at both ends, the current splits so that both ends stay at one potential. The values of the kit are listed below, each taken at the temperature asked.
+
+| Quantity | Value at 27 C | Temperature coefficient | Line width delta | Source |
+|---|---|---|---|---|
+| R_poly, salicided n+ GatPoly | 7.0 ohm per square | 3100 ppm/K, 0.3 ppm/K2 | +10 nm | stack file; process specification, section 2.7 (Rsil) |
+| R_M1, Metal1 | 0.110 ohm per square | 3400 ppm/K | -24 nm | stack file; process specification, section 2.13 |
+| R_contact, Cont on GatPoly | 15 ohm | none given | | stack file; process specification, section 2.14 |
+
+The feeds are one_end (the pin bar fed at the strap of one end), both_ends (at both straps) and reference_drains (bias_mirror). The LNA feeds G1 and VC at both ends (*Design point of the dual-band LNA*, section 1.3). The figures of the test cells are listed below, printed by `python3 -m russet.layout.build --gate-resistance`.
+
+| Cell | Device | Fingers | Feed | -40 C (ohm) | 27 C (ohm) | 125 C (ohm) |
+|---|---|---|---|---|---|---|
+| cascode_pair | M1 | 60 | one end | 2.704 | 3.454 | 4.554 |
+| cascode_pair | M1 | 60 | both ends | 1.105 | 1.384 | 1.793 |
+| cascode_pair | M2 | 30 | one end | 2.210 | 2.768 | 3.587 |
+| cascode_pair | M2 | 30 | both ends | 1.300 | 1.589 | 2.015 |
+| guard_ring | M1 | 1 | one end | 15.781 | 17.943 | 21.155 |
+| guard_ring | M1 | 1 | both ends | 15.652 | 17.776 | 20.931 |
+| bias_mirror | MREF | 2 | reference drains | 13.276 | 15.773 | 19.479 |
+| bias_mirror | MOUT | 60 | reference drains | 1.461 | 1.845 | 2.408 |
+| cascode_pair_mixer | M1, M2 | 16 | one end | 2.099 | 2.552 | 3.219 |
+| cascode_pair_mixer | M1, M2 | 16 | both ends | 1.568 | 1.864 | 2.301 |
+| guard_ring_switch | M1 | 20 | one end | 2.571 | 3.182 | 4.081 |
+| guard_ring_switch | M1 | 20 | both ends | 1.852 | 2.250 | 2.839 |
+| bias_mirror_mixer | MREF | 2 | reference drains | 5.495 | 5.957 | 6.641 |
+| bias_mirror_mixer | MOUT | 8 | reference drains | 1.694 | 1.904 | 2.213 |
+| cascode_pair_least | M1, M2 | 1 | one end | 15.646 | 17.773 | 20.932 |
+| cascode_pair_least | M1, M2 | 1 | both ends | 15.518 | 17.607 | 20.711 |
+| guard_ring_least | M1 | 1 | one end | 15.646 | 17.773 | 20.932 |
+| guard_ring_least | M1 | 1 | both ends | 15.518 | 17.607 | 20.711 |
+| bias_mirror_least | MREF | 1 | reference drains | 15.621 | 17.740 | 20.889 |
+| bias_mirror_least | MOUT | 2 | reference drains | 7.972 | 9.079 | 10.723 |
+
+On the LNA's M1 at 27 C the fingers give 0.50 ohm, the bars 0.65 ohm and the straps 0.23 ohm of the 1.38 ohm fed at both ends. Fed at one end the bars give 2.49 ohm and the strap 0.46 ohm of 3.45 ohm.
+
+The formula was compared with a hand calculation of a two-finger M1 at 27 and 125 C (9.169 ohm at 27 C, `test_two_finger_gate_follows_the_hand_calculation`) and with a second method, a nodal network of the drawn Metal1 bars, straps and gate contacts (read from the layout) and of each finger as a ladder of 24 poly segments that draw the gate current in equal shares, solved numerically (tests/test_gate.py). On the LNA's M1 and M2 the formula reads 1.3 to 2.8 % above the network at 27 and 125 C, at both feeds, and on the LNA's mirror 12 % above it for MOUT and 0.2 % for MREF, because the fingers also carry part of the other bar's current, which the formula sends through the strap alone. The formula therefore bounds the network from above, and the tests hold it within 5 % on the cascode pair and 15 % on the mirror.
+
+The figure leaves out the spreading of the current in the poly next to a contact, which R_end takes as the straight poly of the endcap and the enclosure, the process spread of the sheets and contacts, and the rise of the gate's real part near the fingers' RC corner, which lies far above 10 GHz for the LNA's fingers.

@@ -787,7 +787,87 @@ project.
      - ``test_winding_whose_links_loop_is_refused``
      - caught
 
-8  Upkeep
+8  Review of the bias levers and the gate resistance
+----------------------------------------------------
+
+The plan was changed so that the windings' resistance lies in the bias path,
+RREF and the fingers of M1 and M2 become levers of the closing search, and the
+drawn gate resistance of M1 and M2 is carried from the closing search on
+(*Dual-band LNA on SG13G2: architecture*, sections 1.2 and 4.2). One fresh
+reviewer worked cases on the committed-point deck with the kit's models at
+ss_wcs_125 and ff_bcs_m40, on a single-transistor gate-impedance deck and on a
+nodal RC of M1's drawn gate. The three findings of *Design review of the
+dual-band LNA plan*, section 5, are listed in Table 8, each with the cover
+that this project gives it.
+
+.. list-table:: Table 8. Findings on the bias levers and the gate resistance
+   :header-rows: 1
+   :widths: 6 5 30 27 22 10
+
+   * - ID
+     - Sev.
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R7-1
+     - S
+     - The gate's real part is 41.1 ohm with rfmode = 1 and 0.42 ohm with
+       rfmode = 0. A 41 ohm resistor on the default mode adds 0.90 dB of NF
+       at 5.2 GHz, while the RF mode with rgo and rshg set to 0 still adds
+       0.95 dB of NF and costs 0.45 dB of S21 at 5.2 GHz at ss_wcs_125, six
+       times the least margin of 0.17 dB.
+     - The four variants (default, default with the drawn gate resistance,
+       RF, RF without its gate terms) at every corner, the parameters in
+       which the two model cards differ, and which of them carry the
+       penalty, one at a time (*Transistor model modes*). On the present
+       deck with M1 and M2 in the RF mode, M1's gate is 40.6 ohm (41.1 ohm
+       is M2's), and without rgo and rshg NF at 5.2 GHz rises by 1.12 dB and
+       S21 falls by 1.16 dB. The substrate resistances (rbulko, rwello)
+       carry most of it and the charge offsets (dlq, dwq) the rest.
+     - ``python3 -m russet.analysis.model_modes`` and
+       tests/test_model_modes.py
+     - open; the default card with RG1 and RG2 is taken for the drawn pair
+       (*Transistor model modes*, section 4), and the RF card's substrate
+       resistances and charge offsets, which the kit does not settle for
+       the drawn pair (NF +1.12 dB and S21 -1.16 dB at 5.2 GHz at
+       ss_wcs_125 with M1 and M2 in the RF mode), stay an open risk, listed
+       in signoff/pending
+   * - R7-2
+     - S
+     - The drawn gate of M1 (60 fingers of 4 um, both ends contacted, Metal1
+       bars) has 2.3 ohm fed at the centre of its bar and 3.05 ohm fed at
+       one end at 27 C, which takes about 0.10 dB off S21 at 2.4 GHz and
+       puts NF at 5.2 GHz at 5.07 dB, and the plan first counted it at
+       extraction.
+     - cascode_pair, guard_ring and bias_mirror report the gate resistance
+       of each device from the drawn poly, contacts, Metal1 bars and straps
+       at the temperature asked (*Layout primitives*, section 9). The hand
+       model and the ngspice deck of the design point carry RG1 and RG2 with
+       their thermal noise at every corner, fed at both ends as the design
+       file states, and the LVS schematic holds devices only. The reported
+       figure is 3.45 ohm fed at one end and 1.38 ohm at both ends at 27 C,
+       above the reviewer's because it narrows the bars by Metal1's line
+       width delta.
+     - ``test_two_finger_gate_follows_the_hand_calculation``,
+       ``test_lna_pair_gate_follows_the_nodal_network``,
+       ``test_drawn_gate_costs_the_same_in_hand_and_ngspice``,
+       ``test_deck_holds_the_drawn_gate_resistance_of_m1_and_m2``
+     - fixed; with RG1 and RG2 the design point misses S21 at 2.4 GHz by
+       0.25 dB and NF at 5.2 GHz by 0.10 dB in the hand model (design point
+       study, section 1.3)
+   * - R7-3
+     - M
+     - The quoted RF-mode penalty named no corner or deck, and did not match
+       the reviewer's runs (NF +1.87 dB, S21 -1.72 and -1.32 dB at
+       ss_wcs_125).
+     - The architecture names the corner and the deck behind each figure,
+       and the model study prints every figure with the command that made it
+       at all five corners.
+     - *Transistor model modes*, section 2
+     - fixed
+
+9  Upkeep
 ---------
 
 This table is updated when a covering test or run lands, and the row's status

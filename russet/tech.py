@@ -221,6 +221,14 @@ def parse_temperature_coefficients(text, source="process specification", names=T
     return coefficients
 
 
+def _target(match, name, unit, source):
+    """Target of a row that holds min, target and max, refused when it lies outside them."""
+    least, target, most = (float(value) for value in match.groups())
+    if not least <= target <= most:
+        raise KitError(f"{source}: {name} target {target:g} {unit} lies outside {least:g} to {most:g} {unit}")
+    return target
+
+
 def parse_width_deltas(text, source="process specification"):
     """Target line width delta of each layer in WIDTH_DELTA_NAMES, um; the row holds min, target and max in nm."""
     deltas = {}
@@ -228,10 +236,7 @@ def parse_width_deltas(text, source="process specification"):
         match = re.search(rf"\b{name}\s+nm\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\b", text)
         if not match:
             raise KitError(f"{source}: {name} (line width delta of {layer}) not found")
-        least, target, most = (float(value) for value in match.groups())
-        if not least <= target <= most:
-            raise KitError(f"{source}: {name} target {target:g} nm lies outside {least:g} to {most:g} nm")
-        deltas[layer] = target * 1e-3
+        deltas[layer] = _target(match, name, "nm", source) * 1e-3
     return deltas
 
 
@@ -240,10 +245,7 @@ def parse_contact(text, source="process specification"):
     match = re.search(rf"\b{CONTACT_NAME}\s+\S*/CNT\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\b", text)
     if not match:
         raise KitError(f"{source}: {CONTACT_NAME} (contact on GatPoly) not found")
-    least, target, most = (float(value) for value in match.groups())
-    if not least <= target <= most:
-        raise KitError(f"{source}: {CONTACT_NAME} target {target:g} ohm lies outside {least:g} to {most:g} ohm")
-    return target
+    return _target(match, CONTACT_NAME, "ohm", source)
 
 
 # ----------------------------------------------------------------------

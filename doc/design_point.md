@@ -4,7 +4,7 @@
 
 # Design point of the dual-band LNA
 
-The element values of the LNA are held in designs/lna.toml, which the later generators, schematics and models read. They were chosen in the hand model before any layout of the LNA is drawn, with every spiral and the transformer taken from the project's own model (*Spiral and transformer model*). The point was searched again with the model that follows the drawn current path of every winding, after T1's secondary was redrawn for less loss (sections 1.1 and 1.2). The figures are taken with the resistance of the windings in the bias path (section 4.1) and with the gate resistance of the drawn M1 and M2 in series with their gates (section 1.3), and the point has not been searched again since. In the hand model it misses two binding rows at ss_wcs_125, S21 at 2.4 GHz (5.75 dB) and NF at 5.2 GHz (5.10 dB). Through the model library in ngspice it misses three, S11 at 5.2 GHz at ff_bcs_m40 (-9.82 dB), and S21 at 2.4 GHz (5.74 dB) and NF at 5.2 GHz (5.05 dB) at ss_wcs_125 (sections 2 and 2.1). No run reached the margin of 0.3 dB. The transistors are the kit's sg13_lv_nmos in its default mode, the mode in which the kit's LVS deck extracts them. The kit's RF mode reads NF at 5.2 GHz about 1.9 dB higher at ss_wcs_125, and which mode stands for the drawn pair is studied in *Transistor model modes*. Until that is settled the RF mode's penalty is a caveat of every figure here. Every figure of sections 1, 2, 3, 5.1 and 7 is printed by `python3 -m russet.analysis.design_point`, which evaluates the hand model with the device values of tests/fixtures/device_values.json (written by `python3 -m russet.analysis.devices --write tests/fixtures/device_values.json`) and exits with status 1 while a row is missed, after a last line that names every missed row with its worst corners. At this point its last line reads "missed: 2 binding rows (s21_2g4, nf_5g2), so the command exits with status 1: s21_2g4 at ss_wcs_125 (5.75), nf_5g2 at ss_wcs_125 (5.10)". Section 1.1 names the command of every search run, section 1.2 is printed by `python3 -m russet.analysis.transformer`, and section 2.1 by `python3 -m russet.analysis.lna_deck`. Each command takes about 4 s. The figures are hand-model predictions and ngspice runs of the model library, and no bench of the specification has run on them yet.
+The element values of the LNA are held in designs/lna.toml, which the later generators, schematics and models read. They were chosen in the hand model before any layout of the LNA is drawn, with every spiral and the transformer taken from the project's own model (*Spiral and transformer model*). The point was searched again with the model that follows the drawn current path of every winding, after T1's secondary was redrawn for less loss (sections 1.1 and 1.2). The figures are taken with the resistance of the windings in the bias path (section 4.1) and with the gate resistance of the drawn M1 and M2 in series with their gates (section 1.3), and the point has not been searched again since. In the hand model it misses two binding rows at ss_wcs_125, S21 at 2.4 GHz (5.75 dB) and NF at 5.2 GHz (5.10 dB). Through the model library in ngspice it misses three, S11 at 5.2 GHz at ff_bcs_m40 (-9.82 dB), and S21 at 2.4 GHz (5.74 dB) and NF at 5.2 GHz (5.05 dB) at ss_wcs_125 (sections 2 and 2.1). No run reached the margin of 0.3 dB. The transistors are the kit's sg13_lv_nmos in its default mode, the mode in which the kit's LVS deck extracts them, with the drawn gate resistance in series. *Transistor model modes* takes that model for the drawn pair, because the kit maps only its own RF cell to the RF mode. With M1 and M2 in the kit's RF mode NF at 5.2 GHz reads 2.51 dB higher at ss_wcs_125, and 1.12 dB higher with the RF card's fixed gate terms taken out, mostly through its substrate resistances. The kit does not settle whether the drawn pair has that substrate network, so those 1.12 dB are a caveat of every figure here. Every figure of sections 1, 2, 3, 5.1 and 7 is printed by `python3 -m russet.analysis.design_point`, which evaluates the hand model with the device values of tests/fixtures/device_values.json (written by `python3 -m russet.analysis.devices --write tests/fixtures/device_values.json`) and exits with status 1 while a row is missed, after a last line that names every missed row with its worst corners. At this point its last line reads "missed: 2 binding rows (s21_2g4, nf_5g2), so the command exits with status 1: s21_2g4 at ss_wcs_125 (5.75), nf_5g2 at ss_wcs_125 (5.10)". Section 1.1 names the command of every search run, section 1.2 is printed by `python3 -m russet.analysis.transformer`, and section 2.1 by `python3 -m russet.analysis.lna_deck`. Each command takes about 4 s. The figures are hand-model predictions and ngspice runs of the model library, and no bench of the specification has run on them yet.
 
 ## 1 Element values
 
@@ -114,7 +114,7 @@ The first arrangement was built. Metal4 is drawn under every Metal5 piece of the
 
 ### 1.3 Gate resistance of the drawn pair
 
-The kit's transistor model has no gate resistance in its default mode, so the drawn gate of M1 and M2 is carried as a resistor in series with each gate, RG1 between G1 and M1's gate and RG2 between VDDI and M2's gate. Its value is the one that the cascode pair generator reports from its drawn poly, gate contacts, Metal1 bars and straps at each corner's temperature (*Layout primitives*, section 9), for the cascode pair at the design's sizes. The design file places the feed of G1 and VC at the straps of both ends of their gate bars (`gate_feed = "both_ends"`), which the LNA layout must route. RG1 and RG2 carry their thermal noise at the corner's temperature in the hand model and in the ngspice deck of section 2.1, while the schematic that LVS compares holds the devices only. The resistance is given below.
+The kit's default card holds no resistance of the gate's poly and metal (rgo and rshg are zero), only a small silicide-to-poly term (RINT, 0.42 ohm on M1 and 0.84 ohm on M2, *Transistor model modes*, section 1.1). The drawn gate of M1 and M2 is therefore carried as a resistor in series with each gate, RG1 between G1 and M1's gate and RG2 between VDDI and M2's gate. Its value is the one that the cascode pair generator reports from its drawn poly, gate contacts, Metal1 bars and straps at each corner's temperature (*Layout primitives*, section 9), for the cascode pair at the design's sizes. The design file places the feed of G1 and VC at the straps of both ends of their gate bars (`gate_feed = "both_ends"`), which the LNA layout must route. RG1 and RG2 carry their thermal noise at the corner's temperature in the hand model and in the ngspice deck of section 2.1, while the schematic that LVS compares holds the devices only. The resistance is given below.
 
 | Corner temperature | RG1, both ends (ohm) | RG2, both ends (ohm) | RG1, one end (ohm) | RG2, one end (ohm) |
 |---|---|---|---|---|
@@ -519,7 +519,7 @@ The items below are not met or not modelled, and each stays open until the part 
 - The prediction of the short_degeneration_turn fault uses the nominal device values, although LS one turn short has less DC resistance (0.38 against 0.98 ohm at 27 C in the spiral model, 0.52 against 1.31 ohm at 125 C). With the shorter LS's resistance the hand current formula gives 2.2 to 3.9 % more current over the corners, which the prediction leaves out.
 - RSUP is an ideal resistor in the bias deck and the hand model, with no corner spread.
 - The drawn gate resistance assumes G1 and VC fed at both ends of their gate bars, which the LNA layout must route (section 1.3). Its sheet and contact values are the kit's typical ones, with no process spread.
-- The transistors are the kit's default mode, and the kit's RF mode reads NF at 5.2 GHz about 1.9 dB higher at ss_wcs_125 on the same deck. Which mode stands for the drawn pair is studied in *Transistor model modes*, and the penalty stays an open risk of *Design review*, Table 8, until it is settled.
+- The transistors are the kit's default card with the drawn gate resistance, which *Transistor model modes* takes for the drawn pair (section 4 there). The RF card's substrate resistances and charge offsets, which the kit does not settle for the drawn pair, would raise NF at 5.2 GHz by 1.12 dB and lower S21 at 5.2 GHz by 1.16 dB at ss_wcs_125. The penalty stays an open risk of *Design review*, Table 8, and a row of signoff/pending until an extraction or a measurement of the drawn pair's substrate network settles it.
 - The winding estimate of section 6 counts no leads or vias. The spiral model does.
 
 The hand model also leaves out the items below, each of which can move the figures on the schematic and the extracted netlist.

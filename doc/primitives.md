@@ -225,7 +225,7 @@ With its other winding open, T1 resonates in place at 6.37 GHz driven at the pri
 
 ## 9 Gate resistance
 
-The kit's transistor model carries no gate resistance in the mode in which the kit's LVS deck extracts a drawn sg13_lv_nmos, so cascode_pair, guard_ring and bias_mirror report it from the drawing. Every finger is contacted on a GatPoly bar at both ends, under a Metal1 gate bar that runs along the row. In cascode_pair and guard_ring a Metal1 strap at each end of the row joins the two bars, and the pin (G1, VC or G) lies on one bar. In bias_mirror the reference's drain strips join the two bars, and the gate is fed there. The figure is the real part of the impedance from the pin to the gate far below the fingers' RC corner, in which every finger draws an equal share of the gate current:
+The kit's transistor model, in the mode in which the kit's LVS deck extracts a drawn sg13_lv_nmos, holds no resistance of the gate's poly and metal, only a small silicide-to-poly term (*Transistor model modes*, section 1.1). cascode_pair, guard_ring and bias_mirror therefore report the gate resistance from the drawing. Every finger is contacted on a GatPoly bar at both ends, under a Metal1 gate bar that runs along the row. In cascode_pair and guard_ring a Metal1 strap at each end of the row joins the two bars, and the pin (G1, VC or G) lies on one bar. In bias_mirror the reference's drain strips join the two bars, and the gate is fed there. The figure is the real part of the impedance from the pin to the gate far below the fingers' RC corner, in which every finger draws an equal share of the gate current:
 
     R_G       = R_finger / n + R_bars + sum over the feeds of R_strap (I_feed / 2)^2
     R_finger  = R_end / 2 + R_channel / 12          finger contacted at both ends

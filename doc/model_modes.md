@@ -168,7 +168,7 @@ The tests of tests/test_model_modes.py take about 2 s on one core, and the full 
 | `test_unequal_values_are_found_in_both_orders` | unequal values, and parameters written in one card only, found with either card first |
 | `test_expression_evaluates`, `test_expression_refuses_what_it_cannot_read` | the card expressions, ternaries included, and their refusals |
 | `test_patched_card_takes_effect` | rgo and rshg at 0 in the patched copy drop the gate resistance of M1 from above 40 ohm to below 1 ohm |
-| `test_gate_resistance_of_m1_follows_the_psp_card` | the real part of M1's gate impedance at 100 MHz in ngspice falls by rgo plus the sheet term of section 1.1 (40.147 ohm by hand) within 1 %, and by the sheet term alone (0.147 ohm) within 5 % when only rgo is set to 0 |
+| `test_gate_resistance_of_m1_follows_the_psp_card` | the real part of M1's gate impedance at 100 MHz in ngspice falls by rgo plus the sheet term of section 1.1 (40.147 ohm) within 1 %, and by the sheet term alone (0.147 ohm) within 5 % when only rgo is set to 0 |
 | `test_hand_gate_resistance_reads_the_run` | the formula of section 1.1 against the printed operating-point rg |
 | `test_rf_card_at_the_default_values_reproduces_the_default_mode` | (a') against (a) at ss_wcs_125 at both bands |
 | `test_run_folder_refuses_the_repository` | no run folder, and so no patched copy, inside the repository |

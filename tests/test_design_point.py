@@ -505,3 +505,17 @@ def test_free_t1_is_searched_only_when_asked(design, fixture):
     assert set(best) == set(point.SEARCH) | set(point.SEARCH_T1)
     best, _, _ = point.search(design, fixture, swarm_size=2, iterations=1, seed=1)
     assert not set(best) & set(point.SEARCH_T1)
+
+
+def test_gate_report_orders_the_feeds_by_their_cost(design, fixture, rows):
+    lines = point.gate_report(design, fixture, rows)
+    found = {line.split()[0]: [float(value) for value in line.split()[1:4]] for line in lines
+             if line.split()[:1] in (["none"], ["both_ends"], ["one_end"])}
+    assert list(found) == ["none", "both_ends", "one_end"]
+    plain = point.Model(design, fixture, "ss_wcs_125", drawn_gate=False).evaluate(full=False).figures
+    assert found["none"][:2] == pytest.approx([plain["s21_2g4"], plain["nf_5g2"]], abs=0.005)
+    s21, nf, margin = zip(*found.values())
+    assert s21[0] > s21[1] > s21[2] and nf[0] < nf[1] < nf[2] and margin[0] > margin[1] > margin[2]
+    corners = [line.split() for line in lines if line.split()[:1] == ["ss_wcs_125"]]
+    drawn = point.gate_resistance(design, 125.0)
+    assert [float(value) for value in corners[0][1:]] == pytest.approx([drawn["rg1"], drawn["rg2"]], abs=5e-4)

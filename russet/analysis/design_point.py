@@ -732,6 +732,33 @@ def _format(value, digits=2):
     return "-" if value is None else f"{value:.{digits}f}"
 
 
+GATE_FEEDS = (None, "both_ends", "one_end")
+
+
+def gate_report(design, fixture, rows, limits_path=LIMITS_FILE, technology=None):
+    """RG1 and RG2 at every corner, and the band rows at ss_wcs_125 and the least margin with no drawn
+    gate, and with the gate fed at both ends and at one end."""
+    technology = technology or tech.load()
+    names = list(devices.corners(limits_path))
+    lines = [f"drawn gate resistance of M1 and M2 in ohm, fed as gate_feed = {design['gate_feed']}",
+             f"{'corner':<11} {'RG1':>6} {'RG2':>6}"]
+    for name in names:
+        found = gate_resistance(design, devices.locked_corner(name, limits_path).temperature, technology)
+        lines.append(f"{name:<11} {found['rg1']:>6.3f} {found['rg2']:>6.3f}")
+    lines += ["", "band rows at ss_wcs_125 and the least margin of the band rows over the corners, by feed",
+              f"{'feed':<10} {'s21_2g4':>8} {'nf_5g2':>8} {'margin':>7} row"]
+    windings = Windings(design, technology)
+    band_rows = {key: limit for key, limit in rows.items() if key.startswith(("s11", "s21", "nf"))}
+    for feed in GATE_FEEDS:
+        changed = dict(design, gate_feed=feed or design["gate_feed"])
+        results = {name: Model(changed, fixture, name, limits_path, technology, windings,
+                               drawn_gate=feed is not None).evaluate(full=False) for name in names}
+        margin, row = min((value[0], key) for key, value in margins(results, band_rows).items())
+        hot = results["ss_wcs_125"].figures
+        lines.append(f"{feed or 'none':<10} {hot['s21_2g4']:>8.2f} {hot['nf_5g2']:>8.2f} {margin:>7.2f} {row}")
+    return lines
+
+
 def report(design, fixture, fault_fixture=None, limits_path=LIMITS_FILE, technology=None):
     technology = technology or tech.load()
     rows = limits(limits_path)
@@ -780,6 +807,10 @@ def report(design, fixture, fault_fixture=None, limits_path=LIMITS_FILE, technol
     for band in BANDS:
         lines.append(f"{band:<5} " + " ".join(f"{breakdown[band][source]:>8.3f}" for source in sources)
                      + f" {results['ss_wcs_125'].figures['nf_' + band]:>6.2f}")
+
+    # drawn gate resistance and its cost
+    lines.append("")
+    lines.extend(gate_report(design, fixture, rows, limits_path, technology))
 
     # supply, bias and stability
     lines.append("")

@@ -114,7 +114,7 @@ The first arrangement was built. Metal4 is drawn under every Metal5 piece of the
 
 ### 1.3 Gate resistance of the drawn pair
 
-The kit's default card holds no resistance of the gate's poly and metal (rgo and rshg are zero), only a small silicide-to-poly term (RINT, 0.42 ohm on M1 and 0.84 ohm on M2, *Transistor model modes*, section 1.1). The drawn gate of M1 and M2 is therefore carried as a resistor in series with each gate, RG1 between G1 and M1's gate and RG2 between VDDI and M2's gate. Its value is the one that the cascode pair generator reports from its drawn poly, gate contacts, Metal1 bars and straps at each corner's temperature (*Layout primitives*, section 9), for the cascode pair at the design's sizes. The design file places the feed of G1 and VC at the straps of both ends of their gate bars (`gate_feed = "both_ends"`), which the LNA layout must route. RG1 and RG2 carry their thermal noise at the corner's temperature in the hand model and in the ngspice deck of section 2.1, while the schematic that LVS compares holds the devices only. The resistance is given below.
+The kit's default card holds no resistance of the gate's poly and metal (rgo and rshg are zero), only a small silicide-to-poly term (RINT, 0.42 ohm on M1 and 0.84 ohm on M2, *Transistor model modes*, section 1.1). The drawn gate of M1 and M2 is therefore carried as a resistor in series with each gate, RG1 between G1 and M1's gate and RG2 between VDDI and M2's gate. Its value is the one that the cascode pair generator reports from its drawn poly, gate contacts, Metal1 bars and straps at each corner's temperature (*Layout primitives*, section 9), for the cascode pair at the design's sizes. The design file places the feed of G1 and VC at the straps of both ends of their gate bars (`gate_feed = "both_ends"`), which the LNA layout must route. RG1 and RG2 carry their thermal noise at the corner's temperature in the hand model and in the ngspice deck of section 2.1, while the schematic that LVS compares holds the devices only. The resistance is given below, as the cascode_pair rows of `python3 -m russet.layout.build --gate-resistance` print it. `python3 -m russet.analysis.design_point` prints RG1 and RG2 at each corner for the design's feed.
 
 | Corner temperature | RG1, both ends (ohm) | RG2, both ends (ohm) | RG1, one end (ohm) | RG2, one end (ohm) |
 |---|---|---|---|---|
@@ -122,7 +122,15 @@ The kit's default card holds no resistance of the gate's poly and metal (rgo and
 | 27 C  | 1.38 | 1.59 | 3.45 | 2.77 |
 | 125 C | 1.79 | 2.02 | 4.55 | 3.59 |
 
-At ss_wcs_125 the gate resistance fed at both ends takes 0.06 dB off S21 at 2.4 GHz and adds 0.05 dB to NF at 5.2 GHz in the hand model. Fed at one end it would take 0.15 dB and add 0.13 dB, and the least margin would fall from -0.25 to -0.34 dB (S21 at 2.4 GHz). `test_drawn_gate_costs_the_same_in_hand_and_ngspice` holds the cost of the one-end figure in the hand model within 0.02 dB of its cost in ngspice at ss_wcs_125 for S21 at 2.4 GHz and NF at 5.2 GHz.
+The table below gives S21 at 2.4 GHz and NF at 5.2 GHz at ss_wcs_125 in the hand model, and the least margin of the S11, S21 and NF rows over the corners, without the drawn gate and with it at each feed, as `python3 -m russet.analysis.design_point` prints them.
+
+| Drawn gate | S21 at 2.4 GHz (dB) | NF at 5.2 GHz (dB) | Least margin (dB) | Row |
+|---|---|---|---|---|
+| none | 5.81 | 5.05 | -0.19 | S21 at 2.4 GHz |
+| fed at both ends (the design) | 5.75 | 5.10 | -0.25 | S21 at 2.4 GHz |
+| fed at one end | 5.66 | 5.18 | -0.34 | S21 at 2.4 GHz |
+
+Fed at both ends the gate takes 0.06 dB off S21 at 2.4 GHz and adds 0.05 dB to NF at 5.2 GHz, and fed at one end 0.15 and 0.13 dB. `test_drawn_gate_costs_the_same_in_hand_and_ngspice` holds the cost of the one-end figure in the hand model within 0.02 dB of its cost in ngspice at ss_wcs_125 for S21 at 2.4 GHz and NF at 5.2 GHz.
 
 ## 2 Predicted performance
 
@@ -490,7 +498,7 @@ The first estimate took each winding's drawn area (length times width) over the 
 
 ## 7 Specification faults
 
-The three faults of the specification that are planted in the design values were run through the hand model at every corner. Half the width of M1 halves the finger width, and M3 follows because it shares it, so the mirror ratio holds, but the current falls (5.88 against 6.73 mA worst case at ff_bcs_125). The halved fingers also lower M1's drawn gate resistance (1.48 against 1.79 ohm at 125 C), which the prediction carries, so the fault's S21 loses less to the gate than the design point's does. Its device values come from tests/fixtures/device_values_half_input_width.json, written by `python3 -m russet.analysis.design_point --write-fault-devices tests/fixtures/device_values_half_input_width.json`. LS one turn short keeps the width, spacing and inner diameter, which takes LS from 1.00 to about 0.3 nH in the current sheet. Its prediction takes the nominal device values (section 8). CDEC removed sets it to zero. The table gives, for each fault, the rows that the command marks as missed at the corner of least margin, against the design point at the same corner. The design point itself misses S21 at 2.4 GHz and NF at 5.2 GHz at ss_wcs_125, so these rows are listed for every fault that does not lift them back within the limit.
+The three faults of the specification that are planted in the design values were run through the hand model at every corner. Half the width of M1 halves the finger width, and M3 follows because it shares it, so the mirror ratio holds, but the current falls (5.88 against 6.73 mA worst case at ff_bcs_125). The halved fingers also lower M1's drawn gate resistance, because each finger has half the poly, which the prediction carries, so the fault's S21 loses less to the gate than the design point's does. Its device values come from tests/fixtures/device_values_half_input_width.json, written by `python3 -m russet.analysis.design_point --write-fault-devices tests/fixtures/device_values_half_input_width.json`. LS one turn short keeps the width, spacing and inner diameter, which takes LS from 1.00 to about 0.3 nH in the current sheet. Its prediction takes the nominal device values (section 8). CDEC removed sets it to zero. The table gives, for each fault, the rows that the command marks as missed at the corner of least margin, against the design point at the same corner. The design point itself misses S21 at 2.4 GHz and NF at 5.2 GHz at ss_wcs_125, so these rows are listed for every fault that does not lift them back within the limit.
 
 | Fault | Row | Corner | Design point | With the fault | Change |
 |---|---|---|---|---|---|

@@ -267,7 +267,7 @@ The feeds are one_end (the pin bar fed at the strap of one end), both_ends (at b
 | bias_mirror_least | MREF | 1 | reference drains | 15.621 | 17.740 | 20.889 |
 | bias_mirror_least | MOUT | 2 | reference drains | 7.972 | 9.079 | 10.723 |
 
-On the LNA's M1 at 27 C the fingers give 0.50 ohm, the bars 0.65 ohm and the straps 0.23 ohm of the 1.38 ohm fed at both ends. Fed at one end the bars give 2.49 ohm and the strap 0.46 ohm of 3.45 ohm.
+Fed at one end, the Metal1 bars carry most of the LNA's M1 figure, and feeding both ends cuts it to 40 %.
 
 The formula was compared with a hand calculation of a two-finger M1 at 27 and 125 C (9.169 ohm at 27 C, `test_two_finger_gate_follows_the_hand_calculation`) and with a second method, a nodal network of the drawn Metal1 bars, straps and gate contacts (read from the layout) and of each finger as a ladder of 24 poly segments that draw the gate current in equal shares, solved numerically (tests/test_gate.py). On the LNA's M1 and M2 the formula reads 1.3 to 2.8 % above the network at 27 and 125 C, at both feeds, and on the LNA's mirror 12 % above it for MOUT and 0.2 % for MREF, because the fingers also carry part of the other bar's current, which the formula sends through the strap alone. The formula therefore bounds the network from above, and the tests hold it within 5 % on the cascode pair and 15 % on the mirror.
 
